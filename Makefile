@@ -1,0 +1,34 @@
+# Thimod build and sign-off
+
+PYTHON ?= python3
+CONFIG := signoff/thimod.toml
+CORNER ?= tt
+RUNS := build/runs
+
+.PHONY: all test typical bench signoff lock plots clean
+
+all: test signoff
+
+# Unit tests of the measurement routines
+test:
+	$(PYTHON) -m pytest -q tests
+
+# Whole modulator converting a -1 dBFS sine at the typical corner, with its spectrum
+typical:
+	signoff sim $(CONFIG) sine_full --corner tt
+	$(PYTHON) -m thimod.plot spectrum --run "$$(ls -d build/signoff/thimod/spec/sine_full/tt* | head -n 1)" --output doc/plots/spectrum_typical.png
+
+# One bench at one corner while designing, e.g. make bench BENCH=idle CORNER=slow
+bench:
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# Every check at every corner
+signoff:
+	signoff run $(CONFIG)
+
+# Copy the locked specification table
+lock:
+	rsync -rl --exclude pending ../shared/lock/ .
+
+clean:
+	rm -rf build spec

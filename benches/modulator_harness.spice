@@ -1,0 +1,23 @@
+* Modulator harness
+
+* Supply, power-down and clock
+vsupply vdd 0 {vdd}
+vpd pd 0 0
+vclock clock_source 0 pulse(0 {vdd} 5n 100p 100p {period/2-100p} {period})
+rclock clock_source clk 50
+
+* Differential input through 100 Ohm a side
+vinput_p input_p 0 sin({input_cm} {amplitude/2} {frequency} 0 0 {phase})
+vinput_n input_n 0 sin({input_cm} {-amplitude/2} {frequency} 0 0 {phase})
+rsource_p input_p vinp 100
+rsource_n input_n vinn 100
+
+* Device under test, dout into the decimator's first flop
+xmod vinp vinn clk pd dout doutb vdd 0 thimod_modulator
+cdout dout 0 2f
+cdoutb doutb 0 2f
+
+* Defined start: integrator capacitors at 0 V, DFF output and pending decision high
+.ic v(xmod.y1p)={vdd/2} v(xmod.y1n)={vdd/2} v(xmod.y2p)={vdd/2} v(xmod.y2n)={vdd/2}
+.ic v(xmod.x1p)={vdd/4+input_cm/2} v(xmod.x1n)={vdd/4+input_cm/2} v(xmod.x2p)={vdd/2} v(xmod.x2n)={vdd/2}
+.ic v(dout)={vdd} v(doutb)=0 v(xmod.cmp_q)={vdd} v(xmod.cmp_qb)=0

@@ -1,0 +1,50 @@
+* Thimod modulator top level
+
+.subckt thimod_modulator vinp vinn clk pd dout doutb vdd vss
+
+* Bias and clock
+xbias pd ibias1 ibias2 vcm vdd vss thimod_bias
+xclkbuf clk clk_buf vdd vss thimod_clkbuf
+
+* First integrator
+* Rin has the geometry of the DAC's Rd1 (w 0.69, l 105.05 for 50 kOhm), so c1 tracks as the same resistor.
+xrin_p vinp x1p vss sky130_fd_pr__res_high_po w=0.69 l=105.05 $ Rin 50k, c1 = 1/(Rin C1)
+xrin_n vinn x1n vss sky130_fd_pr__res_high_po w=0.69 l=105.05 $ Rin 50k
+xc1_p x1p y1n sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47 $ C1 2.0 pF, top plate on the summing node
+xc1_n x1n y1p sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47 $ C1 2.0 pF
+xamp1 x1p x1n y1p_amp y1n_amp vcm ibias1 pd vdd vss thimod_opamp
+vprobe1p y1p_amp y1p 0
+vprobe1n y1n_amp y1n 0
+
+* Second integrator
+xr2_p y1p x2p vss sky130_fd_pr__res_high_po w=0.69 l=66.83 $ R2 32k, c2 = 1/(R2 C2)
+xr2_n y1n x2n vss sky130_fd_pr__res_high_po w=0.69 l=66.83 $ R2 32k
+xc2_p x2p y2n sky130_fd_pr__cap_mim_m3_1 w=26.33 l=26.33 $ C2 1.4 pF, sized for headroom at the fast corner
+xc2_n x2n y2p sky130_fd_pr__cap_mim_m3_1 w=26.33 l=26.33 $ C2 1.4 pF
+xamp2 x2p x2n y2p_amp y2n_amp vcm ibias2 pd vdd vss thimod_opamp
+vprobe2p y2p_amp y2p 0
+vprobe2n y2n_amp y2n 0
+
+* Quantizer, delay and DAC
+xcmp y2p y2n clk_buf cmp_q cmp_qb vdd vss thimod_comparator
+xdff cmp_q clk_buf dout doutb vdd vss thimod_dff
+xdac dout doutb x1p x1n x2p x2n vdd vss thimod_dac
+
+* Estimated wire loads
+cw_x1p x1p vss 15f $ summing node, Rin, Rd1 and C1 top plate ends
+cw_x1n x1n vss 15f
+cw_y1p y1p vss 25f $ across the first integrator to R2
+cw_y1n y1n vss 25f
+cw_x2p x2p vss 15f
+cw_x2n x2n vss 15f
+cw_y2p y2p vss 20f $ to the comparator
+cw_y2n y2n vss 20f
+cw_clk clk_buf vss 10f $ one trunk to comparator and DFF
+cw_q cmp_q vss 3f
+cw_dout dout vss 10f $ DAC drivers and the output pin
+cw_doutb doutb vss 10f
+cw_vcm vcm vss 20f $ runs to both op-amps
+cw_ibias1 ibias1 vss 10f
+cw_ibias2 ibias2 vss 10f
+
+.ends thimod_modulator

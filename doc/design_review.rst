@@ -1,0 +1,59 @@
+Design review
+=============
+
+The plan was reviewed before any circuit work by reading and hand calculation, with a clocked model of the ideal loop. A second reading of the plan and the specification added the last two findings. The table keeps each finding with its failing case, its fix and the test or run that covers it now. A finding whose test does not exist yet says so.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 34 8 26 20
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Headroom is worst at the fast corner
+     - Swings scale with VDD and with 1/RC. At ff, 1.98 V, -40 °C (RC 0.76 of nominal) the second integrator came within 0.16 to 0.22 V of a rail at full scale, and at 1.62 V with low RC it passed the rail. The headroom rows ran only at each corner's own temperature.
+     - High
+     - C2 raised from 1.0 to 1.4 pF, which scales c2 and c3 together and leaves the loop unchanged. The headroom rows run at -40, 27 and 105 °C at every corner.
+     - Bench ``swing`` with rows ``int1_headroom`` and ``int2_headroom`` at every corner and temperature. The model sweep of the crossed 1.62 V, low-RC case is not built yet.
+   * - The carrier formula reads high and a crossed corner leaves the window
+     - The clocked loop locks the carrier to run-length patterns about 1 MHz below the describing-function value, and at zero input several patterns are stable, so the carrier moved 11 to 15% with the starting state. With r = 2π·3.5 MHz, slow transistors with low RC gave 9.3 to 10.0 MHz, below fs/10.
+     - High
+     - r = 2π·2.75 MHz (Rd2 = 55 kΩ), chosen with the clocked model. Benches and model start from one defined state (integrator capacitors at 0 V, DFF output high), discard 100 clocks and count rising dout edges over the next 300.
+     - Bench ``idle`` with row ``carrier_frequency`` at every corner and temperature. Row ``carrier_agreement`` and the model sweep over starting states wait for the model.
+   * - The loop-gain bench had no valid operating point
+     - The integrators have no DC feedback. With the DAC static the summing nodes sit near 0.45 and 1.35 V, so both op-amps and all four common-mode loops rail and every stability row would be read at a dead bias point.
+     - High
+     - The bench closes each integrator at DC with a 10 H inductor across its capacitor on the load side of the probe, holds the clock and so the DAC inputs static, and prints no figure unless every op-amp output is within 50 mV of VCM.
+     - Bench ``loop_gain``, whose post-processing checks the operating point of each setting before it prints that setting's eight figures (``tests/test_loopgain.py`` tests the check).
+   * - A dead bias passes the start-up rows
+     - If the start-up circuit never fires, VCM still settles from its passive divider and a current that stays at 0 A settles in 0 µs. A start-up branch that never turns off adds about 30% of bias current, which the power row does not notice.
+     - High
+     - A settling time is printed only if both bias currents end within ±20% of 10 µA and the start-up branch carries less than 0.1 µA. A 1 µs supply ramp and a power-down release run beside the 100 µs ramp.
+     - Bench ``startup`` with rows ``startup_slow_ramp``, ``startup_fast_ramp`` and ``startup_power_down_release``, and the planted fault ``tests/faults/startup_disabled.patch`` that must fail ``startup_slow_ramp``.
+   * - The short SNDR record depends on the window
+     - A 4096-point record has 20 bins in band. With no window the carrier's leakage gave 33 to 65 dB over eight input phases, and a 4-term Blackman-Harris main lobe at bin 5 overlaps the DC bins.
+     - Medium
+     - One SNDR routine (``thimod.measure.sndr``) with a Hann window, bins 0 to 2 and the signal bin ±2 left out of the noise, and a fixed input phase.
+     - ``tests/test_measure.py``: a sine with known error tones, white noise of known level, a clocked PWM stream with a 12.5 MHz carrier against its exact periodic spectrum, and two tones in both orders. The model's check of 4096 against 65,536 clocks is not built yet.
+   * - The CPU budget was low and left out the faults
+     - At about 0.25 s of CPU per clock the 8192-clock record alone took 36 minutes, and faults rerun their rows at every corner.
+     - High
+     - The typical-only record is a -1 dBFS run of 4096 clocks, idle runs 400 clocks, and faults aim at short benches. The CPU per clock is measured on the first whole-modulator deck and recorded per bench.
+     - The README's CPU column, taken from the sign-off logs.
+   * - Thermal noise was quoted at 27 °C
+     - At 105 °C the four 50 kΩ resistors and op-amp 1 give 50 µV rms, 79.9 dB rather than 80.7 dB.
+     - Low
+     - The budget quotes 105 °C. The 74 dB line still holds.
+     - The model's noise figures from ``.noise``, not built yet.
+   * - No bench applied the input common-mode range
+     - At ss, 1.62 V, -40 °C an input common mode of 0.71 V puts op-amp 1's inputs at 0.76 V, leaving 0.15 to 0.2 V for the tail. In ``loop_gain`` the DC path ties each input to its output, so the inputs sat at VCM whatever the source did, and no transient bench moved the common mode.
+     - High
+     - ``loop_gain`` runs op-amp 1 with its inputs at VCM and at VCM ± 50 mV, set by a source in series with each DC-path inductor, which closes only the differential loop at DC. ``swing`` runs at the low end of the input range (VDD/2 - 0.1 V).
+     - Project rows ``int1_ugf_low_input_cm``, ``int1_phase_margin_low_input_cm``, ``int1_cmfb1_phase_margin_low_input_cm``, ``int1_cmfb2_phase_margin_low_input_cm`` and the four ``high_input_cm`` rows, and the ``swing`` bench.
+   * - dout to decimator timing was undefined
+     - dout changes one clock-buffer delay plus t_cq after the rising clock. Without a minimum t_cq and a clock relation, a decimator whose clock tree is slower than that path samples dout while it moves, and a flow constraint of 20% of the period hides it.
+     - Medium
+     - The decimator takes dout in its first flop on the falling clock edge, and its input is constrained with the least and greatest clock-to-dout delays measured on transistors.
+     - Bench ``idle`` prints ``dout_rise_delay_ns`` and ``dout_fall_delay_ns`` at every corner and temperature. The decimator and its flow are not built yet and stand in the pending list.

@@ -1,0 +1,130 @@
+"""Loop-gain routine tests"""
+
+import numpy as np
+import pytest
+
+from thimod import loopgain
+
+FREQUENCY = np.logspace(5, 10, 501)
+
+
+def driver_and_load(gain_dc=1000.0, pole1=1e5, pole2=300e6, output_ohm=1e3, load_ohm=10e3, load_farad=0.0):
+    """A driver of gain -A(s) and output resistance Ro into a load, broken between them."""
+    s = 2j * np.pi * FREQUENCY
+    gain = gain_dc / ((1 + s / (2 * np.pi * pole1)) * (1 + s / (2 * np.pi * pole2)))
+    load = 1 / (1 / load_ohm + s * load_farad)
+    return gain, output_ohm, load
+
+
+def injected(gain, output_ohm, load):
+    """What the bench would read in the voltage run (a, b) and the current run (i)."""
+    b = -1 / (1 + gain + output_ohm / load)
+    a = 1 + b
+    node = 1 / (1 / load + (1 + gain) / output_ohm)
+    current = -node * (1 + gain) / output_ohm
+    return a, b, current
+
+
+def exact_margin(gain, output_ohm, load):
+    loop = gain * load / (output_ohm + load)
+    magnitude = np.abs(loop)
+    index = np.flatnonzero(magnitude < 1)[0]
+    low, high = FREQUENCY[index - 1], FREQUENCY[index]
+    for _ in range(60):
+        middle = np.sqrt(low * high)
+        s = 2j * np.pi * middle
+        value = 1000 / ((1 + s / (2 * np.pi * 1e5)) * (1 + s / (2 * np.pi * 300e6)))
+        ratio = 10e3 / (1e3 + 10e3)
+        low, high = (middle, high) if abs(value * ratio) > 1 else (low, middle)
+    return middle, 180 + np.degrees(np.angle(value * ratio))
+
+
+def test_single_ended_loop_matches_the_exact_gain():
+    print("checking a two-pole loop broken between a 1 kOhm driver and a 10 kOhm load")
+    gain, output_ohm, load = driver_and_load()
+    a, b, current = injected(gain, output_ohm, load)
+    zero = np.zeros_like(a)
+    loop = loopgain.loop_gain([a, zero, b, zero], [current, zero])
+    assert np.allclose(loop, gain * load / (output_ohm + load), rtol=1e-9)
+    found = loopgain.margins(FREQUENCY, loop)
+    ugf, pm = exact_margin(gain, output_ohm, load)
+    assert found.ugf_hz == pytest.approx(ugf, rel=0.01)
+    assert found.pm_deg == pytest.approx(pm, abs=0.5)
+    assert 30 < pm < 80
+
+
+def test_differential_loop_reads_the_same():
+    print("checking antiphase injection on both sides of a differential loop")
+    gain, output_ohm, load = driver_and_load(load_farad=20e-15)
+    a, b, current = injected(gain, output_ohm, load)
+    loop = loopgain.loop_gain([a, -a, b, -b], [current, -current])
+    assert np.allclose(loop, gain * load / (output_ohm + load), rtol=1e-9)
+
+
+def crossing_gain(first_phase, second_phase):
+    """Gain that falls through 0 dB at 1 MHz and again at 100 MHz, with set phases there."""
+    logs = np.log10(FREQUENCY)
+    magnitude = np.interp(logs, [5, 6.5, 7.5, 9, 10], [20, -10, 10, -20, -30])
+    phase = np.where(logs < 7, first_phase, second_phase)
+    phase = np.where(logs < 5.5, 0.0, phase)
+    return 10 ** (magnitude / 20) * np.exp(1j * np.radians(phase))
+
+
+@pytest.mark.parametrize("phases", [(-150.0, -120.0), (-120.0, -150.0)])
+def test_least_margin_over_every_crossing(phases):
+    print(f"checking two unity-gain crossings with phases {phases}")
+    found = loopgain.margins(FREQUENCY, crossing_gain(*phases))
+    assert found.pm_deg == pytest.approx(30.0, abs=0.01)
+    assert found.ugf_hz == pytest.approx(1e8, rel=1e-3)
+
+
+def test_loop_below_unity_fails():
+    with pytest.raises(loopgain.LoopError, match="no unity-gain"):
+        loopgain.margins(FREQUENCY, 0.5 / (1 + 1j * FREQUENCY / 1e6))
+
+
+def test_positive_feedback_fails():
+    with pytest.raises(loopgain.LoopError, match="not negative feedback"):
+        loopgain.margins(FREQUENCY, -100 / (1 + 1j * FREQUENCY / 1e6))
+
+
+def write_op(path, outputs, vcm):
+    values = [*outputs, vcm]
+    path.write_text(" ".join(f"1 {value}" for value in values) + "\n")
+
+
+def test_operating_point_check(tmp_path):
+    print("checking the 50 mV operating-point window")
+    write_op(tmp_path / "nominal_op.txt", [0.91, 0.89, 0.93], 0.9)
+    assert loopgain.check_operating_point(tmp_path / "nominal_op.txt") == pytest.approx(0.03)
+    write_op(tmp_path / "bad_op.txt", [0.91, 0.96], 0.9)
+    with pytest.raises(loopgain.LoopError, match="60 mV from VCM"):
+        loopgain.check_operating_point(tmp_path / "bad_op.txt")
+
+
+def test_missing_or_garbled_data_fails(tmp_path, capsys):
+    with pytest.raises(loopgain.LoopError, match="no AC data"):
+        loopgain.read_complex(tmp_path / "absent.txt", 2)
+    (tmp_path / "garbled.txt").write_text("1e6 0.5 nan-ish\n")
+    with pytest.raises(loopgain.LoopError, match="not a table"):
+        loopgain.read_complex(tmp_path / "garbled.txt", 1)
+    assert loopgain.main(["nominal:int1", "--folder", str(tmp_path)]) == 1
+    assert "no operating point" in capsys.readouterr().err
+
+
+def test_main_prints_figures(tmp_path, capsys):
+    print("checking the printed names of a whole run folder")
+    gain, output_ohm, load = driver_and_load()
+    a, b, current = injected(gain, output_ohm, load)
+
+    def columns(vectors):
+        return np.column_stack([part for vector in vectors for part in (FREQUENCY, vector.real, vector.imag)])
+
+    np.savetxt(tmp_path / "low_cm_int1_v.txt", columns([a, -a, b, -b]))
+    np.savetxt(tmp_path / "low_cm_int1_i.txt", columns([current, -current]))
+    np.savetxt(tmp_path / "low_cm_int1_cmfb1_v.txt", columns([a, b]))
+    np.savetxt(tmp_path / "low_cm_int1_cmfb1_i.txt", columns([current]))
+    write_op(tmp_path / "low_cm_op.txt", [0.9, 0.9], 0.9)
+    assert loopgain.main(["low_cm:int1,int1_cmfb1", "--folder", str(tmp_path)]) == 0
+    printed = capsys.readouterr().out
+    assert "int1_low_cm_ugf_mhz = " in printed and "int1_cmfb1_low_cm_pm_deg = " in printed

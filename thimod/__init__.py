@@ -1,0 +1,1 @@
+"""Thimod measurement routines shared by the benches and the loop model."""

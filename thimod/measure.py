@@ -1,0 +1,120 @@
+"""Bitstream measurements
+
+The routines here turn the modulator's one-bit output, sampled once per clock,
+into the figures that the benches print. They are shared by the transistor
+benches and the loop model, so both judge a record in the same way.
+"""
+
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+CLOCK_HZ = 100e6
+BAND_HZ = 500e3
+FULL_SCALE_V = 1.0
+DC_BINS = 3
+SIGNAL_HALF_WIDTH = 2
+
+
+class BitstreamError(ValueError):
+    """The input is missing, garbled or not a bitstream."""
+
+
+@dataclass(frozen=True)
+class Spectrum:
+    sndr_db: float
+    signal_bin: int
+    signal_amplitude: float
+    signal_power: float
+    noise_power: float
+
+
+def band_bins(length, clock_hz=CLOCK_HZ, band_hz=BAND_HZ):
+    """Index of the highest bin inside the band."""
+    return int(np.floor(band_hz / clock_hz * length))
+
+
+def sndr(samples, signal_bin=None, band_hz=BAND_HZ, clock_hz=CLOCK_HZ):
+    """SNDR of a record with a Hann window.
+
+    Bins 0 to 2 and the signal bin +-2 are left out of the noise, and every
+    other bin in the band counts as noise or distortion. Without a signal bin
+    the largest bin in the band outside DC is taken.
+    """
+    samples = np.asarray(samples, dtype=float)
+    if samples.ndim != 1 or len(samples) < 64:
+        raise BitstreamError(f"a record needs at least 64 samples, got {samples.size}")
+    if not np.all(np.isfinite(samples)):
+        raise BitstreamError("the record holds values that are not finite")
+
+    # Scale the Hann spectrum to one-sided power per bin
+    length = len(samples)
+    window = np.hanning(length)
+    spectrum = np.fft.rfft(samples * window)
+    power = 2.0 * np.abs(spectrum) ** 2 / (length * np.sum(window**2))
+    top = band_bins(length, clock_hz, band_hz)
+    if top < DC_BINS + 2 * SIGNAL_HALF_WIDTH + 1:
+        raise BitstreamError(f"the band holds only {top} bins of a {length}-sample record")
+
+    # Find the signal
+    if signal_bin is None:
+        signal_bin = DC_BINS + int(np.argmax(power[DC_BINS : top + 1]))
+    if not DC_BINS + SIGNAL_HALF_WIDTH <= signal_bin <= top - SIGNAL_HALF_WIDTH:
+        raise BitstreamError(f"signal bin {signal_bin} is not inside bins {DC_BINS + SIGNAL_HALF_WIDTH} to {top - SIGNAL_HALF_WIDTH}")
+    signal_bins = np.arange(signal_bin - SIGNAL_HALF_WIDTH, signal_bin + SIGNAL_HALF_WIDTH + 1)
+    signal_power = float(np.sum(power[signal_bins]))
+
+    # Sum the rest of the band
+    in_band = np.zeros(len(power), dtype=bool)
+    in_band[DC_BINS : top + 1] = True
+    in_band[signal_bins] = False
+    noise_power = float(np.sum(power[in_band]))
+    if noise_power <= 0.0:
+        raise BitstreamError("the band holds no noise, so the SNDR is not defined")
+    return Spectrum(
+        sndr_db=10.0 * np.log10(signal_power / noise_power),
+        signal_bin=int(signal_bin),
+        signal_amplitude=float(np.sqrt(2.0 * signal_power)),
+        signal_power=signal_power,
+        noise_power=noise_power,
+    )
+
+
+def carrier_hz(bits, clock_hz=CLOCK_HZ):
+    """Carrier frequency from the rising edges of a bitstream.
+
+    The mean period runs from the first rising edge to the last one, so the
+    figure does not depend on where the window cuts a carrier period.
+    """
+    bits = np.asarray(bits)
+    rising = np.flatnonzero((bits[1:] > 0) & (bits[:-1] <= 0)) + 1
+    if len(rising) < 3:
+        raise BitstreamError(f"the bitstream has {len(rising)} rising edges, too few for a carrier")
+    return clock_hz * (len(rising) - 1) / (rising[-1] - rising[0])
+
+
+def read_levels(path, vdd, count=None):
+    """Read a sampled logic output written by ngspice's wrdata and map it to +-1.
+
+    Every sample must lie within 20% of VDD of a rail, so a metastable or
+    undriven output is reported rather than rounded to a bit.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise BitstreamError(f"no bitstream file at {path}")
+    try:
+        table = np.loadtxt(path, ndmin=2)
+    except ValueError as error:
+        raise BitstreamError(f"{path} is not a table of numbers: {error}") from None
+    if table.shape[0] == 0 or table.shape[1] < 2:
+        raise BitstreamError(f"{path} needs two columns (time, voltage), got shape {table.shape}")
+    volts = table[:, 1]
+    if count is not None and len(volts) < count:
+        raise BitstreamError(f"{path} holds {len(volts)} samples, {count} expected")
+    middle = np.abs(volts - vdd / 2) < 0.3 * vdd
+    if np.any(middle):
+        index = int(np.flatnonzero(middle)[0])
+        raise BitstreamError(f"sample {index} of {path} is {volts[index]:.3f} V, not a logic level at VDD = {vdd} V")
+    bits = np.where(volts > vdd / 2, 1.0, -1.0)
+    return bits[:count] if count is not None else bits

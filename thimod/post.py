@@ -1,0 +1,74 @@
+"""Bench post-processing
+
+Reads the sampled dout that a bench deck writes into its run folder and
+prints the bench's figures as `name = number`. Any problem with the record
+ends the run with a message and a non-zero exit, so no figure is printed.
+"""
+
+import argparse
+import math
+import os
+import sys
+from pathlib import Path
+
+from thimod import measure
+
+
+def run_folder():
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise measure.BitstreamError("SIGNOFF_DIR is not set, so the run folder is unknown")
+    return Path(folder)
+
+
+def supply():
+    text = os.environ.get("SIGNOFF_VDD")
+    try:
+        return float(text)
+    except (TypeError, ValueError):
+        raise measure.BitstreamError(f"SIGNOFF_VDD is {text!r}, not a voltage") from None
+
+
+def sine(arguments):
+    vdd = supply()
+    total = arguments.settle + arguments.record
+    bits = measure.read_levels(run_folder() / arguments.file, vdd, count=total)[arguments.settle :]
+    print(f"reading {len(bits)} clocks after {arguments.settle} settling clocks")
+    found = measure.sndr(bits)
+    if found.signal_bin != arguments.bin:
+        raise measure.BitstreamError(f"the largest in-band tone is at bin {found.signal_bin}, not at the input's bin {arguments.bin}")
+    print(f"sndr_db = {found.sndr_db:.3f}")
+    print(f"signal_dbfs = {20 * math.log10(found.signal_amplitude * vdd / measure.FULL_SCALE_V):.3f}")
+
+
+def idle(arguments):
+    vdd = supply()
+    bits = measure.read_levels(run_folder() / arguments.file, vdd, count=arguments.last)[arguments.first :]
+    print(f"counting rising edges over clocks {arguments.first} to {arguments.last}")
+    print(f"carrier_mhz = {measure.carrier_hz(bits) / 1e6:.4f}")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m thimod.post")
+    commands = parser.add_subparsers(dest="bench", required=True)
+    for name, settle, record in (("sine", 512, 4096), ("idle", 100, 300)):
+        command = commands.add_parser(name)
+        command.add_argument("--file", default="dout.txt")
+        if name == "sine":
+            command.add_argument("--settle", type=int, default=settle)
+            command.add_argument("--record", type=int, default=record)
+            command.add_argument("--bin", type=int, default=5)
+        else:
+            command.add_argument("--first", type=int, default=settle)
+            command.add_argument("--last", type=int, default=settle + record)
+    arguments = parser.parse_args(argv)
+    try:
+        {"sine": sine, "idle": idle}[arguments.bench](arguments)
+    except measure.BitstreamError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
