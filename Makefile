@@ -5,7 +5,7 @@ CONFIG := signoff/thimod.toml
 CORNER ?= tt
 RUNS := build/runs
 
-.PHONY: all test typical bench signoff lock plots clean
+.PHONY: all test typical bench signoff lock clean
 
 all: test signoff
 
@@ -16,7 +16,7 @@ test:
 # Whole modulator converting a -1 dBFS sine at the typical corner, with its spectrum
 typical:
 	signoff sim $(CONFIG) sine_full --corner tt
-	$(PYTHON) -m thimod.plot spectrum --run "$$(ls -d build/signoff/thimod/spec/sine_full/tt* | head -n 1)" --output doc/plots/spectrum_typical.png
+	$(PYTHON) -m thimod.plot spectrum --run build/signoff/thimod.sim.sine_full/spec/sine_full/tt --vdd 1.8 --output doc/plots/spectrum_typical.png
 
 # One bench at one corner while designing, e.g. make bench BENCH=idle CORNER=slow
 bench:

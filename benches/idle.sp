@@ -37,7 +37,7 @@ print dout_rise_delay_ns dout_fall_delay_ns
 linearize v(dout)
 wrdata dout.txt v(dout)
 
-* analysis time for the CPU column
+* report analysis time
 rusage time
 .endc
 .end

@@ -13,7 +13,10 @@ Thimod integrator and common-mode loop gains
 .param period=10n
 .param input_cm={vdd/2} amplitude=0 frequency=1meg phase=0
 .include modulator_harness.spice
-.nodeset v(dout)={vdd} v(doutb)=0 v(xmod.cmp_q)={vdd} v(xmod.cmp_qb)=0
+* Pull-ups hold the flip-flop and the SR latch with dout high, because a symmetric solve otherwise
+* lands on their metastable point. In that state the pull-ups carry no current.
+rhold_dout dout vdd 1k
+rhold_decision xmod.cmp_q vdd 1k
 
 * DC paths across the integrating capacitors, inside the loop probes
 * The sources in series with the first integrator's inductors set op-amp 1's input common mode.
@@ -202,7 +205,7 @@ wrdata high_cm_int1_cmfb2_i.txt i(v.xmod.xamp1.vcmfb2)
 alter @iinject_amp1_cmfb2[acmag]=0
 
 
-* analysis time for the CPU column
+* report analysis time
 rusage time
 .endc
 .end

@@ -21,3 +21,5 @@ cdoutb doutb 0 2f
 .ic v(xmod.y1p)={vdd/2} v(xmod.y1n)={vdd/2} v(xmod.y2p)={vdd/2} v(xmod.y2n)={vdd/2}
 .ic v(xmod.x1p)={vdd/4+input_cm/2} v(xmod.x1n)={vdd/4+input_cm/2} v(xmod.x2p)={vdd/2} v(xmod.x2n)={vdd/2}
 .ic v(dout)={vdd} v(doutb)=0 v(xmod.cmp_q)={vdd} v(xmod.cmp_qb)=0
+.ic v(xmod.xcmp.outa)={vdd} v(xmod.xcmp.outb)={vdd} v(xmod.xcmp.ia)=0 v(xmod.xcmp.ib)=0 v(xmod.xcmp.sn)={vdd} v(xmod.xcmp.rn)={vdd}
+.ic v(xmod.xdff.dn)=0 v(xmod.xdff.m)=0 v(xmod.xdff.x)={vdd} v(xmod.xdff.y)=0 v(xmod.xdff.sa)=0 v(xmod.xdff.sb)={vdd}

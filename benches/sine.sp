@@ -23,7 +23,7 @@ tran 10n 46.08u
 linearize v(dout)
 wrdata dout.txt v(dout)
 
-* analysis time for the CPU column
+* report analysis time
 rusage time
 .endc
 .end

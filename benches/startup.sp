@@ -47,6 +47,8 @@ let last = length(time) - 1
 let index = 0
 foreach case slow fast release
   let index = index + 1
+
+  * set the start of this case, the release case at t_release
   let t_start = 100u
   if index eq 2
     let t_start = 1u
@@ -69,14 +71,13 @@ foreach case slow fast release
   let valid = (abs(i1_end / 10u - 1) le 0.2) and (abs(i2_end / 10u - 1) le 0.2)
   let valid = valid and (abs(vc_end / (vdd_end / 2) - 1) le 0.02) and (istart_end lt 0.1u)
 
-  * find the last sample outside the 2% band
-  let outside = (abs(i1 / i1_end - 1) gt 0.02) or (abs(i2 / i2_end - 1) gt 0.02) or (abs(vc / vc_end - 1) gt 0.02)
-  let settle_us = (vecmax(time * outside) - t_start) * 1e6
-  if settle_us lt 0
-    let settle_us = 0
-  end
-
   if valid
+    * find the last sample outside the 2% band
+    let outside = (abs(i1 / i1_end - 1) gt 0.02) or (abs(i2 / i2_end - 1) gt 0.02) or (abs(vc / vc_end - 1) gt 0.02)
+    let settle_us = (vecmax(time * outside) - t_start) * 1e6
+    if settle_us lt 0
+      let settle_us = 0
+    end
     if index eq 1
       echo "slow_ramp_us = $&settle_us"
     end
@@ -90,6 +91,9 @@ foreach case slow fast release
     echo "case $case: no settling figure, the final state is not a valid bias"
   end
 end
+
+* report analysis time
+rusage time
 .endc
 
 .end

@@ -35,7 +35,7 @@ let int1_headroom_v = min(min(y1p_low, y1n_low), supply-max(y1p_high, y1n_high))
 let int2_headroom_v = min(min(y2p_low, y2n_low), supply-max(y2p_high, y2n_high))
 print int1_headroom_v int2_headroom_v
 
-* analysis time for the CPU column
+* report analysis time
 rusage time
 .endc
 .end

@@ -36,7 +36,7 @@ def spectrum(run, output, settle=512, record=4096, vdd=None):
     axes.set_ylim(-140, 5)
     figure.tight_layout()
     Path(output).parent.mkdir(parents=True, exist_ok=True)
-    figure.savefig(output)
+    figure.savefig(output, metadata={"Description": f"made by python3 -m thimod.plot spectrum from {run}"})
     print(f"wrote {output}: SNDR {found.sndr_db:.2f} dB")
 
 

@@ -6,7 +6,7 @@ Thimod op-amp loop gains in the first integrator
 .param dvin=0
 .option sparse
 
-* supplies and references
+* set supplies and references
 vsupply vdd 0 {vdd}
 vamp1 vdd vdd_amp1 0
 vvcm vcm 0 {vdd/2}
@@ -14,11 +14,11 @@ vpd pd 0 0
 ibias1 vdd ibias1 10u
 ibias2 vdd ibias2 10u
 
-* input and DAC held static, summing nodes at vcm + dvin
+* hold input and DAC static, summing nodes at vcm + dvin
 vinp vinp 0 {vdd/2 + 2*dvin}
 vinn vinn 0 {vdd/2 + 2*dvin}
 
-* first integrator
+* build the first integrator
 xrinp vinp x1p 0 sky130_fd_pr__res_high_po w=0.69 l=104.7
 xrinn vinn x1n 0 sky130_fd_pr__res_high_po w=0.69 l=104.7
 xrd1p vcm x1p 0 sky130_fd_pr__res_high_po w=0.69 l=104.7
@@ -35,7 +35,7 @@ vdc1n dc1n outp1 {dvin}
 l1p dc1p x1p 1e6
 l1n dc1n x1n 1e6
 
-* loop probe at the op-amp inputs, open for AC only
+* break the loops for AC only
 vbreakp x1p amp1p dc 0 ac 0
 vbreakn x1n amp1n dc 0 ac 0 180
 iinjp 0 x1p dc 0 ac 0
@@ -45,7 +45,7 @@ iinjc2 0 xamp1.cmfb2_out dc 0 ac 0
 
 xamp1 amp1p amp1n outp1 outn1 vcm ibias1 pd vdd_amp1 0 thimod_opamp
 
-* second integrator as the load
+* load with the second integrator
 xr2p outp1 x2p 0 sky130_fd_pr__res_high_po w=0.69 l=66.6
 xr2n outn1 x2n 0 sky130_fd_pr__res_high_po w=0.69 l=66.6
 xrd2p vcm x2p 0 sky130_fd_pr__res_high_po w=0.69 l=115.4
@@ -60,7 +60,7 @@ cwire2p outp2 0 20f
 cwire2n outn2 0 20f
 xamp2 x2p x2n outp2 outn2 vcm ibias2 pd vdd 0 thimod_opamp
 
-* op-amp alone with noiseless capacitive feedback, gain of one, for its input noise
+* measure input noise with noiseless capacitive feedback, gain of one
 ibias3 vdd ibias3 10u
 vnoise d3 0 dc 0 ac 1
 einp3 in3p vcm d3 0 0.5
@@ -98,7 +98,9 @@ if out_offset_mv < 50
   save v(xamp1.cmfb1_out) v(xamp1.cmfb1_gate) v.xamp1.vcmfb1#branch
   save v(xamp1.cmfb2_out) v(xamp1.cmfb2_gate) v.xamp1.vcmfb2#branch
 
-  * differential loop, voltage then current injection
+  * Read each phase margin with the loop phase wrapped into -360..0 degrees.
+
+  * inject the differential loop, voltage then current
   alter @vbreakp[acmag]=1
   alter @vbreakn[acmag]=1
   ac dec 20 1k 10G
@@ -131,11 +133,11 @@ if out_offset_mv < 50
   end
   if ph_ugf > -1000
     let ugf_mhz = ugf_hz/1e6
-    let pm_deg = 180 + ph_ugf
+    let pm_deg = 180 + ph_ugf - 360*ceil(ph_ugf/360)
     print ugf_mhz pm_deg
   end
 
-  * first-stage common-mode loop
+  * inject the first-stage common-mode loop
   alter @v.xamp1.vcmfb1[acmag]=1
   ac dec 20 1k 10G
   let tv = -v(xamp1.cmfb1_out)/v(xamp1.cmfb1_gate)
@@ -156,11 +158,11 @@ if out_offset_mv < 50
   alter @iinjc1[acmag]=0
   if ph1_ugf > -1000
     let cmfb1_ugf_mhz = ugf1_hz/1e6
-    let cmfb1_pm_deg = 180 + ph1_ugf
+    let cmfb1_pm_deg = 180 + ph1_ugf - 360*ceil(ph1_ugf/360)
     print cmfb1_ugf_mhz cmfb1_pm_deg
   end
 
-  * output common-mode loop
+  * inject the output common-mode loop
   alter @v.xamp1.vcmfb2[acmag]=1
   ac dec 20 1k 10G
   let tv = -v(xamp1.cmfb2_out)/v(xamp1.cmfb2_gate)
@@ -180,11 +182,11 @@ if out_offset_mv < 50
   end
   if ph2_ugf > -1000
     let cmfb2_ugf_mhz = ugf2_hz/1e6
-    let cmfb2_pm_deg = 180 + ph2_ugf
+    let cmfb2_pm_deg = 180 + ph2_ugf - 360*ceil(ph2_ugf/360)
     print cmfb2_ugf_mhz cmfb2_pm_deg
   end
 
-  * input-referred noise at the band edge, output noise over the closed-loop gain of 2
+  * refer the output noise at the band edge to the input, closed-loop gain of 2
   save onoise_spectrum
   noise v(outp3,outn3) vnoise lin 1 500k 500k
   let noise_nv_rthz = 1e9*onoise_spectrum/2

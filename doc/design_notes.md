@@ -6,3 +6,21 @@ Each entry is a failure met while the design was built, with its cause and the f
 
 - The defined start set `.ic` on `xmod.dout`, and ngspice stopped with an `.ic` syntax error. A port of a subcircuit has no node of its own under the instance name, so the initial condition must name the net at the level above (`dout`, `doutb`). Fixed in `benches/modulator_harness.spice`.
 - Control-mode `meas` cannot read a `.param`, so `val=vdd/2` failed. The benches read the supply from `v(vdd)` at the start of the run and pass it as `$&half`.
+
+## Comparator and flip-flop
+
+- The comparator held one decision against a 1 mV input at tt. The NAND SR latch loaded the two StrongARM outputs by an amount that depended on its own state, which acted as more than 1 mV of hysteresis. The StrongARM outputs now drive the bottom of each NMOS stack in the latch.
+- At ff and -40 °C the comparator still decided 1 mV inputs wrongly. The losing output dipped to about 0.95 V, turned on a latch PMOS, and the Miller kick from q favoured the old state. Two inverters per side now isolate the SR latch, the first with a low switching threshold so that it ignores the dip.
+- A 1 mV decision took 1.80 ns at ss, -40 °C. At a VDD/2 input common mode the regular-Vt pair was near threshold and the tail node sat at 10 mV. Low-Vt input devices bring it to 1.06 ns (`benches/blocks/clocked_timing.sp`).
+- q and qb of the flip-flop were 48 ps apart at tt and 75 ps at ss, -40 °C. In the slave transmission gate the PMOS that passes the rising level turns on one clkb delay after the NMOS. A minimum NMOS with a wider PMOS and stronger output inverters bring the skew to 10.5 ps or less at every corner run.
+- In ngspice's control language a `<` or `>` inside `let` is read as redirection, so the block bench uses `lt` and `gt`.
+
+## Bias and DAC
+
+- A plain beta multiplier spread from 0.75 (ss, -40 °C) to 1.37 (ff, 105 °C) of its typical current, outside the ±20% that the start-up rows accept. A second branch whose current is an NMOS gate-source voltage over a resistor falls with temperature, and each output takes a fixed mix of both (half the core current and three quarters of the second branch), which is flat within ±1% from -40 to 105 °C. The resistor corner remains (±14%).
+- `pfet_01v8` needs about 1.3 V of gate-source voltage at 10 µA with W/L = 4, which does not fit 1.62 V. Every bias mirror uses `pfet_01v8_lvt`.
+- Output mirrors built from fingers of another width (5.25 against 8 µm) gave 3% error when cold. Every mirror now uses identical 8 µm fingers. With L = 2 the output moved 4.2% over the supply range, and L = 4 brings it to 3.0%.
+- The start-up sense device lost to its pull-up at ff, -40 °C and left 78 nA in the start-up branch while running. A low-Vt sense cut the injection too early and slow-corner start-up took 5.5 to 6 µs. An `nfet_01v8` sense of w = 4 with one l = 20 pull-up gives 0.6 to 0.9 µs and leaves the branch at 5 pA or less.
+- A `pfet_01v8` with l = 40 did not load, because the kit's models stop at l = 20.
+- A single large inverter per DAC driver put 52 µm of gate on the flip-flop outputs, which gave 300 to 410 ps edges on q and up to 19 ps of rise and fall mismatch at the driver. Each driver is now three tapered inverters, and the flip-flop sees about 3 µm of gate per driver.
+- With the start-up injector disabled, the bias core of the fast corner (ff, 105 °C) still starts within the run from leakage, so the planted fault is caught at tt and slow only (at fast only the power-down release misses its limit).
