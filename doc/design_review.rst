@@ -25,7 +25,7 @@ The plan was reviewed before any circuit work by reading and hand calculation, w
    * - The loop-gain bench had no valid operating point
      - The integrators have no DC feedback. With the DAC static the summing nodes sit near 0.45 and 1.35 V, so both op-amps and all four common-mode loops rail and every stability row would be read at a dead bias point.
      - High
-     - The bench closes each integrator at DC with a 10 H inductor across its capacitor on the load side of the probe, holds the clock and so the DAC inputs static, and prints no figure unless every op-amp output is within 50 mV of VCM.
+     - The bench closes each integrator at DC with a 10 H inductor across its capacitor on the load side of the probe, holds the clock low and dout high (through 1 kΩ pull-ups on dout and the comparator's q, because a symmetric solve otherwise leaves the latches metastable), and prints no figure unless every op-amp output is within 50 mV of VCM.
      - Bench ``loop_gain``, whose post-processing checks the operating point of each setting before it prints that setting's eight figures (``tests/test_loopgain.py`` tests the check).
    * - A dead bias passes the start-up rows
      - If the start-up circuit never fires, VCM still settles from its passive divider and a current that stays at 0 A settles in 0 µs. A start-up branch that never turns off adds about 30% of bias current, which the power row does not notice.

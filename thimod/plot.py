@@ -31,7 +31,7 @@ def spectrum(run, output, settle=512, record=4096, vdd=None):
     axes.axvline(measure.BAND_HZ / 1e6, color="gray", linestyle="--", linewidth=0.8)
     axes.set_xlabel("Frequency (MHz)")
     axes.set_ylabel("Power (dBFS per bin)")
-    axes.set_title(f"{run.name}: SNDR {found.sndr_db:.1f} dB in 500 kHz, {record} clocks, Hann")
+    axes.set_title(f"{run.parent.name} at {run.name}: SNDR {found.sndr_db:.1f} dB in 500 kHz, {record} clocks, Hann")
     axes.grid(True, which="both", linewidth=0.3)
     axes.set_ylim(-140, 5)
     figure.tight_layout()

@@ -6,6 +6,7 @@ Each entry is a failure met while the design was built, with its cause and the f
 
 - The defined start set `.ic` on `xmod.dout`, and ngspice stopped with an `.ic` syntax error. A port of a subcircuit has no node of its own under the instance name, so the initial condition must name the net at the level above (`dout`, `doutb`). Fixed in `benches/modulator_harness.spice`.
 - Control-mode `meas` cannot read a `.param`, so `val=vdd/2` failed. The benches read the supply from `v(vdd)` at the start of the run and pass it as `$&half`.
+- The first `loop_gain` runs at tt, -40 and 27 °C printed nothing: op-amp 1's outputs sat 78 to 85 mV above VCM. The operating point had put the flip-flop and the comparator's SR latch on their metastable point (dout = doutb = 0.86 V), so every DAC driver pushed common-mode current into the summing nodes. `.nodeset` on every latch node did not help, because ngspice fell back to gmin stepping from zero. The bench now holds dout and the comparator's q high through 1 kΩ pull-ups, which carry no current in that state, and the outputs sit within 23 mV of VCM at every corner.
 
 ## Comparator and flip-flop
 
@@ -24,3 +25,15 @@ Each entry is a failure met while the design was built, with its cause and the f
 - A `pfet_01v8` with l = 40 did not load, because the kit's models stop at l = 20.
 - A single large inverter per DAC driver put 52 µm of gate on the flip-flop outputs, which gave 300 to 410 ps edges on q and up to 19 ps of rise and fall mismatch at the driver. Each driver is now three tapered inverters, and the flip-flop sees about 3 µm of gate per driver.
 - With the start-up injector disabled, the bias core of the fast corner (ff, 105 °C) still starts within the run from leakage, so the planted fault is caught at tt and slow only (at fast only the power-down release misses its limit).
+
+## Op-amp
+
+- The regular `pfet_01v8` has a threshold near 1 V, so the first-stage loads could not conduct at 1.62 V and the outputs railed. Every PMOS of the op-amp is low-Vt.
+- Mirrors whose fingers had other widths than the reference had other thresholds, which gave 42 mV of first-stage common-mode offset and 25% more second-stage current. Every mirror now shares the reference's finger width and sets its ratio by finger count.
+- A common-mode pair with one drain tied to a rail had unequal drain voltages and put the outputs 58 mV off VCM. A dummy diode (`xmc2e`) balances the pair.
+- A PMOS output common-mode pair had 0.1 V of tail headroom at ss, 1.62 V, -40 °C and left 101 mV of offset. An NMOS low-Vt pair now drives PMOS sources at the outputs.
+- Fixed output sinks larger than the common-mode source range let the outputs latch low in the loop-gain bench. The PMOS sources (45 µA at most) now exceed the 40 µA sinks.
+- With the compensation capacitor below 0.5 pF the first-stage common-mode loop had open-loop poles in the right half plane at slow with the inputs 50 mV low, and its phase read beyond 180°. The capacitor stays at 0.8 pF.
+- The output common-mode mirror at L = 0.5 carried too much current at ff, 105 °C from channel-length modulation (27 mV offset, 44 mV with mismatch). L = 1 brings it to 15 and 32 mV.
+- With an NMOS feedforward pair the low output swing ends where the pair leaves saturation: 0.46 to 0.55 V at the fast corner against the 0.25 V aimed for. The headroom rows still pass (`swing`, fast, -40 °C: 0.31 V), but the op-amp's gain is about 6 dB down at the lowest output of a full-scale input at ff, 105 °C.
+- Multi-finger devices stop plain ngspice with a model-bin error unless `ngbehavior=hsa` is set, as the sign-off tool does. Run decks by hand with a `.spiceinit` that sets it.
