@@ -32,19 +32,19 @@ xdac dout doutb x1p x1n x2p x2n vdd vss thimod_dac
 
 * Estimated wire loads
 cw_x1p x1p vss 15f $ summing node, Rin, Rd1 and C1 top plate ends
-cw_x1n x1n vss 15f
+cw_x1n x1n vss 15f $ mirror of x1p
 cw_y1p y1p vss 25f $ across the first integrator to R2
-cw_y1n y1n vss 25f
-cw_x2p x2p vss 15f
-cw_x2n x2n vss 15f
+cw_y1n y1n vss 25f $ mirror of y1p
+cw_x2p x2p vss 15f $ summing node, R2, Rd2 and C2 top plate ends
+cw_x2n x2n vss 15f $ mirror of x2p
 cw_y2p y2p vss 20f $ to the comparator
-cw_y2n y2n vss 20f
+cw_y2n y2n vss 20f $ mirror of y2p
 cw_clk clk_buf vss 10f $ one trunk to comparator and DFF
-cw_q cmp_q vss 3f
+cw_q cmp_q vss 3f $ comparator abuts the DFF
 cw_dout dout vss 10f $ DAC drivers and the output pin
-cw_doutb doutb vss 10f
+cw_doutb doutb vss 10f $ mirror of dout
 cw_vcm vcm vss 20f $ runs to both op-amps
-cw_ibias1 ibias1 vss 10f
-cw_ibias2 ibias2 vss 10f
+cw_ibias1 ibias1 vss 10f $ bias line to op-amp 1
+cw_ibias2 ibias2 vss 10f $ bias line to op-amp 2
 
 .ends thimod_modulator
