@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit work by reading and hand calculation, with a clocked model of the ideal loop. A second reading of the plan and the specification added the last two findings. The table keeps each finding with its failing case, its fix and the test or run that covers it now. A finding whose test does not exist yet says so.
+Before any circuit work the plan was searched for faults by hand calculation and with a clocked model of the ideal loop, and a second reading of the plan and the specification added the last two findings. No circuit was simulated for either. The table keeps each finding with its failing case, its fix and the test or run that covers it now. A finding whose test does not exist yet says so.
 
 .. list-table::
    :header-rows: 1
