@@ -17,7 +17,7 @@ def spectrum(run, output, settle=512, record=4096, vdd=None):
     """Hann-windowed output spectrum of a sine record, in dB below full scale."""
     run = Path(run)
     if vdd is None:
-        vdd = float(_value(run / "run.log", "vdd") or 1.8)
+        vdd = _supply(run / "run.sp")
     bits = measure.read_levels(run / "dout.txt", vdd, count=settle + record)[settle:]
     found = measure.sndr(bits)
     window = np.hanning(record)
@@ -40,13 +40,14 @@ def spectrum(run, output, settle=512, record=4096, vdd=None):
     print(f"wrote {output}: SNDR {found.sndr_db:.2f} dB")
 
 
-def _value(log, name):
-    if not log.is_file():
-        return None
-    for line in log.read_text(errors="replace").splitlines():
-        if line.startswith(".param") and f" {name}=" in f" {line[6:]}":
-            return line.split(f"{name}=")[1].split()[0]
-    return None
+def _supply(deck):
+    """The deck's supply, from the last `.param vdd=` line, as ngspice takes the last one."""
+    if not deck.is_file():
+        raise measure.BitstreamError(f"no deck at {deck} to read the supply from; give --vdd")
+    found = [line.split("vdd=")[1].split()[0] for line in deck.read_text(errors="replace").splitlines() if line.startswith(".param vdd=")]
+    if not found:
+        raise measure.BitstreamError(f"{deck} sets no vdd; give --vdd")
+    return float(found[-1])
 
 
 def main(argv=None):
@@ -59,7 +60,7 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
     try:
         spectrum(arguments.run, arguments.output, vdd=arguments.vdd)
-    except measure.BitstreamError as error:
+    except (measure.BitstreamError, ValueError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     return 0

@@ -7,6 +7,13 @@ Each entry is a failure met while the design was built, with its cause and the f
 - The defined start set `.ic` on `xmod.dout`, and ngspice stopped with an `.ic` syntax error. A port of a subcircuit has no node of its own under the instance name, so the initial condition must name the net at the level above (`dout`, `doutb`). Fixed in `benches/modulator_harness.spice`.
 - Control-mode `meas` cannot read a `.param`, so `val=vdd/2` failed. The benches read the supply from `v(vdd)` at the start of the run and pass it as `$&half`.
 - The first `loop_gain` runs at tt, -40 and 27 °C printed nothing: op-amp 1's outputs sat 78 to 85 mV above VCM. The operating point had put the flip-flop and the comparator's SR latch on their metastable point (dout = doutb = 0.86 V), so every DAC driver pushed common-mode current into the summing nodes. `.nodeset` on every latch node did not help, because ngspice fell back to gmin stepping from zero. The bench now holds dout and the comparator's q high through 1 kΩ pull-ups, which carry no current in that state, and the outputs sit within 23 mV of VCM at every corner.
+- The same circuits gave 59.0 to 66.2 dB at -3 dBFS and 66.7 dB at -1 dBFS before the defined start set every latch node, and 64.6 to 65.6 dB and 63.4 dB after it. A 4096-clock record keeps only 13 noise bins in band, so the figure moves by a few dB with the starting state. The rows pass either way, and the loop model is meant to show how far the short record lies from a 65,536-clock one.
+- The datasheet plot read the supply from a line that the run log does not hold and fell back to 1.8 V without saying so, which scales dBFS wrongly at the slow and fast corners. `thimod.plot` now reads the last `.param vdd=` of the run's deck and stops when there is none.
+
+## Whole modulator
+
+- A first draft of the op-amp, run in the whole modulator at tt, gave 31 dB SNDR at -3 dBFS with the third harmonic at -32 dBc and the fifth at -38 dBc. The final feedforward op-amp, with low-Vt loads and replica-set second-stage current, gives 64.7 dB at tt in the same bench.
+- The transistor carrier at the slow corner (15.6 to 16.0 MHz) sits 2.5 to 3 MHz above what an ideal clocked loop with the same RC spread gives (12.5 to 13.4 MHz), and within 4% of fs/6. The cause is not isolated yet. The loop model's carrier agreement row will compare the two once the model takes the measured op-amp poles and DAC edges.
 
 ## Comparator and flip-flop
 
