@@ -12,18 +12,14 @@ xrin_p vinp x1p vss sky130_fd_pr__res_high_po w=0.69 l=105.05 $ Rin 50k, c1 = 1/
 xrin_n vinn x1n vss sky130_fd_pr__res_high_po w=0.69 l=105.05 $ Rin 50k
 xc1_p x1p y1n sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47 $ C1 2.0 pF, top plate on the summing node
 xc1_n x1n y1p sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47 $ C1 2.0 pF
-xamp1 x1p x1n y1p_amp y1n_amp vcm ibias1 pd vdd vss thimod_opamp
-vprobe1p y1p_amp y1p 0
-vprobe1n y1n_amp y1n 0
+xamp1 x1p x1n y1p y1n vcm ibias1 pd vdd vss thimod_opamp
 
 * Second integrator
 xr2_p y1p x2p vss sky130_fd_pr__res_high_po w=0.69 l=66.83 $ R2 32k, c2 = 1/(R2 C2)
 xr2_n y1n x2n vss sky130_fd_pr__res_high_po w=0.69 l=66.83 $ R2 32k
 xc2_p x2p y2n sky130_fd_pr__cap_mim_m3_1 w=26.33 l=26.33 $ C2 1.4 pF, sized for headroom at the fast corner
 xc2_n x2n y2p sky130_fd_pr__cap_mim_m3_1 w=26.33 l=26.33 $ C2 1.4 pF
-xamp2 x2p x2n y2p_amp y2n_amp vcm ibias2 pd vdd vss thimod_opamp
-vprobe2p y2p_amp y2p 0
-vprobe2n y2n_amp y2n 0
+xamp2 x2p x2n y2p y2n vcm ibias2 pd vdd vss thimod_opamp
 
 * Quantizer, delay and DAC
 xcmp y2p y2n clk_buf cmp_q cmp_qb vdd vss thimod_comparator

@@ -47,10 +47,9 @@ xrs1b stage1_p sense1 vss sky130_fd_pr__res_high_po w=0.35 l=500 $ matched to xr
 xcs1a stage1_n sense1 sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ 50 fF, zero at 6 MHz
 xcs1b stage1_p sense1 sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ matched to xcs1a
 xmc1a vdd sense1 tail_c1 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ low Vt, weak inversion, tail keeps 0.1 V at ss, 1.62 V, -40 C
-xmc1b cmfb1_out replica tail_c1 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matched to xmc1a
+xmc1b cmfb1_gate replica tail_c1 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matched to xmc1a
 xmtailc1 tail_c1 ibias vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ 20 uA, 2 reference units
-xmc1d cmfb1_out cmfb1_out vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3.6 l=0.75 nf=2 ad=0.522 as=1.044 pd=4.18 ps=8.36 $ 2 fingers of a load, a low mirror ratio keeps the cmfb1 pole high
-vcmfb1 cmfb1_out cmfb1_gate 0
+xmc1d cmfb1_gate cmfb1_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3.6 l=0.75 nf=2 ad=0.522 as=1.044 pd=4.18 ps=8.36 $ 2 fingers of a load, a low mirror ratio keeps the cmfb1 pole high
 
 * output common-mode feedback
 * Matched: xmc2a xmc2b, common-centroid ABBA with dummies, and xrs2a xrs2b, xcs2a xcs2b side by side
@@ -59,11 +58,10 @@ xrs2b outn sense2 vss sky130_fd_pr__res_high_po w=0.35 l=200 $ matched to xrs2a
 xcs2a outp sense2 sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ 50 fF, small because it loads the output
 xcs2b outn sense2 sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ matched to xcs2a
 xmc2a cmfb2_dummy sense2 tail_c2 vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ low Vt for the 0.81 V gate level at 1.62 V, moderate inversion for gain
-xmc2b cmfb2_out vcm tail_c2 vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ matched to xmc2a
+xmc2b cmfb2_gate vcm tail_c2 vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ matched to xmc2a
 xmtailc2 tail_c2 ibias vss vss sky130_fd_pr__nfet_01v8 w=15 l=1 nf=3 ad=2.9 as=2.9 pd=21.16 ps=21.16 $ 30 uA, 3 reference units
-xmc2d cmfb2_out cmfb2_out vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=1 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16 $ 2 fingers of xm11a
+xmc2d cmfb2_gate cmfb2_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=1 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16 $ 2 fingers of xm11a
 xmc2e cmfb2_dummy cmfb2_dummy vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=1 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16 $ copy of xmc2d, balances the pair drain voltages
-vcmfb2 cmfb2_out cmfb2_gate 0
 
 * power-down clamps
 * Every bias gate goes to its off rail and the outputs go to vss while pd is high.
