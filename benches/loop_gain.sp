@@ -8,6 +8,11 @@ Thimod integrator and common-mode loop gains
 .include ../cells/thimod_clkbuf.spice
 .include ../cells/thimod_modulator.spice
 
+* The loops are broken in copies of the op-amp and top-level netlists that python3 -m thimod.loopgain
+* writes into the run folder. Each op-amp output then reaches its integrator through a net y1p_amp
+* (y1n_amp, y2p_amp, y2n_amp), and each common-mode loop reaches the gates it drives through a net
+* cmfb1_load (cmfb2_load). The same cut works on the extracted op-amp, whose labelled nets keep these names.
+
 * Clock held low, so the DFF and the DAC inputs stay static
 .param vdd=1.8
 .param period=10n
@@ -18,7 +23,17 @@ Thimod integrator and common-mode loop gains
 rhold_dout dout vdd 1k
 rhold_decision xmod.cmp_q vdd 1k
 
-* DC paths across the integrating capacitors, inside the loop probes
+* Loop probes
+vprobe1p xmod.y1p_amp xmod.y1p 0
+vprobe1n xmod.y1n_amp xmod.y1n 0
+vprobe2p xmod.y2p_amp xmod.y2p 0
+vprobe2n xmod.y2n_amp xmod.y2n 0
+vprobe_amp1_cmfb1 xmod.xamp1.cmfb1_gate xmod.xamp1.cmfb1_load 0
+vprobe_amp1_cmfb2 xmod.xamp1.cmfb2_gate xmod.xamp1.cmfb2_load 0
+vprobe_amp2_cmfb1 xmod.xamp2.cmfb1_gate xmod.xamp2.cmfb1_load 0
+vprobe_amp2_cmfb2 xmod.xamp2.cmfb2_gate xmod.xamp2.cmfb2_load 0
+
+* DC paths across the integrating capacitors, on the load side of the probes
 * The sources in series with the first integrator's inductors set op-amp 1's input common mode.
 lpath1p xmod.y1n path1p 10
 vshift1p xmod.x1p path1p 0
@@ -32,178 +47,59 @@ iinject1p 0 xmod.y1p dc 0 ac 0
 iinject1n 0 xmod.y1n dc 0 ac 0
 iinject2p 0 xmod.y2p dc 0 ac 0
 iinject2n 0 xmod.y2n dc 0 ac 0
-
-* Current injection on the gate side of each common-mode loop break
-iinject_amp1_cmfb1 0 xmod.xamp1.cmfb1_gate dc 0 ac 0
-iinject_amp1_cmfb2 0 xmod.xamp1.cmfb2_gate dc 0 ac 0
-iinject_amp2_cmfb1 0 xmod.xamp2.cmfb1_gate dc 0 ac 0
-iinject_amp2_cmfb2 0 xmod.xamp2.cmfb2_gate dc 0 ac 0
+iinject_amp1_cmfb1 0 xmod.xamp1.cmfb1_load dc 0 ac 0
+iinject_amp1_cmfb2 0 xmod.xamp1.cmfb2_load dc 0 ac 0
+iinject_amp2_cmfb1 0 xmod.xamp2.cmfb1_load dc 0 ac 0
+iinject_amp2_cmfb2 0 xmod.xamp2.cmfb2_load dc 0 ac 0
 
 .control
 set num_threads=1
 
-* nominal input common mode
-alter vshift1p dc=0
-alter vshift1n dc=0
-op
-wrdata nominal_op.txt v(xmod.y1p) v(xmod.y1n) v(xmod.y2p) v(xmod.y2n) v(xmod.vcm)
+* op-amp 1's input common mode: at VCM, 50 mV below, 50 mV above
+let shifts = vector(3) * 0
+let shifts[1] = -0.05
+let shifts[2] = 0.05
+let index = 0
+foreach setting nominal low_cm high_cm
+  let shift = shifts[index]
+  let index = index + 1
+  alter vshift1p dc=$&shift
+  alter vshift1n dc=$&shift
+  op
+  wrdata {$setting}_op.txt v(xmod.y1p) v(xmod.y1n) v(xmod.y2p) v(xmod.y2n) v(xmod.vcm)
 
-* integrator 1, differential
-alter @v.xmod.vprobe1p[acmag]=1
-alter @v.xmod.vprobe1n[acmag]=1
-alter @v.xmod.vprobe1n[acphase]=180
-ac dec 40 1meg 10g
-wrdata nominal_int1_v.txt v(xmod.y1p_amp) v(xmod.y1n_amp) v(xmod.y1p) v(xmod.y1n)
-alter @v.xmod.vprobe1p[acmag]=0
-alter @v.xmod.vprobe1n[acmag]=0
-alter @iinject1p[acmag]=1
-alter @iinject1n[acmag]=1
-alter @iinject1n[acphase]=180
-ac dec 40 1meg 10g
-wrdata nominal_int1_i.txt i(v.xmod.vprobe1p) i(v.xmod.vprobe1n)
-alter @iinject1p[acmag]=0
-alter @iinject1n[acmag]=0
+  * integrator loops, driven in antiphase on both sides
+  foreach stage 1 2
+    alter @vprobe{$stage}p[acmag]=1
+    alter @vprobe{$stage}n[acmag]=1
+    alter @vprobe{$stage}n[acphase]=180
+    ac dec 40 1meg 10g
+    wrdata {$setting}_int{$stage}_v.txt v(xmod.y{$stage}p_amp) v(xmod.y{$stage}n_amp) v(xmod.y{$stage}p) v(xmod.y{$stage}n)
+    alter @vprobe{$stage}p[acmag]=0
+    alter @vprobe{$stage}n[acmag]=0
+    alter @iinject{$stage}p[acmag]=1
+    alter @iinject{$stage}n[acmag]=1
+    alter @iinject{$stage}n[acphase]=180
+    ac dec 40 1meg 10g
+    wrdata {$setting}_int{$stage}_i.txt i(vprobe{$stage}p) i(vprobe{$stage}n)
+    alter @iinject{$stage}p[acmag]=0
+    alter @iinject{$stage}n[acmag]=0
+  end
 
-* integrator 2, differential
-alter @v.xmod.vprobe2p[acmag]=1
-alter @v.xmod.vprobe2n[acmag]=1
-alter @v.xmod.vprobe2n[acphase]=180
-ac dec 40 1meg 10g
-wrdata nominal_int2_v.txt v(xmod.y2p_amp) v(xmod.y2n_amp) v(xmod.y2p) v(xmod.y2n)
-alter @v.xmod.vprobe2p[acmag]=0
-alter @v.xmod.vprobe2n[acmag]=0
-alter @iinject2p[acmag]=1
-alter @iinject2n[acmag]=1
-alter @iinject2n[acphase]=180
-ac dec 40 1meg 10g
-wrdata nominal_int2_i.txt i(v.xmod.vprobe2p) i(v.xmod.vprobe2n)
-alter @iinject2p[acmag]=0
-alter @iinject2n[acmag]=0
-
-* integrator 1, common-mode loop 1
-alter @v.xmod.xamp1.vcmfb1[acmag]=1
-ac dec 40 1meg 10g
-wrdata nominal_int1_cmfb1_v.txt v(xmod.xamp1.cmfb1_out) v(xmod.xamp1.cmfb1_gate)
-alter @v.xmod.xamp1.vcmfb1[acmag]=0
-alter @iinject_amp1_cmfb1[acmag]=1
-ac dec 40 1meg 10g
-wrdata nominal_int1_cmfb1_i.txt i(v.xmod.xamp1.vcmfb1)
-alter @iinject_amp1_cmfb1[acmag]=0
-
-* integrator 1, common-mode loop 2
-alter @v.xmod.xamp1.vcmfb2[acmag]=1
-ac dec 40 1meg 10g
-wrdata nominal_int1_cmfb2_v.txt v(xmod.xamp1.cmfb2_out) v(xmod.xamp1.cmfb2_gate)
-alter @v.xmod.xamp1.vcmfb2[acmag]=0
-alter @iinject_amp1_cmfb2[acmag]=1
-ac dec 40 1meg 10g
-wrdata nominal_int1_cmfb2_i.txt i(v.xmod.xamp1.vcmfb2)
-alter @iinject_amp1_cmfb2[acmag]=0
-
-* integrator 2, common-mode loop 1
-alter @v.xmod.xamp2.vcmfb1[acmag]=1
-ac dec 40 1meg 10g
-wrdata nominal_int2_cmfb1_v.txt v(xmod.xamp2.cmfb1_out) v(xmod.xamp2.cmfb1_gate)
-alter @v.xmod.xamp2.vcmfb1[acmag]=0
-alter @iinject_amp2_cmfb1[acmag]=1
-ac dec 40 1meg 10g
-wrdata nominal_int2_cmfb1_i.txt i(v.xmod.xamp2.vcmfb1)
-alter @iinject_amp2_cmfb1[acmag]=0
-
-* integrator 2, common-mode loop 2
-alter @v.xmod.xamp2.vcmfb2[acmag]=1
-ac dec 40 1meg 10g
-wrdata nominal_int2_cmfb2_v.txt v(xmod.xamp2.cmfb2_out) v(xmod.xamp2.cmfb2_gate)
-alter @v.xmod.xamp2.vcmfb2[acmag]=0
-alter @iinject_amp2_cmfb2[acmag]=1
-ac dec 40 1meg 10g
-wrdata nominal_int2_cmfb2_i.txt i(v.xmod.xamp2.vcmfb2)
-alter @iinject_amp2_cmfb2[acmag]=0
-
-* op-amp 1 inputs 0.05 V below VCM
-alter vshift1p dc=-0.05
-alter vshift1n dc=-0.05
-op
-wrdata low_cm_op.txt v(xmod.y1p) v(xmod.y1n) v(xmod.y2p) v(xmod.y2n) v(xmod.vcm)
-
-* integrator 1, differential
-alter @v.xmod.vprobe1p[acmag]=1
-alter @v.xmod.vprobe1n[acmag]=1
-alter @v.xmod.vprobe1n[acphase]=180
-ac dec 40 1meg 10g
-wrdata low_cm_int1_v.txt v(xmod.y1p_amp) v(xmod.y1n_amp) v(xmod.y1p) v(xmod.y1n)
-alter @v.xmod.vprobe1p[acmag]=0
-alter @v.xmod.vprobe1n[acmag]=0
-alter @iinject1p[acmag]=1
-alter @iinject1n[acmag]=1
-alter @iinject1n[acphase]=180
-ac dec 40 1meg 10g
-wrdata low_cm_int1_i.txt i(v.xmod.vprobe1p) i(v.xmod.vprobe1n)
-alter @iinject1p[acmag]=0
-alter @iinject1n[acmag]=0
-
-* integrator 1, common-mode loop 1
-alter @v.xmod.xamp1.vcmfb1[acmag]=1
-ac dec 40 1meg 10g
-wrdata low_cm_int1_cmfb1_v.txt v(xmod.xamp1.cmfb1_out) v(xmod.xamp1.cmfb1_gate)
-alter @v.xmod.xamp1.vcmfb1[acmag]=0
-alter @iinject_amp1_cmfb1[acmag]=1
-ac dec 40 1meg 10g
-wrdata low_cm_int1_cmfb1_i.txt i(v.xmod.xamp1.vcmfb1)
-alter @iinject_amp1_cmfb1[acmag]=0
-
-* integrator 1, common-mode loop 2
-alter @v.xmod.xamp1.vcmfb2[acmag]=1
-ac dec 40 1meg 10g
-wrdata low_cm_int1_cmfb2_v.txt v(xmod.xamp1.cmfb2_out) v(xmod.xamp1.cmfb2_gate)
-alter @v.xmod.xamp1.vcmfb2[acmag]=0
-alter @iinject_amp1_cmfb2[acmag]=1
-ac dec 40 1meg 10g
-wrdata low_cm_int1_cmfb2_i.txt i(v.xmod.xamp1.vcmfb2)
-alter @iinject_amp1_cmfb2[acmag]=0
-
-* op-amp 1 inputs 0.05 V above VCM
-alter vshift1p dc=0.05
-alter vshift1n dc=0.05
-op
-wrdata high_cm_op.txt v(xmod.y1p) v(xmod.y1n) v(xmod.y2p) v(xmod.y2n) v(xmod.vcm)
-
-* integrator 1, differential
-alter @v.xmod.vprobe1p[acmag]=1
-alter @v.xmod.vprobe1n[acmag]=1
-alter @v.xmod.vprobe1n[acphase]=180
-ac dec 40 1meg 10g
-wrdata high_cm_int1_v.txt v(xmod.y1p_amp) v(xmod.y1n_amp) v(xmod.y1p) v(xmod.y1n)
-alter @v.xmod.vprobe1p[acmag]=0
-alter @v.xmod.vprobe1n[acmag]=0
-alter @iinject1p[acmag]=1
-alter @iinject1n[acmag]=1
-alter @iinject1n[acphase]=180
-ac dec 40 1meg 10g
-wrdata high_cm_int1_i.txt i(v.xmod.vprobe1p) i(v.xmod.vprobe1n)
-alter @iinject1p[acmag]=0
-alter @iinject1n[acmag]=0
-
-* integrator 1, common-mode loop 1
-alter @v.xmod.xamp1.vcmfb1[acmag]=1
-ac dec 40 1meg 10g
-wrdata high_cm_int1_cmfb1_v.txt v(xmod.xamp1.cmfb1_out) v(xmod.xamp1.cmfb1_gate)
-alter @v.xmod.xamp1.vcmfb1[acmag]=0
-alter @iinject_amp1_cmfb1[acmag]=1
-ac dec 40 1meg 10g
-wrdata high_cm_int1_cmfb1_i.txt i(v.xmod.xamp1.vcmfb1)
-alter @iinject_amp1_cmfb1[acmag]=0
-
-* integrator 1, common-mode loop 2
-alter @v.xmod.xamp1.vcmfb2[acmag]=1
-ac dec 40 1meg 10g
-wrdata high_cm_int1_cmfb2_v.txt v(xmod.xamp1.cmfb2_out) v(xmod.xamp1.cmfb2_gate)
-alter @v.xmod.xamp1.vcmfb2[acmag]=0
-alter @iinject_amp1_cmfb2[acmag]=1
-ac dec 40 1meg 10g
-wrdata high_cm_int1_cmfb2_i.txt i(v.xmod.xamp1.vcmfb2)
-alter @iinject_amp1_cmfb2[acmag]=0
-
+  * common-mode loops of both op-amps
+  foreach amp 1 2
+    foreach loop cmfb1 cmfb2
+      alter @vprobe_amp{$amp}_{$loop}[acmag]=1
+      ac dec 40 1meg 10g
+      wrdata {$setting}_int{$amp}_{$loop}_v.txt v(xmod.xamp{$amp}.{$loop}_gate) v(xmod.xamp{$amp}.{$loop}_load)
+      alter @vprobe_amp{$amp}_{$loop}[acmag]=0
+      alter @iinject_amp{$amp}_{$loop}[acmag]=1
+      ac dec 40 1meg 10g
+      wrdata {$setting}_int{$amp}_{$loop}_i.txt i(vprobe_amp{$amp}_{$loop})
+      alter @iinject_amp{$amp}_{$loop}[acmag]=0
+    end
+  end
+end
 
 * report analysis time
 rusage time

@@ -37,9 +37,9 @@ xrelease pd_release vdd_release 0 vcm_release i1_release i2_release startup_case
 
 .control
 set num_threads=1
-save v(vdd_slow) i(v.xslow.vibias1) i(v.xslow.vibias2) v(vcm_slow) i(v.xslow.xbias.vstartup)
-save i(v.xfast.vibias1) i(v.xfast.vibias2) v(vcm_fast) i(v.xfast.xbias.vstartup)
-save i(v.xrelease.vibias1) i(v.xrelease.vibias2) v(vcm_release) i(v.xrelease.xbias.vstartup)
+save v(vdd_slow) i(v.xslow.vibias1) i(v.xslow.vibias2) v(vcm_slow) @m.xslow.xbias.xmsui.msky130_fd_pr__nfet_01v8[id]
+save i(v.xfast.vibias1) i(v.xfast.vibias2) v(vcm_fast) @m.xfast.xbias.xmsui.msky130_fd_pr__nfet_01v8[id]
+save i(v.xrelease.vibias1) i(v.xrelease.vibias2) v(vcm_release) @m.xrelease.xbias.xmsui.msky130_fd_pr__nfet_01v8[id]
 tran 50n 130u 0 50n uic
 
 let vdd_end = v(vdd_slow)[length(time) - 1]
@@ -64,7 +64,8 @@ foreach case slow fast release
   let i1_end = i1[last]
   let i2_end = i2[last]
   let vc_end = vc[last]
-  let istart_end = abs(i(v.x{$case}.xbias.vstartup)[last])
+  let istart = @m.x{$case}.xbias.xmsui.msky130_fd_pr__nfet_01v8[id]
+  let istart_end = abs(istart[last])
   echo "case $case: ibias1 $&i1_end A, ibias2 $&i2_end A, vcm $&vc_end V, start-up branch $&istart_end A"
 
   * accept only a live bias with the start-up branch off

@@ -128,3 +128,63 @@ def test_main_prints_figures(tmp_path, capsys):
     assert loopgain.main(["low_cm:int1,int1_cmfb1", "--folder", str(tmp_path)]) == 0
     printed = capsys.readouterr().out
     assert "int1_low_cm_ugf_mhz = " in printed and "int1_cmfb1_low_cm_pm_deg = " in printed
+
+
+OPAMP_NETLIST = """* cells
+.subckt thimod_opamp inp inn outp outn vcm ibias pd vdd vss
+xm3a stage1_n cmfb1_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=9 l=0.75 nf=5
+xm3b stage1_p cmfb1_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=9 l=0.75 nf=5
+xmc1d cmfb1_gate cmfb1_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3.6 l=0.75 nf=2
+xmsw_cmfb1 cmfb1_gate pdb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1
+X7 vdd cmfb2_gate outp vdd
++ sky130_fd_pr__pfet_01v8_lvt w=6 l=1
+X8 outn cmfb2_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=1
+X9 cmfb2_gate cmfb2_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=1
+C1 cmfb2_gate vss 1.5f
+.ends
+"""
+
+TOP_NETLIST = """.subckt thimod_modulator vinp vinn clk pd dout doutb vdd vss
+xamp1 x1p x1n y1p y1n vcm ibias1 pd vdd vss thimod_opamp
+xr2_p y1p x2p vss sky130_fd_pr__res_high_po w=0.69 l=66.83
+xamp2 x2p x2n y2p y2n vcm ibias2 pd vdd vss thimod_opamp
+.ends thimod_modulator
+"""
+
+
+def test_common_mode_cut_moves_only_the_driven_gates():
+    print("cutting both common-mode loops of a schematic and an extracted-style netlist")
+    cut = loopgain.cut_common_mode_loops(OPAMP_NETLIST)
+    assert "xm3a stage1_n cmfb1_load vdd vdd" in cut and "xm3b stage1_p cmfb1_load vdd vdd" in cut
+    assert "xmc1d cmfb1_gate cmfb1_gate vdd vdd" in cut
+    assert "xmsw_cmfb1 cmfb1_gate pdb" in cut
+    assert "X7 vdd cmfb2_load outp vdd sky130_fd_pr__pfet_01v8_lvt" in cut and "X8 outn cmfb2_load vdd" in cut
+    assert "X9 cmfb2_gate cmfb2_gate" in cut and "C1 cmfb2_gate vss 1.5f" in cut
+
+
+def test_common_mode_cut_refuses_an_unlabelled_net():
+    with pytest.raises(loopgain.LoopError, match="cmfb2_gate drives 0 gates"):
+        loopgain.cut_common_mode_loops(OPAMP_NETLIST.replace("cmfb2_gate", "net17"))
+    with pytest.raises(loopgain.LoopError, match="no subcircuit thimod_opamp"):
+        loopgain.cut_common_mode_loops(TOP_NETLIST)
+
+
+def test_integrator_cut_renames_the_outputs():
+    print("cutting the integrator loops of the top level")
+    cut = loopgain.cut_integrator_loops(TOP_NETLIST)
+    assert "xamp1 x1p x1n y1p_amp y1n_amp vcm" in cut and "xamp2 x2p x2n y2p_amp y2n_amp vcm" in cut
+    assert "xr2_p y1p x2p" in cut
+    with pytest.raises(loopgain.LoopError, match="not y1p, y1n, y2p and y2n"):
+        loopgain.cut_integrator_loops(TOP_NETLIST.replace("x2p x2n y2p y2n", "x2p x2n y3p y3n"))
+
+
+def test_bench_deck_takes_the_run_netlists(tmp_path):
+    deck = tmp_path / "benches" / "probe.sp"
+    deck.parent.mkdir()
+    (deck.parent / "harness.spice").write_text("* harness\n")
+    deck.write_text("Probe deck\n.lib /kit/models.lib tt\n.include ../cells/thimod_opamp.spice\n.include ../cells/thimod_modulator.spice\n.include harness.spice\n.end\n")
+    written = loopgain.bench_deck(deck, "/run/header.spice", "cells/thimod_modulator.spice").splitlines()
+    assert written[0] == "Probe deck"
+    assert written[1:5] == [".include /run/header.spice", ".include cells_cut.spice", ".include top_cut.spice", f".include {(deck.parent / 'harness.spice').resolve()}"]
+    with pytest.raises(loopgain.LoopError, match="no bench deck"):
+        loopgain.bench_deck(tmp_path / "absent.sp", "/run/header.spice", "cells/thimod_modulator.spice")

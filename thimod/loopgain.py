@@ -9,10 +9,18 @@ source (voltage injection), a second drives a current into its load side
 where i is the AC current through the source from a to b (Tian et al., "Striving
 for small-signal stability", IEEE Circuits and Devices Magazine, 2001). A
 differential loop is driven in antiphase on both sides and read as differences.
+
+The breaks live in the bench, in copies of the netlists written into the run
+folder: each op-amp output reaches its integrator through a net NAME_amp, and
+each common-mode loop reaches the gates that it drives through a net
+cmfbN_load. The cut is found by connectivity, so it works on the extracted
+op-amp as long as its layout labels cmfb1_gate and cmfb2_gate.
 """
 
 import argparse
 import os
+import re
+import subprocess
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -20,6 +28,11 @@ from pathlib import Path
 import numpy as np
 
 OP_TOLERANCE_V = 0.05
+OPAMP = "thimod_opamp"
+TOP = "thimod_modulator"
+COMMON_MODE_NETS = ("cmfb1_gate", "cmfb2_gate")
+MOSFET_MODEL = re.compile(r"sky130_fd_pr__[np]fet_")
+SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n"
 
 
 class LoopError(ValueError):
@@ -100,6 +113,108 @@ def check_operating_point(path):
     return worst
 
 
+def logical_lines(text):
+    """Netlist lines with '+' continuations joined."""
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line)
+    return lines
+
+
+def subcircuit_span(lines, name):
+    """Index of the .subckt line of NAME and of its .ends."""
+    start = next((index for index, line in enumerate(lines) if line.split()[:2] == [".subckt", name] or line.lower().split()[:2] == [".subckt", name]), None)
+    if start is None:
+        raise LoopError(f"the netlist holds no subcircuit {name}")
+    end = next((index for index in range(start + 1, len(lines)) if lines[index].lower().startswith(".ends")), None)
+    if end is None:
+        raise LoopError(f"subcircuit {name} has no .ends")
+    return start, end
+
+
+def cut_common_mode_loops(text):
+    """Move every gate that cmfbN_gate drives, other than its own diode's, to a new net cmfbN_load."""
+    lines = logical_lines(text)
+    start, end = subcircuit_span(lines, OPAMP)
+    moved = {net: 0 for net in COMMON_MODE_NETS}
+    for index in range(start + 1, end):
+        tokens = lines[index].split()
+        if len(tokens) < 6 or tokens[0][0].lower() != "x" or not MOSFET_MODEL.match(tokens[5]):
+            continue
+        drain, gate, source = tokens[1:4]
+        if gate in moved and gate not in (drain, source):
+            tokens[2] = gate.replace("_gate", "_load")
+            moved[gate] += 1
+            lines[index] = " ".join(tokens)
+    for net, count in moved.items():
+        if count < 2:
+            raise LoopError(f"{net} drives {count} gates besides its diode in {OPAMP}, so its loop cannot be cut there (is the net labelled?)")
+    return "\n".join(lines) + "\n"
+
+
+def cut_integrator_loops(text):
+    """Give each op-amp output of the top level a net of its own, NAME_amp."""
+    lines = logical_lines(text)
+    start, end = subcircuit_span(lines, TOP)
+    outputs = []
+    for index in range(start + 1, end):
+        tokens = lines[index].split()
+        if tokens and tokens[0][0].lower() == "x" and tokens[-1] == OPAMP:
+            if len(tokens) != 11:
+                raise LoopError(f"{tokens[0]} has {len(tokens) - 2} connections, {OPAMP} has 9")
+            outputs += tokens[3:5]
+            tokens[3:5] = [f"{net}_amp" for net in tokens[3:5]]
+            lines[index] = " ".join(tokens)
+    if sorted(outputs) != ["y1n", "y1p", "y2n", "y2p"]:
+        raise LoopError(f"the op-amp outputs of {TOP} are {outputs}, not y1p, y1n, y2p and y2n")
+    return "\n".join(lines) + "\n"
+
+
+def bench_deck(deck, header, top):
+    """The bench deck with its models and cells replaced by the run's header and the cut netlists."""
+    deck = Path(deck)
+    if not deck.is_file():
+        raise LoopError(f"no bench deck at {deck}")
+    lines = deck.read_text().splitlines()
+    written = [lines[0]]
+    for line in lines[1:]:
+        words = line.split()
+        if words[:1] == [".lib"]:
+            written.append(f".include {header}")
+        elif words[:1] == [".include"] and Path(words[1]).parent.name == "cells":
+            if Path(words[1]).name == Path(top).name:
+                written.append(".include cells_cut.spice")
+                written.append(".include top_cut.spice")
+        elif words[:1] == [".include"]:
+            written.append(f".include {(deck.parent / words[1]).resolve()}")
+        else:
+            written.append(line)
+    return "\n".join(written) + "\n"
+
+
+def simulate(folder, deck, netlist, header, top):
+    """Write the cut netlists and the deck into the run folder, and run ngspice there."""
+    for path, what in ((netlist, "cell netlist"), (header, "model header"), (top, "top level")):
+        if not path or not Path(path).is_file():
+            raise LoopError(f"no {what} at {path!s:.200}")
+    (folder / "cells_cut.spice").write_text(cut_common_mode_loops(Path(netlist).read_text()))
+    (folder / "top_cut.spice").write_text(cut_integrator_loops(Path(top).read_text()))
+    (folder / "loop_gain.sp").write_text(bench_deck(deck, Path(header).resolve(), top))
+    (folder / ".spiceinit").write_text(SPICEINIT)
+    print("running the loop-gain deck (three operating points, 36 AC sweeps)", flush=True)
+    done = subprocess.run(["ngspice", "-b", "-o", "loop_gain.log", "loop_gain.sp"], cwd=folder)
+    log = (folder / "loop_gain.log").read_text(errors="replace") if (folder / "loop_gain.log").is_file() else ""
+    errors = [line for line in log.splitlines() if line.lower().startswith(("error", "fatal")) or "no such" in line.lower()]
+    if done.returncode != 0 or errors:
+        raise LoopError(f"ngspice failed on the loop-gain deck (exit {done.returncode}): {'; '.join(errors[:3])}")
+    times = [line for line in log.splitlines() if "analysis time" in line.lower()]
+    if times:
+        print(times[-1].strip())
+
+
 def measure(folder, setting, loop):
     differential = "cmfb" not in loop
     _, voltages = read_complex(folder / f"{setting}_{loop}_v.txt", 4 if differential else 2)
@@ -115,11 +230,17 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m thimod.loopgain")
     parser.add_argument("settings", nargs="+", help="SETTING:LOOP,LOOP,... where SETTING nominal prints plain names")
     parser.add_argument("--folder", default=None, help="run folder (default $SIGNOFF_DIR)")
+    parser.add_argument("--simulate", metavar="DECK", help="cut the loops and run this deck in the run folder first")
+    parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"), help="cell netlist (default $SIGNOFF_NETLIST)")
+    parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"), help="model header (default $SIGNOFF_HEADER)")
+    parser.add_argument("--top", default="cells/thimod_modulator.spice", help="top-level netlist")
     arguments = parser.parse_args(argv)
     folder = Path(arguments.folder or os.environ.get("SIGNOFF_DIR", ""))
     try:
         if not str(folder) or not folder.is_dir():
             raise LoopError(f"no run folder at {folder!s:.200}")
+        if arguments.simulate:
+            simulate(folder, arguments.simulate, arguments.netlist, arguments.header, arguments.top)
         for entry in arguments.settings:
             setting, _, loops = entry.partition(":")
             worst = check_operating_point(folder / f"{setting}_op.txt")
