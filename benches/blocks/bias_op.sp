@@ -27,7 +27,7 @@ let ibias2_ua = i(vibias2) * 1e6
 let vsup = v(vdd_bias)
 let vcm_error_mv = (v(vcm) - vsup / 2) * 1e3
 let power_uw = -i(vsupply_bias) * vsup * 1e6
-let startup_na = abs(i(v.xbias.vstartup)) * 1e9
+let startup_na = abs(@m.xbias.xmsui.msky130_fd_pr__nfet_01v8[id]) * 1e9
 echo "ibias1_ua = $&ibias1_ua"
 echo "ibias2_ua = $&ibias2_ua"
 echo "vcm_error_mv = $&vcm_error_mv"
