@@ -5,7 +5,7 @@ CONFIG := signoff/thimod.toml
 CORNER ?= tt
 RUNS := build/runs
 
-.PHONY: all test typical bench signoff lock clean
+.PHONY: all test typical bench signoff crossed lock clean
 
 all: test signoff
 
@@ -25,6 +25,10 @@ bench:
 # Every check at every corner
 signoff:
 	signoff run $(CONFIG)
+
+# Block benches at the crossed corners, recorded outside CI (about 10 minutes on 3 cores)
+crossed:
+	$(PYTHON) -m thimod.crossed --output doc/records/crossed_corners.csv
 
 # Copy the locked specification table
 lock:
