@@ -1,7 +1,7 @@
 Design review
 =============
 
-Before any circuit work the plan was searched for faults by hand calculation and with a clocked model of the ideal loop, and a second reading of the plan and the specification added the last two findings. No circuit was simulated for either. The table keeps each finding with its failing case, its fix and the test or run that covers it now. A finding whose test does not exist yet says so.
+Before any circuit work the plan was searched for faults by hand calculation and with a clocked model of the ideal loop, and a second reading of the plan and the specification added two more findings. No circuit was simulated for either. The first transistor cut was then reviewed from its sign-off run, its waveforms at tt, slow and fast, and short block and whole-modulator runs, which gave the last six findings. The table keeps each finding with its failing case, its fix and the test or run that covers it now. A finding whose test does not exist yet says so.
 
 .. list-table::
    :header-rows: 1
@@ -57,3 +57,23 @@ Before any circuit work the plan was searched for faults by hand calculation and
      - Medium
      - The decimator takes dout in its first flop on the falling clock edge, and its input is constrained with the least and greatest clock-to-dout delays measured on transistors.
      - Bench ``idle`` prints ``dout_rise_delay_ns`` and ``dout_fall_delay_ns`` at every corner and temperature. The decimator and its flow are not built yet and stand in the pending list.
+   * - Ideal elements sat inside product cells
+     - The op-amp held two 0 V sources that split each common-mode loop, the bias one in its start-up branch and the top level four at the op-amp outputs, all for the benches. Extraction leaves one net where each source was, so ``loop_gain`` stopped on a missing device and printed none of its figures, and with the sources kept the drawn op-amp could never pass LVS.
+     - High
+     - Every source left the cells. ``loop_gain`` is now a command bench (``python3 -m thimod.loopgain``) that writes cut copies of the run's netlists into its run folder: each op-amp output reaches its integrator through a net of its own, and each common-mode loop reaches the gates it drives through a net of its own. The cut is found by connectivity (gates on ``cmfb1_gate`` or ``cmfb2_gate`` other than the diode's), so it works on the extracted op-amp, whose layout labels both nets. The probes, DC paths and injections stay in ``benches/loop_gain.sp``. ``startup`` reads the start-up injector's drain current from the device itself.
+     - LVS of the drawn op-amp in ``signoff/opamp.toml``; the loop_gain rows on the extracted netlist; ``tests/test_loopgain.py`` (the cuts on schematic-style and extracted-style netlists, and an unlabelled net refused); the planted fault ``tests/faults/startup_disabled.patch``.
+   * - Power-down left the clocked blocks running
+     - With pd high and the clock running at tt the modulator drew 65.6 µW, because only the bias and the op-amps see pd, and the clock buffer, comparator, flip-flop and DAC kept switching.
+     - Medium
+     - Not fixed yet. The clock buffer is to take pd and stop the internal clock with dout at a defined level.
+     - Not covered yet. The ``power_down`` bench and its row stand in ``signoff/pending``.
+   * - Bad input gave figures
+     - A NaN sample in dout was read as a low bit, a supply of 0 V printed ``sndr_db`` and then crashed, and a supply that did not match the record printed a wrong ``signal_dbfs``. On a fresh machine ``make test`` stopped on a missing pytest.
+     - Medium
+     - Not fixed yet. The measurement scripts are to refuse non-finite samples and a supply that does not match the record's levels before printing anything.
+     - Not covered yet. The item ``bad_input`` stands in ``signoff/pending``.
+   * - Junction perimeters followed two conventions
+     - The kit's MOSFET models set permod = 1, so ``pd`` and ``ps`` include the gate edge. The DAC and bias devices gave ``pd`` smaller than one finger's width (1.16 for w = 20, nf = 4) and left out most of their drain sidewall capacitance.
+     - Low
+     - Every MOSFET in ``cells/`` gives ``ad``, ``as``, ``pd`` and ``ps`` from its width and finger count in the kit's convention.
+     - ``tests/test_cells.py`` reads every MOSFET line of ``cells/`` and fails on a missing junction parameter or a perimeter below one finger's width.
