@@ -256,9 +256,9 @@ def serpentine(drawing, x0, y_body, legs, height, width, pitch):
     return heads
 
 
-def centre_line(legs, height, width, pitch):
-    """Centre-line length of a serpentine body in nm."""
-    return legs * height + (legs - 1) * (pitch - width)
+def body_length(legs, height, width, pitch):
+    """Length of a serpentine body in nm, each bend counted one width short of its centre line as Magic reads it."""
+    return legs * height + (legs - 1) * (pitch - 2 * width)
 
 
 def main(path):
@@ -370,10 +370,10 @@ def main(path):
     last_via = x
     for low, high, length in plan:
         legs = 1
-        while centre_line(legs, leg_height, width, pitch) < length:
+        while body_length(legs, leg_height, width, pitch) < length:
             legs += 2
-        # shorten the legs so that the centre line comes out at the drawn length
-        height = (length - (legs - 1) * (pitch - width)) // legs // 5 * 5
+        # shorten the legs so that the body comes out at the drawn length
+        height = round((length - (legs - 1) * (pitch - 2 * width)) / legs / 5) * 5
         heads = serpentine(drawing, x, body_y, legs, height, width, pitch)
         (bx, _, b_top), (tx, t_bottom, _) = heads
         drawing.rect(MET1, bx - 175, low_track[low] - 200, bx + 175, b_top)
