@@ -1,11 +1,12 @@
 # Thimod build and sign-off
 
 PYTHON ?= python3
+LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 CONFIG := signoff/thimod.toml
 CORNER ?= tt
 RUNS := build/runs
 
-.PHONY: all test typical bench signoff lock clean
+.PHONY: all test typical bench signoff lock clean layout layout-plot
 
 all: test signoff
 
@@ -25,6 +26,16 @@ bench:
 # Every check at every corner
 signoff:
 	signoff run $(CONFIG)
+
+# Op-amp layout from its klayout.db script
+layout:
+	mkdir -p build
+	$(LAYOUT_PYTHON) layout/thimod_opamp.py build/thimod_opamp.gds
+
+# Picture of the op-amp layout
+layout-plot: layout
+	klayout -zz -r layout/plot_layout.py -rd gds=build/thimod_opamp.gds -rd png=doc/plots/opamp_layout.png \
+		-rd lyp=$(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp
 
 # Copy the locked specification table
 lock:
