@@ -33,8 +33,9 @@ LVTN = (125, 44)
 # Drawing grid in nm
 TRACK_PITCH = 800
 TRACK_WIDTH = 400
-COLUMN_PITCH = 1000
-COLUMN_WIDTH = 600
+COLUMN_PITCH = 1200
+COLUMN_WIDTH = 500
+ROW_MARGIN = 600
 RING_WIDTH = 410
 GATE_DROP = 500
 SD_WIDTH = 290
@@ -91,16 +92,27 @@ class Drawing:
     def to_column(self, net, y, x_end):
         """An M2 track from the net's M3 column to x_end."""
         x = self.columns[net]
-        self.rect(MET2, x - 300, y - TRACK_WIDTH // 2, x_end, y + TRACK_WIDTH // 2)
+        self.rect(MET2, min(x - 300, x_end), y - TRACK_WIDTH // 2, max(x + 300, x_end), y + TRACK_WIDTH // 2)
         self.square(VIA2, x, y, 200)
         self.touch(net, y)
 
-    def to_column_m4(self, net, y, x_start):
-        """An M4 wire from x_start to the net's M3 column."""
+    def to_column_m4(self, net, y, x_end):
+        """An M4 wire from the net's M3 column to x_end."""
         x = self.columns[net]
-        self.rect(MET4, x_start, y - 200, x + 300, y + 200)
+        self.rect(MET4, min(x - 300, x_end), y - 200, max(x + 300, x_end), y + 200)
         self.square(VIA3, x, y, 200)
         self.touch(net, y)
+
+    def to_column_over(self, net, y, x_start, x_edge):
+        """An M2 track from x_start to x_edge, then up to M4 and on to the net's M3 column.
+
+        Blocks left of the bus use this, so that their tracks never meet the row tracks on M2.
+        """
+        self.rect(MET2, x_start, y - TRACK_WIDTH // 2, x_edge + 250, y + TRACK_WIDTH // 2)
+        self.square(VIA2, x_edge, y, 200)
+        self.square(MET3, x_edge, y, 500)
+        self.square(VIA3, x_edge, y, 200)
+        self.to_column_m4(net, y, x_edge - 250)
 
     def draw_columns(self):
         for net, x in self.columns.items():
@@ -192,19 +204,20 @@ def draw_row(drawing, row, x0, y0):
     gate_nets = ordered(net for island in row.islands for net in island.tokens[1::2])
     tallest = max(island.width for island in row.islands)
 
-    gate_track = {net: y0 + RING_WIDTH + 800 + index * TRACK_PITCH for index, net in enumerate(gate_nets)}
-    diff_bottom = y0 + RING_WIDTH + 800 + (len(gate_nets) - 1) * TRACK_PITCH + 200 + 600 + GATE_DROP
-    first_sd = diff_bottom + tallest + 150 + 800
+    first_gate = y0 + RING_WIDTH + ROW_MARGIN + TRACK_WIDTH // 2
+    gate_track = {net: first_gate + index * TRACK_PITCH for index, net in enumerate(gate_nets)}
+    diff_bottom = first_gate + (len(gate_nets) - 1) * TRACK_PITCH + TRACK_WIDTH // 2 + 400 + GATE_DROP
+    first_sd = diff_bottom + tallest + 150 + 400 + TRACK_WIDTH // 2
     sd_track = {net: first_sd + index * TRACK_PITCH for index, net in enumerate(sd_nets)}
-    top = first_sd + (len(sd_nets) - 1) * TRACK_PITCH + 200 + 600 + RING_WIDTH
+    top = first_sd + (len(sd_nets) - 1) * TRACK_PITCH + TRACK_WIDTH // 2 + ROW_MARGIN + RING_WIDTH
 
-    x = x0 + RING_WIDTH + 1200 - row.islands[0].gap
+    x = x0 + RING_WIDTH + 1000 - row.islands[0].gap
     first = x + row.islands[0].gap
     for island in row.islands:
         x += island.gap
         x += draw_island(drawing, island, x, diff_bottom, sd_track, gate_track)
     last = x
-    right = last + 1200 + RING_WIDTH
+    right = last + 1000 + RING_WIDTH
 
     # implants and poly contact cut over the whole strip
     implant = NSDM if row.kind == "n" else PSDM
@@ -264,14 +277,15 @@ def body_length(legs, height, width, pitch):
 def main(path):
     drawing = Drawing("thimod_opamp")
 
-    # Bus columns, one M3 line per net
-    nets = ["vdd", "stage1_n", "stage1_p", "sense1", "outp", "outn", "sense2",
-            "inp", "inn", "tail1", "tail_ff", "ibias", "replica", "cmfb1_gate",
-            "cmfb2_gate", "cmfb2_dummy", "tail_c1", "tail_c2", "vcm", "pd", "pdb", "vss"]
-    bus_left = 30000
+    # Bus columns, one M3 line per net. Quiet nets sit between the signal nets,
+    # so that no output couples into an input or stage-one node of the same sign.
+    nets = ["vdd", "stage1_n", "ibias", "outp", "tail1", "inp", "vss", "inn", "tail_ff", "outn", "vcm",
+            "stage1_p", "pd", "sense1", "pdb", "sense2", "replica", "cmfb1_gate", "tail_c1", "cmfb2_gate",
+            "tail_c2", "cmfb2_dummy"]
+    bus_left = 50000
     for index, net in enumerate(nets):
         drawing.columns[net] = bus_left + index * COLUMN_PITCH
-    bus_right = bus_left + len(nets) * COLUMN_PITCH
+    bus_right = bus_left + (len(nets) - 1) * COLUMN_PITCH
 
     n = "n"
     p = "p"
@@ -338,89 +352,116 @@ def main(path):
     rows = [
         Row(n, [mirror_a, switch_bias, inverter_n]),
         Row(n, [mirror_b, switch_out]),
-        Row(n, [pair_c1, pair_c2]),
         Row(n, [dummy(5000, 750), pair_in, dummy(5000, 750, 270), pair_ff]),
         Row(p, [loads, switch_p1, switch_p2]),
         Row(p, [stage2_left, stage2_right]),
         Row(p, [sources, switch_p3]),
+        Row(n, [pair_c1, pair_c2]),
     ]
 
-    x_rows = bus_right + 2000
+    # Device rows right of the bus, bottom up
+    x_rows = bus_right + 1500
     y = 0
-    widest = 0
     for row in rows:
         right, top = draw_row(drawing, row, x_rows, y)
-        widest = max(widest, right)
         y = top + 2000
+    rows_top = top
 
-    # Sense resistors, matched pairs side by side
-    width = 350
-    pitch = 850
-    leg_height = 40000
-    res_bottom = y
-    body_y = res_bottom + RING_WIDTH + 800 + 3 * TRACK_PITCH + 800 + 2080
-    plan = [("stage1_n", "sense1", 500000), ("stage1_p", "sense1", 500000),
-            ("outp", "sense2", 200000), ("outn", "sense2", 200000)]
-    low_nets = ["stage1_n", "stage1_p", "outp", "outn"]
-    low_track = {net: res_bottom + RING_WIDTH + 800 + index * TRACK_PITCH for index, net in enumerate(low_nets)}
-    high_first = body_y + leg_height + 2080 + 800
-    high_track = {"sense1": high_first, "sense2": high_first + TRACK_PITCH}
-    x = x_rows + RING_WIDTH + 1500
-    res_left = x
-    last_via = x
-    for low, high, length in plan:
-        legs = 1
-        while body_length(legs, leg_height, width, pitch) < length:
-            legs += 2
-        # shorten the legs so that the body comes out at the drawn length
-        height = round((length - (legs - 1) * (pitch - 2 * width)) / legs / 5) * 5
-        heads = serpentine(drawing, x, body_y, legs, height, width, pitch)
-        (bx, _, b_top), (tx, t_bottom, _) = heads
-        drawing.rect(MET1, bx - 175, low_track[low] - 200, bx + 175, b_top)
-        drawing.square(VIA1, bx, low_track[low], 150)
-        drawing.rect(MET1, tx - 175, t_bottom, tx + 175, high_track[high] + 200)
-        drawing.square(VIA1, tx, high_track[high], 150)
-        last_via = max(last_via, bx, tx)
-        x += (legs - 1) * pitch + width + 1500
-    res_right = x - 1500
-    drawing.rect(PSDM, res_left - 100, body_y - 2180, res_right + 100, body_y + leg_height + 2180)
-    drawing.rect(NPC, res_left - 100, body_y - 2180, res_right + 100, body_y + leg_height + 2180)
-    drawing.rect(RPM, res_left - 460, body_y - 2280, res_right + 460, body_y + leg_height + 2280)
-    for net, y in list(low_track.items()) + list(high_track.items()):
-        drawing.to_column(net, y, last_via + 300)
-    res_top = high_track["sense2"] + 200 + 600 + RING_WIDTH
-    res_ring_right = max(res_right + 1500, last_via + 1200) + RING_WIDTH
-    ring(drawing, x_rows, res_bottom, res_ring_right, res_top, "p")
-    drawing.to_column("vss", res_bottom + RING_WIDTH // 2, res_ring_right)
-    for x in range(x_rows + 400, res_ring_right - 200, 2000):
-        drawing.square(VIA1, x, res_bottom + RING_WIDTH // 2, 150)
-    widest = max(widest, res_ring_right)
-
-    # MIM capacitors left of the bus, top plate first
-    capacitors = [("stage1_n", "vdd", 20000), ("stage1_p", "vdd", 20000),
-                  ("stage1_n", "sense1", 5000), ("stage1_p", "sense1", 5000),
-                  ("outp", "sense2", 5000), ("outn", "sense2", 5000)]
-    cap_right = bus_left - 3000
-    y = 2000
-    for top_net, bottom_net, size in capacitors:
-        left = cap_right - size
-        drawing.rect(CAPM, left, y, cap_right, y + size)
-        drawing.rect(MET3, left - 200, y - 2000, cap_right + 200, y + size + 200)
-        drawing.rect(MET4, left + 200, y + 200, cap_right - 200, y + size - 200)
-        for vx in range(left + 400, cap_right - 500, 400):
-            for vy in range(y + 400, y + size - 500, 400):
-                drawing.rect(VIA3, vx, vy, vx + 200, vy + 200)
-        for vx in range(left + 200, cap_right, 400):
-            drawing.rect(VIA3, vx, y - 1600, vx + 200, y - 1400)
-        drawing.rect(MET4, left, y - 1700, cap_right, y - 1300)
-        drawing.to_column_m4(top_net, y + size - 700, cap_right - 200)
-        drawing.to_column_m4(bottom_net, y - 1500, cap_right)
-        y += size + 4500
+    # Left of the bus, bottom up: compensation pair, sense capacitors, sense resistors
+    bank_right = bus_left - 3000
+    top = capacitor_bank(drawing, [("stage1_n", "vdd"), ("stage1_p", "vdd")], 20000, bank_right, 0)
+    top = capacitor_bank(drawing, [("stage1_n", "sense1"), ("stage1_p", "sense1"), ("outp", "sense2"), ("outn", "sense2")],
+                         5000, bank_right, top + 2000)
+    resistor_block(drawing, [("stage1_n", "sense1", 500000), ("stage1_p", "sense1", 500000),
+                             ("outp", "sense2", 200000), ("outn", "sense2", 200000)],
+                   bus_left - 2500, top + 2000)
 
     drawing.draw_columns()
     drawing.layout.write(path)
     box = drawing.cell.dbbox()
-    print(f"wrote {path}: {box.width():.2f} x {box.height():.2f} um")
+    print(f"wrote {path}: {box.width():.2f} x {box.height():.2f} um, {box.width() * box.height():.0f} um2")
+
+
+# MIM capacitors side by side, top plates wired up and bottom plates down to the bus on M4
+def capacitor_bank(drawing, plates, size, right, bottom):
+    """Returns the top of the bank. Each capacitor's wires sit on a level of their own, so none crosses another."""
+    count = len(plates)
+    gap = 1600
+    y = bottom + 1000 + (count - 1) * TRACK_PITCH + 2000
+    left = right - count * size - (count - 1) * gap
+    for index, (top_net, bottom_net) in enumerate(plates):
+        x = left + index * (size + gap)
+        drawing.rect(CAPM, x, y, x + size, y + size)
+        drawing.rect(MET3, x - 200, y - 2000, x + size + 200, y + size + 200)
+        drawing.rect(MET4, x + 200, y + 200, x + size - 200, y + size - 200)
+        for vx in range(x + 400, x + size - 500, 400):
+            for vy in range(y + 400, y + size - 500, 400):
+                drawing.rect(VIA3, vx, vy, vx + 200, vy + 200)
+
+        # bottom plate contact under the capacitor
+        for vx in range(x + 200, x + size - 300, 400):
+            drawing.rect(VIA3, vx, y - 1600, vx + 200, y - 1400)
+        drawing.rect(MET4, x, y - 1700, x + size, y - 1300)
+
+        # wires on their own levels, the leftmost capacitor outermost
+        stub = x + size - 600
+        high = y + size + 1000 + (count - 1 - index) * TRACK_PITCH
+        low = y - 2000 - 1000 - (count - 1 - index) * TRACK_PITCH
+        drawing.rect(MET4, stub, y + size - 600, stub + 400, high)
+        drawing.to_column_m4(top_net, high, stub)
+        drawing.rect(MET4, stub, low, stub + 400, y - 1300)
+        drawing.to_column_m4(bottom_net, low, stub)
+    return y + size + 1000 + (count - 1) * TRACK_PITCH + 200
+
+
+# Ringed block of serpentine res_high_po resistors, ends on tracks below and above
+def resistor_block(drawing, resistors, right, bottom):
+    width, pitch, leg_height = 350, 650, 25000
+    low_nets = ordered(low for low, _, _ in resistors)
+    high_nets = ordered(high for _, high, _ in resistors)
+    first_low = bottom + RING_WIDTH + ROW_MARGIN + TRACK_WIDTH // 2
+    low_track = {net: first_low + index * TRACK_PITCH for index, net in enumerate(low_nets)}
+    body_y = first_low + (len(low_nets) - 1) * TRACK_PITCH + TRACK_WIDTH // 2 + 600 + 2080
+    first_high = body_y + leg_height + 2080 + 600 + TRACK_WIDTH // 2
+    high_track = {net: first_high + index * TRACK_PITCH for index, net in enumerate(high_nets)}
+    top = first_high + (len(high_nets) - 1) * TRACK_PITCH + TRACK_WIDTH // 2 + ROW_MARGIN + RING_WIDTH
+
+    # legs per resistor, odd so that one end is below and one above
+    shapes = []
+    for low, high, length in resistors:
+        legs = 1
+        while body_length(legs, leg_height, width, pitch) < length:
+            legs += 2
+        height = round((length - (legs - 1) * (pitch - 2 * width)) / legs / 5) * 5
+        shapes.append((low, high, legs, height))
+    span = sum((legs - 1) * pitch + width for _, _, legs, _ in shapes) + (len(shapes) - 1) * 1200
+    ring_right = right
+    ring_left = right - span - 2 * (1200 + RING_WIDTH)
+
+    x = ring_left + RING_WIDTH + 1200
+    res_left = x
+    for low, high, legs, height in shapes:
+        heads = serpentine(drawing, x, body_y, legs, height, width, pitch)
+        (bottom_x, _, bottom_top), (top_x, top_bottom, _) = heads
+        drawing.rect(MET1, bottom_x - 175, low_track[low] - 200, bottom_x + 175, bottom_top)
+        drawing.square(VIA1, bottom_x, low_track[low], 150)
+        drawing.rect(MET1, top_x - 175, top_bottom, top_x + 175, high_track[high] + 200)
+        drawing.square(VIA1, top_x, high_track[high], 150)
+        x += (legs - 1) * pitch + width + 1200
+    res_right = x - 1200
+
+    drawing.rect(PSDM, res_left - 100, body_y - 2180, res_right + 100, body_y + leg_height + 2180)
+    drawing.rect(NPC, res_left - 100, body_y - 2180, res_right + 100, body_y + leg_height + 2180)
+    drawing.rect(RPM, res_left - 460, body_y - 2280, res_right + 460, body_y + leg_height + 2280)
+    edge = ring_right + 600
+    for net, y in list(low_track.items()) + list(high_track.items()):
+        drawing.to_column_over(net, y, res_left - 300, edge)
+
+    ring(drawing, ring_left, bottom, ring_right, top, "p")
+    drawing.to_column_over("vss", bottom + RING_WIDTH // 2, ring_left, edge)
+    for x in range(ring_left + 400, ring_right - 200, 2000):
+        drawing.square(VIA1, x, bottom + RING_WIDTH // 2, 150)
+    return top
 
 
 if __name__ == "__main__":
