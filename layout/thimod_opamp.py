@@ -1,7 +1,7 @@
 # Thimod op-amp layout
 
 import sys
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 
 import klayout.db as db
 
@@ -41,8 +41,6 @@ GATE_DROP = 500
 SD_WIDTH = 290
 HEAD_WIDTH = 330
 
-PORTS = ["inp", "inn", "outp", "outn", "vcm", "ibias", "pd", "vdd", "vss"]
-
 
 @dataclass
 class Island:
@@ -56,9 +54,10 @@ class Island:
 
 @dataclass
 class Row:
+    """Islands of one device type in a guard ring; first lists the tracks to lay first."""
     kind: str
     islands: list
-    tracks: list = field(default_factory=list)
+    first: tuple = ()
 
 
 class Drawing:
@@ -161,6 +160,8 @@ def draw_island(drawing, island, x0, y0, sd_track, gate_track):
         drawing.rect(LVTN, x0 - 180, y0 - 180, x0 + span + 180, y0 + width + 180)
     x = x0
     for index, net in enumerate(island.tokens):
+
+        # source or drain stripe, contacted up to its track
         if index % 2 == 0:
             centre = x + stripe // 2
             y = y0 + 160
@@ -179,6 +180,8 @@ def draw_island(drawing, island, x0, y0, sd_track, gate_track):
             drawing.rect(MET1, centre - 130, y0 + 100, centre + 130, track + 200)
             drawing.square(VIA1, centre, track, 150)
             x += stripe
+
+        # gate, contacted below the strip down to its track
         else:
             centre = x + length // 2
             drawing.rect(POLY, x, y0 - GATE_DROP, x + length, y0 + width + 150)
@@ -194,13 +197,18 @@ def draw_island(drawing, island, x0, y0, sd_track, gate_track):
     return span
 
 
+def row_width(row):
+    spans = sum(island_span(island)[1] + island.gap for island in row.islands) - row.islands[0].gap
+    return spans + 2 * (1000 + RING_WIDTH)
+
+
 def ordered(nets):
     return list(dict.fromkeys(nets))
 
 
 # A guard-ringed row of islands with its source/drain tracks above and gate tracks below
 def draw_row(drawing, row, x0, y0):
-    sd_nets = ordered(net for island in row.islands for net in island.tokens[0::2])
+    sd_nets = ordered([*row.first, *(net for island in row.islands for net in island.tokens[0::2])])
     gate_nets = ordered(net for island in row.islands for net in island.tokens[1::2])
     tallest = max(island.width for island in row.islands)
 
@@ -350,20 +358,22 @@ def main(path):
     switch_p3 = Island(1000, 150, ["cmfb2_gate", "pdb", "vdd", "pd", "pdb"])
 
     rows = [
-        Row(n, [mirror_a, switch_bias, inverter_n]),
-        Row(n, [mirror_b, switch_out]),
-        Row(n, [dummy(5000, 750), pair_in, dummy(5000, 750, 270), pair_ff]),
+        Row(n, [mirror_a, switch_bias, inverter_n], ("ibias", "outp", "vss", "tail1", "tail_ff", "outn")),
+        Row(n, [mirror_b, switch_out], ("replica", "outn", "vss", "tail_c1", "tail_ff", "outp")),
+        Row(n, [dummy(5000, 750), pair_in, dummy(5000, 750, 270), pair_ff],
+            ("stage1_n", "outp", "tail1", "vss", "tail_ff", "outn", "stage1_p")),
         Row(p, [loads, switch_p1, switch_p2]),
         Row(p, [stage2_left, stage2_right]),
         Row(p, [sources, switch_p3]),
         Row(n, [pair_c1, pair_c2]),
     ]
 
-    # Device rows right of the bus, bottom up
-    x_rows = bus_right + 1500
+    # Device rows right of the bus, bottom up, centred on one axis. Within a row
+    # a quiet track separates the two outputs.
+    axis = bus_right + 1500 + max(row_width(row) for row in rows) // 2
     y = 0
     for row in rows:
-        right, top = draw_row(drawing, row, x_rows, y)
+        right, top = draw_row(drawing, row, axis - row_width(row) // 2 // 5 * 5, y)
         y = top + 2000
     rows_top = top
 
