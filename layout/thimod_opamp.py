@@ -152,7 +152,7 @@ def island_span(island):
 
 
 # One diffusion strip with its gates, contacts and vias to the row tracks
-def draw_island(drawing, island, x0, y0, sd_track, gate_track):
+def draw_island(drawing, island, x0, y0, sd_track, gate_track, farthest):
     stripe, span = island_span(island)
     width, length = island.width, island.length
     drawing.rect(DIFF, x0, y0, x0 + span, y0 + width)
@@ -179,6 +179,7 @@ def draw_island(drawing, island, x0, y0, sd_track, gate_track):
             track = sd_track[net]
             drawing.rect(MET1, centre - 130, y0 + 100, centre + 130, track + 200)
             drawing.square(VIA1, centre, track, 150)
+            farthest[track] = max(farthest.get(track, centre), centre)
             x += stripe
 
         # gate, contacted below the strip down to its track
@@ -193,6 +194,7 @@ def draw_island(drawing, island, x0, y0, sd_track, gate_track):
             track = gate_track[net]
             drawing.rect(MET1, centre - 130, track - 200, centre + 130, y0 - 190)
             drawing.square(VIA1, centre, track, 150)
+            farthest[track] = max(farthest.get(track, centre), centre)
             x += length
     return span
 
@@ -221,9 +223,10 @@ def draw_row(drawing, row, x0, y0):
 
     x = x0 + RING_WIDTH + 1000 - row.islands[0].gap
     first = x + row.islands[0].gap
+    farthest = {}
     for island in row.islands:
         x += island.gap
-        x += draw_island(drawing, island, x, diff_bottom, sd_track, gate_track)
+        x += draw_island(drawing, island, x, diff_bottom, sd_track, gate_track, farthest)
     last = x
     right = last + 1000 + RING_WIDTH
 
@@ -232,8 +235,9 @@ def draw_row(drawing, row, x0, y0):
     drawing.rect(implant, first - 130, diff_bottom - 130, last + 130, diff_bottom + tallest + 130)
     drawing.rect(NPC, first - 100, diff_bottom - 520, last + 100, diff_bottom - 150)
 
+    # tracks end just past their last via
     for net, y in list(sd_track.items()) + list(gate_track.items()):
-        drawing.to_column(net, y, last + 300)
+        drawing.to_column(net, y, farthest[y] + 300)
 
     # ring, its rail and the well
     ring(drawing, x0, y0, right, top, "p" if row.kind == "n" else "n")
@@ -450,6 +454,7 @@ def resistor_block(drawing, resistors, right, bottom):
 
     x = ring_left + RING_WIDTH + 1200
     res_left = x
+    nearest = {}
     for low, high, legs, height in shapes:
         heads = serpentine(drawing, x, body_y, legs, height, width, pitch)
         (bottom_x, _, bottom_top), (top_x, top_bottom, _) = heads
@@ -457,6 +462,8 @@ def resistor_block(drawing, resistors, right, bottom):
         drawing.square(VIA1, bottom_x, low_track[low], 150)
         drawing.rect(MET1, top_x - 175, top_bottom, top_x + 175, high_track[high] + 200)
         drawing.square(VIA1, top_x, high_track[high], 150)
+        nearest.setdefault(low_track[low], bottom_x)
+        nearest.setdefault(high_track[high], top_x)
         x += (legs - 1) * pitch + width + 1200
     res_right = x - 1200
 
@@ -465,7 +472,7 @@ def resistor_block(drawing, resistors, right, bottom):
     drawing.rect(RPM, res_left - 460, body_y - 2280, res_right + 460, body_y + leg_height + 2280)
     edge = ring_right + 600
     for net, y in list(low_track.items()) + list(high_track.items()):
-        drawing.to_column_over(net, y, res_left - 300, edge)
+        drawing.to_column_over(net, y, nearest[y] - 300, edge)
 
     ring(drawing, ring_left, bottom, ring_right, top, "p")
     drawing.to_column_over("vss", bottom + RING_WIDTH // 2, ring_left, edge)
