@@ -381,14 +381,16 @@ def main(path):
         y = top + 2000
     rows_top = top
 
-    # Left of the bus, bottom up: compensation pair, sense capacitors, sense resistors
+    # Left of the bus, bottom up: compensation pair, sense resistors, sense capacitors.
+    # The sense network sits next to the common-mode pairs in the top row, which keeps
+    # the sense columns short.
     bank_right = bus_left - 3000
     top = capacitor_bank(drawing, [("stage1_n", "vdd"), ("stage1_p", "vdd")], 20000, bank_right, 0)
-    top = capacitor_bank(drawing, [("stage1_n", "sense1"), ("stage1_p", "sense1"), ("outp", "sense2"), ("outn", "sense2")],
-                         5000, bank_right, top + 2000)
-    resistor_block(drawing, [("stage1_n", "sense1", 500000), ("stage1_p", "sense1", 500000),
-                             ("outp", "sense2", 200000), ("outn", "sense2", 200000)],
-                   bus_left - 2500, top + 2000)
+    top = resistor_block(drawing, [("stage1_n", "sense1", 500000), ("stage1_p", "sense1", 500000),
+                                   ("outp", "sense2", 200000), ("outn", "sense2", 200000)],
+                         bus_left - 2500, top + 2000)
+    capacitor_bank(drawing, [("stage1_n", "sense1"), ("stage1_p", "sense1"), ("outp", "sense2"), ("outn", "sense2")],
+                   5000, bank_right, top + 2000)
 
     drawing.draw_columns()
     drawing.layout.write(path)
@@ -437,8 +439,8 @@ def resistor_block(drawing, resistors, right, bottom):
     low_track = {net: first_low + index * TRACK_PITCH for index, net in enumerate(low_nets)}
     body_y = first_low + (len(low_nets) - 1) * TRACK_PITCH + TRACK_WIDTH // 2 + 600 + 2080
     first_high = body_y + leg_height + 2080 + 600 + TRACK_WIDTH // 2
-    high_track = {net: first_high + index * TRACK_PITCH for index, net in enumerate(high_nets)}
-    top = first_high + (len(high_nets) - 1) * TRACK_PITCH + TRACK_WIDTH // 2 + ROW_MARGIN + RING_WIDTH
+    high_track = {net: first_high + index * 2 * TRACK_PITCH for index, net in enumerate(high_nets)}
+    top = first_high + (len(high_nets) - 1) * 2 * TRACK_PITCH + TRACK_WIDTH // 2 + ROW_MARGIN + RING_WIDTH
 
     # legs per resistor, odd so that one end is below and one above
     shapes = []
