@@ -30,7 +30,7 @@ PSDM = (94, 20)
 NPC = (95, 20)
 LVTN = (125, 44)
 
-# Drawing grid in nm
+# Dimensions in nm
 TRACK_PITCH = 800
 TRACK_WIDTH = 400
 COLUMN_PITCH = 1200
@@ -379,7 +379,6 @@ def main(path):
     for row in rows:
         right, top = draw_row(drawing, row, axis - row_width(row) // 2 // 5 * 5, y)
         y = top + 2000
-    rows_top = top
 
     # Left of the bus, bottom up: compensation pair, sense resistors, sense capacitors.
     # The sense network sits next to the common-mode pairs in the top row, which keeps
