@@ -1,34 +1,45 @@
 # Thimod build and sign-off
 
 PYTHON ?= python3
+LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 CONFIG := signoff/thimod.toml
 CORNER ?= tt
 RUNS := build/runs
 
-.PHONY: all test typical bench signoff crossed lock clean
+.PHONY: all test typical bench signoff crossed lock clean layout layout-plot
 
-all: test signoff
+all: test layout signoff
 
 # Unit tests of the measurement routines
 test:
 	$(PYTHON) -m pytest -q tests
 
 # Whole modulator converting a -1 dBFS sine at the typical corner, with its spectrum
-typical:
+typical: layout
 	signoff sim $(CONFIG) sine_full --corner tt
 	$(PYTHON) -m thimod.plot spectrum --run build/signoff/thimod.sim.sine_full/spec/sine_full/tt --vdd 1.8 --output doc/plots/spectrum_typical.png
 
 # One bench at one corner while designing, e.g. make bench BENCH=idle CORNER=slow
-bench:
+bench: layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # Every check at every corner
-signoff:
+signoff: layout
 	signoff run $(CONFIG)
 
 # Block benches at the crossed corners, recorded outside CI (about 10 minutes on 3 cores)
-crossed:
+crossed: layout
 	$(PYTHON) -m thimod.crossed --output doc/records/crossed_corners.csv
+
+# Op-amp layout from its klayout.db script
+layout:
+	mkdir -p build
+	$(LAYOUT_PYTHON) layout/thimod_opamp.py build/thimod_opamp.gds
+
+# Picture of the op-amp layout
+layout-plot: layout
+	klayout -zz -r layout/plot_layout.py -rd gds=build/thimod_opamp.gds -rd png=doc/plots/opamp_layout.png \
+		-rd lyp=$(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp
 
 # Copy the locked specification table
 lock:
