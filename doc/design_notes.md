@@ -9,6 +9,8 @@ Each entry is a failure met while the design was built, with its cause and the f
 - The first `loop_gain` runs at tt, -40 and 27 °C printed nothing: op-amp 1's outputs sat 78 to 85 mV above VCM. The operating point had put the flip-flop and the comparator's SR latch on their metastable point (dout = doutb = 0.86 V), so every DAC driver pushed common-mode current into the summing nodes. `.nodeset` on every latch node did not help, because ngspice fell back to gmin stepping from zero. The bench now holds dout and the comparator's q high through 1 kΩ pull-ups, which carry no current in that state, and the outputs sit within 23 mV of VCM at every corner.
 - The same circuits gave 59.0 to 66.2 dB at -3 dBFS and 66.7 dB at -1 dBFS before the defined start set every latch node, and 64.6 to 65.6 dB and 63.4 dB after it. A 4096-clock record keeps only 13 noise bins in band, so the figure moves by a few dB with the starting state. The rows pass either way, and the loop model is meant to show how far the short record lies from a 65,536-clock one.
 - The datasheet plot read the supply from a line that the run log does not hold and fell back to 1.8 V without saying so, which scales dBFS wrongly at the slow and fast corners. `thimod.plot` now reads the last `.param vdd=` of the run's deck and stops when there is none.
+- `compose shifts values 0 -0.05 0.05` in the loop-gain deck read `0 -0.05` as one expression and made a vector of two, so the low and high common-mode settings both ran 50 mV above VCM and printed the same figures. The deck now sets each element with `let shifts[1] = -0.05`.
+- Without its 0 V source the start-up branch had nothing to read a current from. `startup` now saves the drain current of the injector device itself (`@m.xslow.xbias.xmsui.msky130_fd_pr__nfet_01v8[id]`), which peaks at 0.2 to 36 µA during the three start-ups at tt and ends below 1 fA.
 
 ## Whole modulator
 
@@ -44,3 +46,13 @@ Each entry is a failure met while the design was built, with its cause and the f
 - The output common-mode mirror at L = 0.5 carried too much current at ff, 105 °C from channel-length modulation (27 mV offset, 44 mV with mismatch). L = 1 brings it to 15 and 32 mV.
 - With an NMOS feedforward pair the low output swing ends where the pair leaves saturation: 0.46 to 0.55 V at the fast corner against the 0.25 V aimed for. The headroom rows still pass (`swing`, fast, -40 °C: 0.31 V), but the op-amp's gain is about 6 dB down at the lowest output of a full-scale input at ff, 105 °C.
 - Multi-finger devices stop plain ngspice with a model-bin error unless `ngbehavior=hsa` is set, as the sign-off tool does. Run decks by hand with a `.spiceinit` that sets it.
+
+## Op-amp layout
+
+- A dummy with its gate on vss and both ends on a pair net stayed in the extracted netlist as an extra device, because LVS drops only dummies whose gate, drain and source share one net. Each dummy is now tied wholly to one net, and the dummies of the main input pair are separate islands on vss, because that pair's outer terminals are drains.
+- Magic's full rules want a poly contact at least 0.235 µm from PMOS diffusion (licon.9 with psdm.5a), and the gate contacts sat 0.19 µm away. They now sit 0.25 µm away.
+- Magic reads a serpentine resistor one width short of its centre line for each bend (495.8 µm drawn for 500 µm). The legs are sized so that the extracted length equals the schematic's.
+- In the second floor plan the metal-2 tracks from the blocks left of the bus met row tracks at the same height and shorted tail1 to stage1_n. Those blocks now climb to metal 4 at their edge and reach the bus there.
+- The last via of each 20 µm capacitor's bottom-plate contact row had no metal-4 enclosure (m4.3). The row now ends 0.3 µm inside the pad.
+- The first drawn op-amp lost a third of its UGF in the first integrator (243 against 359 MHz at tt, `opamp_loop`), mostly from 25 fF between neighbouring outp and outn columns. Quiet columns now sit between signal columns, tracks end at their last via and the two outputs are kept apart, which gives 270 MHz.
+
