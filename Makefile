@@ -5,7 +5,7 @@ CONFIG := signoff/thimod.toml
 CORNER ?= tt
 RUNS := build/runs
 
-.PHONY: all test typical bench signoff lock clean
+.PHONY: all test typical bench signoff carrier-starts lock clean
 
 all: test signoff
 
@@ -25,6 +25,10 @@ bench:
 # Every check at every corner
 signoff:
 	signoff run $(CONFIG)
+
+# Idle carrier from several starting states at slow and fast, recorded with misses
+carrier-starts:
+	$(PYTHON) -m thimod.records carrier-starts --jobs 3 --made-by "make carrier-starts"
 
 # Copy the locked specification table
 lock:

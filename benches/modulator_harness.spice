@@ -17,9 +17,15 @@ xmod vinp vinn clk pd dout doutb vdd 0 thimod_modulator
 cdout dout 0 2f
 cdoutb doutb 0 2f
 
-* Defined start: integrator capacitors at 0 V, DFF output and pending decision high
-.ic v(xmod.y1p)={vdd/2} v(xmod.y1n)={vdd/2} v(xmod.y2p)={vdd/2} v(xmod.y2n)={vdd/2}
+* Starting state
+* The defaults are the defined start: integrator capacitors at 0 V, DFF
+* output and pending decision high. y1_start and y2_start are differential
+* volts, dout_start and decision_start are 1 for high and 0 for low. Set them
+* with .param after this file, since the last definition is the one used.
+.param y1_start=0 y2_start=0 dout_start=1 decision_start=1
+.ic v(xmod.y1p)={vdd/2+y1_start/2} v(xmod.y1n)={vdd/2-y1_start/2} v(xmod.y2p)={vdd/2+y2_start/2} v(xmod.y2n)={vdd/2-y2_start/2}
 .ic v(xmod.x1p)={vdd/4+input_cm/2} v(xmod.x1n)={vdd/4+input_cm/2} v(xmod.x2p)={vdd/2} v(xmod.x2n)={vdd/2}
-.ic v(dout)={vdd} v(doutb)=0 v(xmod.cmp_q)={vdd} v(xmod.cmp_qb)=0
+.ic v(dout)={vdd*dout_start} v(doutb)={vdd*(1-dout_start)} v(xmod.cmp_q)={vdd*decision_start} v(xmod.cmp_qb)={vdd*(1-decision_start)}
 .ic v(xmod.xcmp.outa)={vdd} v(xmod.xcmp.outb)={vdd} v(xmod.xcmp.ia)=0 v(xmod.xcmp.ib)=0 v(xmod.xcmp.sn)={vdd} v(xmod.xcmp.rn)={vdd}
-.ic v(xmod.xdff.dn)=0 v(xmod.xdff.m)=0 v(xmod.xdff.x)={vdd} v(xmod.xdff.y)=0 v(xmod.xdff.sa)=0 v(xmod.xdff.sb)={vdd}
+.ic v(xmod.xdff.dn)={vdd*(1-decision_start)} v(xmod.xdff.m)={vdd*(1-decision_start)} v(xmod.xdff.x)={vdd*decision_start} v(xmod.xdff.y)={vdd*(1-decision_start)}
+.ic v(xmod.xdff.sa)={vdd*(1-dout_start)} v(xmod.xdff.sb)={vdd*dout_start}
