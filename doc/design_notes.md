@@ -13,7 +13,7 @@ Each entry is a failure met while the design was built, with its cause and the f
 ## Whole modulator
 
 - A first draft of the op-amp, run in the whole modulator at tt, gave 31 dB SNDR at -3 dBFS with the third harmonic at -32 dBc and the fifth at -38 dBc. The final feedforward op-amp, with low-Vt loads and replica-set second-stage current, gives 64.7 dB at tt in the same bench.
-- The transistor carrier at the slow corner (15.6 to 16.0 MHz) sits 2.5 to 3 MHz above what an ideal clocked loop with the same RC spread gives (12.5 to 13.4 MHz), and within 4% of fs/6. The cause is not isolated yet. The loop model's carrier agreement row will compare the two once the model takes the measured op-amp poles and DAC edges.
+- The transistor carrier at the slow corner (15.6 to 16.0 MHz) sat 2.5 to 3 MHz above an ideal clocked loop figure of 12.5 to 13.4 MHz, and within 4% of fs/6. The section Carrier at zero input below gives the cause and the fix.
 
 ## Comparator and flip-flop
 
@@ -44,3 +44,79 @@ Each entry is a failure met while the design was built, with its cause and the f
 - The output common-mode mirror at L = 0.5 carried too much current at ff, 105 °C from channel-length modulation (27 mV offset, 44 mV with mismatch). L = 1 brings it to 15 and 32 mV.
 - With an NMOS feedforward pair the low output swing ends where the pair leaves saturation: 0.46 to 0.55 V at the fast corner against the 0.25 V aimed for. The headroom rows still pass (`swing`, fast, -40 °C: 0.31 V), but the op-amp's gain is about 6 dB down at the lowest output of a full-scale input at ff, 105 °C.
 - Multi-finger devices stop plain ngspice with a model-bin error unless `ngbehavior=hsa` is set, as the sign-off tool does. Run decks by hand with a `.spiceinit` that sets it.
+
+## Carrier at zero input
+
+At zero input the loop settles into a limit cycle whose runs of equal output bits last whole clocks, so the carrier takes a few values set by the run lengths. Runs of 3 clocks give fs/6 (16.667 MHz, just above the 16.666 MHz limit), runs of 4 give 12.5 MHz and runs of 5 give fs/10 (10 MHz). A mix of run lengths gives a value in between. The carrier is therefore a property of the pattern that the loop falls into, and it is quoted here as a range over starting states.
+
+### Patterns the loop can hold
+
+Take the inner loop alone (a pure integrator) and let td be the delay from the sampling edge to the DAC step as y2 sees it. A pattern of N clocks high and N clocks low holds when the zero crossing of y2, td + N/2 clocks after the edge that switched the DAC, falls after edge N - 2 and no later than edge N - 1. Below half a clock both N = 3 and N = 4 hold, and above it N = 4 and N = 5, together with a toggling pattern at fs/2. Which one the loop takes depends on where it starts. The outer integrator adds lag that lengthens the runs, more so where r is high (low RC), and it turns most pure patterns into mixes of 3, 4 and 5.
+
+`thimod/clocked.py` integrates both integrators exactly between clock edges, with the DAC step td after the edge, an optional comparator hysteresis and offset, the RC scale and the starting state (y1, y2, dout and the held decision). For example, `python3 -m thimod.clocked --rc 1.315 --vdd 1.62 --dac-delay 0.3 --y1 -0.1` prints the run lengths and the carrier over clocks 100 to 400. A hysteresis of width h acts as a delay of h/2 over the slope of y2.
+
+The table gives the delays at which the ideal loop (model, nominal r, Rd2 = 55 kΩ) keeps every one of 141 starting states inside the window. The starts are y1 and y2 from -0.3 to 0.3 V differential with each combination of dout and held decision, plus the defined start, and td is stepped by 0.02 clock.
+
+| RC scale | Every start within 10.5 to 16.0 MHz | Every start within 10 to 16.666 MHz |
+|---|---|---|
+| 0.745 | td 0.02 to 0.16 | td 0.02 to 0.24 |
+| 0.85 | td 0.02 to 0.22 | td 0.02 to 0.36, not 0.26 |
+| 1.0 | td 0.04 to 0.24, not 0.16 | td 0.02 to 0.42 |
+| 1.15 | td 0.10 to 0.28, and 0.44 | td 0.02 to 0.48, not 0.04, 0.08, 0.42 or 0.46 |
+| 1.315 | td 0.10 to 0.20 and 0.24 to 0.32 | td 0.02 to 0.48, not 0.22 |
+
+The windows are ragged. A single delay inside a window can let one start reach a pure pattern at a limit (at RC 1.315 and td 0.22 the starts span 10.0 to 16.7 MHz), so no delay holds every starting state by a wide margin. With td = 0.12 the ideal loop keeps every start within the aim for Rd2 of 0.7, 0.8 and 1.0 times 55 kΩ at RC 0.745 (at 0.6 times one start reaches 16.7 MHz, at 0.9 and 1.1 times 10.2 and 10.0 MHz) and for Rd2 of 0.6 to 1.6 times at RC 1.315. With the delay set, r is not the lever that binds.
+
+### What the transistors add
+
+The delays below were read at 27 °C from `idle` runs that saved y1, y2, the DAC driver outputs and the comparator output (schematic). The effective step of y2 comes from integrating y2 across each clock that holds a DAC step and comparing it with the clocks around it, so it includes the DAC drivers and the op-amps.
+
+| From the clock pin's rising edge to | slow | tt | fast |
+|---|---|---|---|
+| clock buffer output | 0.14 ns | 0.10 ns | 0.08 ns |
+| comparator decision sampled (ramp input, 0.1 ns steps) | 0.2 to 0.3 ns | 0.1 to 0.2 ns | 0.1 to 0.2 ns |
+| comparator output q (median) | 0.80 ns | 0.44 ns | 0.30 ns |
+| dout | 0.37 ns | 0.25 ns | 0.19 ns |
+| DAC driver output, first cut | 0.55 ns | 0.39 ns | 0.29 ns |
+| effective step of y2, first cut | 1.77 ns | 1.19 ns | 0.88 ns |
+
+The op-amps add 1.2 ns at slow, 0.8 ns at tt and 0.6 ns at fast. A DAC step moves the summing node before the op-amp can hold it, and through C2 the integrator output first steps the wrong way (about 50 mV at slow and 58 mV at fast, 0.2 clock after the step). It then recovers with a time constant of about a quarter clock and is within 4 mV of its late course at the next edge, so the sampler sees it as a delay. Integrating y2 between edges also reads c2 9 to 23% below 1/(R2 C2) at slow and 2 to 17% below at tt and fast, a shortfall whose cause is not isolated.
+
+The gap between the transistors and the ideal loop is mostly a matter of starting state. The ideal loop started as the bench starts (half a clock before the first edge, integrators at 0 V, dout and held decision high, DAC 0.04 clock after the edge) gives 16.33 MHz at RC 1.26 and 1.315, all in 3-clock runs, which is what the transistors gave at slow and 27 °C (16.33 MHz). Over the 141 starts the same ideal loop spans 12.7 to 16.3 MHz at RC 1.315, and the 12.5 to 13.4 MHz quoted before lies at the low end of that span. The op-amp delay, left out of that ideal loop, moves the carrier down rather than up.
+
+With the coefficients and delay measured on the transistors, started from the transistor's own state at clock 100, the model agrees with the transistors at tt (14.33 against 14.48 MHz, with the same run-length counts within one) and at fast (12.29 against 12.68 MHz). At slow it does not (14.7 against 16.33 MHz). There the transistor holds 3-clock runs whose falling crossing of y2 lands only 0.09 clock before the sampling edge, while the model mixes runs of 3 and 4. The comparator's sampling instant (0.025 clock after the edge) and a first-order lag in place of the delay do not close this difference, so it is left for the loop model with the measured op-amp response. Because of it the setting was chosen on transistor runs, with the ideal loop as a guide to direction.
+
+### Setting
+
+The fix is a longer delay from the sampling edge to the DAC step that grows where RC is high. Two inverters with l = 0.8 µm sit at the input of each of the four DAC drivers (`cells/thimod_dac.spice`). Rd2 stays 55 kΩ, so r and the in-band noise shaping are unchanged, and the comparator gets no hysteresis.
+
+| Corner, temperature | DAC driver delay from d (dac_drive bench) | Effective step of y2 |
+|---|---|---|
+| slow, -40 °C | 0.98 to 1.09 ns | 0.226 clock |
+| slow, 105 °C | 1.05 to 1.08 ns | 0.31 clock |
+| fast, -40 °C | 0.45 to 0.51 ns | 0.113 clock |
+| fast, 27 °C | | 0.135 clock |
+| fast, 105 °C | 0.57 to 0.61 ns | 0.16 clock |
+
+Before the change the driver delay was 0.26 to 0.28 ns at slow and 0.14 to 0.15 ns at fast. The added delay is about twice as long at slow as at fast, and it is longest at slow and 105 °C, where RC is highest (1.315). This matches the windows of the model with the measured coefficients, which lie near 0.05 to 0.13 clock at fast, -40 °C and near 0.25 to 0.33 clock at slow, 105 °C. The rising and falling driver delays now differ by up to 110 ps (slow, -40 °C). Each dout edge moves one driver of a pair up and the other down, so the differential step keeps its timing for both edges, and only a short common-mode step remains.
+
+Hysteresis was not used. Its delay is h/2 over the slope of y2, which scales as RC/VDD and so spreads only 2.2 times between slow and fast, about as much as the inverters. It would also need the SR latch state coupled back to the regenerating nodes, which the comparator was built to keep apart.
+
+With the measured coefficients and delay, the model keeps every one of the 141 starts within the aim after the change (11.3 to 13.8 MHz at slow, -40 °C, 11.6 to 13.6 MHz at slow, 105 °C, 11.0 to 12.5 MHz at fast). Given the slow-corner difference above, these model figures are a guide, not evidence.
+
+### Recorded figures
+
+`make carrier-starts` runs `idle` on transistors (schematic) from six starting states at slow and fast, each at -40, 27 and 105 °C, and writes `doc/records/carrier_starts.csv`. Its run on the final setting gave every one of the 36 carriers within the aim.
+
+| Starting state (y1, y2 in V differential, dout, decision) | slow, -40 to 105 °C | fast, -40 to 105 °C |
+|---|---|---|
+| defined (0, 0, high, high) | 11.97 to 13.19 MHz | 11.76 to 11.97 MHz |
+| y1_low (-0.1, 0, high, high) | 13.75 to 14.73 MHz | 12.24 to 12.50 MHz |
+| y1_high (0.2, 0, high, high) | 12.68 to 13.54 MHz | 12.16 to 12.85 MHz |
+| y2_low_dout_low (0, -0.2, low, low) | 12.63 to 13.45 MHz | 11.58 to 11.90 MHz |
+| y2_high_decision_low (0.1, 0.3, high, low) | 12.67 to 13.54 MHz | 11.75 to 12.07 MHz |
+| mid_swing (-0.2, 0.15, low, high) | 12.50 to 13.70 MHz | 11.81 to 11.95 MHz |
+
+Before the change `idle` gave 16.33 MHz at slow and 27 °C from the defined start, almost all in 3-clock runs and 0.34 MHz from the limit (15.6 to 16.0 MHz at slow in the earlier sign-off run). Now the lowest carrier is 11.58 MHz, 1.08 MHz above the aim's 10.5 MHz, and the highest is 14.73 MHz, 1.27 MHz below its 16.0 MHz.
+
+The sweep covers six starting states, the slow and fast corners and no mismatch. The crossed cases (slow MOS with low RC, fast MOS with high RC) are not covered on transistors. The delay that the inverters add depends on MOS speed while the windows depend on RC, so a crossed case moves the two apart, and the model windows above are the only guide there.
