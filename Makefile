@@ -6,7 +6,7 @@ CONFIG := signoff/thimod.toml
 CORNER ?= tt
 RUNS := build/runs
 
-.PHONY: all test typical bench signoff crossed lock clean layout layout-plot
+.PHONY: all test typical bench signoff crossed carrier-starts lock clean layout layout-plot
 
 all: test layout signoff
 
@@ -40,6 +40,10 @@ layout:
 layout-plot: layout
 	klayout -zz -r layout/plot_layout.py -rd gds=build/thimod_opamp.gds -rd png=doc/plots/opamp_layout.png \
 		-rd lyp=$(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp
+
+# Idle carrier from several starting states at slow and fast, recorded with misses
+carrier-starts: layout
+	$(PYTHON) -m thimod.records carrier-starts --jobs 3 --made-by "make carrier-starts"
 
 # Copy the locked specification table
 lock:
