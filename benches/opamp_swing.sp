@@ -46,16 +46,16 @@ xrin_p_alone vinp_alone x1p_alone 0 sky130_fd_pr__res_high_po w=0.69 l=105.05
 xrin_n_alone vinn_alone x1n_alone 0 sky130_fd_pr__res_high_po w=0.69 l=105.05
 xrd1_p_alone dac_mid x1p_alone 0 sky130_fd_pr__res_high_po w=0.69 l=105.05
 xrd1_n_alone dac_mid x1n_alone 0 sky130_fd_pr__res_high_po w=0.69 l=105.05
-xc1_p_alone x1p_alone y1n_alone sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47
-xc1_n_alone x1n_alone y1p_alone sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47
+xc1_p_alone x1p_alone y1n_alone sky130_fd_pr__cap_mim_m3_1 w=38.58 l=38.58
+xc1_n_alone x1n_alone y1p_alone sky130_fd_pr__cap_mim_m3_1 w=38.58 l=38.58
 xamp1_alone x1p_alone x1n_alone y1p_alone y1n_alone vcm_servo ibias1_alone pd vdd_alone 0 thimod_opamp
 cw_y1p_alone y1p_alone 0 25f
 cw_y1n_alone y1n_alone 0 25f
 
 * Load with R2 into the second summing node, held at its mean level
 vsum2 sum2 0 0
-xr2_p_alone y1p_alone sum2 0 sky130_fd_pr__res_high_po w=0.69 l=66.83
-xr2_n_alone y1n_alone sum2 0 sky130_fd_pr__res_high_po w=0.69 l=66.83
+xr2_p_alone y1p_alone sum2 0 sky130_fd_pr__res_high_po w=0.69 l=44.18
+xr2_n_alone y1n_alone sum2 0 sky130_fd_pr__res_high_po w=0.69 l=44.18
 
 .control
 set num_threads=1

@@ -10,13 +10,13 @@ xclkbuf clk clk_buf vdd vss thimod_clkbuf
 * Rin has the geometry of the DAC's Rd1 (w 0.69, l 105.05 for 50 kOhm), so c1 tracks as the same resistor.
 xrin_p vinp x1p vss sky130_fd_pr__res_high_po w=0.69 l=105.05 $ Rin 50k, c1 = 1/(Rin C1)
 xrin_n vinn x1n vss sky130_fd_pr__res_high_po w=0.69 l=105.05 $ Rin 50k
-xc1_p x1p y1n sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47 $ C1 2.0 pF, top plate on the summing node
-xc1_n x1n y1p sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47 $ C1 2.0 pF
+xc1_p x1p y1n sky130_fd_pr__cap_mim_m3_1 w=38.58 l=38.58 $ C1 3.0 pF, top plate on the summing node, 1.5 times 2.0 pF so y1 stays in op-amp 1's high-gain range at full scale
+xc1_n x1n y1p sky130_fd_pr__cap_mim_m3_1 w=38.58 l=38.58 $ C1 3.0 pF
 xamp1 x1p x1n y1p y1n vcm ibias1 pd vdd vss thimod_opamp
 
 * Second integrator
-xr2_p y1p x2p vss sky130_fd_pr__res_high_po w=0.69 l=66.83 $ R2 32k, c2 = 1/(R2 C2)
-xr2_n y1n x2n vss sky130_fd_pr__res_high_po w=0.69 l=66.83 $ R2 32k
+xr2_p y1p x2p vss sky130_fd_pr__res_high_po w=0.69 l=44.18 $ R2 21.3k, 32k over the factor of C1, so r = c1 c2 / c3 is unchanged
+xr2_n y1n x2n vss sky130_fd_pr__res_high_po w=0.69 l=44.18 $ R2 21.3k
 xc2_p x2p y2n sky130_fd_pr__cap_mim_m3_1 w=26.33 l=26.33 $ C2 1.4 pF, sized for headroom at the fast corner
 xc2_n x2n y2p sky130_fd_pr__cap_mim_m3_1 w=26.33 l=26.33 $ C2 1.4 pF
 xamp2 x2p x2n y2p y2n vcm ibias2 pd vdd vss thimod_opamp
