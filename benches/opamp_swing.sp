@@ -8,16 +8,16 @@ Thimod op-amp 1 gain over the full-scale swing
 .include ../cells/thimod_clkbuf.spice
 .include ../cells/thimod_modulator.spice
 
-* Hold the input at +full scale. A 1 Hz cosine stays at its peak for the whole run,
-* and a 250 kHz sine is slow enough against the carrier to reach the same extremes.
+* Hold the input at +full scale with a 1 Hz cosine, which stays at its peak for the
+* whole run. A 0 dBFS sine at 250 kHz takes y1 less far, so this errs on the safe side.
 .param vdd=1.8
 .param period=10n
 .param input_cm={vdd/2-0.1} amplitude=1 frequency=1 phase=90
 .include modulator_harness.spice
 
 * Op-amp 1 alone in its first integrator
-* Every source of this part stays at 0 V through the modulator transient, which
-* then runs as fast as alone, and the modulator is switched off for the operating points.
+* Every source of this part stays at 0 V through the modulator transient, because a
+* biased copy slowed the transient by 40%. The modulator is off for the operating points.
 valone vdd_alone 0 0
 xbias_alone pd ibias1_alone ibias2_alone vcm_alone vdd_alone 0 thimod_bias
 xibias2_load ibias2_alone ibias2_alone 0 0 sky130_fd_pr__nfet_01v8 w=5 l=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ reference unit of op-amp 2
@@ -34,6 +34,8 @@ rsource_p_alone input_p_alone vinp_alone 100
 rsource_n_alone input_n_alone vinn_alone 100
 
 * Set the output common mode by a servo on the op-amp's vcm input
+* y1's common mode rises by up to 50 mV at full scale, so both output levels of the
+* modulator are set, not only their difference.
 vcm_target cm_target 0 0
 bcm_sense cm_sense 0 v=(v(y1p_alone)+v(y1n_alone))/2
 ecm_servo vcm_servo cm_target cm_target cm_sense 0
@@ -73,7 +75,7 @@ meas tran y1p_high max v(xmod.y1p) from=1u to=2u
 meas tran y1n_high max v(xmod.y1n) from=1u to=2u
 
 * read the other output at each of those instants
-if y1n_low < y1p_low
+if y1n_low lt y1p_low
   let y1_low_v = y1n_low
   let near = y1_low_v + 1e-4
   meas tran partner_of_low find v(xmod.y1p) when v(xmod.y1n)=$&near fall=1 from=1u to=2u
@@ -84,7 +86,7 @@ else
   meas tran partner_of_low find v(xmod.y1n) when v(xmod.y1p)=$&near fall=1 from=1u to=2u
   let low_differential = y1_low_v - partner_of_low
 end
-if y1p_high > y1n_high
+if y1p_high gt y1n_high
   let y1_high_v = y1p_high
   let near = y1_high_v - 1e-4
   meas tran partner_of_high find v(xmod.y1n) when v(xmod.y1p)=$&near rise=1 from=1u to=2u
