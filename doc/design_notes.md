@@ -119,4 +119,14 @@ With the measured coefficients and delay, the model keeps every one of the 141 s
 
 Before the change `idle` gave 16.33 MHz at slow and 27 °C from the defined start, almost all in 3-clock runs and 0.34 MHz from the limit (15.6 to 16.0 MHz at slow in the earlier sign-off run). Now the lowest carrier is 11.58 MHz, 1.08 MHz above the aim's 10.5 MHz, and the highest is 14.73 MHz, 1.27 MHz below its 16.0 MHz.
 
+After the change, `signoff sim signoff/thimod.toml idle_start swing idle --corner slow,fast` and `signoff sim signoff/thimod.toml idle idle_start --corner tt` gave the figures below (schematic). The lower carrier lengthens the pulses, so the integrators swing further. At fast and 27 °C the first integrator's headroom fell from 0.376 to 0.319 V and the second's from 0.378 to 0.347 V against a run of the first cut's DAC in the same bench.
+
+| Row | tt, -40 to 105 °C | slow, -40 to 105 °C | fast, -40 to 105 °C |
+|---|---|---|---|
+| carrier_frequency (`idle`), 10 to 16.666 MHz | 12.63 to 12.93 MHz | 11.97 to 13.19 MHz | 11.76 to 11.97 MHz |
+| carrier_frequency_second_start (`idle_start`), 10 to 16.666 MHz | 12.80 to 13.01 MHz | 13.75 to 14.73 MHz | 12.24 to 12.50 MHz |
+| int1_headroom (`swing`), at least 0.2 V | not run | 0.384 to 0.407 V | 0.319 to 0.364 V |
+| int2_headroom (`swing`), at least 0.2 V | not run | 0.479 to 0.512 V | 0.347 to 0.369 V |
+| power (`idle`), at most 7.2 mW | 1.128 mW at 27 °C | | |
+
 The sweep covers six starting states, the slow and fast corners and no mismatch. The crossed cases (slow MOS with low RC, fast MOS with high RC) are not covered on transistors. The delay that the inverters add depends on MOS speed while the windows depend on RC, so a crossed case moves the two apart, and the model windows above are the only guide there.
