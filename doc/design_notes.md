@@ -88,7 +88,7 @@ With the coefficients and delay measured on the transistors, started from the tr
 
 ### Setting
 
-The fix is a longer delay from the sampling edge to the DAC step that grows where RC is high. Two inverters with l = 0.8 µm sit at the input of each of the four DAC drivers (`cells/thimod_dac.spice`). Rd2 stays 55 kΩ, so r and the in-band noise shaping are unchanged, and the comparator gets no hysteresis.
+The fix is a longer delay from the sampling edge to the DAC step that grows where RC is high. Two inverters with l = 0.8 µm sit at the input of each of the four DAC drivers (`cells/thimod_dac.spice`). Rd2 stays 55 kΩ, so r is unchanged, and the comparator gets no hysteresis. The SNDR benches (`sine`, `sine_full`) were not rerun after the change.
 
 | Corner, temperature | DAC driver delay from d (dac_drive bench) | Effective step of y2 |
 |---|---|---|
