@@ -5,7 +5,7 @@ CONFIG := signoff/thimod.toml
 CORNER ?= tt
 RUNS := build/runs
 
-.PHONY: all test typical bench signoff lock clean
+.PHONY: all test typical bench signoff mismatch lock clean
 
 all: test signoff
 
@@ -25,6 +25,13 @@ bench:
 # Every check at every corner
 signoff:
 	signoff run $(CONFIG)
+
+# Mismatch record of the offsets and the idle carrier, e.g. make mismatch SAMPLES=2 CORNERS=tt
+SAMPLES ?= 20
+CORNERS ?= tt,slow,fast
+RECORD ?= doc/records/mismatch.csv
+mismatch:
+	$(PYTHON) -m thimod.records mismatch --samples $(SAMPLES) --corners $(CORNERS) --output $(RECORD)
 
 # Copy the locked specification table
 lock:
