@@ -6,7 +6,7 @@ Thimod comparator input offset
 
 .param vdd=1.8
 .param period=10n
-.param span=0.15 ramp_clocks=150 start_clocks=20
+.param span=0.15 ramp_clocks=600 start_clocks=20
 
 * Supply and clock through 50 Ohm
 vsupply vdd 0 {vdd}
@@ -16,8 +16,9 @@ xclkbuf clk clk_buf vdd 0 thimod_clkbuf
 cw_clk clk_buf 0 10f
 
 * Ramp the differential input around VDD/2 through 1 kOhm a side
-* The coarse ramp moves 2 mV a clock, and the control section then reruns a
-* 0.1 mV a clock ramp across each coarse threshold.
+* One slow ramp up and down, 0.5 mV a clock, keeps the same history before each
+* threshold. A faster ramp followed by a fine one read thresholds 2 mV apart at
+* slow, -40 C, because the comparator's decision depends on more than its input.
 vramp ramp 0 pwl(0 {-span} {start_clocks*period} {-span} {(start_clocks+ramp_clocks)*period} {span} {(start_clocks+2*ramp_clocks)*period} {-span})
 vinput_cm input_cm 0 {vdd/2}
 einput_p input_p input_cm ramp 0 0.5
@@ -38,69 +39,22 @@ cdoutb doutb 0 10f
 set num_threads=1
 save v(vdd) v(clk_buf) v(cmp_q) v(ramp)
 
-* sweep the coarse ramp up over clocks 20 to 170 and down to clock 320
-tran 1n 3.2u
+* sweep up over clocks 20 to 620 and down to clock 1220
+tran 1n 12.2u
 let half = v(vdd)[0]/2
-set half = "$&half"
 let up_at = -1
 let down_at = -1
-meas tran up_at when v(cmp_q)=$half rise=1 from=200n to=1.7u
-meas tran down_at when v(cmp_q)=$half fall=1 from=1.7u
+meas tran up_at when v(cmp_q)=$&half rise=1 from=200n to=6.2u
+meas tran down_at when v(cmp_q)=$&half fall=1 from=6.2u
+
+* read the input at the clock edge of each first change
 if up_at gt 0 and down_at gt 0
-  meas tran up_edge when v(clk_buf)=$half rise=last to=$&up_at
-  meas tran down_edge when v(clk_buf)=$half rise=last to=$&down_at
-  meas tran up_coarse find v(ramp) at=$&up_edge
-  meas tran down_coarse find v(ramp) at=$&down_edge
-  let up_low = up_coarse - 4e-3
-  let up_high = up_coarse + 4e-3
-  let down_high = down_coarse + 4e-3
-  let down_low = down_coarse - 4e-3
-  set coarse_found = 1
-else
-  let up_low = 0
-  let up_high = 0
-  let down_high = 0
-  let down_low = 0
-  set coarse_found = 0
-end
-set up_low = "$&up_low"
-set up_high = "$&up_high"
-set down_high = "$&down_high"
-set down_low = "$&down_low"
-
-* rerun 8 mV across the rising threshold over 80 clocks
-alter @vramp[pwl] = [ 0 $up_low 200n $up_low 1u $up_high ]
-tran 1n 1u
-let up_at = -1
-meas tran up_at when v(cmp_q)=$half rise=1 from=100n
-let up_threshold = 0
-if up_at gt 0
-  meas tran up_edge when v(clk_buf)=$half rise=last to=$&up_at
+  meas tran up_edge when v(clk_buf)=$&half rise=last to=$&up_at
+  meas tran down_edge when v(clk_buf)=$&half rise=last to=$&down_at
   meas tran up_threshold find v(ramp) at=$&up_edge
-  set up_found = 1
-else
-  set up_found = 0
-end
-set up_threshold = "$&up_threshold"
-
-* rerun 8 mV across the falling threshold over 80 clocks
-alter @vramp[pwl] = [ 0 $down_high 200n $down_high 1u $down_low ]
-tran 1n 1u
-let down_at = -1
-meas tran down_at when v(cmp_q)=$half fall=1 from=100n
-let down_threshold = 0
-if down_at gt 0
-  meas tran down_edge when v(clk_buf)=$half rise=last to=$&down_at
   meas tran down_threshold find v(ramp) at=$&down_edge
-  set down_found = 1
-else
-  set down_found = 0
-end
-
-* print only when every threshold was found
-if $coarse_found and $up_found and $down_found
-  let comparator_offset_mv = 1e3*($up_threshold + down_threshold)/2
-  let comparator_hysteresis_mv = 1e3*($up_threshold - down_threshold)
+  let comparator_offset_mv = 1e3*(up_threshold + down_threshold)/2
+  let comparator_hysteresis_mv = 1e3*(up_threshold - down_threshold)
   print comparator_offset_mv comparator_hysteresis_mv
 else
   echo "a decision did not change within its ramp, no offset figure"

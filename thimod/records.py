@@ -172,8 +172,8 @@ def mismatch(arguments):
     for corner in corners:
         if corner not in CORNER_TEMPERATURES:
             raise RecordError(f"unknown corner {corner!r}, expected one of {', '.join(CORNER_TEMPERATURES)}")
-    if arguments.samples < 1:
-        raise RecordError("at least one sample is needed")
+    if arguments.samples < 2:
+        raise RecordError("signoff sim runs 2 or more mismatch samples, not one")
     command = shlex.join(["python3", "-m", "thimod.records"] + (arguments.argv or []))
     # run each bench at each corner and read its samples
     rows = []
