@@ -175,6 +175,7 @@ def mismatch(arguments):
     if arguments.samples < 2:
         raise RecordError("signoff sim runs 2 or more mismatch samples, not one")
     command = shlex.join(["python3", "-m", "thimod.records"] + (arguments.argv or []))
+
     # run each bench at each corner and read its samples
     rows = []
     steps = len(corners) * len(FIGURES)
