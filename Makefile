@@ -6,7 +6,7 @@ CONFIG := signoff/thimod.toml
 CORNER ?= tt
 RUNS := build/runs
 
-.PHONY: all test typical bench signoff crossed carrier-starts lock clean layout layout-plot
+.PHONY: all test typical bench signoff crossed carrier-starts mismatch lock clean layout layout-plot
 
 all: test layout signoff
 
@@ -44,6 +44,13 @@ layout-plot: layout
 # Idle carrier from several starting states at slow and fast, recorded with misses
 carrier-starts: layout
 	$(PYTHON) -m thimod.records carrier-starts --jobs 3 --made-by "make carrier-starts"
+
+# Mismatch record of the offsets and the idle carrier, e.g. make mismatch SAMPLES=2 CORNERS=tt
+SAMPLES ?= 20
+CORNERS ?= tt,slow,fast
+RECORD ?= doc/records/mismatch.csv
+mismatch: layout
+	$(PYTHON) -m thimod.mismatch --samples $(SAMPLES) --corners $(CORNERS) --output $(RECORD)
 
 # Copy the locked specification table
 lock:
