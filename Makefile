@@ -31,10 +31,12 @@ signoff: layout
 crossed: layout
 	$(PYTHON) -m thimod.crossed --output doc/records/crossed_corners.csv
 
-# Op-amp layout from its klayout.db script
+# Op-amp layout from its klayout.db script, and its extracted netlist with parallel fingers merged
 layout:
 	mkdir -p build
 	$(LAYOUT_PYTHON) layout/thimod_opamp.py build/thimod_opamp.gds
+	signoff extract signoff/opamp.toml thimod_opamp
+	$(PYTHON) layout/merge_fingers.py build/extracted/thimod_opamp.spice build/thimod_opamp_merged.spice
 
 # Picture of the op-amp layout
 layout-plot: layout
