@@ -102,7 +102,7 @@ def write_summary(path, command, rows, corners):
     lines = [
         "# Mismatch record",
         "",
-        f"Made by `{command}` with `signoff sim` on the schematic, one fixed seed a sample, each corner at its own temperature.",
+        f"Made by `{command}` with `signoff sim`, the op-amp from its extracted layout and the other blocks from their schematics, one fixed seed a sample, each corner at its own temperature.",
         "",
         "| Corner | Figure | Samples | Missing | Mean | Sigma | Least | Greatest |",
         "|---|---|---|---|---|---|---|---|",
