@@ -62,6 +62,16 @@ Before any circuit work the plan was searched for faults by hand calculation and
      - High
      - Every source left the cells. ``loop_gain`` is now a command bench (``python3 -m thimod.loopgain``) that writes cut copies of the run's netlists into its run folder: each op-amp output reaches its integrator through a net of its own, and each common-mode loop reaches the gates it drives through a net of its own. The cut is found by connectivity (gates on ``cmfb1_gate`` or ``cmfb2_gate`` other than the diode's), so it works on the extracted op-amp, whose layout labels both nets. The probes, DC paths and injections stay in ``benches/loop_gain.sp``. ``startup`` reads the start-up injector's drain current from the device itself.
      - LVS of the drawn op-amp in ``signoff/opamp.toml``; the loop_gain rows on the extracted netlist; ``tests/test_loopgain.py`` (the cuts on schematic-style and extracted-style netlists, and an unlabelled net refused); the planted fault ``tests/faults/startup_disabled.patch``.
+   * - The carrier had several stable patterns, one of them exactly fs/6
+     - At zero input the loop falls into run-length patterns of dout. With the DAC step less than half a clock after the sampling edge both 3-clock and 4-clock runs are self-consistent, and a pure 3-clock pattern reads 16.667 MHz, above the 16.666 MHz limit. The first cut ran almost only in 3-clock runs at slow (15.6 to 16.3 MHz), and which pattern the loop took depended on its starting state.
+     - High
+     - Two long-channel inverters at the input of each DAC driver delay the DAC step by about 0.75 ns at slow and 0.3 to 0.45 ns at fast. An inverter's delay grows with slow MOS, so the delay is longest where RC is highest and r lowest, which is where the 3-clock pattern held. r (Rd2 = 55 kΩ) is unchanged and the comparator has no hysteresis. The analysis, with the clocked model of the ideal loop (``thimod/clocked.py``) and the delays measured on transistors, is in the design notes. No setting holds every starting state of the ideal loop by a wide margin.
+     - Row ``carrier_frequency`` at every corner and temperature, project rows ``carrier_frequency_second_start`` (bench ``idle_start``, y1 started 0.1 V low) and ``carrier_frequency_mismatch``; the records ``doc/records/carrier_starts.csv`` (``make carrier-starts``), ``doc/records/mismatch.csv`` (``make mismatch``) and ``doc/records/crossed_corners.csv`` (``make crossed``). Row ``carrier_agreement`` waits for the loop model.
+   * - The op-amp lost its gain inside the swing that the headroom row allows
+     - At the fast corner the NMOS feedforward pair of op-amp 1 leaves saturation near the bottom of a full-scale y1 swing, and the gain fell to 28.3 dB at fast, 105 °C while the headroom row still passed.
+     - Medium
+     - The first integrator is scaled by 1.5 (C1 from 2.0 to 3.0 pF, R2 from 32 to 21.3 kΩ), which leaves r and c3 unchanged and divides y1's swing by 1.5. Op-amp 1 keeps 40.6 dB or more at both ends of the swing on the schematic.
+     - Project row ``int1_gain_at_full_scale_swing`` (bench ``opamp_swing``: the whole modulator with a DC input at full scale finds the extremes of y1, then a separate op-amp 1 with its real loads is held at each extreme by bench servos and its gain read from a 10 Hz AC analysis) at every corner and temperature.
    * - Power-down left the clocked blocks running
      - With pd high and the clock running at tt the modulator drew 65.6 µW, because only the bias and the op-amps see pd, and the clock buffer, comparator, flip-flop and DAC kept switching.
      - Medium
