@@ -6,35 +6,38 @@ CONFIG := signoff/thimod.toml
 CORNER ?= tt
 RUNS := build/runs
 
-.PHONY: all test typical bench signoff crossed carrier-starts mismatch lock clean layout layout-plot
+.PHONY: all test typical bench signoff crossed carrier-starts mismatch lock clean layout extracted layout-plot
 
-all: test layout signoff
+all: test extracted signoff
 
 # Unit tests of the measurement routines
 test:
 	$(PYTHON) -m pytest -q tests
 
 # Whole modulator converting a -1 dBFS sine at the typical corner, with its spectrum
-typical: layout
+typical: extracted
 	signoff sim $(CONFIG) sine_full --corner tt
 	$(PYTHON) -m thimod.plot spectrum --run build/signoff/thimod.sim.sine_full/spec/sine_full/tt --vdd 1.8 --output doc/plots/spectrum_typical.png
 
 # One bench at one corner while designing, e.g. make bench BENCH=idle CORNER=slow
-bench: layout
+bench: extracted
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # Every check at every corner
-signoff: layout
+signoff: extracted
 	signoff run $(CONFIG)
 
 # Block benches at the crossed corners, recorded outside CI (about 10 minutes on 3 cores)
-crossed: layout
+crossed: extracted
 	$(PYTHON) -m thimod.crossed --output doc/records/crossed_corners.csv
 
-# Op-amp layout from its klayout.db script, and its extracted netlist with parallel fingers merged
+# Op-amp layout from its klayout.db script
 layout:
 	mkdir -p build
 	$(LAYOUT_PYTHON) layout/thimod_opamp.py build/thimod_opamp.gds
+
+# Extracted op-amp with its parallel fingers merged, for the models configuration
+extracted: layout
 	signoff extract signoff/opamp.toml thimod_opamp
 	$(PYTHON) layout/merge_fingers.py build/extracted/thimod_opamp.spice build/thimod_opamp_merged.spice
 
@@ -44,14 +47,14 @@ layout-plot: layout
 		-rd lyp=$(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp
 
 # Idle carrier from several starting states at slow and fast, recorded with misses
-carrier-starts: layout
+carrier-starts: extracted
 	$(PYTHON) -m thimod.records carrier-starts --jobs 3 --made-by "make carrier-starts"
 
 # Mismatch record of the offsets and the idle carrier, e.g. make mismatch SAMPLES=2 CORNERS=tt
 SAMPLES ?= 20
 CORNERS ?= tt,slow,fast
 RECORD ?= doc/records/mismatch.csv
-mismatch: layout
+mismatch: extracted
 	$(PYTHON) -m thimod.mismatch --samples $(SAMPLES) --corners $(CORNERS) --output $(RECORD)
 
 # Copy the locked specification table
