@@ -54,7 +54,7 @@ def run_start(name, state, out, jobs):
     """Simulate one starting state at every corner and temperature, and read the carriers."""
     y1, y2, dout, decision = state
     folder = out / name
-    command = ["signoff", "sim", CONFIG, "idle", "--corner", ",".join(CORNERS), "-j", str(jobs), "--out", str(folder),
+    command = ["signoff", "sim", CONFIG, "idle", "--corner", ",".join(CORNERS), "-j", str(jobs), "--samples", "0", "--out", str(folder),
                "--at", "temp=" + ",".join(str(t) for t in TEMPERATURES),
                "--at", f"y1_start={y1}", "--at", f"y2_start={y2}",
                "--at", f"dout_start={dout}", "--at", f"decision_start={decision}"]
@@ -73,7 +73,7 @@ def run_start(name, state, out, jobs):
             rows.append({"corner": corner, "temp_c": temp, "start": name, "y1_start_v": y1, "y2_start_v": y2,
                          "dout_start": dout, "decision_start": decision, "carrier_mhz": f"{carrier:.4f}",
                          "limit_10_to_16.666": verdict(carrier, LIMIT_MHZ), "aim_10.5_to_16.0": verdict(carrier, AIM_MHZ),
-                         "source": "schematic"})
+                         "source": "extracted op-amp, other blocks schematic"})
             print(f"  {corner} {temp:>4} C  {carrier:8.4f} MHz  limit {rows[-1]['limit_10_to_16.666']}, aim {rows[-1]['aim_10.5_to_16.0']}", flush=True)
     return rows
 
