@@ -27,9 +27,9 @@ bench: extracted
 signoff: extracted
 	signoff run $(CONFIG)
 
-# Block benches at the crossed corners, recorded outside CI (about 10 minutes on 3 cores)
+# Block benches at the crossed corners, recorded outside CI (about 25 minutes on 4 cores)
 crossed: extracted
-	$(PYTHON) -m thimod.crossed --output doc/records/crossed_corners.csv
+	$(PYTHON) -m thimod.crossed --jobs 4 --output doc/records/crossed_corners.csv
 
 # Op-amp layout from its klayout.db script
 layout:

@@ -44,18 +44,18 @@ def parse(text, bench, corner):
     return found
 
 
-def run_bench(bench, config, corners):
-    lines = []
-    for corner, temperature in corners:
-        print(f"{bench} at {corner}, {temperature} C: running", flush=True)
-        done = subprocess.run(
-            ["signoff", "sim", config, bench, "--corner", corner, "--at", f"temp={temperature}", "-j", "1"],
-            capture_output=True,
-            text=True,
-        )
-        for row, verdict, value, unit, detail in parse(done.stdout + done.stderr, bench, corner):
-            lines.append([corner, temperature, bench, row, verdict, value, unit, detail])
-        print(f"{bench} at {corner}: {len(lines)} rows so far", flush=True)
+def run_bench(bench, config, corner, temperature, out):
+    """One run of BENCH at one crossed corner, at that corner's own temperature and without mismatch samples."""
+    print(f"{bench} at {corner}, {temperature} C: running", flush=True)
+    done = subprocess.run(
+        ["signoff", "sim", config, bench, "--corner", corner, "--at", f"temp={temperature}", "--samples", "0",
+         "-j", "1", "--out", str(out / f"{bench}_{corner}")],
+        capture_output=True,
+        text=True,
+    )
+    lines = [[corner, temperature, bench, row, verdict, value, unit, detail]
+             for row, verdict, value, unit, detail in parse(done.stdout + done.stderr, bench, corner)]
+    print(f"{bench} at {corner}: {len(lines)} rows", flush=True)
     return lines
 
 
@@ -64,7 +64,8 @@ def main(argv=None):
     parser.add_argument("--output", default="doc/records/crossed_corners.csv")
     parser.add_argument("--config", default=CONFIG)
     parser.add_argument("--benches", default=",".join(BENCHES), help="comma-separated bench names")
-    parser.add_argument("--jobs", type=int, default=3, help="benches run at once, one thread each")
+    parser.add_argument("--jobs", type=int, default=3, help="runs at once, one thread each")
+    parser.add_argument("--work", default="build/crossed", help="folder for the runs")
     arguments = parser.parse_args(argv)
     if not Path(arguments.config).is_file():
         print(f"error: no configuration at {arguments.config}", file=sys.stderr)
@@ -73,10 +74,11 @@ def main(argv=None):
         print("error: --jobs must be at least 1", file=sys.stderr)
         return 1
     benches = [name for name in arguments.benches.split(",") if name]
-    print(f"crossed corners: {len(benches)} benches at {len(CORNERS)} corners, about 25 to 150 s of CPU a run", flush=True)
+    print(f"crossed corners: {len(benches)} benches at {len(CORNERS)} corners, 20 to 400 s of CPU a run", flush=True)
     try:
         with ThreadPoolExecutor(max_workers=arguments.jobs) as pool:
-            results = list(pool.map(lambda bench: run_bench(bench, arguments.config, CORNERS), benches))
+            runs = [(bench, corner, temperature) for bench in benches for corner, temperature in CORNERS]
+            results = list(pool.map(lambda run: run_bench(run[0], arguments.config, run[1], run[2], Path(arguments.work)), runs))
     except RecordError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
