@@ -45,6 +45,11 @@ Each entry is a failure met while the design was built, with its cause and the f
 - With the compensation capacitor below 0.5 pF the first-stage common-mode loop had open-loop poles in the right half plane at slow with the inputs 50 mV low, and its phase read beyond 180°. The capacitor stays at 0.8 pF.
 - The output common-mode mirror at L = 0.5 carried too much current at ff, 105 °C from channel-length modulation (27 mV offset, 44 mV with mismatch). L = 1 brings it to 15 and 32 mV.
 - With an NMOS feedforward pair the low output swing ends where the pair leaves saturation: 0.46 to 0.55 V at the fast corner against the 0.25 V aimed for. The headroom rows still pass (`swing`, fast, -40 °C: 0.31 V), but the op-amp's gain is about 6 dB down at the lowest output of a full-scale input at ff, 105 °C.
+- `opamp_swing` then showed op-amp 1 at 28.3 dB at the bottom of a full-scale y1 swing at fast, 105 °C (y1 from 0.40 to 1.68 V), below the 30 dB aimed for. The first integrator is now scaled by 1.5 (C1 3.0 pF, R2 21.3 kΩ), which leaves r and c3 unchanged and gives 40.6 dB or more at every corner and temperature on the schematic. The cost is about 1000 µm² more MIM.
+- The first `opamp_swing` deck swept op-amp 1's output by a DC sweep with the whole modulator in the same deck, and every sweep point fell back to gmin stepping (561 points in 215 s). The gain is now read from a 10 Hz AC analysis at an operating point at each end of the swing, which agreed with the sweep within 0.02 dB at tt.
+- A servo on the differential output alone pushed the other output 60 to 80 mV past anything the modulator reaches, because y1's common mode rises 30 to 50 mV at full scale. A second servo on the op-amp's vcm pin now holds the common mode where the modulator had it.
+- Left unpowered with its servo active, the separate op-amp stopped the modulator transient on a time step too small, and biased it cost 40% more CPU. Every source of that part now sits at 0 V during the transient.
+- A fast comparator ramp followed by a fine one read thresholds 2 mV apart at slow, -40 °C, because a decision depends on the ones before it. `comparator_offset` uses one slow ramp up and one down (0.5 mV a clock) and reports both the offset and the hysteresis.
 - Multi-finger devices stop plain ngspice with a model-bin error unless `ngbehavior=hsa` is set, as the sign-off tool does. Run decks by hand with a `.spiceinit` that sets it.
 
 ## Op-amp layout
