@@ -6,16 +6,20 @@ CONFIG := signoff/thimod.toml
 CORNER ?= tt
 RUNS := build/runs
 
-.PHONY: all test typical bench signoff crossed carrier-starts mismatch lock clean layout extracted layout-plot
+.PHONY: all requirements test typical bench signoff crossed carrier-starts mismatch lock clean layout extracted layout-plot
 
 all: test extracted signoff
 
+# Python packages that the scripts and tests import
+requirements:
+	$(PYTHON) -m pip install --quiet --root-user-action=ignore -r requirements.txt
+
 # Unit tests of the measurement routines
-test:
+test: requirements
 	$(PYTHON) -m pytest -q tests
 
 # Whole modulator converting a -1 dBFS sine at the typical corner, with its spectrum
-typical: extracted
+typical: requirements extracted
 	signoff sim $(CONFIG) sine_full --corner tt
 	$(PYTHON) -m thimod.plot spectrum --run build/signoff/thimod.sim.sine_full/spec/sine_full/tt --vdd 1.8 --output doc/plots/spectrum_typical.png
 
