@@ -54,12 +54,18 @@ layout-plot: layout
 carrier-starts: extracted
 	$(PYTHON) -m thimod.records carrier-starts --jobs 3 --made-by "make carrier-starts"
 
-# Mismatch record of the offsets and the idle carrier, e.g. make mismatch SAMPLES=2 CORNERS=tt
+# Mismatch record of the offsets and the idle carrier, one file a corner, the corners at once
+# (about 40 minutes on 9 cores), e.g. make mismatch SAMPLES=2 CORNERS=tt
 SAMPLES ?= 20
-CORNERS ?= tt,slow,fast
-RECORD ?= doc/records/mismatch.csv
+CORNERS ?= tt slow fast
 mismatch: extracted
-	$(PYTHON) -m thimod.mismatch --samples $(SAMPLES) --corners $(CORNERS) --output $(RECORD)
+	@echo "mismatch record: $(SAMPLES) samples of three benches at each of $(CORNERS); progress in build/mismatch_CORNER.log"
+	for corner in $(CORNERS); do \
+		$(PYTHON) -m thimod.mismatch --samples $(SAMPLES) --corners $$corner --cores 3 \
+			--work build/mismatch_$$corner --output doc/records/mismatch_$$corner.csv > build/mismatch_$$corner.log 2>&1 & \
+	done; \
+	wait; \
+	for corner in $(CORNERS); do tail -n 3 build/mismatch_$$corner.log; test -s doc/records/mismatch_$$corner.csv || exit 1; done
 
 # Copy the locked specification table
 lock:
