@@ -43,7 +43,7 @@ layout:
 # Extracted op-amp with its parallel fingers merged, for the models configuration
 extracted: layout
 	signoff extract signoff/opamp.toml thimod_opamp
-	$(PYTHON) layout/merge_fingers.py build/extracted/thimod_opamp.spice build/thimod_opamp_merged.spice
+	$(PYTHON) -m thimod.merge_fingers build/extracted/thimod_opamp.spice build/thimod_opamp_merged.spice
 
 # Picture of the op-amp layout
 layout-plot: layout

@@ -1,12 +1,6 @@
-import importlib.util
-from pathlib import Path
-
 import pytest
 
-SCRIPT = Path(__file__).resolve().parent.parent / "layout" / "merge_fingers.py"
-spec = importlib.util.spec_from_file_location("merge_fingers", SCRIPT)
-merge_fingers = importlib.util.module_from_spec(spec)
-spec.loader.exec_module(merge_fingers)
+from thimod import merge_fingers
 
 EXTRACTED = """* thimod_opamp, extracted by Magic
 .subckt thimod_opamp inp outp vdd vss

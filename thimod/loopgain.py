@@ -27,6 +27,8 @@ from pathlib import Path
 
 import numpy as np
 
+from thimod.netlist import logical_lines
+
 OP_TOLERANCE_V = 0.05
 OPAMP = "thimod_opamp"
 TOP = "thimod_modulator"
@@ -111,17 +113,6 @@ def check_operating_point(path):
     if worst > OP_TOLERANCE_V:
         raise LoopError(f"an op-amp output sits {worst * 1e3:.0f} mV from VCM in {path.name}, so no loop is measured there")
     return worst
-
-
-def logical_lines(text):
-    """Netlist lines with '+' continuations joined."""
-    lines = []
-    for line in text.splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:].strip()
-        else:
-            lines.append(line)
-    return lines
 
 
 def subcircuit_span(lines, name):

@@ -5,22 +5,14 @@ import sys
 from collections import OrderedDict
 from pathlib import Path
 
+from thimod.netlist import logical_lines
+
 MOSFET = re.compile(r"sky130_fd_pr__[np]fet_")
 SUMMED = ("w", "ad", "as", "pd", "ps")
 
 
 class NetlistError(ValueError):
     """The extracted netlist cannot be read."""
-
-
-def logical_lines(text):
-    lines = []
-    for line in text.splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:].strip()
-        else:
-            lines.append(line)
-    return lines
 
 
 def parameters(tokens):
@@ -100,7 +92,7 @@ def merge(text):
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     if len(argv) != 2:
-        print("usage: merge_fingers.py EXTRACTED MERGED", file=sys.stderr)
+        print("usage: python3 -m thimod.merge_fingers EXTRACTED MERGED", file=sys.stderr)
         return 2
     source, target = Path(argv[0]), Path(argv[1])
     if not source.is_file():
@@ -112,7 +104,7 @@ def main(argv=None):
         print(f"error: {source}: {error}", file=sys.stderr)
         return 1
     target.parent.mkdir(parents=True, exist_ok=True)
-    target.write_text(f"* made by layout/merge_fingers.py from {source}\n" + text)
+    target.write_text(f"* made by python3 -m thimod.merge_fingers from {source}\n" + text)
     before = sum(1 for line in logical_lines(source.read_text()) if line[:1].lower() in "xc")
     after = sum(1 for line in text.splitlines() if line[:1].lower() in "xc")
     print(f"wrote {target}: {before} devices and capacitors merged into {after}")
