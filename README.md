@@ -81,7 +81,7 @@ At the crossed corners every row that the benches print is met (100 figures). Th
 
 `doc/records/carrier_starts.csv` was made before the first integrator was rescaled and before the op-amp was extracted (schematic op-amp, C1 2.0 pF, R2 32 kΩ, the DAC delay as now). Its 36 carriers lie between 11.58 and 14.73 MHz. It has not been rerun on the final circuits; `idle`, `idle_start`, the mismatch rows and the crossed-corner record cover two starting states there.
 
-Over the 20 mismatch samples of each corner (op-amp extracted, other blocks schematic) every carrier stays inside the window: 11.72 to 14.14 MHz at tt, 12.20 to 13.75 MHz at slow and 10.62 to 13.61 MHz at fast. Op-amp 1's input offset has a sigma of 3.1 to 3.7 mV, and its output common mode sits up to 39 mV from VCM (slow). The comparator's offset has a sigma of about 17.5 mV (-37 to 34 mV) and its hysteresis stays within ±1.5 mV. Offset is untrimmed and not binding, and a comparator offset of that size moves the carrier by less than the spread between starting states, because y2 swings by several hundred millivolts. The lowest carrier (10.62 MHz at fast, 105 °C) lies 0.12 MHz above the 10.5 MHz aimed for.
+Over the 20 mismatch samples of each corner (op-amp extracted, other blocks schematic) every carrier stays inside the window: 11.72 to 14.14 MHz at tt, 12.20 to 13.75 MHz at slow and 10.62 to 13.61 MHz at fast. Op-amp 1's input offset has a sigma of 3.1 to 3.7 mV, and its output common mode sits up to 39 mV from VCM (slow). The comparator's offset has a sigma of about 17.5 mV (-37 to 34 mV) and its hysteresis stays within ±1.5 mV. Offset is untrimmed and not binding, and the carriers above come from the same samples, with those offsets in place. The lowest carrier (10.62 MHz at fast, 105 °C) lies 0.12 MHz above the 10.5 MHz aimed for.
 
 ## Running it
 
