@@ -18,7 +18,7 @@ The published loop of Woestyn et al. ("A selectable-bandwidth 3.5 mW, 0.03 mm² 
 
 The project is judged by `signoff`, a tool that the project needs and does not contain. Only a run whose last line is SIGNOFF PASS is signed off. The drawn op-amp's own configuration (`signoff/opamp.toml`) ends in SIGNOFF PASS. The modulator's configuration (`signoff/thimod.toml`) ends in SIGNOFF OPEN, because the loop model, the decimator and their rows are not built yet and stand in `signoff/pending`. Every transistor row of the specification and every project row is met.
 
-All figures below come from one CI run (`bash .ci/run` on a clean clone, 2026-12-20), which ran `signoff run` on both configurations. The op-amp is simulated from its extracted layout (capacitance only) and every other block from its schematic with junction areas and estimated wire loads. Each row runs at tt (1.8 V), slow (ss, 1.62 V, high R and C) and fast (ff, 1.98 V, low R and C), and where the table says so at -40, 27 and 105 °C at each of them. The mismatch rows at slow and fast are from `signoff sim signoff/thimod.toml idle` and `swing` with `--corner slow --at temp=-40` and `--corner fast --at temp=105` on the same circuits, because the CI run took its three samples at tt only before the rows named their corners.
+All figures below come from one CI run (`bash .ci/run` on a clean clone of this commit, 2026-12-20, alone on an 8-core machine), which ran `signoff run` on both configurations. The op-amp is simulated from its extracted layout (capacitance only) and every other block from its schematic with junction areas and estimated wire loads. Each row runs at tt (1.8 V), slow (ss, 1.62 V, high R and C) and fast (ff, 1.98 V, low R and C), and where the table says so at -40, 27 and 105 °C at each of them. The mismatch rows take three fixed-seed samples at each corner's own temperature.
 
 | Row | Limit | Worst | Where | Range |
 |---|---|---|---|---|
@@ -92,7 +92,7 @@ make typical    # the whole modulator on transistors converting a -1 dBFS sine a
 make test       # the unit tests of the measurement routines, the loop cuts and the cell netlists
 ```
 
-`make typical` draws the op-amp, extracts it and then runs one 4608-clock record, which takes about 15 minutes of CPU on a quiet machine and up to an hour on a busy one. `make signoff` runs every bench at every corner and judges each figure against the specification table (`signoff/thimod.limits.toml`, a copy of the locked table). Its last line is the verdict. `make bench BENCH=idle CORNER=slow` runs one bench at one corner while you design. CI (`.ci/run`) installs what it uses, runs `make test`, draws and extracts the op-amp (`make extracted`), runs `signoff run` on every configuration in `signoff/` and prints `signoff/pending`.
+`make typical` draws the op-amp, extracts it and then runs one 4608-clock record, which takes about 22 minutes of CPU on a quiet machine and up to an hour on a busy one. `make signoff` runs every bench at every corner and judges each figure against the specification table (`signoff/thimod.limits.toml`, a copy of the locked table). Its last line is the verdict. `make bench BENCH=idle CORNER=slow` runs one bench at one corner while you design. CI (`.ci/run`) installs what it uses, runs `make test`, draws and extracts the op-amp (`make extracted`), runs `signoff run` on every configuration in `signoff/` and prints `signoff/pending`.
 
 ## Benches
 
@@ -100,18 +100,18 @@ Benches are plain ngspice decks in `benches/`. The whole-modulator decks share `
 
 `loop_gain` is a command bench (`python3 -m thimod.loopgain`). It writes copies of the run's netlists into its run folder in which each op-amp output reaches its integrator through a net of its own and each common-mode loop reaches the gates it drives through a net of its own, then runs `benches/loop_gain.sp`, which holds the probes, the DC paths across the integrating capacitors and the current injections, and reads each loop gain by Tian's two-injection method. The cut is found by connectivity, so it works on the extracted op-amp.
 
-The CPU column is ngspice's own analysis time from each run's log in the CI run above, with eight runs sharing eight cores while other simulations ran on the same machine (load 15 to 28). CPU time per run rises with that load, so these figures overstate a quiet machine's: the same `idle_start` run took 175 s of CPU at a load near 10. The whole run reported 522 CPU minutes and took 73 minutes, above the plan's aim of about 200 CPU minutes, which was not measured on a quiet machine.
+The CPU column is ngspice's own analysis time from each run's log in the CI run above, with eight runs sharing eight cores. One clock of the whole modulator with the extracted op-amp costs 0.26 to 0.28 s of CPU, measured on the 4608-clock records. The whole run took 202 CPU minutes and 28 minutes on 8 cores. Under a machine loaded by other simulations (load 15 to 28) the same table reported 522 CPU minutes, so run it alone where you can.
 
 | Bench | What it runs | Runs | Clocks a run | CPU a run |
 |---|---|---|---|---|
-| `sine` | whole modulator, -3 dBFS sine at bin 5 of 4096, 512 settling clocks | 3 | 4608 | 3442 to 3511 s |
-| `sine_full` | as `sine` at -1 dBFS, tt only | 1 | 4608 | 3485 s |
-| `idle` | whole modulator at zero input from the defined state, carrier over clocks 100 to 400, power | 9 and 3 samples a corner | 400 | 242 to 432 s |
-| `idle_start` | as `idle` with y1 started at -0.1 V differential | 9 | 400 | 352 to 519 s |
-| `swing` | whole modulator, one period of a -3 dBFS sine at 250 kHz after 100 clocks | 9 and 3 samples a corner | 500 | 312 to 611 s |
-| `opamp_swing` | whole modulator with a DC input at full scale for 200 clocks, then a separate op-amp 1 with its loads held at each end of y1's swing by bench servos, gain from a 10 Hz AC analysis | 9 | 200 | 286 to 735 s |
-| `loop_gain` | AC loop gains of both integrators and all four common-mode loops, at three input common modes | 9 | AC | 25 to 81 s |
-| `startup` | bias block loaded by both op-amps, 100 µs and 1 µs ramps and a power-down release | 3 | | 52 to 55 s |
+| `sine` | whole modulator, -3 dBFS sine at bin 5 of 4096, 512 settling clocks | 3 | 4608 | 1218 to 1300 s |
+| `sine_full` | as `sine` at -1 dBFS, tt only | 1 | 4608 | 1301 s |
+| `idle` | whole modulator at zero input from the defined state, carrier over clocks 100 to 400, power | 9 and 3 samples a corner | 400 | 99 to 165 s |
+| `idle_start` | as `idle` with y1 started at -0.1 V differential | 9 | 400 | 101 to 157 s |
+| `swing` | whole modulator, one period of a -3 dBFS sine at 250 kHz after 100 clocks | 9 and 3 samples a corner | 500 | 107 to 200 s |
+| `opamp_swing` | whole modulator with a DC input at full scale for 200 clocks, then a separate op-amp 1 with its loads held at each end of y1's swing by bench servos, gain from a 10 Hz AC analysis | 9 | 200 | 67 to 124 s |
+| `loop_gain` | AC loop gains of both integrators and all four common-mode loops, at three input common modes | 9 | AC | 10 to 35 s |
+| `startup` | bias block loaded by both op-amps, 100 µs and 1 µs ramps and a power-down release | 3 | | 16 to 20 s |
 | `opamp_loop` (`signoff/opamp.toml`) | drawn op-amp alone in its first integrator, AC loop gain | 9 | AC | a few seconds |
 | `opamp_offset`, `comparator_offset` | op-amp 1's input offset with a DC servo, the comparator's thresholds from a slow ramp up and down; run only by `make mismatch` | | DC, 1220 | |
 
