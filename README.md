@@ -20,32 +20,32 @@ The project is judged by `signoff`, a tool that the project needs and does not c
 
 All figures below come from one CI run (`bash .ci/run` on a clean clone of this commit, 2026-12-20, alone on an 8-core machine), which ran `signoff run` on both configurations. The op-amp is simulated from its extracted layout (capacitance only) and every other block from its schematic with junction areas and estimated wire loads. Each row runs at tt (1.8 V), slow (ss, 1.62 V, high R and C) and fast (ff, 1.98 V, low R and C), and where the table says so at -40, 27 and 105 °C at each of them. The mismatch rows take three fixed-seed samples at each corner's own temperature.
 
-| Row | Limit | Worst | Where | Range |
-|---|---|---|---|---|
-| Carrier at zero input (`idle`), every corner and temperature | 10 to 16.666 MHz | 11.46 MHz | fast, 27 °C | 11.46 to 12.93 MHz |
-| Carrier from a second starting state (`idle_start`, y1 at -0.1 V, project row) | 10 to 16.666 MHz | 11.64 MHz | fast, 105 °C | 11.64 to 13.31 MHz |
-| Carrier with mismatch, three samples a corner (project row) | 10 to 16.666 MHz | 11.53 MHz | fast, 105 °C | 11.53 to 13.40 MHz |
-| Power at zero input (`idle`) | at most 7.2 mW | 1.13 mW | tt | |
-| SNDR, -1 dBFS, 4096 clocks (`sine_full`) | at least 56 dB | 67.8 dB | tt | |
-| SNDR, -3 dBFS, 4096 clocks (`sine`) | at least 56 dB | 58.8 dB | slow | 58.8 to 63.9 dB |
-| First integrator loop UGF (`loop_gain`) | at least 100 MHz | 209 MHz | slow, 105 °C | 209 to 343 MHz |
-| First integrator phase margin | at least 50° | 89.0° | slow, -40 °C | 89.0 to 91.7° |
-| Second integrator loop UGF | at least 100 MHz | 208 MHz | slow, 105 °C | 208 to 338 MHz |
-| Second integrator phase margin | at least 50° | 87.8° | slow, -40 °C | 87.8 to 90.1° |
-| First-stage common-mode loop phase margin, op-amp 1 and 2 | at least 50° | 67.0° | op-amp 1, fast, -40 °C | 67.0 to 73.3° |
-| Output common-mode loop phase margin, op-amp 1 and 2 | at least 50° | 87.0° | op-amp 2, fast, 105 °C | 87.0 to 108.5° |
-| First integrator UGF with op-amp 1's inputs 50 mV below or above VCM (project rows) | at least 100 MHz | 207 MHz | slow, 105 °C, below | 207 to 345 MHz |
-| Phase margins of op-amp 1's three loops with its inputs 50 mV below or above VCM (project rows) | at least 50° | 66.1° | first-stage common-mode loop, fast, -40 °C, below | 66.1 to 109.2° |
-| First integrator headroom at -3 dBFS (`swing`, input common mode VDD/2 - 0.1 V) | at least 0.2 V | 0.494 V | slow, -40 °C | 0.494 to 0.544 V |
-| Second integrator headroom at -3 dBFS | at least 0.2 V | 0.311 V | fast, -40 °C | 0.311 to 0.497 V |
-| First and second integrator headroom with mismatch, three samples a corner (project rows) | at least 0.2 V | 0.363 V | second integrator, fast, 105 °C | 0.363 to 0.529 V |
-| Op-amp 1 gain at both ends of a 0 dBFS swing (`opamp_swing`, project row) | at least 30 dB | 40.8 dB | fast, 105 °C | 40.8 to 48.1 dB |
-| Start-up after a 100 µs supply ramp (`startup`) | at most 10 µs | 0 µs | every corner | |
-| Start-up after a 1 µs supply ramp | at most 10 µs | 0.61 µs | slow | 0.09 to 0.61 µs |
-| Start-up after power-down release | at most 10 µs | 0.90 µs | slow | 0.57 to 0.90 µs |
-| Drawn op-amp alone in its first integrator (`opamp_loop`, `signoff/opamp.toml`) | at least 50° | 88.0° | slow, -40 °C | 88.0 to 92.2° |
-| Peak SNDR with mismatch, stretch row, model against transistors on the carrier | 56 dB, 62 dB, 10% | not measured | | loop model not built |
-| Decimator bench, reset test, setup and hold slack, routing | | not measured | | decimator not built |
+| Row | Limit | Worst | Where | Range | Source |
+|---|---|---|---|---|---|
+| Carrier at zero input (`idle`), every corner and temperature | 10 to 16.666 MHz | 11.46 MHz | fast, 27 °C | 11.46 to 12.93 MHz | extracted op-amp, other blocks schematic |
+| Carrier from a second starting state (`idle_start`, y1 at -0.1 V, project row) | 10 to 16.666 MHz | 11.64 MHz | fast, 105 °C | 11.64 to 13.31 MHz | extracted op-amp, other blocks schematic |
+| Carrier with mismatch, three samples a corner (project row) | 10 to 16.666 MHz | 11.53 MHz | fast, 105 °C | 11.53 to 13.40 MHz | extracted op-amp, other blocks schematic |
+| Power at zero input (`idle`) | at most 7.2 mW | 1.13 mW | tt | | extracted op-amp, other blocks schematic |
+| SNDR, -1 dBFS, 4096 clocks (`sine_full`) | at least 56 dB | 67.8 dB | tt | | extracted op-amp, other blocks schematic |
+| SNDR, -3 dBFS, 4096 clocks (`sine`) | at least 56 dB | 58.8 dB | slow | 58.8 to 63.9 dB | extracted op-amp, other blocks schematic |
+| First integrator loop UGF (`loop_gain`) | at least 100 MHz | 209 MHz | slow, 105 °C | 209 to 343 MHz | extracted op-amp, other blocks schematic |
+| First integrator phase margin | at least 50° | 89.0° | slow, -40 °C | 89.0 to 91.7° | extracted op-amp, other blocks schematic |
+| Second integrator loop UGF | at least 100 MHz | 208 MHz | slow, 105 °C | 208 to 338 MHz | extracted op-amp, other blocks schematic |
+| Second integrator phase margin | at least 50° | 87.8° | slow, -40 °C | 87.8 to 90.1° | extracted op-amp, other blocks schematic |
+| First-stage common-mode loop phase margin, op-amp 1 and 2 | at least 50° | 67.0° | op-amp 1, fast, -40 °C | 67.0 to 73.3° | extracted op-amp, other blocks schematic |
+| Output common-mode loop phase margin, op-amp 1 and 2 | at least 50° | 87.0° | op-amp 2, fast, 105 °C | 87.0 to 108.5° | extracted op-amp, other blocks schematic |
+| First integrator UGF with op-amp 1's inputs 50 mV below or above VCM (project rows) | at least 100 MHz | 207 MHz | slow, 105 °C, below | 207 to 345 MHz | extracted op-amp, other blocks schematic |
+| Phase margins of op-amp 1's three loops with its inputs 50 mV below or above VCM (project rows) | at least 50° | 66.1° | first-stage common-mode loop, fast, -40 °C, below | 66.1 to 109.2° | extracted op-amp, other blocks schematic |
+| First integrator headroom at -3 dBFS (`swing`, input common mode VDD/2 - 0.1 V) | at least 0.2 V | 0.494 V | slow, -40 °C | 0.494 to 0.544 V | extracted op-amp, other blocks schematic |
+| Second integrator headroom at -3 dBFS | at least 0.2 V | 0.311 V | fast, -40 °C | 0.311 to 0.497 V | extracted op-amp, other blocks schematic |
+| First and second integrator headroom with mismatch, three samples a corner (project rows) | at least 0.2 V | 0.363 V | second integrator, fast, 105 °C | 0.363 to 0.529 V | extracted op-amp, other blocks schematic |
+| Op-amp 1 gain at both ends of a 0 dBFS swing (`opamp_swing`, project row) | at least 30 dB | 40.8 dB | fast, 105 °C | 40.8 to 48.1 dB | extracted op-amp, other blocks schematic |
+| Start-up after a 100 µs supply ramp (`startup`) | at most 10 µs | 0 µs | every corner | | extracted op-amp, other blocks schematic |
+| Start-up after a 1 µs supply ramp | at most 10 µs | 0.61 µs | slow | 0.09 to 0.61 µs | extracted op-amp, other blocks schematic |
+| Start-up after power-down release | at most 10 µs | 0.90 µs | slow | 0.57 to 0.90 µs | extracted op-amp, other blocks schematic |
+| Drawn op-amp alone in its first integrator (`opamp_loop`, `signoff/opamp.toml`) | at least 50° | 88.0° | slow, -40 °C | 88.0 to 92.2° | extracted op-amp alone |
+| Peak SNDR with mismatch, stretch row, model against transistors on the carrier | 56 dB, 62 dB, 10% | not measured | | loop model not built | |
+| Decimator bench, reset test, setup and hold slack, routing | | not measured | | decimator not built | |
 
 The spectrum of the `sine_full` record above is `doc/plots/spectrum_typical.png`, made by `python3 -m thimod.plot spectrum` from that run's bitstream.
 

@@ -52,6 +52,10 @@ Each entry is a failure met while the design was built, with its cause and the f
 - A fast comparator ramp followed by a fine one read thresholds 2 mV apart at slow, -40 °C, because a decision depends on the ones before it. `comparator_offset` uses one slow ramp up and one down (0.5 mV a clock) and reports both the offset and the hysteresis.
 - Multi-finger devices stop plain ngspice with a model-bin error unless `ngbehavior=hsa` is set, as the sign-off tool does. Run decks by hand with a `.spiceinit` that sets it.
 
+- The first `make layout` also ran `signoff extract`, which runs LVS, so the planted layout fault failed in its build step and was read as no catch. `make layout` now writes the GDS alone, and `make extracted` extracts it and merges the fingers.
+- The first `make mismatch` started one record a corner in the background and waited on `jobs -p`, which prints nothing in make's non-interactive shell, so the target returned at once. It now uses a plain `wait` and then checks that each corner's CSV was written.
+- The crossed-corner record first ran `idle` and `swing` with their three mismatch samples at every crossed corner, one run at a time, which would have taken over an hour. It now passes `--samples 0` and runs each bench and corner as its own job.
+
 ## Op-amp layout
 
 - A dummy with its gate on vss and both ends on a pair net stayed in the extracted netlist as an extra device, because LVS drops only dummies whose gate, drain and source share one net. Each dummy is now tied wholly to one net, and the dummies of the main input pair are separate islands on vss, because that pair's outer terminals are drains.
