@@ -188,3 +188,11 @@ def test_bench_deck_takes_the_run_netlists(tmp_path):
     assert written[1:5] == [".include /run/header.spice", ".include cells_cut.spice", ".include top_cut.spice", f".include {(deck.parent / 'harness.spice').resolve()}"]
     with pytest.raises(loopgain.LoopError, match="no bench deck"):
         loopgain.bench_deck(tmp_path / "absent.sp", "/run/header.spice", "cells/thimod_modulator.spice")
+
+
+def test_bench_deck_leaves_the_supply_to_the_header(tmp_path):
+    deck = tmp_path / "probe.sp"
+    deck.write_text("Probe deck\n.lib /kit/models.lib tt\n.param vdd=1.8\n.param period=10n\n.include cells/thimod_modulator.spice\n.end\n")
+    written = loopgain.bench_deck(deck, "/run/header.spice", "cells/thimod_modulator.spice").splitlines()
+    assert ".param vdd=1.8" not in written
+    assert ".param period=10n" in written

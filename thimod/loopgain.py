@@ -27,7 +27,7 @@ from pathlib import Path
 
 import numpy as np
 
-from thimod.netlist import logical_lines
+from thimod.netlist import corner_deck, logical_lines
 
 OP_TOLERANCE_V = 0.05
 OPAMP = "thimod_opamp"
@@ -169,21 +169,7 @@ def bench_deck(deck, header, top):
     deck = Path(deck)
     if not deck.is_file():
         raise LoopError(f"no bench deck at {deck}")
-    lines = deck.read_text().splitlines()
-    written = [lines[0]]
-    for line in lines[1:]:
-        words = line.split()
-        if words[:1] == [".lib"]:
-            written.append(f".include {header}")
-        elif words[:1] == [".include"] and Path(words[1]).parent.name == "cells":
-            if Path(words[1]).name == Path(top).name:
-                written.append(".include cells_cut.spice")
-                written.append(".include top_cut.spice")
-        elif words[:1] == [".include"]:
-            written.append(f".include {(deck.parent / words[1]).resolve()}")
-        else:
-            written.append(line)
-    return "\n".join(written) + "\n"
+    return corner_deck(deck, header, "cells_cut.spice", "top_cut.spice")
 
 
 def simulate(folder, deck, netlist, header, top):

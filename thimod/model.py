@@ -13,7 +13,7 @@ from pathlib import Path
 import numpy as np
 
 from thimod import measure
-from thimod.netlist import logical_lines
+from thimod.netlist import corner_deck, logical_lines
 
 BOLTZMANN = 1.380649e-23
 JITTER_S = 10e-12
@@ -162,6 +162,7 @@ class Run:
     y1_peak: np.ndarray
     y2_peak: np.ndarray
     outside_tables: np.ndarray = field(default=None)
+    traced: np.ndarray = field(default=None)
 
 
 def expm(matrix):
@@ -247,12 +248,14 @@ def error_curve(table):
     return np.concatenate([[levels[0] - reach], levels, [levels[-1] + reach]]), np.concatenate([[low], errors, [high]])
 
 
-def simulate(blocks, clocks, amplitudes=(0.0,), frequency=0.0, starts=None, noisy=None, seed=SEED, phase=0.0):
+def simulate(blocks, clocks, amplitudes=(0.0,), frequency=0.0, starts=None, noisy=None, seed=SEED, phase=0.0, release=None, trace=False):
     """Bitstreams of a batch of runs that share the loop and differ in input amplitude, start and noise.
 
-    amplitudes are in DAC units and frequency in cycles per clock. Clock edge k
-    sits k + 1/2 clocks after the start of the run, and bit k is dout half a
-    clock before edge k. noisy[r] switches thermal noise and clock jitter on in run r.
+    amplitudes are in DAC units and frequency in cycles per clock; the input
+    drops to zero at clock release if one is given. Clock edge k sits k + 1/2
+    clocks after the start of the run, and bit k is dout half a clock before
+    edge k. noisy[r] switches thermal noise and clock jitter on in run r. With
+    trace, y1 and y2 are kept at each edge.
     """
     amplitudes = np.atleast_1d(np.asarray(amplitudes, dtype=float))
     runs = len(amplitudes)
@@ -293,6 +296,7 @@ def simulate(blocks, clocks, amplitudes=(0.0,), frequency=0.0, starts=None, nois
     held = np.array([start.decision for start in starts])
     bits = np.empty((runs, clocks), dtype=np.int8)
     bits[:, 0] = dout
+    traced = np.zeros((2, runs, clocks)) if trace else None
     peak1 = np.zeros(runs)
     peak2 = np.zeros(runs)
     outside = np.zeros(runs, dtype=bool)
@@ -313,6 +317,8 @@ def simulate(blocks, clocks, amplitudes=(0.0,), frequency=0.0, starts=None, nois
 
     def advance(x, steps, begin, end, clock):
         x[:, n + U] = amplitudes * np.sin(np.pi * frequency * (begin + end) + phase)
+        if release is not None:
+            x[:, n + U] *= (begin + end) / 2 < release
         return np.einsum("rij,rj->ri", steps, x)
 
     def dac_level(which, value):
@@ -327,6 +333,9 @@ def simulate(blocks, clocks, amplitudes=(0.0,), frequency=0.0, starts=None, nois
     x = advance(x, first_steps, 0.0, 0.5 + edges[0], 0)
 
     for k in range(clocks - 1):
+        if trace:
+            traced[0, :, k] = x[:, :n] @ loop.out1
+            traced[1, :, k] = x[:, :n] @ loop.out2
         edge = k + 0.5 + edges[k]
         new = held.copy()
         case = np.where(new > dout, 0, np.where(new < dout, 1, 2))
@@ -369,7 +378,10 @@ def simulate(blocks, clocks, amplitudes=(0.0,), frequency=0.0, starts=None, nois
         peak1 = np.maximum(peak1, np.abs(x[:, :n] @ loop.out1))
         peak2 = np.maximum(peak2, np.abs(x[:, :n] @ loop.out2))
         bits[:, k + 1] = dout
-    return Run(bits=bits, y1_peak=peak1, y2_peak=peak2, outside_tables=outside)
+    if trace:
+        traced[0, :, -1] = x[:, :n] @ loop.out1
+        traced[1, :, -1] = x[:, :n] @ loop.out2
+    return Run(bits=bits, y1_peak=peak1, y2_peak=peak2, outside_tables=outside, traced=traced)
 
 
 def carrier_hz(blocks, start=Start(), clocks=LAST_CLOCK - START_CLOCK):
@@ -434,29 +446,12 @@ DECKS = ("integrators", "opamp_transfer", "comparator_delay", "idle_state")
 
 
 def prepare_deck(deck, header, netlist, top, folder):
-    """The deck with the run's models and cells in place of its own."""
+    """The deck with the run's models and cells in place of its own, written into the run folder."""
     deck = Path(deck)
     if not deck.is_file():
         raise ModelError(f"no deck at {deck}")
-    lines = deck.read_text().splitlines()
-    written = [lines[0]]
-    cells_included = False
-    for line in lines[1:]:
-        words = line.split()
-        if words[:1] == [".lib"]:
-            written.append(f".include {Path(header).resolve()}")
-        elif words[:1] == [".include"] and Path(words[1]).parent.name == "cells":
-            if Path(words[1]).name == Path(top).name:
-                written.append(f".include {Path(top).resolve()}")
-            elif not cells_included:
-                written.append(f".include {Path(netlist).resolve()}")
-                cells_included = True
-        elif words[:1] == [".include"]:
-            written.append(f".include {(deck.parent / words[1]).resolve()}")
-        else:
-            written.append(line)
     target = Path(folder) / deck.name
-    target.write_text("\n".join(written) + "\n")
+    target.write_text(corner_deck(deck, Path(header).resolve(), Path(netlist).resolve(), Path(top).resolve()))
     return target
 
 
