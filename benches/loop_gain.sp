@@ -87,14 +87,16 @@ foreach setting nominal low_cm high_cm
   end
 
   * common-mode loops of both op-amps
+  * These sweeps start at 10 kHz, because op-amp 1's first-stage loop has a resonant
+  * pole pair near 1 MHz at ss, 1.62 V, -40 C with its inputs low.
   foreach amp 1 2
     foreach loop cmfb1 cmfb2
       alter @vprobe_amp{$amp}_{$loop}[acmag]=1
-      ac dec 40 1meg 10g
+      ac dec 40 10k 10g
       wrdata {$setting}_int{$amp}_{$loop}_v.txt v(xmod.xamp{$amp}.{$loop}_gate) v(xmod.xamp{$amp}.{$loop}_load)
       alter @vprobe_amp{$amp}_{$loop}[acmag]=0
       alter @iinject_amp{$amp}_{$loop}[acmag]=1
-      ac dec 40 1meg 10g
+      ac dec 40 10k 10g
       wrdata {$setting}_int{$amp}_{$loop}_i.txt i(vprobe_amp{$amp}_{$loop})
       alter @iinject_amp{$amp}_{$loop}[acmag]=0
     end

@@ -196,3 +196,17 @@ def test_bench_deck_leaves_the_supply_to_the_header(tmp_path):
     written = loopgain.bench_deck(deck, "/run/header.spice", "cells/thimod_modulator.spice").splitlines()
     assert ".param vdd=1.8" not in written
     assert ".param period=10n" in written
+
+
+def test_margin_reads_the_same_after_a_right_half_plane_resonance():
+    print("checking a loop whose phase climbs 180 degrees through a resonance before its crossing")
+    frequency = FREQUENCY
+    s = 2j * np.pi * frequency
+    resonance = 2 * np.pi * 1e6
+    unstable_pair = resonance**2 / (s**2 - 0.1 * resonance * s + resonance**2)
+    stable_pair = resonance**2 / (s**2 + 0.1 * resonance * s + resonance**2)
+    rest = 30 / ((1 + s / (2 * np.pi * 1e6)) * (1 + s / (2 * np.pi * 80e6)))
+    climbing = loopgain.margins(frequency, rest * unstable_pair / stable_pair)
+    falling = loopgain.margins(frequency, rest)
+    assert climbing.pm_deg == pytest.approx(falling.pm_deg, abs=0.5)
+    assert 0 < climbing.pm_deg < 180

@@ -93,7 +93,11 @@ def margins(frequency, gain):
         share = magnitude[index] / (magnitude[index] - magnitude[index + 1])
         logs = np.log10(frequency[index : index + 2])
         crossing = 10 ** (logs[0] + share * (logs[1] - logs[0]))
-        found.append((crossing, 180.0 + phase[index] + share * (phase[index + 1] - phase[index])))
+        # Read the crossing's phase in (-360, 0], because a loop whose opened path has a resonant
+        # pole pair in the right half-plane gains 180 degrees on its way up and would read 360 high
+        at = phase[index] + share * (phase[index + 1] - phase[index])
+        at = at - 360.0 * np.ceil(at / 360.0)
+        found.append((crossing, 180.0 + at))
     return Margin(ugf_hz=found[-1][0], pm_deg=min(pm for _, pm in found))
 
 

@@ -403,7 +403,7 @@ def sweep(blocks, amplitudes_dbfs=AMPLITUDES_DBFS, record=RECORD_CLOCKS, settle=
     run = simulate(blocks, settle + record, [a for _, a, _ in batch], cycles / record, noisy=[s for _, _, s in batch], seed=seed)
     results = []
     for row, (level, _, switch) in enumerate(batch):
-        found = measure.sndr(run.bits[row, settle:].astype(float), signal_bin=cycles)
+        found = measure.sndr(run.bits[row, settle:].astype(float), signal_bin=cycles, clock_hz=blocks.clock_hz)
         transitions = np.count_nonzero(np.diff(run.bits[row, settle:])) / record
         results.append({"dbfs": level, "noisy": switch, "sndr_db": found.sndr_db, "y1_peak": run.y1_peak[row],
                         "y2_peak": run.y2_peak[row], "outside_tables": bool(run.outside_tables[row]), "transitions": transitions})
