@@ -5,8 +5,9 @@ LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 CONFIG := signoff/thimod.toml
 CORNER ?= tt
 RUNS := build/runs
+TYPICAL_RUN := build/signoff/thimod.sim.sine_full/spec/sine_full/tt
 
-.PHONY: all requirements test typical bench signoff crossed carrier-starts mismatch lock clean layout extracted layout-plot
+.PHONY: all requirements test typical typical-notice bench signoff crossed carrier-starts mismatch lock clean layout extracted layout-plot
 
 all: test extracted signoff
 
@@ -19,9 +20,16 @@ test: requirements
 	$(PYTHON) -m pytest -q tests
 
 # Whole modulator converting a -1 dBFS sine at the typical corner, with its spectrum
-typical: requirements extracted
-	signoff sim $(CONFIG) sine_full --corner tt
-	$(PYTHON) -m thimod.plot spectrum --run build/signoff/thimod.sim.sine_full/spec/sine_full/tt --vdd 1.8 --output doc/plots/spectrum_typical.png
+# signoff sim prints nothing until ngspice ends, so the elapsed time is printed once a minute.
+typical: typical-notice requirements extracted
+	@minutes=0; ( while sleep 60; do minutes=$$((minutes + 1)); \
+		echo "make typical: $$minutes min elapsed of about 22, ngspice still running"; done ) & clock=$$!; \
+	signoff sim $(CONFIG) sine_full --corner tt; status=$$?; kill $$clock; exit $$status
+	$(PYTHON) -m thimod.plot spectrum --run $(TYPICAL_RUN) --output doc/plots/spectrum_typical.png
+
+typical-notice:
+	@echo "make typical: a long run. sine_full is 4608 clocks of the whole modulator on transistors at tt,"
+	@echo "about 20 to 25 minutes on one quiet core and up to an hour on a busy machine."
 
 # One bench at one corner while designing, e.g. make bench BENCH=idle CORNER=slow
 bench: extracted

@@ -1,11 +1,14 @@
 """Bitstream measurement tests"""
 
+from pathlib import Path
+
 import numpy as np
 import pytest
+from bitstreams import LENGTH, periodic_reference, pwm_stream
 
 from thimod import measure
 
-LENGTH = 4096
+CASES = Path(__file__).parent / "cases"
 
 
 def tone(bin_index, amplitude, phase=0.3):
@@ -15,27 +18,6 @@ def tone(bin_index, amplitude, phase=0.3):
 
 def carrier_square(period=8):
     return np.where(np.arange(LENGTH) % period < period // 2, 1.0, -1.0)
-
-
-def pwm_stream(amplitude, carrier_period=8, signal_bin=5):
-    """Clocked PWM of a sine, one pulse per carrier period, periodic in the record."""
-    frames = LENGTH // carrier_period
-    centres = (np.arange(frames) + 0.5) * carrier_period
-    duty = 0.5 * (1 + amplitude * np.sin(2 * np.pi * signal_bin * centres / LENGTH + 0.3))
-    highs = np.rint(duty * carrier_period).astype(int)
-    bits = -np.ones(LENGTH)
-    for frame, count in enumerate(highs):
-        start = frame * carrier_period + (carrier_period - count) // 2
-        bits[start : start + count] = 1.0
-    return bits
-
-
-def periodic_reference(bits, signal_bin=5):
-    """SNDR of an exactly periodic record from the plain DFT, with the same bins left out."""
-    power = np.abs(np.fft.rfft(bits)) ** 2
-    top = measure.band_bins(LENGTH)
-    noise = power[signal_bin + 3 : top + 1].sum()
-    return 10 * np.log10(power[signal_bin] / noise)
 
 
 def test_sine_with_known_sndr():
@@ -62,11 +44,10 @@ def test_noise_power_of_white_noise():
 def test_pwm_stream_with_carrier():
     print("checking a clocked PWM stream with a 12.5 MHz carrier against its exact periodic spectrum")
     bits = pwm_stream(0.6)
-    expected = periodic_reference(bits)
+    expected, exact_amplitude = periodic_reference(bits)
     found = measure.sndr(bits, signal_bin=5)
     assert 20 < expected < 60
     assert found.sndr_db == pytest.approx(expected, abs=1.0)
-    exact_amplitude = 2 * abs(np.fft.rfft(bits)[5]) / LENGTH
     assert found.signal_amplitude == pytest.approx(exact_amplitude, rel=0.01)
     assert measure.carrier_hz(bits) == pytest.approx(12.5e6, rel=1e-9)
 
@@ -106,3 +87,69 @@ def test_short_or_broken_record_fails():
     record[100] = np.nan
     with pytest.raises(measure.BitstreamError, match="not finite"):
         measure.sndr(record)
+
+
+@pytest.mark.parametrize("value", [np.nan, np.inf, -np.inf])
+def test_carrier_refuses_non_finite_bits(value):
+    print(f"checking that a {value} sample is refused rather than read as a low bit")
+    bits = np.where(np.arange(400) % 8 < 4, 1.0, -1.0)
+    bits[50] = value
+    with pytest.raises(measure.BitstreamError, match="sample 50"):
+        measure.carrier_hz(bits)
+
+
+def test_levels_of_a_clean_record():
+    print("checking that a 1.8 V record reads as its bits and gives a 25 MHz carrier")
+    bits = measure.read_levels(CASES / "dout_toggle_1v8.txt", 1.8)
+    assert bits.tolist() == [1.0, 1.0, -1.0, -1.0] * 4 + [1.0]
+    assert measure.carrier_hz(bits) == pytest.approx(25e6, rel=1e-12)
+    assert len(measure.read_levels(CASES / "dout_toggle_1v8.txt", 1.8, count=9)) == 9
+
+
+@pytest.mark.parametrize("case, message", [
+    ("dout_nan_value.txt", "line 7 .* voltage nan"),
+    ("dout_inf_value.txt", "line 10 .* voltage inf"),
+    ("dout_nan_time.txt", "line 8 .* time nan"),
+    ("dout_inf_time.txt", "line 13 .* time -inf"),
+    ("dout_repeated_time.txt", "not one clock"),
+    ("dout_empty.txt", "is empty"),
+    ("dout_garbled.txt", "not a table of numbers"),
+    ("dout_one_column.txt", "two columns"),
+    ("dout_metastable.txt", "not a logic level"),
+    ("dout_stuck_high.txt", "every sample .* is high"),
+    ("dout_weak_high.txt", "high level .* 1.700 V"),
+    ("no_such_file.txt", "no bitstream file"),
+])
+def test_bad_record_is_refused(case, message):
+    print(f"checking that {case} is refused")
+    with pytest.raises(measure.BitstreamError, match=message):
+        measure.read_levels(CASES / case, 1.8)
+
+
+def test_short_record_is_refused():
+    with pytest.raises(measure.BitstreamError, match="17 samples, 18 expected"):
+        measure.read_levels(CASES / "dout_toggle_1v8.txt", 1.8, count=18)
+
+
+@pytest.mark.parametrize("vdd", [1.62, 1.98, 0.9])
+def test_supply_that_does_not_match_the_record_is_refused(vdd):
+    print(f"checking that a 1.8 V record is refused at a {vdd} V supply")
+    with pytest.raises(measure.BitstreamError, match=f"does not match VDD = {vdd} V"):
+        measure.read_levels(CASES / "dout_toggle_1v8.txt", vdd)
+
+
+def test_supply_far_from_the_record_is_refused():
+    with pytest.raises(measure.BitstreamError, match="not a logic level"):
+        measure.read_levels(CASES / "dout_toggle_1v8.txt", 3.6)
+
+
+@pytest.mark.parametrize("vdd", [0, 0.0, -1.8, np.nan, np.inf, -np.inf, None, "abc"])
+def test_bad_supply_is_refused(vdd):
+    print(f"checking that the supply {vdd!r} is refused")
+    with pytest.raises(measure.BitstreamError, match="supply"):
+        measure.read_levels(CASES / "dout_toggle_1v8.txt", vdd)
+
+
+def test_supply_check_passes_a_voltage():
+    assert measure.check_supply("1.62") == 1.62
+    assert measure.check_supply(1.98) == 1.98

@@ -5,6 +5,7 @@ into the figures that the benches print. They are shared by the transistor
 benches and the loop model, so both judge a record in the same way.
 """
 
+import math
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -15,6 +16,7 @@ BAND_HZ = 500e3
 FULL_SCALE_V = 1.0
 DC_BINS = 3
 SIGNAL_HALF_WIDTH = 2
+LEVEL_TOLERANCE = 0.05
 
 
 class BitstreamError(ValueError):
@@ -72,6 +74,8 @@ def sndr(samples, signal_bin=None, band_hz=BAND_HZ, clock_hz=CLOCK_HZ):
     noise_power = float(np.sum(power[in_band]))
     if noise_power <= 0.0:
         raise BitstreamError("the band holds no noise, so the SNDR is not defined")
+    if signal_power <= 0.0:
+        raise BitstreamError(f"bin {signal_bin} holds no signal, so the SNDR is not defined")
     return Spectrum(
         sndr_db=10.0 * np.log10(signal_power / noise_power),
         signal_bin=int(signal_bin),
@@ -87,34 +91,95 @@ def carrier_hz(bits, clock_hz=CLOCK_HZ):
     The mean period runs from the first rising edge to the last one, so the
     figure does not depend on where the window cuts a carrier period.
     """
-    bits = np.asarray(bits)
+    bits = np.asarray(bits, dtype=float)
+    if bits.ndim != 1:
+        raise BitstreamError(f"a bitstream must be one row of samples, got shape {bits.shape}")
+    if not np.all(np.isfinite(bits)):
+        index = int(np.flatnonzero(~np.isfinite(bits))[0])
+        raise BitstreamError(f"sample {index} of the bitstream is {bits[index]}, not a bit")
     rising = np.flatnonzero((bits[1:] > 0) & (bits[:-1] <= 0)) + 1
     if len(rising) < 3:
         raise BitstreamError(f"the bitstream has {len(rising)} rising edges, too few for a carrier")
     return clock_hz * (len(rising) - 1) / (rising[-1] - rising[0])
 
 
-def read_levels(path, vdd, count=None):
+def check_supply(vdd, source="the supply"):
+    """The supply as a float, refused unless it is a finite positive voltage."""
+    try:
+        volts = float(vdd)
+    except (TypeError, ValueError):
+        raise BitstreamError(f"{source} is {vdd!r}, not a voltage") from None
+    if not math.isfinite(volts) or volts <= 0.0:
+        raise BitstreamError(f"{source} is {vdd!r}, but a supply must be a finite voltage above 0 V")
+    return volts
+
+
+def read_levels(path, vdd, count=None, clock_hz=CLOCK_HZ):
     """Read a sampled logic output written by ngspice's wrdata and map it to +-1.
 
-    Every sample must lie within 20% of VDD of a rail, so a metastable or
-    undriven output is reported rather than rounded to a bit.
+    The file holds time and voltage, one sample a clock. Every sample must lie
+    within 5% of VDD of 0 V or of VDD. A sample nearer mid-rail is reported as
+    metastable or undriven, and a record whose high or low level sits further
+    from its rail was taken at another supply than the one given.
     """
+    vdd = check_supply(vdd)
     path = Path(path)
     if not path.is_file():
         raise BitstreamError(f"no bitstream file at {path}")
+
+    # Parse the table
     try:
-        table = np.loadtxt(path, ndmin=2)
+        text = path.read_text()
+    except (OSError, UnicodeDecodeError) as error:
+        raise BitstreamError(f"{path} cannot be read: {error}") from None
+    if not text.strip():
+        raise BitstreamError(f"{path} is empty")
+    try:
+        table = np.loadtxt(text.splitlines(), ndmin=2)
     except ValueError as error:
         raise BitstreamError(f"{path} is not a table of numbers: {error}") from None
     if table.shape[0] == 0 or table.shape[1] < 2:
         raise BitstreamError(f"{path} needs two columns (time, voltage), got shape {table.shape}")
-    volts = table[:, 1]
+    times, volts = table[:, 0], table[:, 1]
     if count is not None and len(volts) < count:
         raise BitstreamError(f"{path} holds {len(volts)} samples, {count} expected")
+
+    # Refuse NaN and inf before any comparison, which would read them as a low bit
+    for name, column in (("time", times), ("voltage", volts)):
+        bad = np.flatnonzero(~np.isfinite(column))
+        if len(bad):
+            raise BitstreamError(f"line {bad[0] + 1} of {path} has {name} {column[bad[0]]}, not a finite number")
+
+    # Check one sample a clock
+    if len(times) > 1:
+        steps = np.diff(times)
+        period = 1.0 / clock_hz
+        off = np.flatnonzero(np.abs(steps - period) > 0.01 * period)
+        if len(off):
+            index = int(off[0])
+            raise BitstreamError(
+                f"lines {index + 1} and {index + 2} of {path} are {steps[index]:.4g} s apart, not one clock ({period:.4g} s)")
+
+    # Check the logic levels against the supply
     middle = np.abs(volts - vdd / 2) < 0.3 * vdd
     if np.any(middle):
         index = int(np.flatnonzero(middle)[0])
-        raise BitstreamError(f"sample {index} of {path} is {volts[index]:.3f} V, not a logic level at VDD = {vdd} V")
-    bits = np.where(volts > vdd / 2, 1.0, -1.0)
+        raise BitstreamError(
+            f"sample {index} of {path} is {volts[index]:.3f} V, not a logic level at VDD = {vdd} V "
+            "(metastable or undriven output, or the wrong supply)")
+    high = volts > vdd / 2
+    if high.all() or not high.any():
+        level = "high" if high.all() else "low"
+        raise BitstreamError(f"every sample of {path} is {level}, so its levels cannot be checked against VDD = {vdd} V")
+    tolerance = LEVEL_TOLERANCE * vdd
+    for name, level, rail in (("high", np.median(volts[high]), vdd), ("low", np.median(volts[~high]), 0.0)):
+        if abs(level - rail) > tolerance:
+            raise BitstreamError(
+                f"the {name} level of {path} is {level:.3f} V, {abs(level - rail):.3f} V from {rail} V, "
+                f"more than {tolerance:.3f} V ({LEVEL_TOLERANCE:.0%} of VDD), so the record does not match VDD = {vdd} V")
+    distance = np.where(high, np.abs(volts - vdd), np.abs(volts))
+    if np.any(distance > tolerance):
+        index = int(np.argmax(distance))
+        raise BitstreamError(f"sample {index} of {path} is {volts[index]:.3f} V, more than {LEVEL_TOLERANCE:.0%} of VDD from a rail at VDD = {vdd} V")
+    bits = np.where(high, 1.0, -1.0)
     return bits[:count] if count is not None else bits

@@ -1,8 +1,9 @@
 """Bench post-processing
 
 Reads the sampled dout that a bench deck writes into its run folder and
-prints the bench's figures as `name = number`. Any problem with the record
-ends the run with a message and a non-zero exit, so no figure is printed.
+prints the bench's figures as `name = number`. Every figure is worked out and
+checked before the first one is printed, so a problem with the record ends the
+run with a message on stderr, a non-zero exit and no figure.
 """
 
 import argparse
@@ -18,34 +19,44 @@ def run_folder():
     folder = os.environ.get("SIGNOFF_DIR")
     if not folder:
         raise measure.BitstreamError("SIGNOFF_DIR is not set, so the run folder is unknown")
+    if not Path(folder).is_dir():
+        raise measure.BitstreamError(f"SIGNOFF_DIR is {folder}, which is not a folder")
     return Path(folder)
 
 
 def supply():
-    text = os.environ.get("SIGNOFF_VDD")
-    try:
-        return float(text)
-    except (TypeError, ValueError):
-        raise measure.BitstreamError(f"SIGNOFF_VDD is {text!r}, not a voltage") from None
+    return measure.check_supply(os.environ.get("SIGNOFF_VDD"), "SIGNOFF_VDD")
 
 
 def sine(arguments):
+    if arguments.settle < 0 or arguments.record < 64:
+        raise measure.BitstreamError(f"--settle {arguments.settle} and --record {arguments.record} do not make a record")
     vdd = supply()
     total = arguments.settle + arguments.record
+    print(f"reading {arguments.record} clocks after {arguments.settle} settling clocks at a {vdd} V supply")
     bits = measure.read_levels(run_folder() / arguments.file, vdd, count=total)[arguments.settle :]
-    print(f"reading {len(bits)} clocks after {arguments.settle} settling clocks")
     found = measure.sndr(bits)
     if found.signal_bin != arguments.bin:
         raise measure.BitstreamError(f"the largest in-band tone is at bin {found.signal_bin}, not at the input's bin {arguments.bin}")
-    print(f"sndr_db = {found.sndr_db:.3f}")
-    print(f"signal_dbfs = {20 * math.log10(found.signal_amplitude * vdd / measure.FULL_SCALE_V):.3f}")
+    return {
+        "sndr_db": found.sndr_db,
+        "signal_dbfs": 20 * math.log10(found.signal_amplitude * vdd / measure.FULL_SCALE_V),
+    }
 
 
 def idle(arguments):
+    if not 0 <= arguments.first < arguments.last:
+        raise measure.BitstreamError(f"--first {arguments.first} and --last {arguments.last} do not make a window")
     vdd = supply()
+    print(f"counting rising edges over clocks {arguments.first} to {arguments.last} at a {vdd} V supply")
     bits = measure.read_levels(run_folder() / arguments.file, vdd, count=arguments.last)[arguments.first :]
-    print(f"counting rising edges over clocks {arguments.first} to {arguments.last}")
-    print(f"carrier_mhz = {measure.carrier_hz(bits) / 1e6:.4f}")
+    return {"carrier_mhz": measure.carrier_hz(bits) / 1e6}
+
+
+def check_figures(figures):
+    for name, value in figures.items():
+        if not math.isfinite(value):
+            raise measure.BitstreamError(f"{name} came out as {value}, so no figure is printed")
 
 
 def main(argv=None):
@@ -62,11 +73,16 @@ def main(argv=None):
             command.add_argument("--first", type=int, default=settle)
             command.add_argument("--last", type=int, default=settle + record)
     arguments = parser.parse_args(argv)
+
+    # Work out and check every figure, then print them together
     try:
-        {"sine": sine, "idle": idle}[arguments.bench](arguments)
+        figures = {"sine": sine, "idle": idle}[arguments.bench](arguments)
+        check_figures(figures)
     except measure.BitstreamError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.4f}" if name == "carrier_mhz" else f"{name} = {value:.3f}")
     return 0
 
 
