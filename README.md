@@ -85,14 +85,14 @@ Over the 20 mismatch samples of each corner (op-amp extracted, other blocks sche
 
 ## Running it
 
-You need the tools of this machine's image (ngspice 45, the sky130A kit in `$PDK_ROOT`, KLayout's Python module in `$PYTHON_EXE`, and the `signoff` command, which the project needs and does not contain) and Python 3. The make targets install the packages of `requirements.txt` themselves.
+You need the tools of this machine's image (ngspice 45, the sky130A kit in `$PDK_ROOT`, KLayout's Python module in `$PYTHON_EXE`, and the `signoff` command, which the project needs and does not contain) and Python 3 with pip. `make test` and `make typical` first run `make requirements`, which installs the packages of `requirements.txt` (numpy, matplotlib and pytest) into the Python that runs them, so both work from a new virtual environment.
 
 ```
 make typical    # the whole modulator on transistors converting a -1 dBFS sine at tt, spectrum in doc/plots/spectrum_typical.png
 make test       # the unit tests of the measurement routines, the loop cuts and the cell netlists
 ```
 
-`make typical` draws the op-amp, extracts it and then runs one 4608-clock record, which takes about 22 minutes of CPU on a quiet machine and up to an hour on a busy one. `make signoff` runs every bench at every corner and judges each figure against the specification table (`signoff/thimod.limits.toml`, a copy of the locked table). Its last line is the verdict. `make bench BENCH=idle CORNER=slow` runs one bench at one corner while you design. CI (`.ci/run`) installs what it uses, runs `make test`, draws and extracts the op-amp (`make extracted`), runs `signoff run` on every configuration in `signoff/` and prints `signoff/pending`.
+`make typical` draws the op-amp, extracts it and then runs one 4608-clock record, which takes about 22 minutes of CPU on a quiet machine and up to an hour on a busy one. It says so before it starts, and because `signoff sim` prints nothing until ngspice ends, it prints the elapsed time once a minute. The plot then takes the corner, supply, temperature, input level and op-amp netlist from the run folder and refuses a record that does not match them. `make signoff` runs every bench at every corner and judges each figure against the specification table (`signoff/thimod.limits.toml`, a copy of the locked table). Its last line is the verdict. `make bench BENCH=idle CORNER=slow` runs one bench at one corner while you design. CI (`.ci/run`) installs what it uses, runs `make test`, draws and extracts the op-amp (`make extracted`), runs `signoff run` on every configuration in `signoff/` and prints `signoff/pending`.
 
 ## Benches
 

@@ -159,3 +159,9 @@ The sweep covers six starting states, the slow and fast corners and no mismatch.
 - At the crossed corner ss, -40 °C, 1.62 V with low R and C the second integrator came within 0.204 V of a rail at -3 dBFS (`make crossed`), 4 mV above the headroom row, and the carrier read 10.84 MHz. Low RC and the low supply widen the swings, and the longest DAC delay lowers the carrier, all in the same case. The locked corners do not reach it. Raising C2 scales c2 and c3 together, leaves r unchanged and would widen the margin; it was not done in this change.
 - The whole table, with the extracted op-amp and the mismatch samples, reported 522 CPU minutes of ngspice analysis time in a CI run made while other simulations loaded the machine (load 15 to 28 on 8 cores), and 202 CPU minutes (28 minutes on 8 cores) in a CI run of the same circuits alone on the machine. CPU time per run grows with the load on this machine (`sine` 3442 against 1218 to 1300 s), so the budget is judged on the quiet run.
 
+
+## Measurement scripts
+
+- A NaN or inf in dout was read as a low bit, because every comparison with NaN is false, and figures were printed from it. `measure.read_levels` now refuses a non-finite time or voltage before it compares anything, and also refuses an empty file and samples that are not one clock apart.
+- A supply of 0 V let the sine post script print `sndr_db` and then fail on the level, and a supply of 1.62 V given for a 1.8 V run printed a `signal_dbfs` 0.9 dB low with exit 0, because the mid-rail test passes a 1.8 V high at either supply. The supply must now be finite and above 0 V, and the median high and low levels of the record must lie within 5% of VDD of VDD and of 0 V. Over 133 records of the CI and mismatch runs every sample lay within 0.06% of VDD of its rail, while the corners' supplies lie 10% apart. The post scripts work out and check every figure before they print the first one.
+- The spectrum plot scaled the Hann spectrum to noise power per bin, so a full-scale tone read 1.76 dB low (the window's noise bandwidth of 1.5 bins). It now divides out the window's coherent gain, so a full-scale tone on a bin reads 0 dBFS and the noise floor reads per bin.
