@@ -106,17 +106,23 @@ def test_conditions_read_from_a_deck(tmp_path):
     assert conditions == plot.Conditions(corner="tt", vdd=1.8, temp_c=27.0, level_dbfs=0.0, source="schematic")
 
 
-def nan_record(folder):
+def spoil_record(folder, column, value):
+    """Full-scale record with one time or voltage replaced by value on line 3001."""
     write_levels(folder / "dout.txt", sigma_delta(0, 4608), 1.8)
     lines = (folder / "dout.txt").read_text().splitlines()
-    lines[3000] = lines[3000].split()[0] + " nan"
+    fields = lines[3000].split()
+    fields[column] = value
+    lines[3000] = " ".join(fields)
     (folder / "dout.txt").write_text("\n".join(lines) + "\n")
 
 
 @pytest.mark.parametrize("setup, extra, message", [
     ("no folder", [], "no run folder"),
     ("no record", [], "no bitstream file"),
-    ("nan", [], "voltage nan"),
+    ("voltage nan", [], "line 3001 of"),
+    ("voltage inf", [], "voltage inf"),
+    ("time nan", [], "time nan"),
+    ("time -inf", [], "time -inf"),
     ("empty", [], "is empty"),
     ("garbled", [], "not a table of numbers"),
     ("short", [], "4608 expected"),
@@ -128,6 +134,7 @@ def nan_record(folder):
     ("bare", ["--vdd", "0", "--corner", "tt", "--temp", "27", "--level", "0"], "above 0 V"),
     ("bare", ["--vdd", "-1.8", "--corner", "tt", "--temp", "27", "--level", "0"], "above 0 V"),
     ("bare", ["--vdd", "nan", "--corner", "tt", "--temp", "27", "--level", "0"], "not a finite number"),
+    ("bare", ["--vdd", "inf", "--corner", "tt", "--temp", "27", "--level", "0"], "not a finite number"),
     ("bare", ["--vdd", "1.62", "--corner", "tt", "--temp", "27", "--level", "0"], "does not match VDD = 1.62 V"),
     ("bare", ["--vdd", "1.8", "--corner", "tt", "--temp", "27"], "give --level"),
     ("zero supply", [], "the supply that the title line of run.sp gives is 0.0"),
@@ -143,8 +150,9 @@ def test_bad_run_is_refused(tmp_path, capsys, setup, extra, message):
                  cells=None if setup == "no cells" else "spectrum_cells_extracted.spice")
     if setup == "no record":
         (run / "dout.txt").unlink()
-    if setup == "nan":
-        nan_record(run)
+    if setup.startswith(("time", "voltage")):
+        name, value = setup.split()
+        spoil_record(run, 0 if name == "time" else 1, value)
     if setup in ("empty", "garbled"):
         shutil.copy(CASES / f"dout_{setup}.txt", run / "dout.txt")
     if setup == "short":
