@@ -6,7 +6,8 @@ CONFIG := signoff/thimod.toml
 CORNER ?= tt
 RUNS := build/runs
 
-.PHONY: all requirements test typical bench signoff crossed carrier-starts mismatch lock clean layout extracted layout-plot
+.PHONY: all requirements test typical bench signoff crossed carrier-starts mismatch lock clean layout extracted layout-plot \
+	decimator decimator-cases
 
 all: test extracted signoff
 
@@ -66,6 +67,14 @@ mismatch: extracted
 	done; \
 	wait; \
 	for corner in $(CORNERS); do tail -n 3 build/mismatch_$$corner.log; test -s doc/records/mismatch_$$corner.csv || exit 1; done
+
+# Decimator lint, Icarus testbench and reset test
+decimator:
+	$(PYTHON) -m thimod.decimator_bench
+
+# Decimator test bitstreams from the loop model
+decimator-cases:
+	$(PYTHON) tests/cases/make_decimator_cases.py
 
 # Copy the locked specification table
 lock:

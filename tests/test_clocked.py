@@ -95,3 +95,26 @@ def test_garbled_argument_fails(capsys, argv, message):
 def test_impossible_setting_fails(capsys, argv, message):
     assert clocked.main(argv) == 1
     assert message in capsys.readouterr().err
+
+
+def test_input_sequence_matches_constant():
+    print("constant input given as a scalar and as one value a clock")
+    scalar = clocked.simulate(clocked.Loop(), clocked.Start(), 600, 100, 0.3)
+    sequence = clocked.simulate(clocked.Loop(), clocked.Start(), 600, 100, np.full(600, 0.3))
+    assert np.array_equal(scalar.bits, sequence.bits)
+
+
+def test_input_sequence_follows_a_step():
+    print("input stepping from -0.4 to +0.4 halfway through the run")
+    u = np.where(np.arange(4000) < 2000, -0.4, 0.4)
+    bits = clocked.simulate(clocked.Loop(), clocked.Start(), 4000, 100, u).bits
+    assert np.mean(bits[500:2000]) == pytest.approx(-0.4, abs=0.02)
+    assert np.mean(bits[2500:]) == pytest.approx(0.4, abs=0.02)
+
+
+@pytest.mark.parametrize("u, message", [(np.zeros(399), "holds 399 values"),
+                                        (np.zeros((2, 200)), "holds 400 values"),
+                                        (np.append(np.zeros(399), np.nan), "not finite")])
+def test_bad_input_sequence_fails(u, message):
+    with pytest.raises(clocked.LoopError, match=message):
+        clocked.simulate(clocked.Loop(), clocked.Start(), 400, 100, u)

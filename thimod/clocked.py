@@ -119,10 +119,27 @@ def run_lengths(bits):
     return [int(length) for length in np.diff(changes)]
 
 
+def inputs(u, clocks):
+    """One input a clock from a constant or from a sequence of exactly `clocks` values."""
+    values = np.asarray(u, dtype=float)
+    if values.ndim == 0:
+        values = np.full(clocks, float(values))
+    elif values.ndim != 1 or len(values) != clocks:
+        raise LoopError(f"the input holds {values.size} values, one for each of the {clocks} clocks expected")
+    if not np.all(np.isfinite(values)):
+        raise LoopError("the input is not finite")
+    return values.tolist()
+
+
 def simulate(loop=Loop(), start=Start(), clocks=400, first=100, u=0.0):
-    """Bitstream, carrier over clocks first to clocks, and the runs found there."""
+    """Bitstream, carrier over clocks first to clocks, and the runs found there.
+
+    u is a constant or one value a clock. u[k] holds over the clock that ends
+    at edge k, and u[0] over the half clock before the first edge.
+    """
     if clocks <= first or first < 0:
         raise LoopError(f"the window of clocks {first} to {clocks} is empty")
+    u = inputs(u, clocks)
     c1, c2, c3 = loop.coefficients()
     y1, y2 = start.y1_v / loop.vdd, start.y2_v / loop.vdd
     hysteresis = loop.hysteresis_v / loop.vdd
@@ -132,23 +149,24 @@ def simulate(loop=Loop(), start=Start(), clocks=400, first=100, u=0.0):
     peak = 0.0
 
     # Run the half clock before the first edge
-    y1, y2 = step(y1, y2, v, u, 0.5, c1, c2, c3)
+    y1, y2 = step(y1, y2, v, u[0], 0.5, c1, c2, c3)
     bits[0] = v
 
     for k in range(clocks - 1):
         pending = held
+        u_clock = u[k + 1]
 
         # Order the comparator's decision and the DAC step inside this clock
         events = sorted([(loop.aperture, "sample"), (loop.dac_delay, "dac")])
         now = 0.0
         for at, what in events:
-            y1, y2 = step(y1, y2, v, u, at - now, c1, c2, c3)
+            y1, y2 = step(y1, y2, v, u_clock, at - now, c1, c2, c3)
             now = at
             if what == "dac":
                 v = pending
             else:
                 held = 1 if y2 > offset - held * hysteresis / 2 else -1
-        y1, y2 = step(y1, y2, v, u, 1.0 - now, c1, c2, c3)
+        y1, y2 = step(y1, y2, v, u_clock, 1.0 - now, c1, c2, c3)
         peak = max(peak, abs(y2))
         bits[k + 1] = pending
 
