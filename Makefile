@@ -7,7 +7,7 @@ CORNER ?= tt
 RUNS := build/runs
 
 .PHONY: all requirements test typical bench signoff crossed carrier-starts mismatch lock clean layout extracted layout-plot \
-	decimator decimator-cases
+	decimator decimator-cases decimator-flow
 
 all: test extracted signoff
 
@@ -71,6 +71,10 @@ mismatch: extracted
 # Decimator lint, Icarus testbench and reset test
 decimator:
 	$(PYTHON) -m thimod.decimator_bench
+
+# Decimator through the OpenROAD flow on sky130hd, timed at slow and fast (about 5 to 10 minutes, 2 threads)
+decimator-flow:
+	$(PYTHON) -m thimod.decimator_flow
 
 # Decimator test bitstreams from the loop model
 decimator-cases:

@@ -153,6 +153,10 @@ def work_folder():
 
 
 def bench(cases=CASE_NAMES):
+    paths = {name: CASES / f"{name}.txt" for name in (*cases, RESET_CASE)}
+    for path in (RTL, *paths.values()):
+        if not path.is_file():
+            raise BenchError(f"no bitstream at {path}" if path.suffix == ".txt" else f"no {path}")
     folder = work_folder()
 
     print(f"linting {RTL} with Verilator -Wall")
@@ -165,19 +169,13 @@ def bench(cases=CASE_NAMES):
 
     failures = 0
     for name in cases:
-        path = CASES / f"{name}.txt"
-        if not path.is_file():
-            raise BenchError(f"no bitstream at {path}")
-        text = simulate(image, [f"+case={path}", f"+name={name}"], f"case {name}")
+        text = simulate(image, [f"+case={paths[name]}", f"+name={name}"], f"case {name}")
         outcome = parse_case(text, name)
         echo_failures(text)
         print(f"case {name}: {outcome.words} words, {outcome.failures} failures")
         failures += outcome.failures
 
-    path = CASES / f"{RESET_CASE}.txt"
-    if not path.is_file():
-        raise BenchError(f"no bitstream at {path}")
-    text = simulate(reset_image, [f"+case={path}"], "reset test")
+    text = simulate(reset_image, [f"+case={paths[RESET_CASE]}"], "reset test")
     reset = parse_reset(text)
     echo_failures(text)
     print(f"reset test: {reset.words} words, {reset.failures} failures, {reset.unknown} unknown output bits")
