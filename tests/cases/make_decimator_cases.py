@@ -19,9 +19,12 @@ VDD = 1.8
 SEED = 20261220
 
 
+# Take sines from libm one at a time
+# numpy's vector sine can differ in the last bit between CPUs, which could flip a bit of
+# the loop model's output and break the check against the committed files.
 def sine(clocks, dbfs, hz):
     peak = measure.FULL_SCALE_V * 10 ** (dbfs / 20) / VDD
-    return peak * np.sin(2 * math.pi * hz / measure.CLOCK_HZ * np.arange(clocks))
+    return np.array([peak * math.sin(2 * math.pi * hz / measure.CLOCK_HZ * n) for n in range(clocks)])
 
 
 def modulated(u, clocks):
