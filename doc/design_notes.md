@@ -159,7 +159,6 @@ The sweep covers six starting states, the slow and fast corners and no mismatch.
 - At the crossed corner ss, -40 °C, 1.62 V with low R and C the second integrator came within 0.204 V of a rail at -3 dBFS (`make crossed`), 4 mV above the headroom row, and the carrier read 10.84 MHz. Low RC and the low supply widen the swings, and the longest DAC delay lowers the carrier, all in the same case. The locked corners do not reach it. Raising C2 scales c2 and c3 together, leaves r unchanged and would widen the margin; it was not done in this change.
 - The whole table, with the extracted op-amp and the mismatch samples, reported 522 CPU minutes of ngspice analysis time in a CI run made while other simulations loaded the machine (load 15 to 28 on 8 cores), and 202 CPU minutes (28 minutes on 8 cores) in a CI run of the same circuits alone on the machine. CPU time per run grows with the load on this machine (`sine` 3442 against 1218 to 1300 s), so the budget is judged on the quiet run.
 
-
 ## Decimator
 
 - The first run of the OpenROAD flow mapped every adder onto the kit's full-adder cell, as the sky130hd platform does by default. Its carry takes about 0.9 ns a bit at the slow corner (ss, 1.60 V, -40 °C), so the 14-bit integrators and comb subtractors missed the 10 ns clock by 1.74 ns at 30 endpoints. The flow configuration now leaves adders to ABC, which builds them from simple gates, and the routed design meets setup with 0.63 ns to spare at slow with the 5% derate.
