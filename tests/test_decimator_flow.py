@@ -109,3 +109,11 @@ def test_missing_flow_home_fails(monkeypatch, capsys):
     monkeypatch.delenv("FLOW_HOME", raising=False)
     assert decimator_flow.main([]) == 1
     assert "FLOW_HOME is None" in capsys.readouterr().err
+
+
+def test_work_folder_outside_build_fails(monkeypatch, tmp_path, capsys):
+    monkeypatch.setenv("FLOW_HOME", str(tmp_path))
+    monkeypatch.setattr(decimator_flow, "kit_libraries", lambda: (None, None))
+    assert decimator_flow.main(["--work", str(tmp_path)]) == 1
+    assert "must lie inside" in capsys.readouterr().err
+    assert tmp_path.exists()

@@ -9,9 +9,10 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-RTL = Path("rtl/thimod_decimator.sv")
-BENCHES = Path("tests/decimator")
-CASES = Path("tests/cases")
+ROOT = Path(__file__).resolve().parents[1]
+RTL = ROOT / "rtl/thimod_decimator.sv"
+BENCHES = ROOT / "tests/decimator"
+CASES = ROOT / "tests/cases"
 CASE_NAMES = ("decimator_sine_m3dbfs", "decimator_sine_0dbfs", "decimator_dc_positive", "decimator_dc_negative",
               "decimator_ones", "decimator_zeros", "decimator_random")
 RESET_CASE = "decimator_sine_m3dbfs"
@@ -147,7 +148,7 @@ def parse_reset(text):
 
 
 def work_folder():
-    folder = Path(os.environ.get("SIGNOFF_DIR") or "build/decimator")
+    folder = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build/decimator")
     folder.mkdir(parents=True, exist_ok=True)
     return folder
 

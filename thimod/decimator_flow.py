@@ -11,10 +11,12 @@ import sys
 import time
 from pathlib import Path
 
-CONFIG = Path("flow/decimator/config.mk")
-SDC = Path("flow/decimator/constraint.sdc")
-TIMING_SCRIPT = Path("flow/decimator/final_timing.tcl")
-WORK = Path("build/decimator_flow")
+ROOT = Path(__file__).resolve().parents[1]
+CONFIG = ROOT / "flow/decimator/config.mk"
+SDC = ROOT / "flow/decimator/constraint.sdc"
+TIMING_SCRIPT = ROOT / "flow/decimator/final_timing.tcl"
+RTL = ROOT / "rtl/thimod_decimator.sv"
+WORK = ROOT / "build/decimator_flow"
 PLATFORM = "sky130hd"
 DESIGN = "thimod_decimator"
 SLOW_LIB = "sky130_fd_sc_hd__ss_n40C_1v60.lib"
@@ -67,9 +69,8 @@ def kit_libraries():
 
 def run_flow(flow_home, work, log_path):
     """Run the stock flow to the end, printing each stage as it starts and ends."""
-    root = Path.cwd().resolve()
-    command = [tool("make"), "-C", str(flow_home), f"DESIGN_CONFIG={root / CONFIG}", f"WORK_HOME={root / work}",
-               f"THIMOD_ROOT={root}", f"NUM_CORES={CORES}"]
+    command = [tool("make"), "-C", str(flow_home), f"DESIGN_CONFIG={CONFIG}", f"WORK_HOME={work.resolve()}",
+               f"THIMOD_ROOT={ROOT}", f"NUM_CORES={CORES}"]
     environment = dict(os.environ, NUM_CORES=str(CORES))
     start = time.monotonic()
     print(f"running the OpenROAD flow on {PLATFORM} with {CORES} threads (about 5 to 10 minutes), log in {log_path}",
@@ -191,9 +192,12 @@ def design_size(logs):
 
 
 def flow(work=WORK):
+    work = work.resolve()
+    if not work.is_relative_to(ROOT / "build") or work == ROOT / "build":
+        raise FlowError(f"the work folder {work} must lie inside {ROOT / 'build'}")
     flow_home = environment_folder("FLOW_HOME")
     libraries = kit_libraries()
-    for path in (CONFIG, SDC, TIMING_SCRIPT, Path("rtl/thimod_decimator.sv")):
+    for path in (CONFIG, SDC, TIMING_SCRIPT, RTL):
         required(path)
     tool("openroad")
     tool("yosys")
