@@ -7,7 +7,8 @@ CORNER ?= tt
 RUNS := build/runs
 TYPICAL_RUN := build/signoff/thimod.sim.sine_full/spec/sine_full/tt
 
-.PHONY: all requirements test typical typical-notice bench signoff crossed carrier-starts mismatch lock clean layout extracted layout-plot
+.PHONY: all requirements test typical typical-notice bench signoff crossed carrier-starts mismatch lock clean layout extracted layout-plot \
+	decimator decimator-cases decimator-flow
 
 all: test extracted signoff
 
@@ -74,6 +75,18 @@ mismatch: extracted
 	done; \
 	wait; \
 	for corner in $(CORNERS); do tail -n 3 build/mismatch_$$corner.log; test -s doc/records/mismatch_$$corner.csv || exit 1; done
+
+# Decimator lint, Icarus testbench and reset test
+decimator:
+	$(PYTHON) -m thimod.decimator_bench
+
+# Decimator through the OpenROAD flow on sky130hd, timed at slow and fast (about 5 to 10 minutes, 2 threads)
+decimator-flow:
+	$(PYTHON) -m thimod.decimator_flow
+
+# Decimator test bitstreams from the loop model
+decimator-cases:
+	$(PYTHON) tests/cases/make_decimator_cases.py
 
 # Copy the locked specification table
 lock:
