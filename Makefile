@@ -88,6 +88,15 @@ decimator-flow:
 decimator-cases:
 	$(PYTHON) tests/cases/make_decimator_cases.py
 
+# Loop model records at the locked and crossed corners, against a transistor run's figures
+# (about 60 CPU minutes, 20 minutes on 4 cores), e.g. after make signoff
+TRANSISTOR ?= build/signoff/thimod/spec/values.csv
+model-records: extracted
+	@echo "model records: the overload bench at tt, then the model bench at seven corners, four at a time"
+	signoff sim $(CONFIG) overload --corner tt --samples 0 --out build/overload
+	$(PYTHON) -m thimod.model_records --transistor $(TRANSISTOR) --overload-run build/overload/spec/overload/tt/overload.txt \
+		--jobs 4 --made-by "make model-records TRANSISTOR=$(TRANSISTOR)"
+
 # Copy the locked specification table
 lock:
 	rsync -rl --exclude pending ../shared/lock/ .
