@@ -1,8 +1,11 @@
 * Modulator harness
 
 * Supply, power-down and clock
+* pd_start = 1 holds pd high from the start until pd_release. The default
+* release lies far beyond every run, so pd stays low.
+.param pd_start=0 pd_release=1
 vsupply vdd 0 {vdd}
-vpd pd 0 0
+vpd pd 0 pwl(0 {vdd*pd_start} {pd_release} {vdd*pd_start} {pd_release+100p} 0)
 vclock clock_source 0 pulse(0 {vdd} 5n 100p 100p {period/2-100p} {period})
 rclock clock_source clk 50
 

@@ -4,7 +4,7 @@
 
 * Bias and clock
 xbias pd ibias1 ibias2 vcm vdd vss thimod_bias
-xclkbuf clk clk_buf vdd vss thimod_clkbuf
+xclkbuf clk pd clk_buf vdd vss thimod_clkbuf
 
 * First integrator
 * Rin has the geometry of the DAC's Rd1 (w 0.69, l 105.05 for 50 kOhm), so c1 tracks as the same resistor.
@@ -23,7 +23,7 @@ xamp2 x2p x2n y2p y2n vcm ibias2 pd vdd vss thimod_opamp
 
 * Quantizer, delay and DAC
 xcmp y2p y2n clk_buf cmp_q cmp_qb vdd vss thimod_comparator
-xdff cmp_q clk_buf dout doutb vdd vss thimod_dff
+xdff cmp_q clk_buf pd dout doutb vdd vss thimod_dff
 xdac dout doutb x1p x1n x2p x2n vdd vss thimod_dac
 
 * Estimated wire loads

@@ -1,11 +1,12 @@
-"""Junction geometry of every MOSFET in the cells"""
+"""Junction geometry of every MOSFET in the cells, and the ports of every instance"""
 
 import re
 from pathlib import Path
 
 import pytest
 
-CELLS = Path(__file__).resolve().parent.parent / "cells"
+ROOT = Path(__file__).resolve().parent.parent
+CELLS = ROOT / "cells"
 MOSFET = re.compile(r"^x\S+\s+(?:\S+\s+){4}sky130_fd_pr__[np]fet_\S+\s", re.IGNORECASE)
 
 
@@ -43,3 +44,50 @@ def test_a_short_perimeter_is_caught():
     line = "xm1 d g s b sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=1.16 ps=11.74"
     assert MOSFET.match(line)
     assert parameter(line, "pd") < parameter(line, "w") / parameter(line, "nf")
+
+
+def logical_lines(path):
+    lines = []
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        if line.startswith("+") and lines:
+            lines[-1][1] += " " + line[1:]
+        else:
+            lines.append([number, line])
+    return lines
+
+
+def cell_ports():
+    ports = {}
+    for path in sorted(CELLS.glob("*.spice")):
+        for _, line in logical_lines(path):
+            words = line.split()
+            if words and words[0].lower() == ".subckt":
+                ports[words[1]] = words[2:]
+    return ports
+
+
+def cell_instances():
+    found = []
+    decks = sorted(CELLS.glob("*.spice")) + sorted((ROOT / "benches").rglob("*.sp*"))
+    for path in decks:
+        for number, line in logical_lines(path):
+            words = line.split(" $ ")[0].split()
+            names = [word for word in words if word.startswith("thimod_")]
+            if words and words[0].lower().startswith("x") and names:
+                nodes = words[1 : words.index(names[0])]
+                found.append((f"{path.relative_to(ROOT)}:{number}", names[0], len(nodes)))
+    return found
+
+
+def test_power_down_reaches_the_clocked_blocks():
+    print("reading the ports of the clock buffer and the flip-flop")
+    ports = cell_ports()
+    assert ports["thimod_clkbuf"] == ["clk_in", "pd", "clk", "vdd", "vss"]
+    assert ports["thimod_dff"] == ["d", "clk", "pd", "q", "qb", "vdd", "vss"]
+
+
+@pytest.mark.parametrize("place, cell, count", cell_instances())
+def test_instances_match_their_cell(place, cell, count):
+    ports = cell_ports()
+    assert cell in ports, f"{place} instantiates {cell}, which no cell defines"
+    assert count == len(ports[cell]), f"{place} gives {cell} {count} nodes, the cell has {len(ports[cell])} ports"

@@ -84,3 +84,60 @@ def test_unset_supply_fails(run_folder, capsys, monkeypatch):
     monkeypatch.delenv("SIGNOFF_VDD")
     assert post.main(["idle"]) == 1
     assert "SIGNOFF_VDD" in capsys.readouterr().err
+
+
+def write_power_down(folder, bits, outputs, vdd=1.8):
+    write_levels(folder / "dout.txt", bits, vdd)
+    times = np.arange(len(bits)) * 10e-9
+    np.savetxt(folder / "integrators.txt", np.column_stack([times, outputs]))
+
+
+def release_record(dead_clocks):
+    """dout high for 300 clocks of power-down, silent for dead_clocks, then an 8-clock carrier."""
+    bits = np.ones(700)
+    carrier = np.where(np.arange(700) % 8 < 4, 1.0, -1.0)
+    start = 301 + dead_clocks
+    bits[start:] = carrier[start:]
+    bits[301:start] = -1.0
+    outputs = np.full((700, 4), 0.9)
+    outputs[:301] = 0.0
+    return bits, outputs
+
+
+def test_power_down_counts_release_clocks(run_folder, capsys):
+    print("checking the power-down post script on a carrier that starts 40 clocks after the release")
+    bits, outputs = release_record(40)
+    write_power_down(run_folder, bits, outputs)
+    assert post.main(["power_down"]) == 0
+    found = figures(capsys.readouterr().out)
+    assert found["pd_release_clocks"] == pytest.approx(44)
+    assert found["release_carrier_mhz"] == pytest.approx(12.5)
+
+
+def test_power_down_waits_for_the_integrators(run_folder, capsys):
+    bits, outputs = release_record(40)
+    outputs[:420, 2] = 0.1
+    write_power_down(run_folder, bits, outputs)
+    assert post.main(["power_down"]) == 0
+    assert figures(capsys.readouterr().out)["pd_release_clocks"] == pytest.approx(124)
+
+
+@pytest.mark.parametrize("change, message", [("silent", "does not hold a carrier"),
+                                             ("late", "not valid for the last 100 samples"),
+                                             ("short", "integrator outputs of shape")])
+def test_power_down_without_a_valid_stream_fails(run_folder, capsys, change, message):
+    bits, outputs = release_record(40)
+    if change == "silent":
+        bits[301:] = -1.0
+    if change == "late":
+        outputs[:650, 0] = 1.75
+    if change == "short":
+        outputs = outputs[:600]
+        bits = bits[:600]
+        write_levels(run_folder / "dout.txt", np.ones(700), 1.8)
+        times = np.arange(600) * 10e-9
+        np.savetxt(run_folder / "integrators.txt", np.column_stack([times, outputs]))
+    else:
+        write_power_down(run_folder, bits, outputs)
+    assert post.main(["power_down"]) == 1
+    assert message in capsys.readouterr().err

@@ -118,3 +118,61 @@ def read_levels(path, vdd, count=None):
         raise BitstreamError(f"sample {index} of {path} is {volts[index]:.3f} V, not a logic level at VDD = {vdd} V")
     bits = np.where(volts > vdd / 2, 1.0, -1.0)
     return bits[:count] if count is not None else bits
+
+
+def read_table(path, columns):
+    """Read a table written by ngspice's wrdata with wr_singlescale set, time first."""
+    path = Path(path)
+    if not path.is_file():
+        raise BitstreamError(f"no table at {path}")
+    try:
+        table = np.loadtxt(path, ndmin=2)
+    except ValueError as error:
+        raise BitstreamError(f"{path} is not a table of numbers: {error}") from None
+    if table.shape[0] == 0 or table.shape[1] != columns + 1:
+        raise BitstreamError(f"{path} needs {columns + 1} columns (time and {columns} voltages), got shape {table.shape}")
+    if not np.all(np.isfinite(table)):
+        raise BitstreamError(f"{path} holds values that are not finite")
+    return table[:, 1:]
+
+
+def valid_from(bits, outputs, vdd, first, clock_hz=CLOCK_HZ, carrier_min_hz=10e6, carrier_max_hz=16.666e6,
+               headroom_v=0.2, periods=4, settled=100):
+    """First sample from which a bitstream is valid.
+
+    The bitstream is valid from a rising edge of dout at or after `first` if,
+    from there to the end of the record, every run of `periods` carrier
+    periods has a mean frequency inside the carrier window, no gap after the
+    last edge is longer than the window's longest period, and every
+    integrator output in `outputs` (one row a sample) stays `headroom_v` from
+    both rails. At least `settled` samples of the record must follow.
+    """
+    bits = np.asarray(bits)
+    outputs = np.asarray(outputs, dtype=float)
+    if outputs.ndim != 2 or outputs.shape[0] != len(bits):
+        raise BitstreamError(f"{len(bits)} bitstream samples but integrator outputs of shape {outputs.shape}")
+    if not 0 < first < len(bits):
+        raise BitstreamError(f"the first sample {first} is outside a record of {len(bits)} samples")
+
+    # Mark samples with both integrators inside their swing
+    inside = (outputs.min(axis=1) >= headroom_v) & (outputs.max(axis=1) <= vdd - headroom_v)
+    inside_to_end = np.flip(np.logical_and.accumulate(np.flip(inside)))
+
+    # Judge each run of periods from its first rising edge on
+    rising = np.flatnonzero((bits[1:] > 0) & (bits[:-1] <= 0)) + 1
+    rising = rising[rising >= first]
+    longest = clock_hz / carrier_min_hz
+    if len(rising) <= periods or len(bits) - rising[-1] > longest:
+        raise BitstreamError("the bitstream does not hold a carrier at the end of the record")
+    spans = rising[periods:] - rising[:-periods]
+    frequency = periods * clock_hz / spans
+    good = (frequency >= carrier_min_hz) & (frequency <= carrier_max_hz)
+    good_to_end = np.flip(np.logical_and.accumulate(np.flip(good)))
+
+    # Take the earliest edge from which both hold to the end
+    for index, edge in enumerate(rising[: len(good)]):
+        if good_to_end[index] and inside_to_end[edge]:
+            if len(bits) - edge < settled:
+                break
+            return int(edge)
+    raise BitstreamError(f"the bitstream is not valid for the last {settled} samples of the record")

@@ -48,6 +48,21 @@ def idle(arguments):
     print(f"carrier_mhz = {measure.carrier_hz(bits) / 1e6:.4f}")
 
 
+def power_down(arguments):
+    vdd = supply()
+    folder = run_folder()
+    bits = measure.read_levels(folder / arguments.file, vdd)
+    outputs = measure.read_table(folder / arguments.integrators, 4)
+
+    # Count clocks from the first edge after the release
+    period_ns = 1e9 / measure.CLOCK_HZ
+    first_edge = math.ceil((arguments.release_ns - arguments.first_edge_ns) / period_ns)
+    print(f"judging {len(bits) - first_edge - 1} clocks after the release at {arguments.release_ns} ns")
+    start = measure.valid_from(bits, outputs, vdd, first_edge + 1)
+    print(f"pd_release_clocks = {start - first_edge}")
+    print(f"release_carrier_mhz = {measure.carrier_hz(bits[start:]) / 1e6:.4f}")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m thimod.post")
     commands = parser.add_subparsers(dest="bench", required=True)
@@ -61,9 +76,14 @@ def main(argv=None):
         else:
             command.add_argument("--first", type=int, default=settle)
             command.add_argument("--last", type=int, default=settle + record)
+    command = commands.add_parser("power_down")
+    command.add_argument("--file", default="dout.txt")
+    command.add_argument("--integrators", default="integrators.txt")
+    command.add_argument("--release-ns", type=float, default=3001.0)
+    command.add_argument("--first-edge-ns", type=float, default=5.0)
     arguments = parser.parse_args(argv)
     try:
-        {"sine": sine, "idle": idle}[arguments.bench](arguments)
+        {"sine": sine, "idle": idle, "power_down": power_down}[arguments.bench](arguments)
     except measure.BitstreamError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

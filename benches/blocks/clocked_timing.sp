@@ -14,7 +14,7 @@ vcm cm 0 {vdd/2}
 * drive the clock through 50 ohm
 vclk clk_src 0 pulse(0 {vdd} 2n 100p 100p 4.9n 10n)
 rclk clk_src clk_in 50
-xbuf clk_in clk vdd 0 thimod_clkbuf
+xbuf clk_in 0 clk vdd 0 thimod_clkbuf
 cw_clk clk 0 5f
 
 * alternate the input sign, 1 mV for four cycles, then 1 V
@@ -27,7 +27,7 @@ rinn inn_src inn 100
 
 * chain comparator and DFF
 xcomp inp inn clk cq cqb vdd 0 thimod_comparator
-xdff cq clk dq dqb vdd 0 thimod_dff
+xdff cq clk 0 dq dqb vdd 0 thimod_dff
 
 * load each output with two DAC driver inverters and wire
 xlq1 dq dl1 vaux load_inverter
@@ -44,13 +44,13 @@ xp out in vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.
 
 * copy the clock load and the loaded DFF for setup and hold
 rclk2 clk_src clk2_in 50
-xbuf2 clk2_in clk2 vaux 0 thimod_clkbuf
+xbuf2 clk2_in 0 clk2 vaux 0 thimod_clkbuf
 cw_clk2 clk2 0 5f
 vcp2 c2p cm 10m
 xcomp2 c2p cm clk2 c2q c2qb vaux 0 thimod_comparator
 vdata data_src 0 pulse(0 {vdd} 12n 100p 100p 50n 100n)
 rdata data_src d2 100
-xdff2 d2 clk2 q2 qb2 vaux 0 thimod_dff
+xdff2 d2 clk2 0 q2 qb2 vaux 0 thimod_dff
 xlc1 q2 dl5 vaux load_inverter
 xlc2 q2 dl6 vaux load_inverter
 xlc3 qb2 dl7 vaux load_inverter
