@@ -34,12 +34,12 @@ let pd_current_late_ua = -pd_supply_late*1e6
 echo "power-down supply current over clocks 200 to 250 and 250 to 300: $&pd_current_early_ua and $&pd_current_late_ua uA"
 print pd_current_ua
 
-* input source current and levels in power-down
+* larger input source current and the levels in power-down
 meas tran input_p avg i(vinput_p) from=2u to=3u
 meas tran input_n avg i(vinput_n) from=2u to=3u
 meas tran dout_pd avg v(dout) from=2u to=3u
 meas tran x1p_pd avg v(xmod.x1p) from=2u to=3u
-let pd_input_ua = -(input_p+input_n)/2*1e6
+let pd_input_ua = max(abs(input_p), abs(input_n))*1e6
 print pd_input_ua
 
 * dout, y1 and y2 once a clock, 5 ns after each edge

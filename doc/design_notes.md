@@ -159,3 +159,10 @@ The sweep covers six starting states, the slow and fast corners and no mismatch.
 - At the crossed corner ss, -40 °C, 1.62 V with low R and C the second integrator came within 0.204 V of a rail at -3 dBFS (`make crossed`), 4 mV above the headroom row, and the carrier read 10.84 MHz. Low RC and the low supply widen the swings, and the longest DAC delay lowers the carrier, all in the same case. The locked corners do not reach it. Raising C2 scales c2 and c3 together, leaves r unchanged and would widen the margin; it was not done in this change.
 - The whole table, with the extracted op-amp and the mismatch samples, reported 522 CPU minutes of ngspice analysis time in a CI run made while other simulations loaded the machine (load 15 to 28 on 8 cores), and 202 CPU minutes (28 minutes on 8 cores) in a CI run of the same circuits alone on the machine. CPU time per run grows with the load on this machine (`sine` 3442 against 1218 to 1300 s), so the budget is judged on the quiet run.
 
+
+## Power-down
+
+- With pd high and the clock running the modulator drew 65.6 µW at tt, because pd reached only the bias block and the op-amps while the clock buffer, comparator, flip-flop and DAC kept switching. The clock buffer's first stage is now a NAND of clk_in and the inverse of pd, so the internal clock rests low and the comparator sits in reset. The flip-flop's output inverters became NANDs with the inverse of pd, so dout and doutb both rest high and every DAC driver output rests low. With one output of a DAC pair at vdd instead, about 9 µA would flow from vdd through Rd1 and Rin into the input source, and more through Rd2 into the powered-down second integrator. `power_down` now reads 0.05 µA at tt.
+- The first sizing of the flip-flop's output NAND (1.3 µm driven by the slave over a 4 µm device on pdb) doubled the q to qb skew at tt from 7.5 to 15.4 ps in `benches/blocks/clocked_timing.sp`, because the stack slowed the falling output. A 1.5 µm upper device brings the skew to 6.6 ps.
+- With 1.28 µm devices in the clock buffer's NAND stack, the sampling edge came 9 ps earlier than with the single inverter, and `idle` at tt and -40 °C moved from 12.67 to 13.99 MHz. The stack is now 1.1 µm, which puts the clk pin to q delay of the block bench within 2 ps of the single inverter's at -40 and 27 °C, and the same `idle` run reads 12.67 MHz again. Over the nine corners and temperatures `idle` now gives 11.30 to 13.40 MHz against 11.46 to 12.93 MHz before, and dout comes 4 ps earlier to 13 ps later after the clk pin's edge (slow, 27 °C). The loop can hold several patterns (section Carrier at zero input), and a few picoseconds of timing are enough to move it from one to another.
+- At fast (ff, 1.98 V, 105 °C) the power-down current is 8.8 µA. Most of it (about 6 µA in an operating point with each block on its own supply) is subthreshold leakage of the four DAC drivers, whose short-channel output devices are sized for on-resistance. The op-amps leak about 1.3 µA, the bias block 0.45 µA and the clock buffer 0.4 µA there.
