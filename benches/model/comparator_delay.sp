@@ -12,7 +12,7 @@ Thimod comparator delay against overdrive for the loop model
 vsupply vdd 0 {vdd}
 vclock clock_source 0 pulse(0 {vdd} 5n 100p 100p {period/2-100p} {period})
 rclock clock_source clk 50
-xclkbuf clk clk_buf vdd 0 thimod_clkbuf
+xclkbuf clk 0 clk_buf vdd 0 thimod_clkbuf
 cw_clk clk_buf 0 10f
 
 * Alternate the sign of the input every clock, changing between edges
@@ -27,7 +27,7 @@ cw_y2n y2n 0 20f
 
 * Comparator with the flip-flop as its load
 xcmp y2p y2n clk_buf cmp_q cmp_qb vdd 0 thimod_comparator
-xdff cmp_q clk_buf dout doutb vdd 0 thimod_dff
+xdff cmp_q clk_buf 0 dout doutb vdd 0 thimod_dff
 cw_q cmp_q 0 3f
 cdout dout 0 10f
 cdoutb doutb 0 10f

@@ -21,7 +21,7 @@ Each entry is a failure met while the design was built, with its cause and the f
 
 - The comparator held one decision against a 1 mV input at tt. The NAND SR latch loaded the two StrongARM outputs by an amount that depended on its own state, which acted as more than 1 mV of hysteresis. The StrongARM outputs now drive the bottom of each NMOS stack in the latch.
 - At ff and -40 °C the comparator still decided 1 mV inputs wrongly. The losing output dipped to about 0.95 V, turned on a latch PMOS, and the Miller kick from q favoured the old state. Two inverters per side now isolate the SR latch, the first with a low switching threshold so that it ignores the dip.
-- A 1 mV decision took 1.80 ns at ss, -40 °C. At a VDD/2 input common mode the regular-Vt pair was near threshold and the tail node sat at 10 mV. Low-Vt input devices bring it to 1.06 ns (`benches/blocks/clocked_timing.sp`).
+- A 1 mV decision took 1.80 ns at ss, -40 °C. At a VDD/2 input common mode the regular-Vt pair was near threshold and the tail node sat at 10 mV. Low-Vt input devices bring it to 1.06 ns (block timing deck of the first cut, since replaced by the loop model's `benches/model/comparator_delay.sp`).
 - q and qb of the flip-flop were 48 ps apart at tt and 75 ps at ss, -40 °C. In the slave transmission gate the PMOS that passes the rising level turns on one clkb delay after the NMOS. A minimum NMOS with a wider PMOS and stronger output inverters bring the skew to 10.5 ps or less at every corner run.
 - In ngspice's control language a `<` or `>` inside `let` is read as redirection, so the block bench uses `lt` and `gt`.
 
@@ -174,6 +174,6 @@ The sweep covers six starting states, the slow and fast corners and no mismatch.
 ## Power-down
 
 - With pd high and the clock running the modulator drew 65.6 µW at tt, because pd reached only the bias block and the op-amps while the clock buffer, comparator, flip-flop and DAC kept switching. The clock buffer's first stage is now a NAND of clk_in and the inverse of pd, so the internal clock rests low and the comparator sits in reset. The flip-flop's output inverters became NANDs with the inverse of pd, so dout and doutb both rest high and every DAC driver output rests low. With one output of a DAC pair at vdd instead, about 9 µA would flow from vdd through Rd1 and Rin into the input source, and more through Rd2 into the powered-down second integrator. `power_down` now reads 0.05 µA at tt.
-- The first sizing of the flip-flop's output NAND (1.3 µm driven by the slave over a 4 µm device on pdb) doubled the q to qb skew at tt from 7.5 to 15.4 ps in `benches/blocks/clocked_timing.sp`, because the stack slowed the falling output. A 1.5 µm upper device brings the skew to 6.6 ps.
+- The first sizing of the flip-flop's output NAND (1.3 µm driven by the slave over a 4 µm device on pdb) doubled the q to qb skew at tt from 7.5 to 15.4 ps in the block timing deck of the first cut, because the stack slowed the falling output. A 1.5 µm upper device brings the skew to 6.6 ps.
 - With 1.28 µm devices in the clock buffer's NAND stack, the sampling edge came 9 ps earlier than with the single inverter, and `idle` at tt and -40 °C moved from 12.67 to 13.99 MHz. The stack is now 1.1 µm, which puts the clk pin to q delay of the block bench within 2 ps of the single inverter's at -40 and 27 °C, and the same `idle` run reads 12.67 MHz again. Over the nine corners and temperatures `idle` now gives 11.30 to 13.40 MHz against 11.46 to 12.93 MHz before, and dout comes 4 ps earlier to 13 ps later after the clk pin's edge (slow, 27 °C). The loop can hold several patterns (section Carrier at zero input), and a few picoseconds of timing are enough to move it from one to another.
 - At fast (ff, 1.98 V, 105 °C) the power-down current is 8.8 µA. Most of it (about 6 µA in an operating point with each block on its own supply) is subthreshold leakage of the four DAC drivers, whose short-channel output devices are sized for on-resistance. The op-amps leak about 1.3 µA, the bias block 0.45 µA and the clock buffer 0.4 µA there.
