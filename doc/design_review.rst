@@ -1,7 +1,7 @@
 Design review
 =============
 
-Before any circuit work the plan was searched for faults by hand calculation and with a clocked model of the ideal loop, and a second reading of the plan and the specification added two more findings. No circuit was simulated for either. The first transistor cut was then reviewed from its sign-off run, its waveforms at tt, slow and fast, and short block and whole-modulator runs, which gave the last six findings. The table keeps each finding with its failing case, its fix and the test or run that covers it now. A finding whose test does not exist yet says so.
+Before any circuit work the plan was searched for faults by hand calculation and with a clocked model of the ideal loop, and a second reading of the plan and the specification added two more findings. No circuit was simulated for either. The first transistor cut was then reviewed from its sign-off run, its waveforms at tt, slow and fast, and short block and whole-modulator runs, which gave six findings, and building the loop model and the decimator gave the last three. The table keeps each finding with its failing case, its fix and the test or run that covers it now. A finding whose test does not exist yet says so.
 
 .. list-table::
    :header-rows: 1
@@ -16,12 +16,12 @@ Before any circuit work the plan was searched for faults by hand calculation and
      - Swings scale with VDD and with 1/RC. At ff, 1.98 V, -40 °C (RC 0.76 of nominal) the second integrator came within 0.16 to 0.22 V of a rail at full scale, and at 1.62 V with low RC it passed the rail. The headroom rows ran only at each corner's own temperature.
      - High
      - C2 raised from 1.0 to 1.4 pF, which scales c2 and c3 together and leaves the loop unchanged. The headroom rows run at -40, 27 and 105 °C at every corner.
-     - Bench ``swing`` with rows ``int1_headroom`` and ``int2_headroom`` at every corner and temperature. The model sweep of the crossed 1.62 V, low-RC case is not built yet.
+     - Bench ``swing`` with rows ``int1_headroom`` and ``int2_headroom`` at every corner and temperature, ``make crossed`` for the crossed cases on transistors, and ``make model-records`` for the loop model's swings there (``doc/records/model_sweep.csv``).
    * - The carrier formula reads high and a crossed corner leaves the window
      - The clocked loop locks the carrier to run-length patterns about 1 MHz below the describing-function value, and at zero input several patterns are stable, so the carrier moved 11 to 15% with the starting state. With r = 2π·3.5 MHz, slow transistors with low RC gave 9.3 to 10.0 MHz, below fs/10.
      - High
      - r = 2π·2.75 MHz (Rd2 = 55 kΩ), chosen with the clocked model. Benches and model start from one defined state (integrator capacitors at 0 V, DFF output high), discard 100 clocks and count rising dout edges over the next 300.
-     - Bench ``idle`` with row ``carrier_frequency`` at every corner and temperature. Row ``carrier_agreement`` and the model sweep over starting states wait for the model.
+     - Bench ``idle`` with row ``carrier_frequency`` at every corner and temperature, row ``carrier_agreement`` (bench ``model``), and the model's sweep over starting states and crossed corners in ``doc/records/model_carrier_starts.csv``.
    * - The loop-gain bench had no valid operating point
      - The integrators have no DC feedback. With the DAC static the summing nodes sit near 0.45 and 1.35 V, so both op-amps and all four common-mode loops rail and every stability row would be read at a dead bias point.
      - High
@@ -36,7 +36,7 @@ Before any circuit work the plan was searched for faults by hand calculation and
      - A 4096-point record has 20 bins in band. With no window the carrier's leakage gave 33 to 65 dB over eight input phases, and a 4-term Blackman-Harris main lobe at bin 5 overlaps the DC bins.
      - Medium
      - One SNDR routine (``thimod.measure.sndr``) with a Hann window, bins 0 to 2 and the signal bin ±2 left out of the noise, and a fixed input phase.
-     - ``tests/test_measure.py``: a sine with known error tones, white noise of known level, a clocked PWM stream with a 12.5 MHz carrier against its exact periodic spectrum, and two tones in both orders. The model's check of 4096 against 65,536 clocks is not built yet.
+     - ``tests/test_measure.py``: a sine with known error tones, white noise of known level, a clocked PWM stream with a 12.5 MHz carrier against its exact periodic spectrum, and two tones in both orders. The model's check of 4096 against 65,536 clocks is in ``doc/records/model_record_length.csv`` (``make model-records``).
    * - The CPU budget was low and left out the faults
      - At about 0.25 s of CPU per clock the 8192-clock record alone took 36 minutes, and faults rerun their rows at every corner.
      - High
@@ -46,7 +46,7 @@ Before any circuit work the plan was searched for faults by hand calculation and
      - At 105 °C the four 50 kΩ resistors and op-amp 1 give 50 µV rms, 79.9 dB rather than 80.7 dB.
      - Low
      - The budget quotes 105 °C. The 74 dB line still holds.
-     - The model's noise figures from ``.noise``, not built yet.
+     - Bench ``model``, which sizes the thermal noise from ``.noise`` of each integrator in place at the run's corner and temperature and prints ``thermal_snr_db``.
    * - No bench applied the input common-mode range
      - At ss, 1.62 V, -40 °C an input common mode of 0.71 V puts op-amp 1's inputs at 0.76 V, leaving 0.15 to 0.2 V for the tail. In ``loop_gain`` the DC path ties each input to its output, so the inputs sat at VCM whatever the source did, and no transient bench moved the common mode.
      - High
@@ -56,7 +56,7 @@ Before any circuit work the plan was searched for faults by hand calculation and
      - dout changes one clock-buffer delay plus t_cq after the rising clock. Without a minimum t_cq and a clock relation, a decimator whose clock tree is slower than that path samples dout while it moves, and a flow constraint of 20% of the period hides it.
      - Medium
      - The decimator takes dout in its first flop on the falling clock edge, and its input is constrained with the least and greatest clock-to-dout delays measured on transistors.
-     - Bench ``idle`` prints ``dout_rise_delay_ns`` and ``dout_fall_delay_ns`` at every corner and temperature. The decimator and its flow are not built yet and stand in the pending list.
+     - Bench ``idle`` prints ``dout_rise_delay_ns`` and ``dout_fall_delay_ns`` at every corner and temperature; ``flow/decimator/constraint.sdc`` takes 0.19 and 0.38 ns from them, and bench ``decimator_flow`` with rows ``decimator_setup_slack`` and ``decimator_hold_slack`` times the routed decimator at slow and fast with a 5% derate.
    * - Ideal elements sat inside product cells
      - The op-amp held two 0 V sources that split each common-mode loop, the bias one in its start-up branch and the top level four at the op-amp outputs, all for the benches. Extraction leaves one net where each source was, so ``loop_gain`` stopped on a missing device and printed none of its figures, and with the sources kept the drawn op-amp could never pass LVS.
      - High
@@ -66,7 +66,7 @@ Before any circuit work the plan was searched for faults by hand calculation and
      - At zero input the loop falls into run-length patterns of dout. With the DAC step less than half a clock after the sampling edge both 3-clock and 4-clock runs are self-consistent, and a pure 3-clock pattern reads 16.667 MHz, above the 16.666 MHz limit. The first cut ran almost only in 3-clock runs at slow (15.6 to 16.3 MHz), and which pattern the loop took depended on its starting state.
      - High
      - Two long-channel inverters at the input of each DAC driver delay the DAC step by about 0.75 ns at slow and 0.3 to 0.45 ns at fast. An inverter's delay grows with slow MOS, so the delay is longest where RC is highest and r lowest, which is where the 3-clock pattern held. r (Rd2 = 55 kΩ) is unchanged and the comparator has no hysteresis. The analysis, with the clocked model of the ideal loop (``thimod/clocked.py``) and the delays measured on transistors, is in the design notes. No setting holds every starting state of the ideal loop by a wide margin.
-     - Row ``carrier_frequency`` at every corner and temperature, project rows ``carrier_frequency_second_start`` (bench ``idle_start``, y1 started 0.1 V low) and ``carrier_frequency_mismatch``; the records ``doc/records/carrier_starts.csv`` (``make carrier-starts``), ``doc/records/mismatch.csv`` (``make mismatch``) and ``doc/records/crossed_corners.csv`` (``make crossed``). Row ``carrier_agreement`` waits for the loop model.
+     - Row ``carrier_frequency`` at every corner and temperature, project rows ``carrier_frequency_second_start`` (bench ``idle_start``, y1 started 0.1 V low) and ``carrier_frequency_mismatch``; the records ``doc/records/carrier_starts.csv`` (``make carrier-starts``), ``doc/records/mismatch.csv`` (``make mismatch``) and ``doc/records/crossed_corners.csv`` (``make crossed``). Row ``carrier_agreement`` (bench ``model``, which starts the loop model from the transistor state at clock 100) and the planted fault ``tests/faults/dac_outer_resistor_length.patch``.
    * - The op-amp lost its gain inside the swing that the headroom row allows
      - At the fast corner the NMOS feedforward pair of op-amp 1 leaves saturation near the bottom of a full-scale y1 swing, and the gain fell to 28.3 dB at fast, 105 °C while the headroom row still passed.
      - Medium
@@ -75,15 +75,31 @@ Before any circuit work the plan was searched for faults by hand calculation and
    * - Power-down left the clocked blocks running
      - With pd high and the clock running at tt the modulator drew 65.6 µW, because only the bias and the op-amps see pd, and the clock buffer, comparator, flip-flop and DAC kept switching.
      - Medium
-     - Not fixed yet. The clock buffer is to take pd and stop the internal clock with dout at a defined level.
-     - Not covered yet. The ``power_down`` bench and its row stand in ``signoff/pending``.
+     - The clock buffer's first stage is a NAND of clk_in and the inverse of pd, so the internal clock rests low and the comparator sits in reset. The flip-flop's output inverters are NANDs with the inverse of pd, so dout and doutb both rest high and every DAC driver output rests low, and no current flows from vdd through Rd1 and Rin.
+     - Bench ``power_down`` with project rows ``power_down_current`` (at most 1 µA at tt) and ``power_down_release``, and the planted fault ``tests/faults/dff_qb_not_held.patch``.
    * - Bad input gave figures
      - A NaN sample in dout was read as a low bit, a supply of 0 V printed ``sndr_db`` and then crashed, and a supply that did not match the record printed a wrong ``signal_dbfs``. On a fresh machine ``make test`` stopped on a missing pytest.
      - Medium
-     - Not fixed yet. The measurement scripts are to refuse non-finite samples and a supply that does not match the record's levels before printing anything.
-     - Not covered yet. The item ``bad_input`` stands in ``signoff/pending``.
+     - ``thimod.measure``, ``thimod.post`` and ``thimod.plot`` refuse non-finite samples, a missing, short or garbled record, a supply that is missing, zero or not finite, and a record whose high and low levels lie more than 5% of VDD from VDD and 0 V, and print no figure before every check has passed. ``make test`` and ``make typical`` install ``requirements.txt`` first.
+     - ``tests/test_measure.py``, ``tests/test_post.py`` and ``tests/test_plot.py``, and ``make test`` in a clean clone with a new virtual environment and an empty HOME.
    * - Junction perimeters followed two conventions
      - The kit's MOSFET models set permod = 1, so ``pd`` and ``ps`` include the gate edge. The DAC and bias devices gave ``pd`` smaller than one finger's width (1.16 for w = 20, nf = 4) and left out most of their drain sidewall capacitance.
      - Low
      - Every MOSFET in ``cells/`` gives ``ad``, ``as``, ``pd`` and ``ps`` from its width and finger count in the kit's convention.
      - ``tests/test_cells.py`` reads every MOSFET line of ``cells/`` and fails on a missing junction parameter or a perimeter below one finger's width.
+   * - Command benches ran every corner at the typical supply
+     - A command bench writes its own deck from the run's header, which sets the corner's supply, and then the deck's own ``.param vdd=1.8``. The later definition wins in ngspice, so ``loop_gain`` ran at 1.8 V at slow and fast (VCM read 0.900 V at slow in its operating point). The loop model's first run at slow refused its own idle run for the same reason.
+     - High
+     - ``thimod.netlist.corner_deck`` drops the deck's ``.param vdd`` and leaves the supply to the header, for ``loop_gain`` and every deck of the model.
+     - ``tests/test_loopgain.py`` (``test_bench_deck_leaves_the_supply_to_the_header``), and the model's check that its idle run's supply matches ``SIGNOFF_VDD``.
+   * - Op-amp 1's first-stage common-mode loop has a resonance in the right half-plane at the low input common mode
+     - At ss, 1.62 V, -40 °C with op-amp 1's inputs 50 mV below VCM, the first-stage common-mode loop, opened at the gates it drives, shows a resonant pole pair near 1 MHz across which its phase rises by 180°. It showed once ``loop_gain`` ran at the corner's own supply, and the bench then refused the loop because its sweep began at 1 MHz, on the resonance. The loop gain is 31 dB at 10 kHz, and the phase margin at its 0 dB crossing near 17 MHz is 63°. The closed loop is stable, as every transient bench at that corner shows, but only conditionally: a loop gain that fell by more than the resonance's height (57 dB at the nearest point of the sweep) would not be.
+     - Medium
+     - Not fixed in the circuit. The tail of op-amp 1's input pair has 0.15 to 0.2 V at that corner, and a new input stage means a new layout. ``loop_gain`` sweeps the common-mode loops from 10 kHz, so the resonance is inside the sweep, and reads the phase at each crossing within one turn.
+     - Project row ``int1_cmfb1_phase_margin_low_input_cm`` at every corner and temperature, and ``tests/test_loopgain.py`` (``test_margin_reads_the_same_after_a_right_half_plane_resonance``).
+   * - The loop model could disagree with the transistors without a sign
+     - The model takes R and C from the drawn side of each matched pair and the op-amps' shape from an AC run of the input path. A slip on the other side of a pair, such as the outer DAC resistor of the negative side at a tenth of its length, changes the transistor loop while the model's SNDR stays where it was.
+     - Medium
+     - The model prints the ratio of the AC gain at 1 MHz to the gain from R and C, and the misfit of each integrator's shape, with its figures, and compares its carrier with its own transistor run from the same state.
+     - Row ``carrier_agreement`` and the planted fault ``tests/faults/dac_outer_resistor_length.patch``, which moves the transistor carrier by more than half and must fail that row.
+
