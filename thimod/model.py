@@ -742,9 +742,26 @@ def characterise(folder, header, netlist, top, decks, vdd, temperature):
     printed.update(opamp1_dc_gain_db=20 * math.log10(gain1), opamp2_dc_gain_db=20 * math.log10(gain2),
                    opamp1_offset_mv=float(np.interp(0.0, *figures["error1"])) * vdd * 1e3)
 
-    # Comparator delay, offset and hysteresis
+    # Comparator offset and hysteresis, then its delay from that threshold
+    deck = prepare_deck(Path("benches/comparator_offset.sp"), header, netlist, top, folder)
+    log = ngspice(folder, deck, "the comparator's offset and hysteresis")
+    comparator = {}
+    for name in ("comparator_offset_mv", "comparator_hysteresis_mv"):
+        match = re.search(rf"^{name}\s*=\s*(\S+)", log, re.MULTILINE)
+        if not match:
+            raise ModelError(f"the comparator offset deck printed no {name}")
+        comparator[name] = float(match.group(1))
+    figures["offset"] = comparator["comparator_offset_mv"] * 1e-3 / vdd
+    figures["hysteresis"] = max(comparator["comparator_hysteresis_mv"], 0.0) * 1e-3 / vdd
+    printed.update(comparator)
     (folder / "comparator_delay.txt").unlink(missing_ok=True)
     deck = prepare_deck(decks / "comparator_delay.sp", header, netlist, top, folder)
+    threshold = comparator["comparator_offset_mv"] * 1e-3
+    margin = (abs(comparator["comparator_hysteresis_mv"]) + 0.5) * 1e-3 / 2
+    line = ".param overdrive=1m threshold=0 margin=0"
+    if line not in deck.read_text():
+        raise ModelError(f"{deck.name} has no line {line!r} to set the comparator's threshold in")
+    deck.write_text(deck.read_text().replace(line, f".param overdrive=1m threshold={threshold:.6g} margin={margin:.6g}"))
     ngspice(folder, deck, "the comparator's delay against overdrive")
     delays = []
     for line in (folder / "comparator_delay.txt").read_text().split("\n") if (folder / "comparator_delay.txt").is_file() else []:
@@ -758,17 +775,6 @@ def characterise(folder, header, netlist, top, decks, vdd, temperature):
         raise ModelError("the comparator's delay does not grow as its overdrive falls")
     figures["regeneration"] = (intercept * 1e-9 / period, slope * 1e-9 / period)
     printed.update(comparator_delay_1mv_ns=float(np.interp(1e-3, *zip(*delays))), comparator_regeneration_ps=slope * 1e3)
-    deck = prepare_deck(Path("benches/comparator_offset.sp"), header, netlist, top, folder)
-    log = ngspice(folder, deck, "the comparator's offset and hysteresis")
-    comparator = {}
-    for name in ("comparator_offset_mv", "comparator_hysteresis_mv"):
-        match = re.search(rf"^{name}\s*=\s*(\S+)", log, re.MULTILINE)
-        if not match:
-            raise ModelError(f"the comparator offset deck printed no {name}")
-        comparator[name] = float(match.group(1))
-    figures["offset"] = comparator["comparator_offset_mv"] * 1e-3 / vdd
-    figures["hysteresis"] = max(comparator["comparator_hysteresis_mv"], 0.0) * 1e-3 / vdd
-    printed.update(comparator)
 
     # Idle run on transistors
     deck = prepare_deck(decks / "idle_state.sp", header, netlist, top, folder)

@@ -6,7 +6,7 @@ Thimod comparator delay against overdrive for the loop model
 
 .param vdd=1.8
 .param period=10n
-.param overdrive=1m
+.param overdrive=1m threshold=0 margin=0
 
 * Supply and clock through 50 Ohm
 vsupply vdd 0 {vdd}
@@ -16,10 +16,15 @@ xclkbuf clk 0 clk_buf vdd 0 thimod_clkbuf
 cw_clk clk_buf 0 10f
 
 * Alternate the sign of the input every clock, changing between edges
+* The loop model sets threshold and margin to the comparator's offset and half its
+* hysteresis, so that each overdrive counts from the threshold that the decision crosses.
+* The offset comes from a ramp of 0.5 mV a clock, so the least overdrive is 1 mV.
 vsign sign 0 pulse(1 -1 {period} 100p 100p {period-100p} {2*period})
 vinput_cm input_cm 0 {vdd/2}
-einput_p input_p input_cm sign 0 {overdrive/2}
-einput_n input_n input_cm sign 0 {-overdrive/2}
+einput_p input_p_drive input_cm sign 0 {(overdrive+margin)/2}
+einput_n input_n_drive input_cm sign 0 {-(overdrive+margin)/2}
+vthreshold_p input_p input_p_drive dc {threshold/2}
+vthreshold_n input_n input_n_drive dc {-threshold/2}
 rsource_p input_p y2p 1k
 rsource_n input_n y2n 1k
 cw_y2p y2p 0 20f
@@ -35,8 +40,8 @@ cdoutb doutb 0 10f
 .control
 set num_threads=1
 let levels = vector(4)
-let levels[0] = 1e-4
-let levels[1] = 1e-3
+let levels[0] = 1e-3
+let levels[1] = 3e-3
 let levels[2] = 1e-2
 let levels[3] = 1e-1
 let index = 0
