@@ -32,8 +32,8 @@ let y1 = v(xmod.y1p) - v(xmod.y1n)
 let y2 = v(xmod.y2p) - v(xmod.y2n)
 linearize v(dout) y1 y2
 wrdata overload.txt v(dout) y1 y2
-let y1_peak_v = max(abs(y1))
-let y2_peak_v = max(abs(y2))
+let y1_peak_v = vecmax(abs(y1))
+let y2_peak_v = vecmax(abs(y2))
 print y1_peak_v y2_peak_v
 rusage time
 .endc

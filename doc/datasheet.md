@@ -80,4 +80,17 @@ The decimator sums the bitstream through three cascaded 25-sample moving sums an
 
 ## Changes from the published loop
 
-@@CHANGES@@
+Thimod keeps the delay-based inner loop of Woestyn et al. ("A selectable-bandwidth 3.5 mW, 0.03 mm² self-oscillating Sigma Delta modulator with 71 dB dynamic range at 5 MHz and 65 dB at 10 MHz bandwidth", Section 3) and changes the rest.
+
+| | Published loop | Thimod |
+|---|---|---|
+| Outer loop | third order | second order |
+| Clock | 1 GHz | 100 MHz |
+| Band, oversampling ratio | 5 or 10 MHz, OSR 100 or 50 | 500 kHz, OSR 100 |
+| Carrier | near fs/8 | 11 to 14 MHz (fs/9 to fs/7) |
+| Integrator op-amp | feedforward two-stage, GHz class | feedforward two-stage, 200 to 355 MHz in its loop |
+| DAC | resistive NRZ | resistive NRZ from the rails, with two long-channel inverters that delay each step by 0.8 to 1.0 ns |
+
+A third-order loop at 1 GHz needs integrator op-amps whose loops close well above 1 GHz. At this kit's slow corner (ss, 1.62 V, -40 °C) the op-amp in its integrator reaches 200 to 260 MHz, so the clock comes down to 100 MHz and the band to 500 kHz, and the outer loop is cut to second order so that the loop stays stable with the op-amps' excess phase at every corner. The price is noise shaping. By the textbook estimate for an ideal loop, one order less gives up 20 to 30 dB of quantization noise at this oversampling ratio (not simulated here), and the model's quantization-limited peak SNDR is @@QUANT_RANGE@@ dB over the corners, against the 62 dB of the stretch row.
+
+The DAC delay is the second change. With the DAC stepping within half a clock of the sampling edge, both 3-clock and 4-clock runs of dout are self-consistent at zero input, and a pure 3-clock pattern reads fs/6, on the edge of the carrier's window. Delaying the step by long-channel inverters, whose delay grows with slow MOS where RC is also high, keeps every pattern the loop falls into inside the window. It costs in-band noise shaping at the slow corner, where the delay is longest: the transistor SNDR at -3 dBFS fell from 64.6 to about 59 dB there.
