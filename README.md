@@ -1,8 +1,8 @@
 # Thimod
 
-Thimod is a second-order, fully differential, continuous-time sigma-delta modulator in SKY130 for the shared readout channel of an industrial sensor chip. It converts a 500 kHz band at a 100 MHz clock into a one-bit stream from a 1.62 to 1.98 V supply and from -40 to 105 °C. The loop oscillates by itself. One explicit clock cycle of delay, a D flip-flop behind a StrongARM comparator, sits inside a dominant first-order inner loop and sets a PWM carrier near fs/8, so the one-bit quantizer acts as a time quantizer and no external carrier or multibit quantizer is needed. The integrators are active-RC with the kit's `res_high_po` resistors and MIM capacitors, and the DAC takes the supply rails as its reference, so the conversion is ratiometric to VDD. The integrator op-amp is drawn, and every whole-modulator figure is simulated with its extracted layout. Full scale is 1.0 V differential peak.
+Thimod is a second-order, fully differential, continuous-time sigma-delta modulator in SKY130 for the shared readout channel of an industrial sensor chip. It converts a 500 kHz band at a 100 MHz clock into a one-bit stream from a 1.62 to 1.98 V supply and from -40 to 105 °C, and a sinc3 decimator turns the stream into 16-bit words at 4 MS/s. The loop oscillates by itself. One explicit clock cycle of delay, a D flip-flop behind a StrongARM comparator, sits inside a dominant first-order inner loop and sets a PWM carrier near fs/8, so the one-bit quantizer acts as a time quantizer and no external carrier or multibit quantizer is needed. The integrators are active-RC with the kit's `res_high_po` resistors and MIM capacitors, and the DAC takes the supply rails as its reference, so the conversion is ratiometric to VDD. The integrator op-amp is drawn, and every whole-modulator figure is simulated with its extracted layout. Full scale is 1.0 V differential peak.
 
-The published loop of Woestyn et al. ("A selectable-bandwidth 3.5 mW, 0.03 mm² self-oscillating Sigma Delta modulator with 71 dB dynamic range at 5 MHz and 65 dB at 10 MHz bandwidth", Section 3) is third order at 1 GHz. An op-amp with that bandwidth does not close at this kit's slow corner, so Thimod keeps the inner loop, cuts the outer loop to second order and clocks at 100 MHz (oversampling ratio 100). The price is noise shaping. A clocked model of the ideal second-order loop gives 62.4 to 66.1 dB of quantization SNR over the corners (Thimod architecture, section Budgets), which leaves a few dB for noise, jitter and distortion above the 56 dB row, and puts the 62 dB stretch row out of reach of this loop alone.
+The published loop of Woestyn et al. ("A selectable-bandwidth 3.5 mW, 0.03 mm² self-oscillating Sigma Delta modulator with 71 dB dynamic range at 5 MHz and 65 dB at 10 MHz bandwidth", Section 3) is third order at 1 GHz. An op-amp with that bandwidth does not close at this kit's slow corner, so Thimod keeps the inner loop, cuts the outer loop to second order and clocks at 100 MHz (oversampling ratio 100). The price is noise shaping. The loop model, with every block simulated at its corner, gives 61.2 to 64.5 dB of peak SNDR over the corners with noise and jitter, above the 56 dB row; the 62 dB stretch row is met at tt and fast and missed at slow.
 
 ```
  vinp ──Rin──┐                  ┌──Rd2── DAC (inner)
@@ -16,44 +16,67 @@ The published loop of Woestyn et al. ("A selectable-bandwidth 3.5 mW, 0.03 mm² 
 
 ## Results
 
-The project is judged by `signoff`, a tool that the project needs and does not contain. Only a run whose last line is SIGNOFF PASS is signed off. The drawn op-amp's own configuration (`signoff/opamp.toml`) ends in SIGNOFF PASS. The modulator's configuration (`signoff/thimod.toml`) ends in SIGNOFF OPEN, because the loop model, the decimator and their rows are not built yet and stand in `signoff/pending`. Every transistor row of the specification and every project row is met.
+The project is judged by `signoff`, a tool that the project needs and does not contain. Only a run whose last line is SIGNOFF PASS is signed off. In the sign-off run below the drawn op-amp's configuration (`signoff/opamp.toml`) ended in SIGNOFF PASS. In the modulator's configuration (`signoff/thimod.toml`) every transistor, logic and project row was met and the four planted faults were caught, but `peak_sndr` had no value at its mismatch samples, because the model's comparator deck then stepped its input around 0 V rather than around the sample's own offset. With that mended, `signoff sim signoff/thimod.toml model --corner tt,slow,fast --samples 3` on the final code met `peak_sndr` at all nine samples (61.6 to 65.2 dB). `signoff/pending` holds no row.
 
-All figures below come from one CI run (`bash .ci/run` on a clean clone of this commit, 2026-12-20, alone on an 8-core machine), which ran `signoff run` on both configurations. The op-amp is simulated from its extracted layout (capacitance only) and every other block from its schematic with junction areas and estimated wire loads. Each row runs at tt (1.8 V), slow (ss, 1.62 V, high R and C) and fast (ff, 1.98 V, low R and C), and where the table says so at -40, 27 and 105 °C at each of them. The mismatch rows take three fixed-seed samples at each corner's own temperature.
+The transistor and logic figures below come from one sign-off run of the final circuits (`bash .ci/run` on a clean clone of commit 38b5a65, 2026-12-20, named "the sign-off run" below; later commits changed only the model's decks and the documents). The op-amp is simulated from its extracted layout (capacitance only) and every other block from its schematic with junction areas and estimated wire loads. The model figures come from the loop model (`model` bench), which takes every block's figures from transistor simulations at the same corner. Each row runs at tt (1.8 V, 27 °C), slow (ss, 1.62 V, high R and C, -40 °C) and fast (ff, 1.98 V, low R and C, 105 °C), and where the table says so at -40, 27 and 105 °C at each of them. The mismatch rows take three fixed-seed samples at each corner.
 
 | Row | Limit | Worst | Where | Range | Source |
 |---|---|---|---|---|---|
-| Carrier at zero input (`idle`), every corner and temperature | 10 to 16.666 MHz | 11.46 MHz | fast, 27 °C | 11.46 to 12.93 MHz | extracted op-amp, other blocks schematic |
-| Carrier from a second starting state (`idle_start`, y1 at -0.1 V, project row) | 10 to 16.666 MHz | 11.64 MHz | fast, 105 °C | 11.64 to 13.31 MHz | extracted op-amp, other blocks schematic |
-| Carrier with mismatch, three samples a corner (project row) | 10 to 16.666 MHz | 11.53 MHz | fast, 105 °C | 11.53 to 13.40 MHz | extracted op-amp, other blocks schematic |
-| Power at zero input (`idle`) | at most 7.2 mW | 1.13 mW | tt | | extracted op-amp, other blocks schematic |
-| SNDR, -1 dBFS, 4096 clocks (`sine_full`) | at least 56 dB | 67.8 dB | tt | | extracted op-amp, other blocks schematic |
-| SNDR, -3 dBFS, 4096 clocks (`sine`) | at least 56 dB | 58.8 dB | slow | 58.8 to 63.9 dB | extracted op-amp, other blocks schematic |
-| First integrator loop UGF (`loop_gain`) | at least 100 MHz | 209 MHz | slow, 105 °C | 209 to 343 MHz | extracted op-amp, other blocks schematic |
-| First integrator phase margin | at least 50° | 89.0° | slow, -40 °C | 89.0 to 91.7° | extracted op-amp, other blocks schematic |
-| Second integrator loop UGF | at least 100 MHz | 208 MHz | slow, 105 °C | 208 to 338 MHz | extracted op-amp, other blocks schematic |
-| Second integrator phase margin | at least 50° | 87.8° | slow, -40 °C | 87.8 to 90.1° | extracted op-amp, other blocks schematic |
-| First-stage common-mode loop phase margin, op-amp 1 and 2 | at least 50° | 67.0° | op-amp 1, fast, -40 °C | 67.0 to 73.3° | extracted op-amp, other blocks schematic |
-| Output common-mode loop phase margin, op-amp 1 and 2 | at least 50° | 87.0° | op-amp 2, fast, 105 °C | 87.0 to 108.5° | extracted op-amp, other blocks schematic |
-| First integrator UGF with op-amp 1's inputs 50 mV below or above VCM (project rows) | at least 100 MHz | 207 MHz | slow, 105 °C, below | 207 to 345 MHz | extracted op-amp, other blocks schematic |
-| Phase margins of op-amp 1's three loops with its inputs 50 mV below or above VCM (project rows) | at least 50° | 66.1° | first-stage common-mode loop, fast, -40 °C, below | 66.1 to 109.2° | extracted op-amp, other blocks schematic |
-| First integrator headroom at -3 dBFS (`swing`, input common mode VDD/2 - 0.1 V) | at least 0.2 V | 0.494 V | slow, -40 °C | 0.494 to 0.544 V | extracted op-amp, other blocks schematic |
-| Second integrator headroom at -3 dBFS | at least 0.2 V | 0.311 V | fast, -40 °C | 0.311 to 0.497 V | extracted op-amp, other blocks schematic |
-| First and second integrator headroom with mismatch, three samples a corner (project rows) | at least 0.2 V | 0.363 V | second integrator, fast, 105 °C | 0.363 to 0.529 V | extracted op-amp, other blocks schematic |
-| Op-amp 1 gain at both ends of a 0 dBFS swing (`opamp_swing`, project row) | at least 30 dB | 40.8 dB | fast, 105 °C | 40.8 to 48.1 dB | extracted op-amp, other blocks schematic |
+| Peak SNDR in 500 kHz with mismatch, three samples a corner (`model`) | at least 56 dB | 61.6 dB | slow, sample 3 | 61.6 to 65.2 dB | model, blocks from transistors |
+| Peak SNDR, stretch row | at least 62 dB (printed, not binding) | 61.2 dB | slow | 61.2 to 64.5 dB | model, blocks from transistors |
+| Model against transistors on the zero-input carrier (`model`) | at most 10% | 6.1% | slow | 0.0 to 6.1% | model and transistors |
+| Carrier at zero input (`idle`), every corner and temperature | 10 to 16.666 MHz | 11.30 MHz | fast, 105 °C | 11.30 to 13.40 MHz | extracted op-amp, other blocks schematic |
+| Carrier from a second starting state (`idle_start`, project row) | 10 to 16.666 MHz | 11.53 MHz | fast, 105 °C | 11.53 to 12.63 MHz | extracted op-amp, other blocks schematic |
+| Carrier with mismatch (project row) | 10 to 16.666 MHz | 11.54 MHz | fast | 11.54 to 13.01 MHz | extracted op-amp, other blocks schematic |
+| Power at zero input (`idle`) | at most 7.2 mW | 1.13 mW | tt | 0.86 to 1.51 mW over corners and samples | extracted op-amp, other blocks schematic |
+| SNDR, -3 dBFS, 4096 clocks (`sine`) | at least 56 dB | 62.0 dB | slow | 62.0 to 65.6 dB | extracted op-amp, other blocks schematic, noiseless |
+| SNDR, -1 dBFS, 4096 clocks (`sine_full`) | at least 56 dB | 62.7 dB | tt | | extracted op-amp, other blocks schematic, noiseless |
+| Integrator loop UGF (`loop_gain`), both integrators | at least 100 MHz | 199.8 MHz | integrator 2, slow, 105 °C | 199.8 to 353.6 MHz | extracted op-amp, other blocks schematic |
+| Integrator loop phase margin, both integrators | at least 50° | 87.6° | integrator 2, slow, -40 °C | 87.6 to 91.5° | extracted op-amp, other blocks schematic |
+| Common-mode loop phase margins, both op-amps | at least 50° | 67.2° | op-amp 1 first stage, slow, -40 °C | 67.2 to 107.1° | extracted op-amp, other blocks schematic |
+| Op-amp 1's loops with its inputs 50 mV below or above VCM (project rows) | at least 100 MHz, 50° | 196.8 MHz, 62.8° | slow, 105 °C (UGF); first-stage common-mode loop, slow, -40 °C, below | | extracted op-amp, other blocks schematic |
+| First integrator headroom at -3 dBFS (`swing`) | at least 0.2 V | 0.504 V | slow, -40 °C | 0.504 to 0.544 V | extracted op-amp, other blocks schematic |
+| Second integrator headroom at -3 dBFS | at least 0.2 V | 0.340 V | fast, -40 °C | 0.340 to 0.497 V | extracted op-amp, other blocks schematic |
+| Headroom with mismatch (project rows) | at least 0.2 V | 0.359 V | second integrator, fast | 0.359 to 0.592 V | extracted op-amp, other blocks schematic |
+| Op-amp 1 gain at both ends of a 0 dBFS swing (`opamp_swing`, project row) | at least 30 dB | 41.0 dB | fast, 105 °C | 41.0 to 48.1 dB | extracted op-amp, other blocks schematic |
 | Start-up after a 100 µs supply ramp (`startup`) | at most 10 µs | 0 µs | every corner | | extracted op-amp, other blocks schematic |
 | Start-up after a 1 µs supply ramp | at most 10 µs | 0.61 µs | slow | 0.09 to 0.61 µs | extracted op-amp, other blocks schematic |
 | Start-up after power-down release | at most 10 µs | 0.90 µs | slow | 0.57 to 0.90 µs | extracted op-amp, other blocks schematic |
+| Current from vdd with pd high and the clock running (`power_down`, project row) | at most 1 µA at tt | 0.046 µA | tt | 0.028 µA at slow, 8.8 µA at fast (no row there) | extracted op-amp, other blocks schematic |
+| Clocks from pd release to a valid bitstream (project row) | at most 1000 | 91 | slow | 32 to 91 | extracted op-amp, other blocks schematic |
+| Decimator bench and reset test (`decimator`) | 0 failures, 0 unknown outputs | 0, 0 | | 680 words in seven cases, 120 after resets | Icarus on the RTL |
+| Decimator setup and hold slack, routed, slow and fast with a 5% derate (`decimator_flow`) | at least 0 ns | 0.63 ns setup, 0.25 ns hold | setup at slow, hold at fast | | OpenROAD on sky130hd |
+| Decimator router and DRC violations | 0 | 0 | | | OpenROAD on sky130hd |
 | Drawn op-amp alone in its first integrator (`opamp_loop`, `signoff/opamp.toml`) | at least 50° | 88.0° | slow, -40 °C | 88.0 to 92.2° | extracted op-amp alone |
-| Peak SNDR with mismatch, stretch row, model against transistors on the carrier | 56 dB, 62 dB, 10% | not measured | | loop model not built | |
-| Decimator bench, reset test, setup and hold slack, routing | | not measured | | decimator not built | |
 
-The spectrum of the `sine_full` record above is `doc/plots/spectrum_typical.png`, made by `python3 -m thimod.plot spectrum` from that run's bitstream.
+The transistor SNDR figures are noiseless, because ngspice devices are silent in transient, and come from 4096-clock records, which hold 13 noise bins in band and move by a few dB with the carrier's pattern. The -1 dBFS record at tt read 67.8 dB before the power-down gating moved the sampling edge by a few picoseconds and 62.7 dB after it, while the model puts the noiseless figure near 64 dB at that corner. The loop model runs 65,536 clocks a point and adds the thermal noise that `.noise` predicts (an estimate, 83 to 84 dB against a full-scale sine) and 10 ps rms of clock jitter (72 to 74 dB), so its peak SNDR is the figure the specification binds. The datasheet (`doc/datasheet.md`) gives every figure with its minimum, typical and maximum and its curves.
 
 ![Output spectrum at tt, -1 dBFS](doc/plots/spectrum_typical.png)
 
-The same run gives dout 0.19 to 0.38 ns after the rising edge at the clk pin (`idle.dout_rise_delay_ns` and `idle.dout_fall_delay_ns`, fast to slow), which the decimator's input constraint takes. A zero start-up time after the 100 µs ramp is a real result: the bias follows the supply and is within 2% of its final values when the ramp ends.
+The spectrum is made by `python3 -m thimod.plot spectrum` from the sign-off run's `sine_full` record. dout comes 0.19 to 0.39 ns after the rising edge at the clk pin (`idle.dout_rise_delay_ns` and `idle.dout_fall_delay_ns`, fast to slow), which the decimator's input constraint takes.
 
-The -3 dBFS SNDR at slow fell from 64.6 dB in the first cut to 58.8 dB. The DAC now steps about a quarter clock after the sampling edge at slow, which keeps the loop out of the 3-clock pattern at fs/6 and moves the carrier from 16 MHz to 12 to 13 MHz, and both cost in-band noise shaping. A 4096-clock record has only 13 noise bins in band once the DC bins and the signal bins are left out, so its SNDR also moves by a few dB with the starting state. The SNDR figures are from noiseless transistor simulation (ngspice devices are silent in transient), so they hold quantization and distortion only. Thermal noise and mismatch enter through the loop model, which is not built yet.
+## Loop model
+
+`python3 -m thimod.model bench` is the `model` bench. At each corner and mismatch sample it simulates, through the run's models and netlists:
+
+| Block figure | Deck | How it enters the loop |
+|---|---|---|
+| R and C of Rin, Rd1, R2, Rd2, C1, C2 | an element deck written from the netlists' geometry | the integrator coefficients |
+| each integrator's response in place, 100 Hz to 2 GHz | `benches/model/integrators.sp` (AC) | a fitted second-order output shape (two poles, two zeros) after each ideal integrator |
+| each integrator's input-referred noise, 1 kHz to 1 MHz | `benches/model/integrators.sp` (`.noise`) | white noise per clock, sized from the in-band average |
+| each op-amp's summing-node error over its output swing | `benches/model/opamp_transfer.sp` (DC sweep with bench servos) | the op-amp's finite and falling gain, held over each clock |
+| the comparator's offset and hysteresis, and its delay against overdrive | `benches/comparator_offset.sp`, `benches/model/comparator_delay.sp` | the decision threshold, and a decision lost if it misses the clock's high phase |
+| the DAC's edge times (by their charge), rise and fall apart, its levels, the sampling instant and the clk-to-dout delay | `benches/model/idle_state.sp`, 400 clocks of the whole modulator | the event times within each clock |
+
+The loop then runs clock by clock with exact transitions between events (matrix exponentials of the state equations), from the transistor's own y1, y2, dout and pending decision at clock 100, and compares its carrier over clocks 100 to 400 with the transistor's (`carrier_error_pct`). It sweeps eight input levels from -20 to 0 dBFS, 65,536 clocks each after 512 settling clocks, once noiseless and once with seeded thermal noise and 10 ps rms jitter, and prints `peak_sndr_db` and the noise budget. Each characterisation deck of a mismatch sample draws its own mismatch of the blocks it holds, so the sample's blocks are samples of the same distribution, not one circuit.
+
+`python3 -m thimod.model ideal --delay 0.2 --rc 1.3 --clocks 4096` runs the ideal loop (infinite gain, no poles, no noise, one DAC delay after the edge) from a starting state you give and prints the carrier, the run lengths and the SQNR. The unit tests use it to check the pattern rule (runs of 3 or 4 clocks below half a clock of delay, 4 or 5 above), that noise lowers the SNDR by the amount the budget predicts, and that a missing or garbled block figure is refused.
+
+The planted fault `tests/faults/dac_outer_resistor_length.patch` gives the negative side's outer DAC resistor a tenth of its length. The model reads R from the drawn side and keeps its carrier, the transistor carrier moves by more than half, and `carrier_agreement` fails.
+
+## Decimator
+
+`rtl/thimod_decimator.sv` is a sinc3 filter decimating by 25 to 4 MS/s, with a 16-bit two's-complement word (±15625 for a constant input), a valid strobe and an active-low reset. Its first flop takes dout on the falling edge of clk. `decimator` runs Verilator's lint, a self-checking Icarus testbench that feeds seven bitstreams (`tests/cases/decimator_*.txt`, made by `tests/cases/make_decimator_cases.py` from the clocked loop) and checks every word against a direct-form convolution, and a reset test that counts unknown output bits. `decimator_flow` runs `flow/decimator/` through the stock OpenROAD flow on sky130hd (`make decimator-flow`, about 5 minutes), with dout's input delay set from the transistor clock-to-dout delays, and times the routed design at the slow and fast corners with a 5% derate. It places 791 cells in 8,932 µm² including taps. The planted fault `tests/faults/decimator_comb_delay.patch` stores the wrong word in a comb delay, and the testbench catches it.
 
 ## Op-amp layout
 
@@ -73,64 +96,76 @@ Sweeps too long for CI are make targets whose results are committed with the com
 
 | Record | Command | What it holds |
 |---|---|---|
-| `doc/records/crossed_corners.csv` | `make crossed` | loop_gain, startup, opamp_swing, idle, idle_start and swing once at each crossing that the specification's ranges allow and the locked corners leave out (`records/crossed.toml`): ss at -40 °C and 1.62 V with low R and C, ff at 105 °C and 1.62 V with high R and C, and tt with low and with high R and C |
-| `doc/records/carrier_starts.csv` | `make carrier-starts` | idle from six starting states at slow and fast, each at -40, 27 and 105 °C |
+| `doc/records/model_sweep.csv` | `make model-records` | the loop model's SNDR against input level (-40 to 0 dBFS) at the three locked corners and the four crossed corners, 4096 and 65,536 clocks, noiseless and with noise and jitter |
+| `doc/records/model_record_length.csv` | `make model-records` | the 4096-clock SNDR against the 65,536-clock one at every corner |
+| `doc/records/model_against_sine.csv` | `make model-records` | the model's noiseless 4096-clock SNDR at -3 dBFS, from the `sine` bench's start and input, against the transistor `sine` figure of the sign-off run |
+| `doc/records/model_carrier_starts.csv` | `make model-records` | the model's zero-input carrier from the transistor state at clock 100 and from six other starting states, at every corner |
+| `doc/records/model_overload.csv` | `make model-records` | recovery after 200 clocks of a 1.5 V differential input (1.5 times full scale), on the model at the locked corners and on transistors at tt (`overload` bench) |
+| `doc/records/model_clock_sweep.csv` | `make model-records` | peak SNDR and carrier at 50 to 150 MHz clocks with the blocks of each locked corner |
+| `doc/records/crossed_corners.csv` | `make crossed` | loop_gain, startup, opamp_swing, idle, idle_start and swing once at each crossing that the specification's ranges allow and the locked corners leave out (`records/crossed.toml`) |
+| `doc/records/carrier_starts.csv` | `make carrier-starts` | idle on transistors from six starting states at slow and fast, each at -40, 27 and 105 °C |
 | `doc/records/mismatch_tt.csv`, `_slow`, `_fast`, each with a summary `.md` | `make mismatch` | 20 fixed-seed mismatch samples at each corner of op-amp 1's input offset and output common-mode offset, the comparator's offset and hysteresis, and the idle carrier |
 
-At the crossed corners every row that the benches print is met (100 figures). The thinnest margins are the second integrator's headroom at ss, -40 °C, 1.62 V with low R and C (0.204 V against 0.2 V) and the carrier there (10.84 MHz from the defined start, 11.34 MHz from the second start). That case swings furthest because low RC and the low supply meet with the longest DAC delay. Raising C2, which scales c2 and c3 together and leaves r unchanged, would widen the headroom; it was not done in this run.
+The records were made by `make model-records` on the final circuits, with the transistor figures of the sign-off run. What they show:
+- The 4096-clock record is not within 1 dB of the 65,536-clock one. At -3 dBFS without noise the two agree within 0.5 dB at tt and fast and differ by 1.9 dB at slow, and the peak over 13 input levels reads 0.6 to 4.2 dB higher on 4096 clocks than on 65,536, by more than 1 dB at 11 of the 14 corner and noise settings. With 13 noise bins in band a short record moves by a few dB with the carrier's pattern, and the peak over many levels picks its luckiest record. The specification's transistor SNDR rows use 4096 clocks, so read them with that spread in mind. The model's 65,536-clock figure is the one `peak_sndr` binds.
+- The model's noiseless 4096-clock SNDR at -3 dBFS, from the transistor bench's start and input, lies within 2.3 dB of the transistor `sine` figure at every corner (63.3 against 65.6 dB at tt, 63.4 against 62.0 at slow, 65.7 against 63.4 at fast).
+- From seven starting states the model's carrier stays between 10.56 MHz (ss, -40 °C, 1.62 V with low R and C) and 13.51 MHz (tt with high R and C), inside the window at every corner; the crossed slow-MOS, low-RC case is the closest to fs/10.
+- After 200 clocks of a 1.5 V differential input both integrators are back inside their zero-input swing within 1 to 5 clocks of the release on the model, and within 2 clocks on transistors at tt.
+- With the blocks of each locked corner, the peak SNDR falls to 35 to 51 dB at a 50 MHz clock and reads 55.6 to 60.8 dB at 75 MHz; the carrier scales with the clock (about fs/9).
 
-`doc/records/carrier_starts.csv` was made before the first integrator was rescaled and before the op-amp was extracted (schematic op-amp, C1 2.0 pF, R2 32 kΩ, the DAC delay as now). Its 36 carriers lie between 11.58 and 14.73 MHz. It has not been rerun on the final circuits; `idle`, `idle_start`, the mismatch rows and the crossed-corner record cover two starting states there.
-
-Over the 20 mismatch samples of each corner (op-amp extracted, other blocks schematic) every carrier stays inside the window: 11.72 to 14.14 MHz at tt, 12.20 to 13.75 MHz at slow and 10.62 to 13.61 MHz at fast. Op-amp 1's input offset has a sigma of 3.1 to 3.7 mV, and its output common mode sits up to 39 mV from VCM (slow). The comparator's offset has a sigma of about 17.5 mV (-37 to 34 mV) and its hysteresis stays within ±1.5 mV. Offset is untrimmed and not binding, and the carriers above come from the same samples, with those offsets in place. The lowest carrier (10.62 MHz at fast, 105 °C) lies 0.12 MHz above the 10.5 MHz aimed for.
+`doc/records/crossed_corners.csv`, `doc/records/carrier_starts.csv` and the mismatch records were made before the power-down gating of the clock buffer and the flip-flop, which moved the sampling edge by a few picoseconds and the idle carrier by up to 0.5 MHz. They have not been rerun on the final circuits; the model records above were. At the crossed corners every row that the benches printed was met (100 figures), the thinnest being the second integrator's headroom at ss, -40 °C, 1.62 V with low R and C (0.204 V against 0.2 V). Over 20 mismatch samples a corner every carrier stayed inside the window (10.62 to 14.14 MHz), and the comparator's offset had a sigma of about 17.5 mV.
 
 ## Running it
 
-You need the tools of this machine's image (ngspice 45, the sky130A kit in `$PDK_ROOT`, KLayout's Python module in `$PYTHON_EXE`, and the `signoff` command, which the project needs and does not contain) and Python 3 with pip. `make test` and `make typical` first run `make requirements`, which installs the packages of `requirements.txt` (numpy, matplotlib and pytest) into the Python that runs them, so both work from a new virtual environment.
+You need the tools of this machine's image (ngspice 45, Icarus Verilog, Verilator, OpenROAD with its flow scripts in `$FLOW_HOME`, the sky130A kit in `$PDK_ROOT`, KLayout's Python module in `$PYTHON_EXE`, and the `signoff` command, which the project needs and does not contain) and Python 3 with pip. `make test` and `make typical` first run `make requirements`, which installs the packages of `requirements.txt` (numpy, matplotlib and pytest) into the Python that runs them, so both work from a new virtual environment.
 
 ```
 make typical    # the whole modulator on transistors converting a -1 dBFS sine at tt, spectrum in doc/plots/spectrum_typical.png
-make test       # the unit tests of the measurement routines, the loop cuts and the cell netlists
+make test       # the unit tests of the measurement routines, the loop model, the loop cuts, the decimator benches and the cell netlists
 ```
 
-`make typical` draws the op-amp, extracts it and then runs one 4608-clock record, which takes about 22 minutes of CPU on a quiet machine and up to an hour on a busy one. It says so before it starts, and because `signoff sim` prints nothing until ngspice ends, it prints the elapsed time once a minute. The plot then takes the corner, supply, temperature, input level and op-amp netlist from the run folder and refuses a record that does not match them. `make signoff` runs every bench at every corner and judges each figure against the specification table (`signoff/thimod.limits.toml`, a copy of the locked table). Its last line is the verdict. `make bench BENCH=idle CORNER=slow` runs one bench at one corner while you design. CI (`.ci/run`) installs what it uses, runs `make test`, draws and extracts the op-amp (`make extracted`), runs `signoff run` on every configuration in `signoff/` and prints `signoff/pending`.
+`make typical` draws the op-amp, extracts it and then runs one 4608-clock record, which takes about 22 minutes of CPU on a quiet machine and up to an hour on a busy one. It says so before it starts and prints the elapsed time once a minute. The plot then takes the corner, supply, temperature, input level and op-amp netlist from the run folder and refuses a record that does not match them. `make signoff` runs every bench at every corner and judges each figure against the specification table (`signoff/thimod.limits.toml`, a copy of the locked table). Its last line is the verdict. `make bench BENCH=model CORNER=slow` runs one bench at one corner while you design. CI (`.ci/run`) installs what it uses, runs `make test`, draws and extracts the op-amp (`make extracted`), runs `signoff run` on every configuration in `signoff/` and prints `signoff/pending`.
 
 ## Benches
 
-Benches are plain ngspice decks in `benches/`. The whole-modulator decks share `benches/modulator_harness.spice`: the clock comes through 50 Ω with 100 ps edges, each input side through 100 Ω, dout drives a small flop load, and the run starts from a defined state (integrator capacitors at 0 V, DFF output and pending decision high). The starting state is a set of parameters of the harness, which `idle_start` and `make carrier-starts` change.
+Benches are plain ngspice decks in `benches/`. The whole-modulator decks share `benches/modulator_harness.spice`: the clock comes through 50 Ω with 100 ps edges, each input side through 100 Ω, dout drives a small flop load, and the run starts from a defined state (integrator capacitors at 0 V, DFF output and pending decision high). The starting state and a power-down interval are parameters of the harness. `loop_gain` and `model` are command benches: they write their decks into the run folder with the run's models, netlists and supply, and `loop_gain` cuts each loop in copies of the netlists, found by connectivity, so it works on the extracted op-amp.
 
-`loop_gain` is a command bench (`python3 -m thimod.loopgain`). It writes copies of the run's netlists into its run folder in which each op-amp output reaches its integrator through a net of its own and each common-mode loop reaches the gates it drives through a net of its own, then runs `benches/loop_gain.sp`, which holds the probes, the DC paths across the integrating capacitors and the current injections, and reads each loop gain by Tian's two-injection method. The cut is found by connectivity, so it works on the extracted op-amp.
-
-The CPU column is ngspice's own analysis time from each run's log in the CI run above, with eight runs sharing eight cores. One clock of the whole modulator with the extracted op-amp costs 0.26 to 0.28 s of CPU, measured on the 4608-clock records. The whole run took 202 CPU minutes and 28 minutes on 8 cores. Under a machine loaded by other simulations (load 15 to 28) the same table reported 522 CPU minutes, so run it alone where you can.
+The CPU column is ngspice's own analysis time from each run's log in the sign-off run, with eight runs sharing eight cores while other simulations also ran, so the figures are high by about a third against a quiet machine. The model's runs at the mismatch samples stopped early in that run; the twelve runs of the final code (`signoff sim ... model --samples 3`, six at a time) took 200 to 246 s of ngspice each.
 
 | Bench | What it runs | Runs | Clocks a run | CPU a run |
 |---|---|---|---|---|
-| `sine` | whole modulator, -3 dBFS sine at bin 5 of 4096, 512 settling clocks | 3 | 4608 | 1218 to 1300 s |
-| `sine_full` | as `sine` at -1 dBFS, tt only | 1 | 4608 | 1301 s |
-| `idle` | whole modulator at zero input from the defined state, carrier over clocks 100 to 400, power | 9 and 3 samples a corner | 400 | 99 to 165 s |
-| `idle_start` | as `idle` with y1 started at -0.1 V differential | 9 | 400 | 101 to 157 s |
-| `swing` | whole modulator, one period of a -3 dBFS sine at 250 kHz after 100 clocks | 9 and 3 samples a corner | 500 | 107 to 200 s |
-| `opamp_swing` | whole modulator with a DC input at full scale for 200 clocks, then a separate op-amp 1 with its loads held at each end of y1's swing by bench servos, gain from a 10 Hz AC analysis | 9 | 200 | 67 to 124 s |
-| `loop_gain` | AC loop gains of both integrators and all four common-mode loops, at three input common modes | 9 | AC | 10 to 35 s |
-| `startup` | bias block loaded by both op-amps, 100 µs and 1 µs ramps and a power-down release | 3 | | 16 to 20 s |
+| `sine` | whole modulator, -3 dBFS sine at bin 5 of 4096, 512 settling clocks | 3 | 4608 | 1753 to 1778 s |
+| `sine_full` | as `sine` at -1 dBFS, tt only | 1 | 4608 | 1816 s |
+| `idle` | whole modulator at zero input from the defined state, carrier over clocks 100 to 400, power | 9 and 3 samples a corner | 400 | 141 to 285 s |
+| `idle_start` | as `idle` with y1 started at -0.1 V differential | 9 | 400 | 119 to 309 s |
+| `swing` | whole modulator, one period of a -3 dBFS sine at 250 kHz after 100 clocks | 9 and 3 samples a corner | 500 | 127 to 247 s |
+| `opamp_swing` | whole modulator with a DC input at full scale, then op-amp 1 held at each end of y1's swing by bench servos, gain from a 10 Hz AC analysis | 9 | 200 | 69 to 124 s |
+| `loop_gain` | AC loop gains of both integrators and all four common-mode loops, at three input common modes | 9 | AC | 17 to 36 s |
+| `startup` | bias block loaded by both op-amps, 100 µs and 1 µs ramps and a power-down release | 3 | | 22 to 23 s |
+| `power_down` | whole modulator with pd high and the clock running for 300 clocks, then 400 clocks after the release | 3 | 700 | 159 to 192 s |
+| `model` | block decks (element values, AC and `.noise` in place, DC transfer, comparator offset and delay), 400 clocks of the whole modulator, then the loop model (30 to 60 s of Python) | 3 and 3 samples a corner | 400 | 200 to 246 s |
+| `decimator` | Verilator lint, Icarus testbench and reset test | 1 | | about 2 s |
+| `decimator_flow` | OpenROAD flow on sky130hd and timing at slow and fast | 1 | | about 7 CPU minutes |
 | `opamp_loop` (`signoff/opamp.toml`) | drawn op-amp alone in its first integrator, AC loop gain | 9 | AC | a few seconds |
-| `opamp_offset`, `comparator_offset` | op-amp 1's input offset with a DC servo, the comparator's thresholds from a slow ramp up and down; run only by `make mismatch` | | DC, 1220 | |
+| `opamp_offset`, `comparator_offset`, `overload` | op-amp 1's input offset, the comparator's thresholds from a slow ramp, recovery from 1.5 times full scale; run only by `make mismatch` and `make model-records` | | DC, 1220, 600 | |
 
-The planted fault `tests/faults/startup_disabled.patch` reruns `startup` at every corner, and `startup_slow_ramp` catches it. The planted layout fault `tests/faults/opamp_crossed_gates.patch` is caught by LVS.
+The planted faults rerun their rows: `tests/faults/startup_disabled.patch` (`startup`, caught by `startup_slow_ramp`), `tests/faults/dff_qb_not_held.patch` (`power_down`, caught by `power_down_current`), `tests/faults/dac_outer_resistor_length.patch` (`model` at three corners, caught by `carrier_agreement`) and `tests/faults/decimator_comb_delay.patch` (`decimator`, caught by `decimator_bench`). The layout fault `tests/faults/opamp_crossed_gates.patch` is caught by LVS.
 
 ## Blocks
 
-| Cell | Ports | Design |
-|---|---|---|
-| `thimod_opamp` | inp inn outp outn vcm ibias pd vdd vss | feedforward-compensated two-stage op-amp with two continuous common-mode loops, drawn (`layout/thimod_opamp.py`) |
-| `thimod_comparator` | inp inn clk q qb vdd vss | StrongARM latch and NAND SR latch |
-| `thimod_dff` | d clk q qb vdd vss | static transmission-gate master-slave flip-flop, the loop's one clock of delay |
-| `thimod_dac` | d db outer_p outer_n inner_p inner_n vdd vss | four identical drivers (`thimod_dac_driver`, five inverters, the first two long-channel to set the DAC's delay after the edge) through Rd1 = 50 kΩ and Rd2 = 55 kΩ |
-| `thimod_bias` | pd ibias1 ibias2 vcm vdd vss | beta-multiplier core mixed with a gate-source-voltage-over-R branch for 10 µA flat over temperature, start-up circuit, VCM divider, power-down |
-| `thimod_clkbuf` | clk_in clk vdd vss | inverter chain giving comparator and DFF one clock edge |
-| `thimod_modulator` | vinp vinn clk pd dout doutb vdd vss | top level with Rin = 50 kΩ, C1 = 3.0 pF, R2 = 21.3 kΩ, C2 = 1.4 pF and estimated wire loads |
+| Cell | File | Ports | Benches | Rows |
+|---|---|---|---|---|
+| `thimod_opamp` | `cells/thimod_opamp.spice`, drawn by `layout/thimod_opamp.py` | inp inn outp outn vcm ibias pd vdd vss | `loop_gain`, `opamp_swing`, `opamp_loop`, `model` (AC, noise, DC transfer) and every whole-modulator bench | the eight UGF and phase margin rows, the eight input common-mode rows, `int1_gain_at_full_scale_swing`, `phase_margin` of `signoff/opamp.toml` |
+| `thimod_comparator` | `cells/thimod_comparator.spice` | inp inn clk q qb vdd vss | `comparator_offset`, `model` (offset, hysteresis, delay against overdrive), `idle` | through the loop: `carrier_frequency`, `carrier_agreement` |
+| `thimod_dff` | `cells/thimod_dff.spice` | d clk pd q qb vdd vss | `idle` (clock-to-dout), `power_down`, `model` | `carrier_frequency`, `power_down_current` |
+| `thimod_dac` | `cells/thimod_dac.spice` (with `thimod_dac_driver`) | d db outer_p outer_n inner_p inner_n vdd vss | `idle`, `swing`, `model` (edge times and levels) | `carrier_frequency`, `int1_headroom`, `int2_headroom`, `carrier_agreement` |
+| `thimod_bias` | `cells/thimod_bias.spice` | pd ibias1 ibias2 vcm vdd vss | `startup` | `startup_slow_ramp`, `startup_fast_ramp`, `startup_power_down_release` |
+| `thimod_clkbuf` | `cells/thimod_clkbuf.spice` | clk_in pd clk vdd vss | `idle`, `power_down` | `power_down_current`, `power_down_release` |
+| `thimod_modulator` | `cells/thimod_modulator.spice` | vinp vinn clk pd dout doutb vdd vss | `idle`, `idle_start`, `swing`, `sine`, `sine_full`, `power_down`, `model` | `carrier_frequency`, `power`, `transistor_sndr`, `transistor_sndr_typical`, the headroom and mismatch rows, `peak_sndr` |
+| `thimod_decimator` | `rtl/thimod_decimator.sv`, flow in `flow/decimator/` | clk rst_n dout data[15:0] valid | `decimator`, `decimator_flow` | `decimator_bench`, `decimator_reset`, `decimator_setup_slack`, `decimator_hold_slack`, `decimator_route` |
 
-The top-level ports are vinp and vinn (50 kΩ input resistance a side, source at most 1 kΩ, common mode VDD/2 ± 0.1 V), clk (100 MHz CMOS), pd (high powers the bias and the op-amps down), dout and doutb (the bitstream, dout high for a positive input). No cell holds an ideal element, and every MOSFET gives its junction areas and perimeters in the kit's convention (`tests/test_cells.py` checks the perimeters).
+The op-amp is a feedforward-compensated two-stage amplifier with two continuous common-mode loops, the comparator a StrongARM latch with a NAND SR latch, and the flip-flop a static transmission-gate master-slave, the loop's one clock of delay, whose output stages are NANDs with the inverse of pd. Each of the DAC's four drivers has five inverters, the first two long-channel to set the DAC's delay after the edge, and drives Rd1 = 50 kΩ or Rd2 = 55 kΩ. The bias block is a beta-multiplier core with a start-up circuit and the VCM divider. The clock buffer is a NAND of clk_in and the inverse of pd and a driver, so the internal clock rests low in power-down. The top level holds Rin = 50 kΩ, C1 = 3.0 pF, R2 = 21.3 kΩ, C2 = 1.4 pF and estimated wire loads. pd high powers down the bias and the op-amps and stops the internal clock; dout and doutb then rest high and every DAC output rests low, so each input sees Rin + Rd1 (100 kΩ) to vss and no current comes from vdd. No cell holds an ideal element, and every MOSFET gives its junction areas and perimeters in the kit's convention (`tests/test_cells.py` checks them and every instance's port count).
 
 ## Documents
 
-`doc/design_review.rst` keeps the review of the plan and of the first cut with the test that covers each finding, and `doc/design_notes.md` keeps the failures met while the design was built, including the analysis of the carrier patterns.
+`doc/datasheet.md` is the user's datasheet. `doc/design_review.rst` keeps the review of the plan, of the first cut and of the later work with the test that covers each finding, and `doc/design_notes.md` keeps the failures met while the design was built, including the analysis of the carrier patterns.

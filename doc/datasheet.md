@@ -12,7 +12,7 @@ Thimod is a second-order, fully differential, continuous-time sigma-delta modula
  (one side drawn; every resistor, capacitor and path exists twice)
 ```
 
-@@SOURCES@@
+Every figure below names its source. "Transistors" means the sign-off run of the final circuits (`bash .ci/run` on a clean clone of commit 38b5a65, 2026-12-20), in which the integrator op-amp is simulated from its extracted layout (capacitance only) and every other block from its schematic with junction areas and estimated wire loads. ngspice devices are silent in transient, so every transistor SNDR is noiseless. "Model" means the loop model (`model` bench), which simulates each block on transistors at the same corner and then runs the loop for 65,536 clocks a point with thermal noise sized from `.noise` (an estimate) and 10 ps rms of clock jitter; its mismatch figures come from `signoff sim signoff/thimod.toml model --corner tt,slow,fast --samples 3` on the final code. "Records" means `make model-records` on the final circuits. The decimator's figures come from Icarus on the RTL and from the OpenROAD flow on sky130hd.
 
 ## Pins
 
@@ -24,7 +24,7 @@ Thimod is a second-order, fully differential, continuous-time sigma-delta modula
 | dout, doutb | output | CMOS, 0 to VDD | characterised into 2 fF plus 10 fF of wire | bitstream and its complement; dout high for a positive input |
 | vdd, vss | supply | 1.62 to 1.98 V | | supply and ground |
 
-dout changes @@DOUT_MIN@@ to @@DOUT_MAX@@ ns after the rising edge of clk at the pin (fastest at fast, slowest at slow), so you must take it on the falling edge, as the decimator does.
+dout changes 0.19 to 0.39 ns after the rising edge of clk at the pin (fastest at fast, slowest at slow), so you must take it on the falling edge, as the decimator does.
 
 | Decimator pin | Direction | Width | Function |
 |---|---|---|---|
@@ -48,19 +48,69 @@ The corners in the tables are tt (1.8 V, 27 °C unless a temperature is given), 
 
 ## Performance
 
-@@RESULTS@@
+| Parameter | Min | Typ | Max | Unit | Source |
+|---|---|---|---|---|---|
+| Peak SNDR in 500 kHz, with noise, jitter and mismatch (3 samples a corner) | 61.6 (slow) | 62.8 (tt) | 65.2 (fast) | dB | model |
+| Peak SNDR in 500 kHz, nominal devices | 61.2 (slow) | 62.9 | 64.5 (fast) | dB | model |
+| Peak SNDR without noise or jitter (quantization and distortion) | 62.1 (slow) | 64.0 | 65.3 (fast) | dB | model |
+| Input level of the peak | -3 | -2 | 0 | dBFS | model |
+| Thermal noise against a full-scale sine (estimate from `.noise`) | 83.1 (fast) | 83.7 | 84.4 (slow) | dB | model |
+| Input-referred noise, first integrator, in band (estimate from `.noise`) | 60 (slow) | 65 | 70 (fast) | nV/√Hz | model |
+| Clock jitter (10 ps rms) against a full-scale sine (estimate) | 71.9 | 72.5 | 73.7 | dB | model |
+| SNDR at -3 dBFS, 4096 clocks | 62.0 (slow) | 65.6 | 65.6 (tt) | dB | transistors |
+| SNDR at -1 dBFS, 4096 clocks, tt | | 62.7 | | dB | transistors |
+| Carrier at zero input, every temperature | 11.30 (fast, 105 °C) | 12.67 | 13.40 (slow, -40 °C) | MHz | transistors |
+| Carrier over seven starting states, locked and crossed corners | 10.56 (ss, 1.62 V, low RC) | | 13.51 (tt, high RC) | MHz | records (model) |
+| Model against transistors on the carrier | 0.0 (fast) | 2.0 | 6.1 (slow) | % | model and transistors |
+| Integrator loop unity-gain frequency, both integrators, every temperature | 200 (slow, 105 °C) | 267 | 354 (fast, -40 °C) | MHz | transistors |
+| Integrator loop phase margin | 87.6 | 90.6 | 91.5 | ° | transistors |
+| Common-mode loop phase margins, input common mode VDD/2 ± 0.1 V | 62.8 (slow, -40 °C, low) | 70 | 108.6 | ° | transistors |
+| Op-amp DC gain in its integrator, op-amp 1 | 43.2 (fast) | 47.4 | 48.9 (slow) | dB | model |
+| Op-amp 1 gain at the ends of a 0 dBFS swing | 41.0 (fast, 105 °C) | | 48.1 | dB | transistors |
+| First integrator headroom to the rails at -3 dBFS | 0.504 | 0.544 | 0.544 | V | transistors |
+| Second integrator headroom to the rails at -3 dBFS | 0.340 (fast, -40 °C) | 0.462 | 0.497 | V | transistors |
+| Comparator delay at 1 mV of overdrive | 0.30 (fast) | 0.44 | 1.07 (slow) | ns | model |
+| DAC step after the clk pin's rising edge, by its charge | 0.81 (fast) | 0.99 | 1.42 (slow) | ns | model |
+| dout after the clk pin's rising edge | 0.19 (fast) | 0.26 | 0.39 (slow) | ns | transistors |
+
+Typical is tt at 27 °C. The binding figure is the model's peak SNDR with mismatch (at least 56 dB at every corner). The 4096-clock transistor figures spread by a few dB with the carrier's pattern, because a short record holds only 13 noise bins in band (`doc/records/model_record_length.csv`), and the model's noiseless 4096-clock figure lies within 2.3 dB of them at every corner (`doc/records/model_against_sine.csv`). Offset is untrimmed and not specified; the comparator's offset has a sigma of about 17.5 mV at y2 (`make mismatch`), which moves the carrier's patterns, and inside the loop it is divided by the integrators' gain before it reaches the input.
 
 ## Power
 
-@@POWER@@
+Supply power at zero input, from the transistor `idle` runs:
+
+| Corner | -40 °C | 27 °C | 105 °C |
+|---|---|---|---|
+| tt, 1.8 V | 1.116 mW | 1.128 mW | 1.141 mW |
+| slow, 1.62 V | 0.872 mW | 0.883 mW | 0.896 mW |
+| fast, 1.98 V | 1.445 mW | 1.458 mW | 1.491 mW |
+
+The power of each block was not measured apart. The decimator's power was not simulated.
+
+With pd high and the clock running (`power_down`, transistors), the current from vdd is 0.046 µA at tt (limit 1 µA), 0.028 µA at slow and 8.8 µA at fast. At fast most of it is subthreshold leakage of the DAC drivers' output devices, which are sized for on-resistance. In power-down the input source still supplies current into the DAC (table Input below).
 
 ## Start-up and power-down
 
-@@STARTUP@@
+| Event | Min | Typ | Max | Source |
+|---|---|---|---|---|
+| Bias settled after a 100 µs supply ramp | 0 µs | 0 µs | 0 µs | transistors (`startup`) |
+| Bias settled after a 1 µs supply ramp | 0.09 µs (fast) | 0.29 µs | 0.61 µs (slow) | transistors (`startup`) |
+| Bias settled after pd falls | 0.57 µs (fast) | 0.72 µs | 0.90 µs (slow) | transistors (`startup`) |
+| Clocks from pd falling to a valid bitstream | 32 (fast) | 52 | 91 (slow) | transistors (`power_down`) |
+
+"Settled" means both bias currents within ±20% of 10 µA with the start-up branch off. A valid bitstream is one whose carrier, averaged over every four periods, lies inside 10 to 16.666 MHz to the end of the record, with all four integrator outputs 0.2 V or more from the rails. pd is asynchronous, so the first clock after its release can be short. A 0 µs settling after the 100 µs ramp is a real result: the bias follows the supply and is within 2% of its final value when the ramp ends. After an input of 1.5 times full scale the integrators return to their normal swing within 5 clocks of the overload's end (`doc/records/model_overload.csv`; 2 clocks on transistors at tt).
 
 ## Input
 
-@@INPUT@@
+Each input drives a virtual ground through Rin, so the differential input resistance is 2·Rin. Rin is a `res_high_po` resistor and follows the kit's corner and temperature:
+
+| Corner | Rin | Differential input resistance | Source |
+|---|---|---|---|
+| fast (low R, 105 °C) | 45.3 kΩ | 90.7 kΩ | model's element deck |
+| tt, 27 °C | 50.0 kΩ | 100.0 kΩ | model's element deck |
+| slow (high R, -40 °C) | 54.4 kΩ | 108.9 kΩ | model's element deck |
+
+The input common mode must lie within VDD/2 ± 0.1 V, and the source resistance adds to Rin, so a source of 1 kΩ lowers the gain by 2%. In power-down the summing nodes sit near VCM/2 and each input sees Rin + Rd1 (about 100 kΩ) to vss, so the source supplies 7.4 µA (slow), 9.0 µA (tt) or 10.9 µA (fast) a side (`power_down`, transistors). None of that current comes from vdd.
 
 ## Output
 
@@ -68,15 +118,50 @@ The bitstream is a pulse-width-modulated carrier whose duty cycle follows the in
 
 The decimator sums the bitstream through three cascaded 25-sample moving sums and delivers a word every 25 clocks. A constant high input reads +15625 (25³), a constant low input -15625, and every code is odd. No bitstream can overflow it. A differential input vin reads about 15625 · vin / VDD, so full scale at 1.8 V reads ±8681. valid rises on the 7th rising edge after the edge that launches a word's newest bit. The group delay is 43 clocks (430 ns) from the centre of the filter's 73-bit impulse response to the word. data and valid are 0 while rst_n is low, and the first three words after reset are still settling. Ignore the words while pd is high and for the release time in the table above.
 
-@@DECIMATOR@@
+| Decimator figure | Value | Source |
+|---|---|---|
+| Words checked against a direct-form reference | 680 in seven bitstreams, 0 failures | Icarus on the RTL |
+| Unknown output bits after reset | 0 in 120 words | Icarus on the RTL |
+| Setup slack at 100 MHz, slow corner, 5% derate | 0.63 ns | OpenROAD, routed, sky130hd |
+| Hold slack, fast corner, 5% derate | 0.25 ns | OpenROAD, routed, sky130hd |
+| Router and DRC violations | 0 | OpenROAD, routed, sky130hd |
+| Cells, area | 791 cells, 8,932 µm² with taps, on a 151 µm square die | OpenROAD, routed, sky130hd |
 
 ## Carrier
 
-@@CARRIER@@
+At zero input the loop oscillates in patterns of dout runs (for example 4, 4, 4, 5 clocks), and several patterns are stable, so the carrier depends on the state the loop starts from. Quote it as a range:
+
+| Case | Range | Source |
+|---|---|---|
+| Defined start (integrators at 0 V, dout high), every corner and temperature | 11.30 to 13.40 MHz | transistors (`idle`) |
+| Second start (y1 at -0.1 V), every corner and temperature | 11.53 to 12.63 MHz | transistors (`idle_start`) |
+| Defined start, three mismatch samples a corner | 11.54 to 13.01 MHz | transistors (`idle`) |
+| Seven starting states at the locked corners | 10.88 to 12.98 MHz | records (model) |
+| Seven starting states at the crossed corners (slow MOS with low RC, fast MOS with high RC, tt with low and high RC) | 10.56 to 13.51 MHz | records (model) |
+
+Every case lies inside the specified fs/10 to fs/6 (10 to 16.666 MHz). The closest to fs/10 is ss, -40 °C, 1.62 V with low R and C, which the locked corners do not reach.
 
 ## Curves
 
-@@CURVES@@
+![Output spectrum at tt, -1 dBFS](plots/spectrum_typical.png)
+
+Spectrum of dout at tt with a -1 dBFS input, 4096 clocks after 512 settling clocks, from the sign-off run's `sine_full` record (transistors, noiseless). Made by `python3 -m thimod.plot spectrum`.
+
+![SNDR against input level](plots/sndr_against_level.png)
+
+SNDR against input level from the loop model with noise and jitter at the three corners (`doc/records/model_sweep.csv`), with the noiseless 4096-clock transistor points of the sign-off run. Made by `python3 -m thimod.curves sndr`.
+
+![Carrier against corner and starting state](plots/carrier_starts.png)
+
+Zero-input carrier from seven starting states at the locked and crossed corners (model, `doc/records/model_carrier_starts.csv`), with the transistor carrier of the model bench's own idle run from the defined start. Made by `python3 -m thimod.curves carrier`.
+
+![Integrator loop gain](plots/loop_gain.png)
+
+Loop gain of both integrators in place at tt, 27 °C, from the sign-off run's `loop_gain` bench (extracted op-amp). Made by `python3 -m thimod.curves loopgain`.
+
+![Op-amp layout](plots/opamp_layout.png)
+
+The drawn integrator op-amp with both common-mode loops, 100.6 × 120.1 µm, DRC-clean and LVS-matched in `signoff/opamp.toml`. Made by `make layout-plot`.
 
 ## Changes from the published loop
 
@@ -91,6 +176,6 @@ Thimod keeps the delay-based inner loop of Woestyn et al. ("A selectable-bandwid
 | Integrator op-amp | feedforward two-stage, GHz class | feedforward two-stage, 200 to 355 MHz in its loop |
 | DAC | resistive NRZ | resistive NRZ from the rails, with two long-channel inverters that delay each step by 0.8 to 1.0 ns |
 
-A third-order loop at 1 GHz needs integrator op-amps whose loops close well above 1 GHz. At this kit's slow corner (ss, 1.62 V, -40 °C) the op-amp in its integrator reaches 200 to 260 MHz, so the clock comes down to 100 MHz and the band to 500 kHz, and the outer loop is cut to second order so that the loop stays stable with the op-amps' excess phase at every corner. The price is noise shaping. By the textbook estimate for an ideal loop, one order less gives up 20 to 30 dB of quantization noise at this oversampling ratio (not simulated here), and the model's quantization-limited peak SNDR is @@QUANT_RANGE@@ dB over the corners, against the 62 dB of the stretch row.
+A third-order loop at 1 GHz needs integrator op-amps whose loops close well above 1 GHz. At this kit's slow corner (ss, 1.62 V, -40 °C) the op-amp in its integrator reaches 200 to 260 MHz, so the clock comes down to 100 MHz and the band to 500 kHz, and the outer loop is cut to second order so that the loop stays stable with the op-amps' excess phase at every corner. The price is noise shaping. By the textbook estimate for an ideal loop, one order less gives up 20 to 30 dB of quantization noise at this oversampling ratio (not simulated here), and the model's quantization-limited peak SNDR is 62.1 to 65.3 dB over the corners, against the 62 dB of the stretch row.
 
 The DAC delay is the second change. With the DAC stepping within half a clock of the sampling edge, both 3-clock and 4-clock runs of dout are self-consistent at zero input, and a pure 3-clock pattern reads fs/6, on the edge of the carrier's window. Delaying the step by long-channel inverters, whose delay grows with slow MOS where RC is also high, keeps every pattern the loop falls into inside the window. It costs in-band noise shaping at the slow corner, where the delay is longest: the transistor SNDR at -3 dBFS fell from 64.6 to about 59 dB there.

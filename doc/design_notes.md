@@ -177,3 +177,12 @@ The sweep covers six starting states, the slow and fast corners and no mismatch.
 - The first sizing of the flip-flop's output NAND (1.3 µm driven by the slave over a 4 µm device on pdb) doubled the q to qb skew at tt from 7.5 to 15.4 ps in the block timing deck of the first cut, because the stack slowed the falling output. A 1.5 µm upper device brings the skew to 6.6 ps.
 - With 1.28 µm devices in the clock buffer's NAND stack, the sampling edge came 9 ps earlier than with the single inverter, and `idle` at tt and -40 °C moved from 12.67 to 13.99 MHz. The stack is now 1.1 µm, which puts the clk pin to q delay of the block bench within 2 ps of the single inverter's at -40 and 27 °C, and the same `idle` run reads 12.67 MHz again. Over the nine corners and temperatures `idle` now gives 11.30 to 13.40 MHz against 11.46 to 12.93 MHz before, and dout comes 4 ps earlier to 13 ps later after the clk pin's edge (slow, 27 °C). The loop can hold several patterns (section Carrier at zero input), and a few picoseconds of timing are enough to move it from one to another.
 - At fast (ff, 1.98 V, 105 °C) the power-down current is 8.8 µA. Most of it (about 6 µA in an operating point with each block on its own supply) is subthreshold leakage of the four DAC drivers, whose short-channel output devices are sized for on-resistance. The op-amps leak about 1.3 µA, the bias block 0.45 µA and the clock buffer 0.4 µA there.
+
+## Loop model
+
+- A first-order lag after each ideal integrator would not fit the op-amps in place. Their response from the input to y1, divided by the ideal integrator, rises to 1.8 at 50 MHz and 2.9 at 100 MHz while its phase falls by 35° and 69°, which a right-half-plane zero near 60 MHz and a pair of real poles near 50 and 280 MHz describe within 2% from 2 MHz to 1 GHz. A second-order numerator and denominator, fitted by Sanathanan and Koerner's iteration with the gain at DC held at 1, is what the model uses. Fits of higher order added a spurious right-half-plane pole far above the band.
+- The first check of the noise budget compared the SNDR at -3 dBFS with a thermal SNR quoted against a full-scale sine and missed by 2 dB. The budget now quotes each part at the input level of the peak, and the ideal-loop test lands within 0.6 dB.
+- At the mismatch samples the comparator's delay deck stepped its input 0.1 to 100 mV around 0 V, and a comparator with 5 to 40 mV of offset never changed its decision, so the model stopped at those samples in the first sign-off run. The deck now steps around the sample's own offset plus half its hysteresis and half the 0.5 mV step of the offset ramp, from 1 mV of overdrive up.
+- The model's first run at slow refused its own idle run, whose supply read 1.8 V. A command bench writes the run's header (with the corner's supply) ahead of the deck, and the deck's own `.param vdd=1.8` came later and won. `loop_gain` had the same fault, so its slow and fast figures in earlier runs were taken at 1.8 V. Both now drop the deck's supply line.
+- With `loop_gain` at the right supply, op-amp 1's first-stage common-mode loop at ss, 1.62 V, -40 °C with its inputs 50 mV low showed a resonant pole pair near 1 MHz, right at the start of the sweep, and the bench refused the loop because its phase started at 102°. The common-mode sweeps now start at 10 kHz, where the loop reads 31 dB at 0°, and the phase at each crossing is read within one turn. The margin at the crossing is 62.8°. The resonance itself is left in the circuit (design review).
+- The 4096-clock transistor SNDR at slow fell to 58.8 dB with the DAC delay and read 62.0 dB after the power-down gating, and at tt the -1 dBFS record moved from 67.8 to 62.7 dB with a few picoseconds of the sampling edge. The model's 65,536-clock sweeps put the noiseless peak at 62.1 (slow) to 65.3 dB (fast), so most of those swings are the short record, not the circuit.
