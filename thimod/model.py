@@ -13,6 +13,7 @@ from pathlib import Path
 import numpy as np
 
 from thimod import measure
+from thimod.clocked import finite, level, run_lengths
 from thimod.netlist import corner_deck, logical_lines
 
 BOLTZMANN = 1.380649e-23
@@ -191,28 +192,28 @@ class Loop:
         a = np.zeros((n, n))
         inputs = np.zeros((n, len(INPUTS)))
 
+        def shaped_output(stage, shape):
+            """Output of integrator stage: its state through the fitted shape, or the state itself."""
+            output = np.zeros(n)
+            state = index[f"s{stage}"]
+            if not shape:
+                output[state] = 1.0
+                return output
+            a0, a1, b1, b2 = shape
+            first, second = index[f"q{stage}a"], index[f"q{stage}b"]
+            a[first, second] = 1.0
+            a[second, [first, second, state]] = [-a0, -a1, 1.0]
+            output[[state, first, second]] = [b2, a0 - b2 * a0, b1 - b2 * a1]
+            return output
+
         # First integrator and its output shape
         inputs[index["s1"], [U, NOISE1, OUTER, ERROR1]] = [b.c_input, b.c_input, -b.c_outer, -(b.c_input + b.c_outer)]
-        out1 = np.zeros(n)
-        if b.shape1:
-            a0, a1, b1, b2 = b.shape1
-            a[index["q1a"], index["q1b"]] = 1.0
-            a[index["q1b"], [index["q1a"], index["q1b"], index["s1"]]] = [-a0, -a1, 1.0]
-            out1[[index["s1"], index["q1a"], index["q1b"]]] = [b2, a0 - b2 * a0, b1 - b2 * a1]
-        else:
-            out1[index["s1"]] = 1.0
+        out1 = shaped_output(1, b.shape1)
 
-        # Second integrator and its output shape
+        # Second integrator, driven by the first's output
         a[index["s2"]] += b.c_second * out1
         inputs[index["s2"], [NOISE2, INNER, ERROR2]] = [b.c_second, -b.c_inner, -(b.c_second + b.c_inner)]
-        out2 = np.zeros(n)
-        if b.shape2:
-            a0, a1, b1, b2 = b.shape2
-            a[index["q2a"], index["q2b"]] = 1.0
-            a[index["q2b"], [index["q2a"], index["q2b"], index["s2"]]] = [-a0, -a1, 1.0]
-            out2[[index["s2"], index["q2a"], index["q2b"]]] = [b2, a0 - b2 * a0, b1 - b2 * a1]
-        else:
-            out2[index["s2"]] = 1.0
+        out2 = shaped_output(2, b.shape2)
 
         self.states = n
         self.index = index
@@ -876,30 +877,6 @@ def ideal(arguments):
     print("runs = " + ", ".join(f"{length}:{count}" for length, count in zip(lengths, counts)))
     for name, value in figures:
         print(f"{name} = {value:.4f}")
-
-
-def run_lengths(bits):
-    """Lengths of the complete runs, the partial first and last ones dropped."""
-    bits = np.asarray(bits)
-    changes = np.flatnonzero(bits[1:] != bits[:-1]) + 1
-    return [int(length) for length in np.diff(changes)]
-
-
-def level(text):
-    named = {"1": 1, "+1": 1, "high": 1, "-1": -1, "low": -1, "0": -1}
-    if text.lower() not in named:
-        raise argparse.ArgumentTypeError(f"{text!r} is not a logic level (high, low, 1 or -1)")
-    return named[text.lower()]
-
-
-def finite(text):
-    try:
-        value = float(text)
-    except ValueError:
-        raise argparse.ArgumentTypeError(f"{text!r} is not a number") from None
-    if not math.isfinite(value):
-        raise argparse.ArgumentTypeError(f"{text!r} is not finite")
-    return value
 
 
 def count(text):
