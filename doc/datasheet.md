@@ -20,7 +20,7 @@ Every figure below names its source. "Transistors" means the sign-off run of the
 |---|---|---|---|---|
 | vinp, vinn | analog input | common mode VDD/2 ± 0.1 V, 1.0 V differential peak at full scale | Rin to a virtual ground on each side (table Input below), source at most 1 kΩ | differential input |
 | clk | input | CMOS, 0 to VDD | one NAND input of 1.1 µm NMOS and 1.5 µm PMOS gates | 100 MHz clock; the comparator samples on its rising edge |
-| pd | input | CMOS, high = power-down | two minimum inverters and the bias block's switches | power-down, asynchronous |
+| pd | input | CMOS, high = power-down | the power-down inverters of the clock buffer, the flip-flop and both op-amps, and the bias block's switches | power-down, asynchronous |
 | dout, doutb | output | CMOS, 0 to VDD | characterised into 2 fF plus 10 fF of wire | bitstream and its complement; dout high for a positive input |
 | vdd, vss | supply | 1.62 to 1.98 V | | supply and ground |
 
@@ -172,10 +172,10 @@ Thimod keeps the delay-based inner loop of Woestyn et al. ("A selectable-bandwid
 | Outer loop | third order | second order |
 | Clock | 1 GHz | 100 MHz |
 | Band, oversampling ratio | 5 or 10 MHz, OSR 100 or 50 | 500 kHz, OSR 100 |
-| Carrier | near fs/8 | 11 to 14 MHz (fs/9 to fs/7) |
+| Carrier | near fs/8 | 10.6 to 13.5 MHz over corners and starting states |
 | Integrator op-amp | feedforward two-stage, GHz class | feedforward two-stage, 200 to 355 MHz in its loop |
-| DAC | resistive NRZ | resistive NRZ from the rails, with two long-channel inverters that delay each step by 0.8 to 1.0 ns |
+| DAC | resistive NRZ | resistive NRZ from the rails, with two long-channel inverters in each driver, so each step comes 0.8 to 1.4 ns after the clock edge |
 
 A third-order loop at 1 GHz needs integrator op-amps whose loops close well above 1 GHz. At this kit's slow corner (ss, 1.62 V, -40 °C) the op-amp in its integrator reaches 200 to 260 MHz, so the clock comes down to 100 MHz and the band to 500 kHz, and the outer loop is cut to second order so that the loop stays stable with the op-amps' excess phase at every corner. The price is noise shaping. By the textbook estimate for an ideal loop, one order less gives up 20 to 30 dB of quantization noise at this oversampling ratio (not simulated here), and the model's quantization-limited peak SNDR is 62.1 to 65.3 dB over the corners, against the 62 dB of the stretch row.
 
-The DAC delay is the second change. With the DAC stepping within half a clock of the sampling edge, both 3-clock and 4-clock runs of dout are self-consistent at zero input, and a pure 3-clock pattern reads fs/6, on the edge of the carrier's window. Delaying the step by long-channel inverters, whose delay grows with slow MOS where RC is also high, keeps every pattern the loop falls into inside the window. It costs in-band noise shaping at the slow corner, where the delay is longest: the transistor SNDR at -3 dBFS fell from 64.6 to about 59 dB there.
+The DAC delay is the second change. With the DAC stepping within half a clock of the sampling edge, both 3-clock and 4-clock runs of dout are self-consistent at zero input, and a pure 3-clock pattern reads fs/6, on the edge of the carrier's window. Delaying the step by long-channel inverters, whose delay grows with slow MOS where RC is also high, keeps every pattern the loop falls into inside the window. It costs in-band noise shaping at the slow corner, where the delay is longest: the 4096-clock transistor SNDR at -3 dBFS there fell from 64.6 to 58.8 dB when the delay went in, and read 62.0 dB in the sign-off run of the final circuits.
