@@ -91,3 +91,32 @@ def test_instances_match_their_cell(place, cell, count):
     ports = cell_ports()
     assert cell in ports, f"{place} instantiates {cell}, which no cell defines"
     assert count == len(ports[cell]), f"{place} gives {cell} {count} nodes, the cell has {len(ports[cell])} ports"
+
+
+def element_geometries(text, parameters=None):
+    """(model, w, l) of every kit resistor and MIM capacitor in a netlist, .param values put in."""
+    parameters = dict(parameters or {})
+    for line in text.splitlines():
+        words = line.split("$")[0].split()
+        if words[:1] == [".param"]:
+            parameters.update(word.split("=", 1) for word in words[1:] if "=" in word)
+    found = set()
+    for line in text.splitlines():
+        words = line.split("$")[0].split()
+        model = next((word for word in words if word.startswith(("sky130_fd_pr__res_high_po", "sky130_fd_pr__cap_mim"))), None)
+        if model is None or not words[0].lower().startswith("x"):
+            continue
+        sizes = dict(word.split("=", 1) for word in words if "=" in word)
+        value = lambda text: float(parameters.get(text.strip("{}"), text.strip("{}")))
+        found.add((model, value(sizes["w"]), value(sizes["l"])))
+    return found
+
+
+def test_bench_copies_of_the_loop_elements_match_the_cells():
+    cells = set()
+    for name in ("thimod_modulator", "thimod_dac"):
+        cells |= element_geometries((ROOT / "cells" / f"{name}.spice").read_text())
+    for deck in ("benches/opamp_loop.sp", "benches/opamp_swing.sp", "benches/model/opamp_transfer.sp"):
+        copies = element_geometries((ROOT / deck).read_text())
+        assert copies, f"{deck} holds no loop elements"
+        assert copies <= cells, f"{deck} has elements the cells do not: {sorted(copies - cells)}"
