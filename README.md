@@ -16,9 +16,9 @@ The published loop of Woestyn et al. ("A selectable-bandwidth 3.5 mW, 0.03 mm² 
 
 ## Results
 
-The project is judged by `signoff`, a tool that the project needs and does not contain. Only a run whose last line is SIGNOFF PASS is signed off. In the sign-off run below the drawn op-amp's configuration (`signoff/opamp.toml`) ended in SIGNOFF PASS. In the modulator's configuration (`signoff/thimod.toml`) every transistor, logic and project row was met and the four planted faults were caught, but `peak_sndr` had no value at its mismatch samples, because the model's comparator deck then stepped its input around 0 V rather than around the sample's own offset. With that mended, `signoff sim signoff/thimod.toml model --corner tt,slow,fast --samples 3` on the final code met `peak_sndr` at all nine samples (61.6 to 65.2 dB). `signoff/pending` holds no row.
+The project is judged by `signoff`, a tool that the project needs and does not contain. Only a run whose last line is SIGNOFF PASS is signed off. In the sign-off run below both configurations, the drawn op-amp's (`signoff/opamp.toml`) and the modulator's (`signoff/thimod.toml`), ended in SIGNOFF PASS: every row of the specification and every project row was met, including `peak_sndr` at all nine mismatch samples, and the five planted faults were caught. `signoff/pending` holds no row. The stretch row is printed and missed at slow.
 
-The transistor and logic figures below come from one sign-off run of the final circuits (`bash .ci/run` on a clean clone of commit 38b5a65, 2026-12-20, named "the sign-off run" below; later commits changed only the model's decks and the documents). The op-amp is simulated from its extracted layout (capacitance only) and every other block from its schematic with junction areas and estimated wire loads. The model figures come from the loop model (`model` bench), which takes every block's figures from transistor simulations at the same corner. Each row runs at tt (1.8 V, 27 °C), slow (ss, 1.62 V, high R and C, -40 °C) and fast (ff, 1.98 V, low R and C, 105 °C), and where the table says so at -40, 27 and 105 °C at each of them. The mismatch rows take three fixed-seed samples at each corner.
+The transistor and logic figures below come from one sign-off run of the final circuits (`bash .ci/run` on a clean clone of commit 5613740, 2026-12-21, alone on an 8-core machine, named "the sign-off run" below). The op-amp is simulated from its extracted layout (capacitance only) and every other block from its schematic with junction areas and estimated wire loads. The model figures come from the loop model (`model` bench), which takes every block's figures from transistor simulations at the same corner. Each row runs at tt (1.8 V, 27 °C), slow (ss, 1.62 V, high R and C, -40 °C) and fast (ff, 1.98 V, low R and C, 105 °C), and where the table says so at -40, 27 and 105 °C at each of them. The mismatch rows take three fixed-seed samples at each corner.
 
 | Row | Limit | Worst | Where | Range | Source |
 |---|---|---|---|---|---|
@@ -106,7 +106,7 @@ Sweeps too long for CI are make targets whose results are committed with the com
 | `doc/records/carrier_starts.csv` | `make carrier-starts` | idle on transistors from six starting states at slow and fast, each at -40, 27 and 105 °C |
 | `doc/records/mismatch_tt.csv`, `_slow`, `_fast`, each with a summary `.md` | `make mismatch` | 20 fixed-seed mismatch samples at each corner of op-amp 1's input offset and output common-mode offset, the comparator's offset and hysteresis, and the idle carrier |
 
-The records were made by `make model-records` on the final circuits, with the transistor figures of the sign-off run. What they show:
+The records were made by `make model-records` on the final circuits, with the transistor figures of the CI run of commit 38b5a65, which are the same as the sign-off run's. What they show:
 - The 4096-clock record is not within 1 dB of the 65,536-clock one. At -3 dBFS without noise the two agree within 0.5 dB at tt and fast and differ by 1.9 dB at slow, and the peak over 13 input levels reads 0.6 to 4.2 dB higher on 4096 clocks than on 65,536, by more than 1 dB at 11 of the 14 corner and noise settings. With 13 noise bins in band a short record moves by a few dB with the carrier's pattern, and the peak over many levels picks its luckiest record. The specification's transistor SNDR rows use 4096 clocks, so read them with that spread in mind. The model's 65,536-clock figure is the one `peak_sndr` binds.
 - The model's noiseless 4096-clock SNDR at -3 dBFS, from the transistor bench's start and input, lies within 2.3 dB of the transistor `sine` figure at every corner (63.3 against 65.6 dB at tt, 63.4 against 62.0 at slow, 65.7 against 63.4 at fast).
 - From seven starting states the model's carrier stays between 10.56 MHz (ss, -40 °C, 1.62 V with low R and C) and 13.51 MHz (tt with high R and C), inside the window at every corner; the crossed slow-MOS, low-RC case is the closest to fs/10.
@@ -130,20 +130,20 @@ make test       # the unit tests of the measurement routines, the loop model, th
 
 Benches are plain ngspice decks in `benches/`. The whole-modulator decks share `benches/modulator_harness.spice`: the clock comes through 50 Ω with 100 ps edges, each input side through 100 Ω, dout drives a small flop load, and the run starts from a defined state (integrator capacitors at 0 V, DFF output and pending decision high). The starting state and a power-down interval are parameters of the harness. `loop_gain` and `model` are command benches: they write their decks into the run folder with the run's models, netlists and supply, and `loop_gain` cuts each loop in copies of the netlists, found by connectivity, so it works on the extracted op-amp.
 
-The CPU column is ngspice's own analysis time from each run's log in the sign-off run, with eight runs sharing eight cores while other simulations also ran, so the figures are high by about a third against a quiet machine. The model's runs at the mismatch samples stopped early in that run; the twelve runs of the final code (`signoff sim ... model --samples 3`, six at a time) took 200 to 246 s of ngspice each.
+The CPU column is ngspice's own analysis time from each run's log in the sign-off run, with eight runs sharing eight cores. The whole run took 39.5 minutes and 258 CPU minutes (user time of `.ci/run`, ngspice, Python and OpenROAD together), against about 200 CPU minutes aimed for so that CI also passes on a 2-core machine within 120 minutes. On two cores it would take about 130 minutes. The model's twelve runs (43 CPU minutes of ngspice and about 8 of Python) and its planted fault (9 CPU minutes) are most of the increase over the 202 CPU minutes of the table without them.
 
 | Bench | What it runs | Runs | Clocks a run | CPU a run |
 |---|---|---|---|---|
-| `sine` | whole modulator, -3 dBFS sine at bin 5 of 4096, 512 settling clocks | 3 | 4608 | 1753 to 1778 s |
-| `sine_full` | as `sine` at -1 dBFS, tt only | 1 | 4608 | 1816 s |
-| `idle` | whole modulator at zero input from the defined state, carrier over clocks 100 to 400, power | 9 and 3 samples a corner | 400 | 141 to 285 s |
-| `idle_start` | as `idle` with y1 started at -0.1 V differential | 9 | 400 | 119 to 309 s |
-| `swing` | whole modulator, one period of a -3 dBFS sine at 250 kHz after 100 clocks | 9 and 3 samples a corner | 500 | 127 to 247 s |
-| `opamp_swing` | whole modulator with a DC input at full scale, then op-amp 1 held at each end of y1's swing by bench servos, gain from a 10 Hz AC analysis | 9 | 200 | 69 to 124 s |
-| `loop_gain` | AC loop gains of both integrators and all four common-mode loops, at three input common modes | 9 | AC | 17 to 36 s |
-| `startup` | bias block loaded by both op-amps, 100 µs and 1 µs ramps and a power-down release | 3 | | 22 to 23 s |
-| `power_down` | whole modulator with pd high and the clock running for 300 clocks, then 400 clocks after the release | 3 | 700 | 159 to 192 s |
-| `model` | block decks (element values, AC and `.noise` in place, DC transfer, comparator offset and delay), 400 clocks of the whole modulator, then the loop model (30 to 60 s of Python) | 3 and 3 samples a corner | 400 | 200 to 246 s |
+| `sine` | whole modulator, -3 dBFS sine at bin 5 of 4096, 512 settling clocks | 3 | 4608 | 1117 to 1190 s |
+| `sine_full` | as `sine` at -1 dBFS, tt only | 1 | 4608 | 1192 s |
+| `idle` | whole modulator at zero input from the defined state, carrier over clocks 100 to 400, power | 9 and 3 samples a corner | 400 | 84 to 149 s |
+| `idle_start` | as `idle` with y1 started at -0.1 V differential | 9 | 400 | 89 to 144 s |
+| `swing` | whole modulator, one period of a -3 dBFS sine at 250 kHz after 100 clocks | 9 and 3 samples a corner | 500 | 107 to 219 s |
+| `opamp_swing` | whole modulator with a DC input at full scale, then op-amp 1 held at each end of y1's swing by bench servos, gain from a 10 Hz AC analysis | 9 | 200 | 71 to 112 s |
+| `loop_gain` | AC loop gains of both integrators and all four common-mode loops, at three input common modes | 9 | AC | 9 to 19 s |
+| `startup` | bias block loaded by both op-amps, 100 µs and 1 µs ramps and a power-down release | 3 | | 14 to 22 s |
+| `power_down` | whole modulator with pd high and the clock running for 300 clocks, then 400 clocks after the release | 3 | 700 | 115 to 124 s |
+| `model` | block decks (element values, AC and `.noise` in place, DC transfer, comparator offset and delay), 400 clocks of the whole modulator, then the loop model (30 to 60 s of Python) | 3 and 3 samples a corner | 400 | 186 to 259 s |
 | `decimator` | Verilator lint, Icarus testbench and reset test | 1 | | about 2 s |
 | `decimator_flow` | OpenROAD flow on sky130hd and timing at slow and fast | 1 | | about 7 CPU minutes |
 | `opamp_loop` (`signoff/opamp.toml`) | drawn op-amp alone in its first integrator, AC loop gain | 9 | AC | a few seconds |

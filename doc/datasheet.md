@@ -12,7 +12,7 @@ Thimod is a second-order, fully differential, continuous-time sigma-delta modula
  (one side drawn; every resistor, capacitor and path exists twice)
 ```
 
-Every figure below names its source. "Transistors" means the sign-off run of the final circuits (`bash .ci/run` on a clean clone of commit 38b5a65, 2026-12-20), in which the integrator op-amp is simulated from its extracted layout (capacitance only) and every other block from its schematic with junction areas and estimated wire loads. ngspice devices are silent in transient, so every transistor SNDR is noiseless. "Model" means the loop model (`model` bench), which simulates each block on transistors at the same corner and then runs the loop for 65,536 clocks a point with thermal noise sized from `.noise` (an estimate) and 10 ps rms of clock jitter; its mismatch figures come from `signoff sim signoff/thimod.toml model --corner tt,slow,fast --samples 3` on the final code. "Records" means `make model-records` on the final circuits. The decimator's figures come from Icarus on the RTL and from the OpenROAD flow on sky130hd.
+Every figure below names its source. "Transistors" means the sign-off run of the final circuits (`bash .ci/run` on a clean clone of commit 5613740, 2026-12-21), in which the integrator op-amp is simulated from its extracted layout (capacitance only) and every other block from its schematic with junction areas and estimated wire loads. ngspice devices are silent in transient, so every transistor SNDR is noiseless. "Model" means the loop model (`model` bench), which simulates each block on transistors at the same corner and then runs the loop for 65,536 clocks a point with thermal noise sized from `.noise` (an estimate) and 10 ps rms of clock jitter; its figures, three mismatch samples a corner included, come from the same sign-off run. "Records" means `make model-records` on the final circuits. The decimator's figures come from Icarus on the RTL and from the OpenROAD flow on sky130hd.
 
 ## Pins
 

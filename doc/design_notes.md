@@ -186,3 +186,4 @@ The sweep covers six starting states, the slow and fast corners and no mismatch.
 - The model's first run at slow refused its own idle run, whose supply read 1.8 V. A command bench writes the run's header (with the corner's supply) ahead of the deck, and the deck's own `.param vdd=1.8` came later and won. `loop_gain` had the same fault, so its slow and fast figures in earlier runs were taken at 1.8 V. Both now drop the deck's supply line.
 - With `loop_gain` at the right supply, op-amp 1's first-stage common-mode loop at ss, 1.62 V, -40 °C with its inputs 50 mV low showed a resonant pole pair near 1 MHz, right at the start of the sweep, and the bench refused the loop because its phase started at 102°. The common-mode sweeps now start at 10 kHz, where the loop reads 31 dB at 0°, and the phase at each crossing is read within one turn. The margin at the crossing is 62.8°. The resonance itself is left in the circuit (design review).
 - The 4096-clock transistor SNDR at slow fell to 58.8 dB with the DAC delay and read 62.0 dB after the power-down gating, and at tt the -1 dBFS record moved from 67.8 to 62.7 dB with a few picoseconds of the sampling edge. The model's 65,536-clock sweeps put the noiseless peak at 62.1 (slow) to 65.3 dB (fast), so most of those swings are the short record, not the circuit.
+- The whole table with the loop model took 258 CPU minutes and 39.5 minutes on 8 cores (CI run of the final commit, quiet machine), against about 200 CPU minutes aimed for. The model costs about 4 CPU minutes a run: 186 to 259 s of ngspice (the 400-clock idle run is half of it, the comparator's 1220-clock offset ramp a quarter) and 30 to 60 s of Python for 16 runs of 66,048 clocks. Shortening the comparator ramp or running the model's idle over fewer clocks are the obvious cuts; neither was made, so the budget is exceeded by about 30%.
