@@ -36,12 +36,12 @@ Before any circuit work the plan was searched for faults by hand calculation and
      - A 4096-point record has 20 bins in band. With no window the carrier's leakage gave 33 to 65 dB over eight input phases, and a 4-term Blackman-Harris main lobe at bin 5 overlaps the DC bins.
      - Medium
      - One SNDR routine (``thimod.measure.sndr``) with a Hann window, bins 0 to 2 and the signal bin ±2 left out of the noise, and a fixed input phase.
-     - ``tests/test_measure.py``: a sine with known error tones, white noise of known level, a clocked PWM stream with a 12.5 MHz carrier against its exact periodic spectrum, and two tones in both orders. The model's check of 4096 against 65,536 clocks is in ``doc/records/model_record_length.csv`` (``make model-records``).
+     - ``tests/test_measure.py``: a sine with known error tones, white noise of known level, a clocked PWM stream with a 12.5 MHz carrier against its exact periodic spectrum, and two tones in both orders. The model's check of 4096 against 65,536 clocks is in ``doc/records/model_record_length.csv`` (``make model-records``). It misses its 1 dB at 11 of 14 corner and noise settings: the peak over input levels of a 4096-clock record reads 0.6 to 4.2 dB above the 65,536-clock one, so the binding SNDR row rests on the model's long records.
    * - The CPU budget was low and left out the faults
      - At about 0.25 s of CPU per clock the 8192-clock record alone took 36 minutes, and faults rerun their rows at every corner.
      - High
      - The typical-only record is a -1 dBFS run of 4096 clocks, idle runs 400 clocks, and faults aim at short benches. The CPU per clock is measured on the first whole-modulator deck and recorded per bench.
-     - The README's CPU column, taken from the sign-off logs.
+     - The README's CPU column, taken from the sign-off logs. With the loop model, its mismatch samples and the decimator flow the whole table took 258 CPU minutes in the CI run of the final circuits, about 30% over the 200 aimed for; not mended (design notes, section Loop model).
    * - Thermal noise was quoted at 27 °C
      - At 105 °C the four 50 kΩ resistors and op-amp 1 give 50 µV rms, 79.9 dB rather than 80.7 dB.
      - Low
