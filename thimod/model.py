@@ -790,6 +790,7 @@ def characterise(folder, header, netlist, top, decks, vdd, temperature):
 
 
 def bench(arguments):
+    from thimod import patterns
     folder = Path(arguments.folder or os.environ.get("SIGNOFF_DIR", ""))
     if not str(folder) or not folder.is_dir():
         raise ModelError(f"no run folder at {folder!s:.200}")
@@ -806,6 +807,12 @@ def bench(arguments):
     # Carrier from the transistor's own state at clock 100
     model_carrier = carrier_hz(blocks, start)
     error_pct = 100 * abs(model_carrier / transistor_carrier - 1)
+
+    # Periodic patterns at zero input
+    print(f"enumerating the zero-input patterns of up to {patterns.MAX_PERIOD} clocks", flush=True)
+    found = patterns.analyse(blocks, progress=lambda line: print(line, flush=True))
+    (folder / "patterns.csv").write_text("\n".join(patterns.table_lines(found, vdd)) + "\n")
+    pattern_low, pattern_high, surviving, outside = patterns.summary(found)
 
     # Amplitude sweep with and without noise
     print(f"sweeping {len(AMPLITUDES_DBFS)} amplitudes over {RECORD_CLOCKS} clocks, noiseless and with noise and jitter", flush=True)
@@ -828,6 +835,11 @@ def bench(arguments):
     print(f"transistor_carrier_mhz = {transistor_carrier / 1e6:.4f}")
     print(f"carrier_mhz = {model_carrier / 1e6:.4f}")
     print(f"carrier_error_pct = {error_pct:.3f}")
+    print(f"patterns_consistent = {len(found)}")
+    print(f"patterns_surviving = {surviving}")
+    print(f"patterns_outside_window = {outside}")
+    print(f"pattern_carrier_min_mhz = {pattern_low / 1e6:.4f}")
+    print(f"pattern_carrier_max_mhz = {pattern_high / 1e6:.4f}")
     print("noise figures below are estimates from .noise, because ngspice devices are silent in transient")
     print(f"quantization_sndr_db = {best_quiet['sndr_db']:.3f}")
     print(f"thermal_snr_db = {thermal:.3f}")
@@ -855,10 +867,21 @@ def float_setting(name, text):
     return value
 
 
-def ideal(arguments):
-    blocks = ideal_blocks(rc=arguments.rc, delay=arguments.delay, vdd=arguments.vdd, outer=not arguments.inner_only)
+def ideal_settings(arguments):
+    """The ideal loop's blocks from the command line, refused before anything runs."""
+    if not arguments.vdd > 0:
+        raise ModelError(f"the supply must be positive, got {arguments.vdd} V")
+    if arguments.noise_nv < 0:
+        raise ModelError(f"the noise density must not be negative, got {arguments.noise_nv} nV per root hertz")
+    blocks = ideal_blocks(rc=arguments.rc, delay=arguments.delay, vdd=arguments.vdd, outer=not arguments.inner_only,
+                          offset_v=arguments.offset_mv * 1e-3, hysteresis_v=arguments.hysteresis_mv * 1e-3)
     if arguments.noise_nv:
         blocks = replace(blocks, noise1_v2_hz=(arguments.noise_nv * 1e-9) ** 2)
+    return blocks
+
+
+def ideal(arguments):
+    blocks = ideal_settings(arguments)
     start = Start(y1=arguments.y1 / arguments.vdd, y2=arguments.y2 / arguments.vdd, dout=arguments.dout, decision=arguments.decision)
     if not 0 <= arguments.first < arguments.clocks:
         raise ModelError(f"the carrier window from clock {arguments.first} to {arguments.clocks} is empty")
@@ -877,6 +900,51 @@ def ideal(arguments):
     print("runs = " + ", ".join(f"{length}:{count}" for length, count in zip(lengths, counts)))
     for name, value in figures:
         print(f"{name} = {value:.4f}")
+
+
+def ideal_arguments(parser):
+    parser.add_argument("--rc", type=finite, default=1.0, help="RC scale against nominal")
+    parser.add_argument("--delay", type=finite, default=0.04, help="DAC step after the clock edge, clocks")
+    parser.add_argument("--vdd", type=finite, default=1.8, help="supply, V")
+    parser.add_argument("--offset-mv", type=finite, default=0.0, help="comparator offset, mV")
+    parser.add_argument("--hysteresis-mv", type=finite, default=0.0, help="comparator hysteresis, mV")
+    parser.add_argument("--inner-only", action="store_true", help="leave out the outer loop, so y2 is a pure integrator")
+    parser.add_argument("--noise-nv", type=finite, default=0.0, help="white input noise, nV per root hertz, differential")
+
+
+def read_blocks(path):
+    """Blocks of a model bench run, from its blocks.json."""
+    path = Path(path)
+    if not path.is_file():
+        raise ModelError(f"no blocks at {path}")
+    try:
+        saved = json.loads(path.read_text())
+    except (ValueError, UnicodeDecodeError) as error:
+        raise ModelError(f"{path.name} is not JSON: {error}") from None
+    if not isinstance(saved, dict) or "blocks" not in saved:
+        raise ModelError(f"{path.name} holds no blocks")
+    return Blocks.from_dict(saved["blocks"])
+
+
+def pattern_table(arguments):
+    from thimod import patterns
+    blocks = read_blocks(arguments.blocks) if arguments.blocks else ideal_settings(arguments)
+    longest = patterns.MAX_PERIOD if arguments.longest is None else arguments.longest
+    noisy = blocks.noise1_v2_hz > 0 or blocks.noise2_v2_hz > 0 or blocks.jitter_s > 0
+    print(f"patterns of up to {longest} clocks, {'with' if noisy else 'without'} the blocks' noise", flush=True)
+
+    # Collect every figure before printing any
+    found = patterns.analyse(blocks, max_period=longest, noise=noisy, progress=lambda line: print(line, flush=True))
+    lines = patterns.table_lines(found, blocks.vdd)
+    low, high, surviving, outside = patterns.summary(found)
+    if arguments.output:
+        Path(arguments.output).write_text("\n".join(lines) + "\n")
+    for line in lines:
+        print(line)
+    print(f"patterns_surviving = {surviving}")
+    print(f"patterns_outside_window = {outside}")
+    print(f"pattern_carrier_min_mhz = {low / 1e6:.4f}")
+    print(f"pattern_carrier_max_mhz = {high / 1e6:.4f}")
 
 
 def count(text):
@@ -900,9 +968,7 @@ def main(argv=None):
     run.add_argument("--decks", default="benches/model", help="folder of the characterisation decks")
     run.add_argument("--clocks", type=count, default=RECORD_CLOCKS, help="clocks of each SNDR record")
     loop = commands.add_parser("ideal", help="the ideal loop: infinite gain, no poles, no noise")
-    loop.add_argument("--rc", type=finite, default=1.0, help="RC scale against nominal")
-    loop.add_argument("--delay", type=finite, default=0.04, help="DAC step after the clock edge, clocks")
-    loop.add_argument("--vdd", type=finite, default=1.8, help="supply, V")
+    ideal_arguments(loop)
     loop.add_argument("--y1", type=finite, default=0.0, help="starting y1, V differential")
     loop.add_argument("--y2", type=finite, default=0.0, help="starting y2, V differential")
     loop.add_argument("--dout", type=level, default=1, help="starting flip-flop output")
@@ -910,11 +976,14 @@ def main(argv=None):
     loop.add_argument("--clocks", type=count, default=4096, help="clocks of the carrier run and of the SQNR record")
     loop.add_argument("--first", type=int, default=100, help="first clock of the carrier window")
     loop.add_argument("--dbfs", type=finite, default=-3.0, help="sine level for the SQNR")
-    loop.add_argument("--inner-only", action="store_true", help="leave out the outer loop, so y2 is a pure integrator")
-    loop.add_argument("--noise-nv", type=finite, default=0.0, help="white input noise, nV per root hertz, differential")
+    table = commands.add_parser("patterns", help="the zero-input patterns of a model run's blocks or of the ideal loop")
+    table.add_argument("--blocks", default=None, help="blocks.json of a model bench run (default: the ideal loop)")
+    ideal_arguments(table)
+    table.add_argument("--longest", type=int, default=None, help="longest period enumerated, clocks (default 24)")
+    table.add_argument("--output", default=None, help="CSV file for the pattern table")
     arguments = parser.parse_args(argv)
     try:
-        {"bench": bench, "ideal": ideal}[arguments.mode](arguments)
+        {"bench": bench, "ideal": ideal, "patterns": pattern_table}[arguments.mode](arguments)
     except (ModelError, measure.BitstreamError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
@@ -922,4 +991,7 @@ def main(argv=None):
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    # Run the package's own module, so that its errors are the ones that thimod.patterns raises
+    from thimod.model import main as package_main
+
+    sys.exit(package_main())
