@@ -56,17 +56,25 @@ iinject_amp2_cmfb2 0 xmod.xamp2.cmfb2_load dc 0 ac 0
 set num_threads=1
 
 * op-amp 1's input common mode: at VCM, 50 mV below, 50 mV above
-let shifts = vector(3) * 0
-let shifts[1] = -0.05
-let shifts[2] = 0.05
+* Each input sits at the far output plus its shift source, so a shift of -50 mV alone would put the
+* inputs 50 mV below op-amp 1's output common mode, which lies 3 to 27 mV above VCM. Two corrections
+* from the operating point bring the input common mode to the target within a fraction of a mV.
+let targets = vector(3) * 0
+let targets[1] = -0.05
+let targets[2] = 0.05
 let index = 0
 foreach setting nominal low_cm high_cm
-  let shift = shifts[index]
+  let target = targets[index]
   let index = index + 1
-  alter vshift1p dc=$&shift
-  alter vshift1n dc=$&shift
-  op
+  let shift = target
+  foreach pass 1 2 3
+    alter vshift1p dc=$&shift
+    alter vshift1n dc=$&shift
+    op
+    let shift = shift + target - ((v(xmod.x1p) + v(xmod.x1n)) / 2 - v(xmod.vcm))
+  end
   wrdata {$setting}_op.txt v(xmod.y1p) v(xmod.y1n) v(xmod.y2p) v(xmod.y2n) v(xmod.vcm)
+  wrdata {$setting}_input.txt v(xmod.x1p) v(xmod.x1n) v(xmod.vcm)
 
   * integrator loops, driven in antiphase on both sides
   foreach stage 1 2

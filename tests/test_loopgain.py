@@ -125,9 +125,13 @@ def test_main_prints_figures(tmp_path, capsys):
     np.savetxt(tmp_path / "low_cm_int1_cmfb1_v.txt", columns([a, b]))
     np.savetxt(tmp_path / "low_cm_int1_cmfb1_i.txt", columns([current]))
     write_op(tmp_path / "low_cm_op.txt", [0.9, 0.9], 0.9)
+    assert loopgain.main(["low_cm:int1,int1_cmfb1", "--folder", str(tmp_path)]) == 1
+    assert "no input common mode" in capsys.readouterr().err
+    write_input(tmp_path / "low_cm_input.txt", -0.05)
     assert loopgain.main(["low_cm:int1,int1_cmfb1", "--folder", str(tmp_path)]) == 0
     printed = capsys.readouterr().out
     assert "int1_low_cm_ugf_mhz = " in printed and "int1_cmfb1_low_cm_pm_deg = " in printed
+    assert "inputs -50.0 mV from VCM" in printed
 
 
 OPAMP_NETLIST = """* cells
@@ -198,15 +202,52 @@ def test_bench_deck_leaves_the_supply_to_the_header(tmp_path):
     assert ".param period=10n" in written
 
 
-def test_margin_reads_the_same_after_a_right_half_plane_resonance():
-    print("checking a loop whose phase climbs 180 degrees through a resonance before its crossing")
-    frequency = FREQUENCY
-    s = 2j * np.pi * frequency
+def resonant_loops(damping):
+    """A loop with a lightly damped pole pair near 1 MHz, in the right half-plane (damping < 0) or the left."""
+    s = 2j * np.pi * FREQUENCY
     resonance = 2 * np.pi * 1e6
-    unstable_pair = resonance**2 / (s**2 - 0.1 * resonance * s + resonance**2)
+    pair = resonance**2 / (s**2 + 2 * damping * resonance * s + resonance**2)
     stable_pair = resonance**2 / (s**2 + 0.1 * resonance * s + resonance**2)
     rest = 30 / ((1 + s / (2 * np.pi * 1e6)) * (1 + s / (2 * np.pi * 80e6)))
-    climbing = loopgain.margins(frequency, rest * unstable_pair / stable_pair)
-    falling = loopgain.margins(frequency, rest)
-    assert climbing.pm_deg == pytest.approx(falling.pm_deg, abs=0.5)
-    assert 0 < climbing.pm_deg < 180
+    return rest * pair / stable_pair, rest
+
+
+def test_a_right_half_plane_resonance_is_refused():
+    print("checking a loop whose phase climbs 180 degrees through a resonance before its crossing")
+    climbing, rest = resonant_loops(-0.05)
+    # the crossing alone would read the same margin as the loop without the resonance
+    assert 0 < loopgain.margins(FREQUENCY, rest).pm_deg < 180
+    with pytest.raises(loopgain.LoopError, match="passes 180 degrees at 1.0.e\\+06 Hz.*right-half-plane poles"):
+        loopgain.margins(FREQUENCY, climbing)
+
+
+def test_a_damped_resonance_reads_its_crossing():
+    print("checking a loop whose phase dips through a damped resonance but stays short of 180 degrees")
+    dipping, rest = resonant_loops(0.3)
+    found = loopgain.margins(FREQUENCY, dipping)
+    assert found.pm_deg == pytest.approx(loopgain.margins(FREQUENCY, rest).pm_deg, abs=2.0)
+
+
+def test_a_phase_past_180_below_0_db_is_not_refused():
+    print("checking that a phase past 180 degrees where the gain is below 0 dB does not count")
+    logs = np.log10(FREQUENCY)
+    magnitude = np.interp(logs, [5, 6.5, 7.5, 9, 10], [20, -10, 10, -20, -30])
+    phase = np.where((logs > 6.6) & (logs < 6.9), -200.0, -120.0)
+    phase = np.where(logs < 5.5, 0.0, phase)
+    gain = 10 ** (magnitude / 20) * np.exp(1j * np.radians(phase))
+    assert loopgain.margins(FREQUENCY, gain).pm_deg == pytest.approx(60.0, abs=0.01)
+
+
+def write_input(path, offset, vcm=0.9):
+    path.write_text(f"1 {vcm + offset - 0.001} 1 {vcm + offset + 0.001} 1 {vcm}\n")
+
+
+def test_input_common_mode_check(tmp_path):
+    print("checking op-amp 1's input common mode against each setting's target")
+    write_input(tmp_path / "low_cm_input.txt", -0.0495)
+    assert loopgain.check_input_common_mode(tmp_path / "low_cm_input.txt", -0.05) == pytest.approx(-0.0495)
+    write_input(tmp_path / "low_cm_input.txt", -0.033)
+    with pytest.raises(loopgain.LoopError, match="inputs sit -33.0 mV from VCM"):
+        loopgain.check_input_common_mode(tmp_path / "low_cm_input.txt", -0.05)
+    with pytest.raises(loopgain.LoopError, match="no input common mode"):
+        loopgain.check_input_common_mode(tmp_path / "high_cm_input.txt", 0.05)

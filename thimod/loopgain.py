@@ -10,6 +10,15 @@ where i is the AC current through the source from a to b (Tian et al., "Striving
 for small-signal stability", IEEE Circuits and Devices Magazine, 2001). A
 differential loop is driven in antiphase on both sides and read as differences.
 
+A margin read at the crossing shows stability only if the opened loop has no
+right-half-plane pole. Such poles show as a phase that passes 180 degrees while
+the gain is still above 0 dB below the crossing (a loop that is stable only
+because its gain is high, which a fall in that gain would undo), and such a loop
+is refused rather than given a margin.
+
+The bench sets op-amp 1's input common mode for each setting (VCM, 50 mV below,
+50 mV above), and the input common mode it reached is checked against that.
+
 The breaks live in the bench, in copies of the netlists written into the run
 folder: each op-amp output reaches its integrator through a net NAME_amp, and
 each common-mode loop reaches the gates that it drives through a net
@@ -30,6 +39,9 @@ import numpy as np
 from thimod.netlist import corner_deck, logical_lines
 
 OP_TOLERANCE_V = 0.05
+# op-amp 1's input common mode against VCM for each setting of the bench, and how close it must be
+INPUT_TARGETS_V = {"nominal": 0.0, "low_cm": -0.05, "high_cm": 0.05}
+INPUT_TOLERANCE_V = 0.002
 OPAMP = "thimod_opamp"
 TOP = "thimod_modulator"
 COMMON_MODE_NETS = ("cmfb1_gate", "cmfb2_gate")
@@ -93,12 +105,23 @@ def margins(frequency, gain):
         share = magnitude[index] / (magnitude[index] - magnitude[index + 1])
         logs = np.log10(frequency[index : index + 2])
         crossing = 10 ** (logs[0] + share * (logs[1] - logs[0]))
-        # Read the crossing's phase in (-360, 0], because a loop whose opened path has a resonant
-        # pole pair in the right half-plane gains 180 degrees on its way up and would read 360 high
+        # Read the crossing's phase in (-360, 0], so that a phase unwrapped through a full turn
+        # reads as the same angle; a phase that passed 180 degrees with gain is refused below
         at = phase[index] + share * (phase[index + 1] - phase[index])
         at = at - 360.0 * np.ceil(at / 360.0)
         found.append((crossing, 180.0 + at))
-    return Margin(ugf_hz=found[-1][0], pm_deg=min(pm for _, pm in found))
+    # Below the last crossing, wherever the loop still has gain, the phase must stay short of
+    # 180 degrees. If it passes, the opened loop has right-half-plane poles: the closed loop is at
+    # best conditionally stable, and no margin read at a crossing says so.
+    last = found[-1][0]
+    passing = np.flatnonzero((frequency < last) & (magnitude > 0) & (np.abs(phase) >= 180.0))
+    if len(passing):
+        k = passing[0]
+        raise LoopError(
+            f"the phase passes 180 degrees at {frequency[k]:.3g} Hz while the loop gain is {magnitude[k]:.1f} dB, "
+            f"below the {last:.3g} Hz crossing: the opened loop has right-half-plane poles, so the loop is at best "
+            "conditionally stable and no margin is given")
+    return Margin(ugf_hz=last, pm_deg=min(pm for _, pm in found))
 
 
 def check_operating_point(path):
@@ -117,6 +140,23 @@ def check_operating_point(path):
     if worst > OP_TOLERANCE_V:
         raise LoopError(f"an op-amp output sits {worst * 1e3:.0f} mV from VCM in {path.name}, so no loop is measured there")
     return worst
+
+
+def check_input_common_mode(path, target):
+    """op-amp 1's input common mode against VCM, within INPUT_TOLERANCE_V of target. wrdata: x1p, x1n, VCM."""
+    path = Path(path)
+    if not path.is_file():
+        raise LoopError(f"no input common mode at {path}")
+    try:
+        values = np.loadtxt(path, ndmin=2)[0, 1::2]
+    except (ValueError, IndexError) as error:
+        raise LoopError(f"{path} is not an input table: {error}") from None
+    if len(values) != 3 or not np.all(np.isfinite(values)):
+        raise LoopError(f"{path} does not hold x1p, x1n and VCM")
+    offset = float((values[0] + values[1]) / 2 - values[2])
+    if abs(offset - target) > INPUT_TOLERANCE_V:
+        raise LoopError(f"op-amp 1's inputs sit {offset * 1e3:+.1f} mV from VCM in {path.name}, not {target * 1e3:+.0f} mV")
+    return offset
 
 
 def subcircuit_span(lines, name):
@@ -225,7 +265,11 @@ def main(argv=None):
         for entry in arguments.settings:
             setting, _, loops = entry.partition(":")
             worst = check_operating_point(folder / f"{setting}_op.txt")
-            print(f"{setting}: op-amp outputs within {worst * 1e3:.1f} mV of VCM")
+            inputs = ""
+            if setting in INPUT_TARGETS_V:
+                offset = check_input_common_mode(folder / f"{setting}_input.txt", INPUT_TARGETS_V[setting])
+                inputs = f", op-amp 1's inputs {offset * 1e3:+.1f} mV from VCM"
+            print(f"{setting}: op-amp outputs within {worst * 1e3:.1f} mV of VCM{inputs}")
             suffix = "" if setting == "nominal" else f"_{setting}"
             for loop in loops.split(","):
                 found = measure(folder, setting, loop)
