@@ -305,7 +305,7 @@ def main(path):
     # Input pair, ABBA with its drains at the ends, so its dummies stand apart on vss
     def dummy(width, length, gap=1000):
         return Island(width, length, ["vss", "vss", "vss"], low_vt=True, gap=gap)
-    pair_in = Island(5000, 750, [
+    pair_in = Island(10000, 500, [
         "stage1_n", "inp", "tail1", "inp", "stage1_n", "inp", "tail1",
         "inn", "stage1_p", "inn", "tail1", "inn", "stage1_p", "inn", "tail1", "inn", "stage1_p", "inn", "tail1",
         "inp", "stage1_n", "inp", "tail1", "inp", "stage1_n"], low_vt=True, gap=270)
@@ -330,8 +330,8 @@ def main(path):
         + unit("tail_ff") + unit("tail1") + ["ibias", "tail1"]
     mirror_right = ["replica", "ibias", "vss"] + unit("tail_c1") + unit("tail_ff") + unit("outn") + unit("outp") \
         + unit("tail_ff") + unit("tail_c2") + ["ibias", "tail_c2"]
-    mirror_a = Island(5000, 1000, mirror_left)
-    mirror_b = Island(5000, 1000, mirror_right)
+    mirror_a = Island(10000, 1000, mirror_left)
+    mirror_b = Island(10000, 1000, mirror_right)
 
     # Power-down switches and inverter
     switch_out = Island(1000, 150, ["outp", "pd", "vss", "pd", "outn"])
@@ -340,7 +340,7 @@ def main(path):
 
     # First-stage loads with the cmfb1 diode, interdigitated
     c = "cmfb1_gate"
-    loads = Island(1800, 750, [
+    loads = Island(1800, 500, [
         "stage1_n", c, "vdd", c, "stage1_p", c, "vdd", c, "stage1_n", c, "vdd", c, "cmfb1_gate", c, "vdd", c,
         "stage1_p", c, "vdd", c, "stage1_n", c, "vdd", c, "stage1_p"], low_vt=True)
 
@@ -364,7 +364,7 @@ def main(path):
     rows = [
         Row(n, [mirror_a, switch_bias, inverter_n], ("ibias", "outp", "vss", "tail1", "tail_ff", "outn")),
         Row(n, [mirror_b, switch_out], ("replica", "outn", "vss", "tail_c1", "tail_ff", "outp")),
-        Row(n, [dummy(5000, 750), pair_in, dummy(5000, 750, 270), pair_ff],
+        Row(n, [dummy(10000, 500), pair_in, dummy(10000, 500, 270), pair_ff],
             ("stage1_n", "outp", "tail1", "vss", "tail_ff", "outn", "stage1_p")),
         Row(p, [loads, switch_p1, switch_p2]),
         Row(p, [stage2_left, stage2_right]),

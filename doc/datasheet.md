@@ -161,7 +161,7 @@ Loop gain of both integrators in place at tt, 27 °C, from the sign-off run's `l
 
 ![Op-amp layout](plots/opamp_layout.png)
 
-The drawn integrator op-amp with both common-mode loops, 100.6 × 120.1 µm, DRC-clean and LVS-matched in `signoff/opamp.toml`. Made by `make layout-plot`.
+The drawn integrator op-amp with both common-mode loops, 99.1 × 135.1 µm, DRC-clean and LVS-matched in `signoff/opamp.toml`. Made by `make layout-plot`.
 
 ## Changes from the published loop
 
