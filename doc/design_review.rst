@@ -95,8 +95,8 @@ Before any circuit work the plan was searched for faults by hand calculation and
    * - Op-amp 1's first-stage common-mode loop has a resonance in the right half-plane at the low input common mode
      - At ss, 1.62 V, -40 °C with op-amp 1's inputs 50 mV below VCM, the first-stage common-mode loop, opened at the gates it drives, shows a resonant pole pair near 1 MHz across which its phase rises by 180°. It showed once ``loop_gain`` ran at the corner's own supply, and the bench then refused the loop because its sweep began at 1 MHz, on the resonance. The loop gain is 31 dB at 10 kHz, and the phase margin at its 0 dB crossing near 17 MHz is 63°. The closed loop is stable, as every transient bench at that corner shows, but only conditionally: a loop gain that fell by more than the resonance's height (57 dB at the nearest point of the sweep) would not be.
      - Medium
-     - Not fixed in the circuit. The tail of op-amp 1's input pair has 0.15 to 0.2 V at that corner, and a new input stage means a new layout. ``loop_gain`` sweeps the common-mode loops from 10 kHz, so the resonance is inside the sweep, and reads the phase at each crossing within one turn.
-     - Project row ``int1_cmfb1_phase_margin_low_input_cm`` at every corner and temperature, and ``tests/test_loopgain.py`` (``test_margin_reads_the_same_after_a_right_half_plane_resonance``).
+     - Fixed in the circuit (design notes, section Op-amp). The pole pair came from a positive loop through the tail's output conductance, the first stage's common-mode impedance, the second stage and C1. The input pair is 60/0.5, every mirror unit a 10 µm finger and the first-stage loads 0.5 µm long, which gives the tail 20 mV more voltage, lowers its saturation voltage by 19 mV and doubles the first stage's common-mode conductance. That loop, broken at the tail's drain, reads -4.4 dB or less on the extracted layout, where the old schematic read +2.9 dB. ``loop_gain`` now puts op-amp 1's inputs 50 mV from VCM, not from its own output common mode, and refuses a loop whose phase passes 180° while it still has gain below its crossing.
+     - Project row ``int1_cmfb1_phase_margin_low_input_cm`` at every corner and temperature (no figure at all for a loop that is refused), the six ``cm_step`` rows (common modes settled within 100 ns and without ringing after a 30 mV step of VCM at the low input common mode), and ``tests/test_loopgain.py`` (``test_a_right_half_plane_resonance_is_refused``, ``test_input_common_mode_check``).
    * - The loop model could disagree with the transistors without a sign
      - The model takes R and C from the drawn side of each matched pair and the op-amps' shape from an AC run of the input path. A slip on the other side of a pair, such as the outer DAC resistor of the negative side at a tenth of its length, changes the transistor loop while the model's SNDR stays where it was.
      - Medium

@@ -80,7 +80,7 @@ The planted fault `tests/faults/dac_outer_resistor_length.patch` gives the negat
 
 ## Op-amp layout
 
-The integrator op-amp `thimod_opamp` is drawn, with both common-mode loops, by one `klayout.db` script (`layout/thimod_opamp.py`, `make layout`, 100.6 × 120.1 µm, 12,079 µm²). Each device group sits in a row with its own guard ring: substrate taps to vss, and n-well taps to vdd around the PMOS rows. A metal-3 bus of one column per net runs beside the rows, with quiet columns between signal columns to keep outp and outn apart. The main input pair (xm1a, xm1b), the feedforward pair (xm7a, xm7b) and the two common-mode sense pairs are common-centroid (ABBA) with dummies, the mirrors are interdigitated, and the compensation and sense capacitors are MIM squares. The four 0.35 µm sense resistors are serpentines of `res_high_po`. Every port and every inner net carries a label on metal in the top cell, so benches reach inner nets of the extracted netlist by their schematic names.
+The integrator op-amp `thimod_opamp` is drawn, with both common-mode loops, by one `klayout.db` script (`layout/thimod_opamp.py`, `make layout`, 99.1 × 135.1 µm, 13,392 µm²). Each device group sits in a row with its own guard ring: substrate taps to vss, and n-well taps to vdd around the PMOS rows. A metal-3 bus of one column per net runs beside the rows, with quiet columns between signal columns to keep outp and outn apart. The main input pair (xm1a, xm1b), the feedforward pair (xm7a, xm7b) and the two common-mode sense pairs are common-centroid (ABBA) with dummies, the mirrors are interdigitated, and the compensation and sense capacitors are MIM squares. The four 0.35 µm sense resistors are serpentines of `res_high_po`. Every port and every inner net carries a label on metal in the top cell, so benches reach inner nets of the extracted netlist by their schematic names.
 
 ![Op-amp layout](doc/plots/opamp_layout.png)
 
@@ -140,7 +140,8 @@ The CPU column is ngspice's own analysis time from each run's log in the sign-of
 | `idle_start` | as `idle` with y1 started at -0.1 V differential | 9 | 400 | 89 to 144 s |
 | `swing` | whole modulator, one period of a -3 dBFS sine at 250 kHz after 100 clocks | 9 and 3 samples a corner | 500 | 107 to 219 s |
 | `opamp_swing` | whole modulator with a DC input at full scale, then op-amp 1 held at each end of y1's swing by bench servos, gain from a 10 Hz AC analysis | 9 | 200 | 71 to 112 s |
-| `loop_gain` | AC loop gains of both integrators and all four common-mode loops, at three input common modes | 9 | AC | 9 to 19 s |
+| `loop_gain` | AC loop gains of both integrators and all four common-mode loops, with op-amp 1's inputs at VCM and 50 mV below and above it; refuses a loop whose phase passes 180° while it still has gain | 9 | AC | 9 to 19 s |
+| `cm_step` | both op-amps in their integrators, clock held and DAC static, inputs at VDD/2 - 0.1 V; VCM steps 30 mV down and back with 1 ns edges, and each op-amp's output and first-stage common modes are timed to 1 mV and checked for ringing | 9 | 900 ns | about 7 s alone |
 | `startup` | bias block loaded by both op-amps, 100 µs and 1 µs ramps and a power-down release | 3 | | 14 to 22 s |
 | `power_down` | whole modulator with pd high and the clock running for 300 clocks, then 400 clocks after the release | 3 | 700 | 115 to 124 s |
 | `model` | block decks (element values, AC and `.noise` in place, DC transfer, comparator offset and delay), 400 clocks of the whole modulator, then the loop model (30 to 60 s of Python) | 3 and 3 samples a corner | 400 | 186 to 259 s |
@@ -155,7 +156,7 @@ The planted faults rerun their rows: `tests/faults/startup_disabled.patch` (`sta
 
 | Cell | File | Ports | Benches | Rows |
 |---|---|---|---|---|
-| `thimod_opamp` | `cells/thimod_opamp.spice`, drawn by `layout/thimod_opamp.py` | inp inn outp outn vcm ibias pd vdd vss | `loop_gain`, `opamp_swing`, `opamp_loop`, `model` (AC, noise, DC transfer) and every whole-modulator bench | the eight UGF and phase margin rows, the eight input common-mode rows, `int1_gain_at_full_scale_swing`, `phase_margin` of `signoff/opamp.toml` |
+| `thimod_opamp` | `cells/thimod_opamp.spice`, drawn by `layout/thimod_opamp.py` | inp inn outp outn vcm ibias pd vdd vss | `loop_gain`, `cm_step`, `opamp_swing`, `opamp_loop`, `model` (AC, noise, DC transfer) and every whole-modulator bench | the eight UGF and phase margin rows, the eight input common-mode rows, the six common-mode step rows (`amp1_output_cm_settling` to `amp2_cm_ringing`), `int1_gain_at_full_scale_swing`, `phase_margin` of `signoff/opamp.toml` |
 | `thimod_comparator` | `cells/thimod_comparator.spice` | inp inn clk q qb vdd vss | `comparator_offset`, `model` (offset, hysteresis, delay against overdrive), `idle` | through the loop: `carrier_frequency`, `carrier_agreement` |
 | `thimod_dff` | `cells/thimod_dff.spice` | d clk pd q qb vdd vss | `idle` (clock-to-dout), `power_down`, `model` | `carrier_frequency`, `power_down_current` |
 | `thimod_dac` | `cells/thimod_dac.spice` (with `thimod_dac_driver`) | d db outer_p outer_n inner_p inner_n vdd vss | `idle`, `swing`, `model` (edge times and levels) | `carrier_frequency`, `int1_headroom`, `int2_headroom`, `carrier_agreement` |

@@ -10,6 +10,7 @@ Each entry is a failure met while the design was built, with its cause and the f
 - The same circuits gave 59.0 to 66.2 dB at -3 dBFS and 66.7 dB at -1 dBFS before the defined start set every latch node, and 64.6 to 65.6 dB and 63.4 dB after it. A 4096-clock record keeps only 13 noise bins in band, so the figure moves by a few dB with the starting state. The rows pass either way, and the loop model is meant to show how far the short record lies from a 65,536-clock one.
 - The datasheet plot read the supply from a line that the run log does not hold and fell back to 1.8 V without saying so, which scales dBFS wrongly at the slow and fast corners. `thimod.plot` now reads the last `.param vdd=` of the run's deck and stops when there is none.
 - `compose shifts values 0 -0.05 0.05` in the loop-gain deck read `0 -0.05` as one expression and made a vector of two, so the low and high common-mode settings both ran 50 mV above VCM and printed the same figures. The deck now sets each element with `let shifts[1] = -0.05`.
+- Even then the low and high settings did not put op-amp 1's inputs 50 mV from VCM. The shift sources sit in the DC paths from the outputs, so they set the inputs 50 mV from op-amp 1's own output common mode, which lies 3 to 27 mV above VCM (more with the inputs low), and the low setting had the inputs only 23 to 40 mV below VCM. In the modulator the inputs sit halfway between the input common mode and the DAC's, whatever the outputs do. The deck now corrects the shift twice from the operating point, writes the inputs it reached, and `thimod.loopgain` refuses a setting whose inputs lie more than 2 mV from VCM, 50 mV below it or 50 mV above it.
 - Without its 0 V source the start-up branch had nothing to read a current from. `startup` now saves the drain current of the injector device itself (`@m.xslow.xbias.xmsui.msky130_fd_pr__nfet_01v8[id]`), which peaks at 0.2 to 36 µA during the three start-ups at tt and ends below 1 fA.
 
 ## Whole modulator
@@ -51,6 +52,10 @@ Each entry is a failure met while the design was built, with its cause and the f
 - Left unpowered with its servo active, the separate op-amp stopped the modulator transient on a time step too small, and biased it cost 40% more CPU. Every source of that part now sits at 0 V during the transient.
 - A fast comparator ramp followed by a fine one read thresholds 2 mV apart at slow, -40 °C, because a decision depends on the ones before it. `comparator_offset` uses one slow ramp up and one down (0.5 mV a clock) and reports both the offset and the hysteresis.
 - Multi-finger devices stop plain ngspice with a model-bin error unless `ngbehavior=hsa` is set, as the sign-off tool does. Run decks by hand with a `.spiceinit` that sets it.
+- At ss, 1.62 V, -40 °C with op-amp 1's inputs 50 mV below VCM the first-stage common-mode loop, opened at the gates of xm3a and xm3b, had two right-half-plane poles near 1 MHz: its phase rose through 180° at 31 to 45 dB of gain, and the 63 to 67° read at its 15 to 21 MHz crossing showed only that the closed loop was conditionally stable (design review). The cause is a second loop inside the op-amp that stays closed when cmfb1 is opened, and is positive. The input common mode moves the tail node, the tail (xmtail1) turns that into current through its output conductance, the first-stage common mode takes the current up on its high impedance, xm5a and xm5b carry it to the outputs, and C1 brings the outputs back to the inputs. It is a band-pass, the first-stage common-mode pole (near 0.6 MHz) times C1's coupling against Rin || Rd1 (2 MHz), so its phase passes 0° near 1 MHz, and where its gain there exceeds 1 the opened cmfb1 loop has its right-half-plane pair. To measure it, a copy of the `loop_gain` deck made by hand (not kept in the project) holds the tail's drain at its operating voltage with a source, copies the tail's current into tail1 and leaves cmfb1 open, and reads the gain from that source round to tail1. On the schematic it read +2.9 dB at slow, -40 °C, -0.7 dB at 27 °C, -3.2 dB at 105 °C and -6 to -15 dB at tt and fast. At the failing corner the tail had 0.155 V across it, 64 mV above its saturation voltage, where its output conductance was 23 µS, 0.59 /V of its 40 µA (schematic operating point). With an ideal tail the cmfb1 loop's phase stayed below 98° (schematic, `loop_gain` deck).
+- The input stage now gives the tail headroom and gives its current less impedance to work into, with no change of current. The input pair is 60/0.5 (from 30/0.75), whose VGS is 22 mV lower near weak inversion. Every mirror unit of xmbias is one 10 µm finger (from 5 µm), the same currents at half the density, which lowers the tails' saturation voltage from 91 to 72 mV (a wider xmtail1, with its reference and every other mirror widened alike so that the ratios hold). The tail then has 0.175 V, 103 mV above its saturation voltage, and 14 µS (schematic operating point). The loads xm3a, xm3b and their diode xmc1d are 0.5 µm long (from 0.75), which doubles the first stage's common-mode conductance (7.5 against 3.9 µS a side). With the extracted op-amp the tail loop reads -4.4 dB at slow, -40 °C, -7.3 and -9.4 dB at 27 and 105 °C, and -10 to -17 dB at tt and fast (the same hand-made deck), and in `loop_gain` the cmfb1 loop's phase below its crossing stays within 119° of 0° at every corner and temperature with the inputs low (`signoff sim signoff/thimod.toml loop_gain`, extracted op-amp). Each change alone was short of a margin (schematic, slow, -40 °C): the pair alone -0.2 dB, the mirror density alone +1.2 dB, the loads alone 0.0 dB. Headroom alone cannot go much further, because an L = 1 tail well in saturation still has 0.12 to 0.17 /V.
+- The costs: the input pair's capacitance takes 12 to 13% of the integrator loops' UGF (worst 174 against 200 MHz, int2 at slow, 105 °C, extracted), the shorter loads take about 2 dB of first-stage gain (`opamp_swing`, extracted: 40.1 dB at fast, 105 °C, where the sign-off run read 41.0 dB, and 43.0 dB at slow, 105 °C, against the 30 dB row), and three device rows grew by 5 µm (13,392 against 12,079 µm²). Ruled out: a compensation capacitor of 1.25 to 1.6 pF a side (-2.6 to -4 dB alone, but it halves cmfb1's bandwidth and adds 450 to 800 µm² of MIM), a pair three times wider (-5 dB at 43% of the UGF), a tail of L = 2 (no lower output conductance below 0.2 V), and a stronger output common-mode loop (no effect).
+- With the common-mode loops closed, `cm_step` (extracted op-amp, nine corners and temperatures) reads 29 to 71 ns to 1 mV after a 30 mV step of VCM at the low input common mode, and a ringing ratio of 0.015 or less. The old op-amp settled as well on a schematic run of the same step at slow, -40 °C, because its closed loop is stable. With cmfb1's gain cut by 34 dB, as when its weak-inversion pair is steered, by a capacitive divider in front of the load gates (closed at DC through an inductor), the old op-amp's first-stage common modes ran 400 to 740 mV away and its outputs 390 to 440 mV within 400 ns of the same step at slow, -40 °C, while in the new one the first-stage common modes moved by 35 mV at most and the outputs by 50 mV beyond the step, and both were on their way back. These two runs were made once by hand on the schematic and are not a bench.
 
 - The first `make layout` also ran `signoff extract`, which runs LVS, so the planted layout fault failed in its build step and was read as no catch. `make layout` now writes the GDS alone, and `make extracted` extracts it and merges the fingers.
 - The first `make mismatch` started one record a corner in the background and waited on `jobs -p`, which prints nothing in make's non-interactive shell, so the target returned at once. It now uses a plain `wait` and then checks that each corner's CSV was written.
@@ -64,6 +69,7 @@ Each entry is a failure met while the design was built, with its cause and the f
 - In the second floor plan the metal-2 tracks from the blocks left of the bus met row tracks at the same height and shorted tail1 to stage1_n. Those blocks now climb to metal 4 at their edge and reach the bus there.
 - The last via of each 20 µm capacitor's bottom-plate contact row had no metal-4 enclosure (m4.3). The row now ends 0.3 µm inside the pad.
 - The first drawn op-amp lost a third of its UGF in the first integrator (243 against 359 MHz at tt, `opamp_loop`), mostly from 25 fF between neighbouring outp and outn columns. Quiet columns now sit between signal columns, tracks end at their last via and the two outputs are kept apart, which gives 270 MHz.
+- The input pair, its dummies and the two mirror strips went to 10 µm fingers and the loads to 0.5 µm gates by changing their islands' sizes only, so every row keeps its order of nets and the planted fault's patch keeps its lines. The three rows grew by 5 µm each, and the op-amp is now 99.1 × 135.1 µm. `opamp_loop` reads 85.6 to 90.4° (88.0 to 92.2° before).
 
 ## Carrier at zero input
 
@@ -184,6 +190,6 @@ The sweep covers six starting states, the slow and fast corners and no mismatch.
 - The first check of the noise budget compared the SNDR at -3 dBFS with a thermal SNR quoted against a full-scale sine and missed by 2 dB. The budget now quotes each part at the input level of the peak, and the ideal-loop test lands within 0.6 dB.
 - At the mismatch samples the comparator's delay deck stepped its input 0.1 to 100 mV around 0 V, and a comparator with 5 to 40 mV of offset never changed its decision, so the model stopped at those samples in the first sign-off run. The deck now steps around the sample's own offset plus half its hysteresis and half the 0.5 mV step of the offset ramp, from 1 mV of overdrive up.
 - The model's first run at slow refused its own idle run, whose supply read 1.8 V. A command bench writes the run's header (with the corner's supply) ahead of the deck, and the deck's own `.param vdd=1.8` came later and won. `loop_gain` had the same fault, so its slow and fast figures in earlier runs were taken at 1.8 V. Both now drop the deck's supply line.
-- With `loop_gain` at the right supply, op-amp 1's first-stage common-mode loop at ss, 1.62 V, -40 °C with its inputs 50 mV low showed a resonant pole pair near 1 MHz, right at the start of the sweep, and the bench refused the loop because its phase started at 102°. The common-mode sweeps now start at 10 kHz, where the loop reads 31 dB at 0°, and the phase at each crossing is read within one turn. The margin at the crossing is 62.8°. The resonance itself is left in the circuit (design review).
+- With `loop_gain` at the right supply, op-amp 1's first-stage common-mode loop at ss, 1.62 V, -40 °C with its inputs 50 mV low showed a resonant pole pair near 1 MHz, right at the start of the sweep, and the bench refused the loop because its phase started at 102°. The common-mode sweeps now start at 10 kHz, where the loop reads 31 dB at 0°, and the phase at each crossing is read within one turn. The margin at the crossing is 62.8°. The resonance itself was left in the circuit then, and is fixed now (section Op-amp); `thimod.loopgain` now refuses a loop whose phase passes 180° while its gain is above 0 dB below its crossing, instead of reading its margin.
 - The 4096-clock transistor SNDR at slow fell to 58.8 dB with the DAC delay and read 62.0 dB after the power-down gating, and at tt the -1 dBFS record moved from 67.8 to 62.7 dB with a few picoseconds of the sampling edge. The model's 65,536-clock sweeps put the noiseless peak at 62.1 (slow) to 65.3 dB (fast), so most of those swings are the short record, not the circuit.
 - The whole table with the loop model took 258 CPU minutes and 39.5 minutes on 8 cores (CI run of the final commit, quiet machine), against about 200 CPU minutes aimed for. The model costs about 4 CPU minutes a run: 186 to 259 s of ngspice (the 400-clock idle run is half of it, the comparator's 1220-clock offset ramp a quarter) and 30 to 60 s of Python for 16 runs of 66,048 clocks. Shortening the comparator ramp or running the model's idle over fewer clocks are the obvious cuts; neither was made, so the budget is exceeded by about 30%.
