@@ -141,7 +141,7 @@ The CPU column is ngspice's own analysis time from each run's log in the sign-of
 | `swing` | whole modulator, one period of a -3 dBFS sine at 250 kHz after 100 clocks | 9 and 3 samples a corner | 500 | 107 to 219 s |
 | `opamp_swing` | whole modulator with a DC input at full scale, then op-amp 1 held at each end of y1's swing by bench servos, gain from a 10 Hz AC analysis | 9 | 200 | 71 to 112 s |
 | `loop_gain` | AC loop gains of both integrators and all four common-mode loops, with op-amp 1's inputs at VCM and 50 mV below and above it; refuses a loop whose phase passes 180° while it still has gain | 9 | AC | 9 to 19 s |
-| `cm_step` | both op-amps in their integrators, clock held and DAC static, inputs at VDD/2 - 0.1 V; VCM steps 30 mV down and back with 1 ns edges, and each op-amp's output and first-stage common modes are timed to 1 mV and checked for ringing | 9 | 900 ns | about 7 s alone |
+| `cm_step` | both op-amps in their integrators, clock held and DAC static, inputs at VDD/2 - 0.1 V; VCM steps 30 mV down and back with 1 ns edges, and each op-amp's output and first-stage common modes are timed to 1 mV and checked for ringing | 9 | 900 ns | 7 to 12 s (loaded machine, not the sign-off run) |
 | `startup` | bias block loaded by both op-amps, 100 µs and 1 µs ramps and a power-down release | 3 | | 14 to 22 s |
 | `power_down` | whole modulator with pd high and the clock running for 300 clocks, then 400 clocks after the release | 3 | 700 | 115 to 124 s |
 | `model` | block decks (element values, AC and `.noise` in place, DC transfer, comparator offset and delay), 400 clocks of the whole modulator, then the loop model (30 to 60 s of Python) | 3 and 3 samples a corner | 400 | 186 to 259 s |
