@@ -6,6 +6,7 @@ Thimod integrator and common-mode loop gains
 .include ../cells/thimod_dac.spice
 .include ../cells/thimod_bias.spice
 .include ../cells/thimod_clkbuf.spice
+.include ../cells/thimod_outbuf.spice
 .include ../cells/thimod_modulator.spice
 
 * The loops are broken in copies of the op-amp and top-level netlists that python3 -m thimod.loopgain
@@ -18,9 +19,9 @@ Thimod integrator and common-mode loop gains
 .param period=10n
 .param input_cm={vdd/2} amplitude=0 frequency=1meg phase=0
 .include modulator_harness.spice
-* Pull-ups hold the flip-flop and the SR latch with dout high, because a symmetric solve otherwise
+* Pull-ups hold the flip-flop and the SR latch with q high, because a symmetric solve otherwise
 * lands on their metastable point. In that state the pull-ups carry no current.
-rhold_dout dout vdd 1k
+rhold_dout xmod.q vdd 1k
 rhold_decision xmod.cmp_q vdd 1k
 
 * Loop probes

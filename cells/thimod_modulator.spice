@@ -23,8 +23,14 @@ xamp2 x2p x2n y2p y2n vcm ibias2 pd vdd vss thimod_opamp
 
 * Quantizer, delay and DAC
 xcmp y2p y2n clk_buf cmp_q cmp_qb vdd vss thimod_comparator
-xdff cmp_q clk_buf pd dout doutb vdd vss thimod_dff
-xdac dout doutb x1p x1n x2p x2n vdd vss thimod_dac
+xdff cmp_q clk_buf pd q qb vdd vss thimod_dff
+xdac q qb x1p x1n x2p x2n vdd vss thimod_dac
+
+* Output pins
+* The pins have their own buffers, so a load on dout or doutb leaves the DAC's
+* edges alone. Both buffers are equal, so q and qb carry the same load.
+xbuf_dout q dout vdd vss thimod_outbuf
+xbuf_doutb qb doutb vdd vss thimod_outbuf
 
 * Estimated wire loads
 cw_x1p x1p vss 15f $ summing node, Rin, Rd1 and C1 top plate ends
@@ -37,8 +43,10 @@ cw_y2p y2p vss 20f $ to the comparator
 cw_y2n y2n vss 20f $ mirror of y2p
 cw_clk clk_buf vss 10f $ one trunk to comparator and DFF
 cw_q cmp_q vss 3f $ comparator abuts the DFF
-cw_dout dout vss 10f $ DAC drivers and the output pin
-cw_doutb doutb vss 10f $ mirror of dout
+cw_q_dff q vss 10f $ flip-flop to the DAC drivers and the output buffer
+cw_qb_dff qb vss 10f $ mirror of q
+cw_dout dout vss 5f $ output buffer to the pin
+cw_doutb doutb vss 5f $ mirror of dout
 cw_vcm vcm vss 20f $ runs to both op-amps
 cw_ibias1 ibias1 vss 10f $ bias line to op-amp 1
 cw_ibias2 ibias2 vss 10f $ bias line to op-amp 2

@@ -6,6 +6,7 @@ Thimod integrators in place, AC and noise for the loop model
 .include ../../cells/thimod_dac.spice
 .include ../../cells/thimod_bias.spice
 .include ../../cells/thimod_clkbuf.spice
+.include ../../cells/thimod_outbuf.spice
 .include ../../cells/thimod_modulator.spice
 
 .param vdd=1.8
@@ -25,12 +26,12 @@ rsource_p input_p vinp 100
 rsource_n input_n vinn 100
 
 xmod vinp vinn clk pd dout doutb vdd 0 thimod_modulator
-cdout dout 0 2f
-cdoutb doutb 0 2f
+cdout dout 0 150f
+cdoutb doutb 0 150f
 
-* Hold dout high with the clock stopped
+* Hold the flip-flop's q high with the clock stopped
 * A symmetric solve otherwise lands on the latches' metastable point.
-rhold_dout dout vdd 1k
+rhold_dout xmod.q vdd 1k
 rhold_decision xmod.cmp_q vdd 1k
 
 * Give each integrator a DC path
