@@ -6,6 +6,7 @@ Thimod idle carrier from a second starting state
 .include ../cells/thimod_dac.spice
 .include ../cells/thimod_bias.spice
 .include ../cells/thimod_clkbuf.spice
+.include ../cells/thimod_outbuf.spice
 .include ../cells/thimod_modulator.spice
 
 .param vdd=1.8

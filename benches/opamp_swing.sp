@@ -6,6 +6,7 @@ Thimod op-amp 1 gain over the full-scale swing
 .include ../cells/thimod_dac.spice
 .include ../cells/thimod_bias.spice
 .include ../cells/thimod_clkbuf.spice
+.include ../cells/thimod_outbuf.spice
 .include ../cells/thimod_modulator.spice
 
 * Hold the input at +full scale with a 1 Hz cosine, which stays at its peak for the

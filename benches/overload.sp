@@ -6,6 +6,7 @@ Thimod recovery from a 1.5 times full-scale input
 .include ../cells/thimod_dac.spice
 .include ../cells/thimod_bias.spice
 .include ../cells/thimod_clkbuf.spice
+.include ../cells/thimod_outbuf.spice
 .include ../cells/thimod_modulator.spice
 
 * Hold 1.5 V differential for clocks 0 to 200, then zero input to clock 600

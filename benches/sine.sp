@@ -6,6 +6,7 @@ Thimod SNDR at -3 dBFS
 .include ../cells/thimod_dac.spice
 .include ../cells/thimod_bias.spice
 .include ../cells/thimod_clkbuf.spice
+.include ../cells/thimod_outbuf.spice
 .include ../cells/thimod_modulator.spice
 
 * Bin 5 of a 4096-clock record after 512 settling clocks, fixed phase

@@ -6,6 +6,7 @@ Thimod integrator swing at -3 dBFS
 .include ../cells/thimod_dac.spice
 .include ../cells/thimod_bias.spice
 .include ../cells/thimod_clkbuf.spice
+.include ../cells/thimod_outbuf.spice
 .include ../cells/thimod_modulator.spice
 
 * Input common mode at the low end of its range, where the op-amp tails have least room

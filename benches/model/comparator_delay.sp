@@ -3,6 +3,7 @@ Thimod comparator delay against overdrive for the loop model
 .include ../../cells/thimod_comparator.spice
 .include ../../cells/thimod_dff.spice
 .include ../../cells/thimod_clkbuf.spice
+.include ../../cells/thimod_outbuf.spice
 
 .param vdd=1.8
 .param period=10n
