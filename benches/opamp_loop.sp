@@ -4,7 +4,7 @@ Thimod op-amp loop gain in the first integrator
 
 * Integrator passives, as in the modulator top level. Rescale them with it.
 .param rin_l=105.05 rd1_l=105.05 c1_side=38.58
-.param r2_l=44.18 c2_side=26.33
+.param r2_l=44.18 c2_side=31.47
 .param vdd=1.8
 
 * supplies, references and bias

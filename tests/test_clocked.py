@@ -43,7 +43,8 @@ def test_rule_gives_three_and_four_below_half_a_clock():
     assert self_consistent(0.6) == {4, 5}
 
 
-@pytest.mark.parametrize("y2_start, run, carrier_mhz", [(0.0, 3, 100 / 6), (-0.1, 4, 12.5)])
+# y2 swings as 1/C2, so the second start is -0.1 V of the 1.4 pF loop scaled to 2.0 pF
+@pytest.mark.parametrize("y2_start, run, carrier_mhz", [(0.0, 3, 100 / 6), (-0.07, 4, 12.5)])
 def test_known_pattern_gives_known_carrier(y2_start, run, carrier_mhz):
     print(f"pure integrator from y2 = {y2_start} V")
     result = clocked.simulate(clocked.Loop(rin=math.inf, dac_delay=0.2), clocked.Start(0.0, y2_start, 1, 1))

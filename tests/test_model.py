@@ -43,7 +43,8 @@ def test_pure_integrator_keeps_to_self_consistent_patterns(delay):
     assert found & self_consistent(delay)
 
 
-@pytest.mark.parametrize("y2_start, run, carrier_mhz", [(0.0, 3, 100 / 6), (-0.1, 4, 12.5)])
+# y2 swings as 1/C2, so the second start is -0.1 V of the 1.4 pF loop scaled to 2.0 pF
+@pytest.mark.parametrize("y2_start, run, carrier_mhz", [(0.0, 3, 100 / 6), (-0.07, 4, 12.5)])
 def test_known_pattern_gives_known_carrier(y2_start, run, carrier_mhz):
     blocks = model.ideal_blocks(delay=0.2, outer=False)
     bits = model.simulate(blocks, 401, starts=[model.Start(0.0, y2_start / 1.8, 1, 1)]).bits[0, 100:400]

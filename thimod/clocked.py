@@ -32,7 +32,7 @@ from thimod import measure
 RIN = 50e3
 C1 = 2.0e-12
 R2 = 32e3
-C2 = 1.4e-12
+C2 = 2.0e-12
 RD2 = 55e3
 
 
