@@ -41,6 +41,7 @@ set num_threads=1
 save v(vdd) v(clk_buf) v(cmp_q) v(ramp)
 
 * sweep up over clocks 20 to 620 and down to clock 1220
+option klu
 tran 1n 12.2u
 let half = v(vdd)[0]/2
 let up_at = -1

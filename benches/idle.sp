@@ -17,6 +17,7 @@ Thimod idle carrier and power
 .control
 set num_threads=1
 save v(dout) v(clk) v(vdd) i(vsupply)
+option klu
 tran 10n 4u
 let half = v(vdd)[0]/2
 

@@ -20,6 +20,7 @@ Thimod idle carrier from a second starting state
 .control
 set num_threads=1
 save v(dout) v(vdd)
+option klu
 tran 10n 4u
 
 * dout once a clock, 5 ns after each edge

@@ -20,6 +20,7 @@ Thimod recovery from a 1.5 times full-scale input
 set num_threads=1
 save v(vdd) v(dout) v(xmod.y1p) v(xmod.y1n) v(xmod.y2p) v(xmod.y2n)
 stop when time = 2u
+option klu
 tran 10n 6u
 
 * release the input to its common mode

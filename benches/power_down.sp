@@ -22,6 +22,7 @@ Thimod power-down current and release
 set num_threads=1
 save v(dout) v(clk) v(pd) v(vdd) i(vsupply) i(vinput_p) i(vinput_n)
 save v(xmod.y1p) v(xmod.y1n) v(xmod.y2p) v(xmod.y2n) v(xmod.x1p) v(xmod.x1n)
+option klu
 tran 10n 7u
 let vsup = v(vdd)[0]
 

@@ -18,6 +18,7 @@ Thimod SNDR at -1 dBFS
 .control
 set num_threads=1
 save v(dout)
+option klu
 tran 10n 46.08u
 
 * dout once a clock, 5 ns after each edge

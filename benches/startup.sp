@@ -40,6 +40,7 @@ set num_threads=1
 save v(vdd_slow) i(v.xslow.vibias1) i(v.xslow.vibias2) v(vcm_slow) @m.xslow.xbias.xmsui.msky130_fd_pr__nfet_01v8[id]
 save i(v.xfast.vibias1) i(v.xfast.vibias2) v(vcm_fast) @m.xfast.xbias.xmsui.msky130_fd_pr__nfet_01v8[id]
 save i(v.xrelease.vibias1) i(v.xrelease.vibias2) v(vcm_release) @m.xrelease.xbias.xmsui.msky130_fd_pr__nfet_01v8[id]
+option klu
 tran 50n 130u 0 50n uic
 
 let vdd_end = v(vdd_slow)[length(time) - 1]

@@ -18,6 +18,7 @@ Thimod integrator swing at -3 dBFS
 .control
 set num_threads=1
 save v(vdd) v(xmod.y1p) v(xmod.y1n) v(xmod.y2p) v(xmod.y2n)
+option klu
 tran 10n 5u
 
 * extremes over one input period after 100 clocks

@@ -50,6 +50,7 @@ while index < 4
   let level = levels[index]
   alterparam overdrive = $&level
   reset
+  option klu
   tran 5p 60n
   let half = v(vdd)[0]/2
 

@@ -19,6 +19,7 @@ set num_threads=1
 save v(vdd) v(clk) v(xmod.clk_buf) v(dout) v(xmod.cmp_q)
 save v(xmod.y1p) v(xmod.y1n) v(xmod.y2p) v(xmod.y2n)
 save v(xmod.xdac.drive_outer_p) v(xmod.xdac.drive_outer_n) v(xmod.xdac.drive_inner_p) v(xmod.xdac.drive_inner_n)
+option klu
 tran 10n 4u
 
 * every time point over clocks 99 to 400
