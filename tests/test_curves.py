@@ -1,5 +1,8 @@
 """Datasheet curve tests"""
 
+from pathlib import Path
+
+import numpy as np
 import pytest
 
 from thimod import curves
@@ -50,3 +53,42 @@ def test_missing_loop_gain_run_fails(tmp_path, capsys):
     assert curves.main(["loopgain", "--run", str(tmp_path), "--output", str(tmp_path / "loop.png")]) == 1
     assert "no AC data" in capsys.readouterr().err
     assert not (tmp_path / "loop.png").exists()
+
+
+CASES = Path(__file__).resolve().parent / "cases"
+
+
+def refused(arguments, output, capsys, message):
+    print(f"python3 -m thimod.curves {' '.join(arguments)}")
+    assert curves.main(arguments + ["--output", str(output)]) == 1
+    assert message in capsys.readouterr().err
+    assert not output.exists()
+
+
+@pytest.mark.parametrize("case, message", [("curves_sweep_nan.csv", "not finite"), ("curves_sweep_short_row.csv", "fields expected")])
+def test_bad_sweep_is_refused_without_a_figure(tmp_path, capsys, case, message):
+    write_values(tmp_path / "values.csv")
+    refused(["sndr", "--sweep", str(CASES / case), "--values", str(tmp_path / "values.csv")], tmp_path / "sndr.png", capsys, message)
+
+
+@pytest.mark.parametrize("value, message", [("nan", "not finite"), ("63.9dB", "not a number"), ("", "not a number")])
+def test_bad_transistor_value_is_refused_without_a_figure(tmp_path, capsys, value, message):
+    write_sweep(tmp_path / "sweep.csv")
+    write_values(tmp_path / "values.csv")
+    text = (tmp_path / "values.csv").read_text().replace("63.9", value)
+    (tmp_path / "values.csv").write_text(text)
+    refused(["sndr", "--sweep", str(tmp_path / "sweep.csv"), "--values", str(tmp_path / "values.csv")], tmp_path / "sndr.png", capsys, message)
+
+
+@pytest.mark.parametrize("case, message", [("curves_starts_nan.csv", "not finite"), ("curves_starts_garbled.csv", "not a number")])
+def test_bad_carrier_record_is_refused_without_a_figure(tmp_path, capsys, case, message):
+    refused(["carrier", "--starts", str(CASES / case)], tmp_path / "carrier.png", capsys, message)
+
+
+def test_nan_in_loop_gain_data_is_refused(tmp_path, capsys):
+    rows = [[frequency] + [1.0, 0.5] * 4 for frequency in np.logspace(6, 10, 20)]
+    rows[7][3] = float("nan")
+    for stage in (1, 2):
+        np.savetxt(tmp_path / f"nominal_int{stage}_v.txt", np.array([[row[0], row[1], row[2]] * 4 for row in rows]))
+        np.savetxt(tmp_path / f"nominal_int{stage}_i.txt", np.array([[row[0], row[1], row[2], row[0], row[3], row[4]] for row in rows]))
+    refused(["loopgain", "--run", str(tmp_path)], tmp_path / "loop.png", capsys, "not finite")

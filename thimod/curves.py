@@ -29,10 +29,22 @@ def read_records(path):
     lines = path.read_text().splitlines()
     if not lines or not lines[0].startswith("# made by"):
         raise CurveError(f"{path} does not begin with the command that made it")
-    rows = list(csv.DictReader(lines[1:]))
+    reader = csv.DictReader(lines[1:])
+    rows = list(reader)
     if not rows:
         raise CurveError(f"{path} holds no rows")
+
+    # Refuse rows with too few or too many fields
+    for index, row in enumerate(rows, 3):
+        if None in row or None in row.values():
+            raise CurveError(f"{path}, line {index}: {len(reader.fieldnames)} fields expected")
     return rows
+
+
+def text(row, name, path):
+    if name not in row:
+        raise CurveError(f"{path} has no column {name}")
+    return row[name]
 
 
 def number(row, name, path):
@@ -47,11 +59,17 @@ def number(row, name, path):
 
 def transistor_points(values):
     """(corner, input dBFS, SNDR) from a signoff values table."""
+    values = Path(values)
+    if not values.is_file():
+        raise CurveError(f"no values table at {values}")
     points = []
     with open(values) as handle:
         for row in csv.DictReader(handle):
             if row.get("row") in TRANSISTOR_ROWS:
-                points.append((row["where"].split()[0], TRANSISTOR_ROWS[row["row"]], float(row["value"])))
+                where = text(row, "where", values).split()
+                if not where:
+                    raise CurveError(f"{values}: {row['row']} names no corner in {row}")
+                points.append((where[0], TRANSISTOR_ROWS[row["row"]], number(row, "value", values)))
     if not points:
         raise CurveError(f"{values} holds no transistor SNDR rows")
     return points
@@ -68,11 +86,11 @@ def save(figure, output):
 
 
 def sndr_curve(sweep, values, output):
-    rows = [row for row in read_records(sweep) if row["clocks"] == "65536" and row["corner"] in CORNER_STYLE]
+    rows = [row for row in read_records(sweep) if text(row, "clocks", sweep) == "65536" and text(row, "corner", sweep) in CORNER_STYLE]
     points = transistor_points(values)
     figure, axis = plt.subplots(figsize=(6.4, 4.0))
     for corner, (colour, label) in CORNER_STYLE.items():
-        chosen = [row for row in rows if row["corner"] == corner and row["noise"] == "noise and jitter"]
+        chosen = [row for row in rows if row["corner"] == corner and text(row, "noise", sweep) == "noise and jitter"]
         if not chosen:
             raise CurveError(f"{sweep} holds no noisy 65,536-clock sweep at {corner}")
         level = [number(row, "input_dbfs", sweep) for row in chosen]
@@ -94,13 +112,13 @@ def sndr_curve(sweep, values, output):
 
 def carrier_curve(starts, output):
     rows = read_records(starts)
-    corners = list(dict.fromkeys(row["corner"] for row in rows))
+    corners = list(dict.fromkeys(text(row, "corner", starts) for row in rows))
     figure, axis = plt.subplots(figsize=(6.4, 4.0))
     for index, corner in enumerate(corners):
         chosen = [row for row in rows if row["corner"] == corner]
         model = [number(row, "model_carrier_mhz", starts) for row in chosen]
         axis.plot([index] * len(model), model, "_", color="tab:blue", markersize=14)
-        transistor = [float(row["transistor_carrier_mhz"]) for row in chosen if row["transistor_carrier_mhz"]]
+        transistor = [number(row, "transistor_carrier_mhz", starts) for row in chosen if text(row, "transistor_carrier_mhz", starts)]
         axis.plot([index] * len(transistor), transistor, "o", color="tab:orange", markerfacecolor="none")
     axis.plot([], [], "_", color="tab:blue", markersize=14, label="model, seven starting states")
     axis.plot([], [], "o", color="tab:orange", markerfacecolor="none", label="transistors, defined start")
@@ -124,6 +142,8 @@ def loop_gain_curve(run, output):
         try:
             _, voltages = loopgain.read_complex(run / f"nominal_int{stage}_v.txt", 4)
             frequency, currents = loopgain.read_complex(run / f"nominal_int{stage}_i.txt", 2)
+            if not all(np.all(np.isfinite(vector)) for vector in [frequency, *voltages, *currents]):
+                raise CurveError(f"{run}: integrator {stage}'s AC data hold values that are not finite")
             gain = loopgain.loop_gain(voltages, currents)
             found = loopgain.margins(frequency, gain)
         except loopgain.LoopError as error:
@@ -166,6 +186,7 @@ def main(argv=None):
         else:
             loop_gain_curve(arguments.run, arguments.output)
     except (CurveError, OSError) as error:
+        plt.close("all")
         print(f"error: {error}", file=sys.stderr)
         return 1
     return 0
