@@ -7,7 +7,7 @@ CORNER ?= tt
 RUNS := build/runs
 TYPICAL_RUN := build/signoff/thimod.sim.sine_full/spec/sine_full/tt
 
-.PHONY: all requirements test typical typical-notice bench signoff crossed carrier-starts mismatch lock clean layout extracted layout-plot \
+.PHONY: all requirements test typical typical-notice spectrum-plot bench signoff crossed carrier-starts mismatch lock clean layout extracted layout-plot \
 	decimator decimator-cases decimator-flow
 
 all: test extracted signoff
@@ -26,6 +26,11 @@ typical: typical-notice requirements extracted
 	@minutes=0; ( while sleep 60; do minutes=$$((minutes + 1)); \
 		echo "make typical: $$minutes min elapsed of about 22, ngspice still running"; done ) & clock=$$!; \
 	signoff sim $(CONFIG) sine_full --corner tt; status=$$?; kill $$clock; exit $$status
+	$(PYTHON) -m thimod.plot spectrum --run $(TYPICAL_RUN) --output build/plots/spectrum_typical.png
+
+# Committed spectrum plot, redrawn from a sine_full run at tt (make typical, or TYPICAL_RUN=... of a sign-off run)
+spectrum-plot: requirements
+	@echo "make spectrum-plot: writes the committed file doc/plots/spectrum_typical.png from $(TYPICAL_RUN)"
 	$(PYTHON) -m thimod.plot spectrum --run $(TYPICAL_RUN) --output doc/plots/spectrum_typical.png
 
 typical-notice:
