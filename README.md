@@ -7,7 +7,7 @@ The published loop of Woestyn et al. ("A selectable-bandwidth 3.5 mW, 0.03 mm² 
 ```
  vinp ──Rin──┐                  ┌──Rd2── DAC (inner)
              ├─ INT1 ── y1 ─R2──┤
- DAC ───Rd1──┘   C1             └─ INT2 ── y2 ── COMP ── DFF ──┬── dout, doutb
+ DAC ───Rd1──┘   C1             └─ INT2 ── y2 ── COMP ── DFF ──┬── BUF ── dout, doutb
  (outer)                           C2      StrongARM    clk     │
                                            + SR latch           │
  DAC drivers (outer and inner) <────────────────────────────────┘
@@ -53,7 +53,9 @@ The transistor SNDR figures are noiseless, because ngspice devices are silent in
 
 ![Output spectrum at tt, -1 dBFS](doc/plots/spectrum_typical.png)
 
-The spectrum is made by `python3 -m thimod.plot spectrum` from the sign-off run's `sine_full` record. dout comes 0.19 to 0.39 ns after the rising edge at the clk pin (`idle.dout_rise_delay_ns` and `idle.dout_fall_delay_ns`, fast to slow), which the decimator's input constraint takes.
+The spectrum is made by `python3 -m thimod.plot spectrum` from the sign-off run's `sine_full` record. With its own output buffer and 150 fF on the pin, dout comes 0.36 to 0.73 ns after the rising edge at the clk pin (`idle.dout_rise_delay_ns` and `idle.dout_fall_delay_ns`, fast at -40 °C to slow at -40 °C, buffer runs below), which the decimator's input constraint takes.
+
+The output buffers, the 150 fF pin load and C2 = 2.0 pF came after the sign-off run, and the table above is still that run's. `idle` was rerun on them at tt, slow and fast at -40, 27 and 105 °C (`signoff sim signoff/thimod.toml idle --corner tt,slow,fast --samples 0`, extracted op-amp, other blocks schematic, the "buffer runs"): the carrier reads 10.84 MHz (fast, 105 °C) to 12.80 MHz (slow, -40 °C), 11.86 MHz at tt, and the power 1.140 mW at tt. `swing` at -40 °C gives the headroom in the section Design notes of `doc/design_notes.md`. Every other row must be rerun on the new circuits.
 
 ## Loop model
 
@@ -120,15 +122,15 @@ The records were made by `make model-records` on the final circuits, with the tr
 You need the tools of this machine's image (ngspice 45, Icarus Verilog, Verilator, OpenROAD with its flow scripts in `$FLOW_HOME`, the sky130A kit in `$PDK_ROOT`, KLayout's Python module in `$PYTHON_EXE`, and the `signoff` command, which the project needs and does not contain) and Python 3 with pip. `make test` and `make typical` first run `make requirements`, which installs the packages of `requirements.txt` (numpy, matplotlib and pytest) into the Python that runs them, so both work from a new virtual environment.
 
 ```
-make typical    # the whole modulator on transistors converting a -1 dBFS sine at tt, spectrum in doc/plots/spectrum_typical.png
+make typical    # the whole modulator on transistors converting a -1 dBFS sine at tt, spectrum in build/plots/spectrum_typical.png
 make test       # the unit tests of the measurement routines, the loop model, the loop cuts, the decimator benches and the cell netlists
 ```
 
-`make typical` draws the op-amp, extracts it and then runs one 4608-clock record, which takes about 22 minutes of CPU on a quiet machine and up to an hour on a busy one. It says so before it starts and prints the elapsed time once a minute. The plot then takes the corner, supply, temperature, input level and op-amp netlist from the run folder and refuses a record that does not match them. `make signoff` runs every bench at every corner and judges each figure against the specification table (`signoff/thimod.limits.toml`, a copy of the locked table). Its last line is the verdict. `make bench BENCH=model CORNER=slow` runs one bench at one corner while you design. CI (`.ci/run`) installs what it uses, runs `make test`, draws and extracts the op-amp (`make extracted`), runs `signoff run` on every configuration in `signoff/` and prints `signoff/pending`.
+`make typical` draws the op-amp, extracts it and then runs one 4608-clock record, which takes about 22 minutes of CPU on a quiet machine and up to an hour on a busy one. It says so before it starts and prints the elapsed time once a minute. The plot then takes the corner, supply, temperature, input level and op-amp netlist from the run folder and refuses a record that does not match them. `make spectrum-plot` redraws the committed `doc/plots/spectrum_typical.png` from that run (or from the run you give as `TYPICAL_RUN`) and says so before it writes. `make signoff` runs every bench at every corner and judges each figure against the specification table (`signoff/thimod.limits.toml`, a copy of the locked table). Its last line is the verdict. `make bench BENCH=model CORNER=slow` runs one bench at one corner while you design. CI (`.ci/run`) installs what it uses, runs `make test`, draws and extracts the op-amp (`make extracted`), runs `signoff run` on every configuration in `signoff/` and prints `signoff/pending`.
 
 ## Benches
 
-Benches are plain ngspice decks in `benches/`. The whole-modulator decks share `benches/modulator_harness.spice`: the clock comes through 50 Ω with 100 ps edges, each input side through 100 Ω, dout drives a small flop load, and the run starts from a defined state (integrator capacitors at 0 V, DFF output and pending decision high). The starting state and a power-down interval are parameters of the harness. `loop_gain` and `model` are command benches: they write their decks into the run folder with the run's models, netlists and supply, and `loop_gain` cuts each loop in copies of the netlists, found by connectivity, so it works on the extracted op-amp.
+Benches are plain ngspice decks in `benches/`. The whole-modulator decks share `benches/modulator_harness.spice`: the clock comes through 50 Ω with 100 ps edges, each input side through 100 Ω, dout and doutb each drive their stated load of 150 fF, and the run starts from a defined state (integrator capacitors at 0 V, DFF output and pending decision high). The starting state and a power-down interval are parameters of the harness. `loop_gain` and `model` are command benches: they write their decks into the run folder with the run's models, netlists and supply, and `loop_gain` cuts each loop in copies of the netlists, found by connectivity, so it works on the extracted op-amp.
 
 The CPU column is ngspice's own analysis time from each run's log in the sign-off run, with eight runs sharing eight cores. The whole run took 39.5 minutes and 258 CPU minutes (user time of `.ci/run`, ngspice, Python and OpenROAD together), against about 200 CPU minutes aimed for so that CI also passes on a 2-core machine within 120 minutes. On two cores it would take about 130 minutes. The model's twelve runs (43 CPU minutes of ngspice and about 8 of Python) and its planted fault (9 CPU minutes) are most of the increase over the 202 CPU minutes of the table without them.
 
@@ -161,10 +163,11 @@ The planted faults rerun their rows: `tests/faults/startup_disabled.patch` (`sta
 | `thimod_dac` | `cells/thimod_dac.spice` (with `thimod_dac_driver`) | d db outer_p outer_n inner_p inner_n vdd vss | `idle`, `swing`, `model` (edge times and levels) | `carrier_frequency`, `int1_headroom`, `int2_headroom`, `carrier_agreement` |
 | `thimod_bias` | `cells/thimod_bias.spice` | pd ibias1 ibias2 vcm vdd vss | `startup` | `startup_slow_ramp`, `startup_fast_ramp`, `startup_power_down_release` |
 | `thimod_clkbuf` | `cells/thimod_clkbuf.spice` | clk_in pd clk vdd vss | `idle`, `power_down` | `power_down_current`, `power_down_release` |
+| `thimod_outbuf` | `cells/thimod_outbuf.spice` | in out vdd vss | `idle` (clock-to-dout), `power_down`, `sine`, `model` (dout) | `power_down_current`; through the pin load: `carrier_frequency`, `transistor_sndr` |
 | `thimod_modulator` | `cells/thimod_modulator.spice` | vinp vinn clk pd dout doutb vdd vss | `idle`, `idle_start`, `swing`, `sine`, `sine_full`, `power_down`, `model` | `carrier_frequency`, `power`, `transistor_sndr`, `transistor_sndr_typical`, the headroom and mismatch rows, `peak_sndr` |
 | `thimod_decimator` | `rtl/thimod_decimator.sv`, flow in `flow/decimator/` | clk rst_n dout data[15:0] valid | `decimator`, `decimator_flow` | `decimator_bench`, `decimator_reset`, `decimator_setup_slack`, `decimator_hold_slack`, `decimator_route` |
 
-The op-amp is a feedforward-compensated two-stage amplifier with two continuous common-mode loops, the comparator a StrongARM latch with a NAND SR latch, and the flip-flop a static transmission-gate master-slave, the loop's one clock of delay, whose output stages are NANDs with the inverse of pd. Each of the DAC's four drivers has five inverters, the first two long-channel to set the DAC's delay after the edge, and drives Rd1 = 50 kΩ or Rd2 = 55 kΩ. The bias block is a beta-multiplier core with a start-up circuit and the VCM divider. The clock buffer is a NAND of clk_in and the inverse of pd and a driver, so the internal clock rests low in power-down. The top level holds Rin = 50 kΩ, C1 = 3.0 pF, R2 = 21.3 kΩ, C2 = 1.4 pF and estimated wire loads. pd high powers down the bias and the op-amps and stops the internal clock; dout and doutb then rest high and every DAC output rests low, so each input sees Rin + Rd1 (100 kΩ) to vss and no current comes from vdd. No cell holds an ideal element, and every MOSFET gives its junction areas and perimeters in the kit's convention (`tests/test_cells.py` checks them and every instance's port count).
+The op-amp is a feedforward-compensated two-stage amplifier with two continuous common-mode loops, the comparator a StrongARM latch with a NAND SR latch, and the flip-flop a static transmission-gate master-slave, the loop's one clock of delay, whose output stages are NANDs with the inverse of pd. Each of the DAC's four drivers has five inverters, the first two long-channel to set the DAC's delay after the edge, and drives Rd1 = 50 kΩ or Rd2 = 55 kΩ. The bias block is a beta-multiplier core with a start-up circuit and the VCM divider. The clock buffer is a NAND of clk_in and the inverse of pd and a driver, so the internal clock rests low in power-down. The top level holds Rin = 50 kΩ, C1 = 3.0 pF, R2 = 21.3 kΩ, C2 = 2.0 pF and estimated wire loads. The flip-flop's q and qb drive the DAC on internal nets, and the pins dout and doutb each have their own output buffer (two inverters, the second sized for 150 fF), so a load on a pin does not reach the edges that time the DAC. pd high powers down the bias and the op-amps and stops the internal clock; dout and doutb then rest high and every DAC output rests low, so each input sees Rin + Rd1 (100 kΩ) to vss and no current comes from vdd. No cell holds an ideal element, and every MOSFET gives its junction areas and perimeters in the kit's convention (`tests/test_cells.py` checks them and every instance's port count).
 
 ## Documents
 

@@ -17,6 +17,11 @@ Each entry is a failure met while the design was built, with its cause and the f
 - A first draft of the op-amp, run in the whole modulator at tt, gave 31 dB SNDR at -3 dBFS with the third harmonic at -32 dBc and the fifth at -38 dBc. The final feedforward op-amp, with low-Vt loads and replica-set second-stage current, gives 64.7 dB at tt in the same bench.
 - The transistor carrier at the slow corner (15.6 to 16.0 MHz) sat 2.5 to 3 MHz above an ideal clocked loop figure of 12.5 to 13.4 MHz, and within 4% of fs/6. The section Carrier at zero input below gives the cause and the fix.
 
+## Output pins
+
+- The flip-flop's q and qb were the pins dout and doutb and also drove the four DAC drivers, so a load on a pin slowed the edges that time the DAC, and unequal loads on the two pins made the DAC asymmetric and moved the carrier. The DAC now takes q and qb on internal nets, and each pin has its own buffer (`thimod_outbuf`, two inverters, the second sized for 150 fF), so q and qb carry the same small load whatever hangs on the pins. The buffer adds about a quarter of a nanosecond. dout now comes 0.36 to 0.73 ns after the clk pin's edge with 150 fF on the pin, against 0.19 to 0.39 ns with 2 fF and no buffer (`signoff sim signoff/thimod.toml idle --corner tt,slow,fast --samples 0`, extracted op-amp, other blocks schematic), and the decimator's input delay was set from the new figures. With pd high the current from vdd at tt is 0.047 µA, as before the buffers (`power_down`).
+- With the buffers and C2 = 2.0 pF (section Corners and mismatch) the same nine `idle` runs read 10.84 to 12.80 MHz, against 11.30 to 13.40 MHz before, and fast at 105 °C is 0.84 MHz above fs/10. A run with the buffers and the old C2 of 1.4 pF read 11.60 MHz there, so most of the fall comes with C2. Raising C2 scales c2 and c3 together and leaves an ideal loop's decisions unchanged, but it makes y2's slope 0.7 times as steep against the comparator's fixed offset, hysteresis and delay, which can lengthen the runs. The loop setting was not changed. The carrier from the other starting states and with mismatch has not been rerun on the new circuits.
+
 ## Comparator and flip-flop
 
 - The comparator held one decision against a 1 mV input at tt. The NAND SR latch loaded the two StrongARM outputs by an amount that depended on its own state, which acted as more than 1 mV of hysteresis. The StrongARM outputs now drive the bottom of each NMOS stack in the latch.
@@ -157,6 +162,7 @@ The sweep covers six starting states, the slow and fast corners and no mismatch.
 
 - With the DAC delay in place the -3 dBFS SNDR at slow fell from 64.6 dB (first cut) to 58.8 dB (`sine`, CI run of 2026-12-20, extracted op-amp), against 63.9 dB at tt and 62.6 dB at fast. The delay of about a quarter clock at slow and the lower carrier (12 to 13 MHz against 16 MHz) both cost in-band noise shaping. The row (56 dB) still holds, with 2.8 dB to spare, and the loop model will show how much of the gap is the short record.
 - At the crossed corner ss, -40 °C, 1.62 V with low R and C the second integrator came within 0.204 V of a rail at -3 dBFS (`make crossed`), 4 mV above the headroom row, and the carrier read 10.84 MHz. Low RC and the low supply widen the swings, and the longest DAC delay lowers the carrier, all in the same case. The locked corners do not reach it. Raising C2 scales c2 and c3 together, leaves r unchanged and would widen the margin; it was not done in this change.
+- The design review then found the same case at 0.2056, 0.2040 and 0.2203 V over three mismatch samples. C2 is now 2.0 pF (from 1.4 pF, R2 and Rd2 unchanged), so y2 swings 0.7 times as far. `swing` at -40 °C now reads 0.493 V for the second integrator at fast (0.340 V before) and 0.551 V at slow, and 0.492 V (slow) and 0.493 V (fast) for the first (`signoff sim signoff/thimod.toml swing --corner slow,fast --at temp=-40 --samples 0`, extracted op-amp, other blocks schematic). The crossed corner and the mismatch samples were not rerun.
 - The whole table, with the extracted op-amp and the mismatch samples, reported 522 CPU minutes of ngspice analysis time in a CI run made while other simulations loaded the machine (load 15 to 28 on 8 cores), and 202 CPU minutes (28 minutes on 8 cores) in a CI run of the same circuits alone on the machine. CPU time per run grows with the load on this machine (`sine` 3442 against 1218 to 1300 s), so the budget is judged on the quiet run.
 
 
