@@ -22,8 +22,10 @@ Thimod power-down current and release
 set num_threads=1
 save v(dout) v(clk) v(pd) v(vdd) i(vsupply) i(vinput_p) i(vinput_n)
 save v(xmod.y1p) v(xmod.y1n) v(xmod.y2p) v(xmod.y2n) v(xmod.x1p) v(xmod.x1n)
+* The release takes at most about 100 clocks and the post script then needs 100 valid
+* clocks, so the run ends 250 clocks after the release.
 option klu
-tran 10n 7u
+tran 10n 5.5u
 let vsup = v(vdd)[0]
 
 * supply current in power-down over clocks 200 to 300

@@ -144,7 +144,7 @@ The CPU column is ngspice's own analysis time from each run's log in the sign-of
 | `opamp_swing` | whole modulator with a DC input at full scale, then op-amp 1 held at each end of y1's swing by bench servos, gain from a 10 Hz AC analysis | 9 | 200 | 71 to 112 s |
 | `loop_gain` | AC loop gains of both integrators and all four common-mode loops, at three input common modes | 9 | AC | 9 to 19 s |
 | `startup` | bias block loaded by both op-amps, 100 µs and 1 µs ramps and a power-down release | 3 | | 14 to 22 s |
-| `power_down` | whole modulator with pd high and the clock running for 300 clocks, then 400 clocks after the release | 3 | 700 | 115 to 124 s |
+| `power_down` | whole modulator with pd high and the clock running for 300 clocks, then 250 clocks after the release (400 in the sign-off run) | 3 | 550 | 115 to 124 s (700 clocks) |
 | `model` | block decks (element values, AC and `.noise` in place, DC transfer, comparator offset and delay), 400 clocks of the whole modulator, then the loop model (30 to 60 s of Python) | 3 and 3 samples a corner | 400 | 186 to 259 s |
 | `decimator` | Verilator lint, Icarus testbench and reset test | 1 | | about 2 s |
 | `decimator_flow` | OpenROAD flow on sky130hd and timing at slow and fast | 1 | | about 7 CPU minutes |
