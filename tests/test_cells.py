@@ -120,3 +120,27 @@ def test_bench_copies_of_the_loop_elements_match_the_cells():
         copies = element_geometries((ROOT / deck).read_text())
         assert copies, f"{deck} holds no loop elements"
         assert copies <= cells, f"{deck} has elements the cells do not: {sorted(copies - cells)}"
+
+
+def test_pins_are_buffered_apart_from_the_dac():
+    print("reading the top level's flip-flop, DAC and output buffers")
+    instances = {}
+    for _, line in logical_lines(CELLS / "thimod_modulator.spice"):
+        words = line.split(" $ ")[0].split()
+        if words and words[0].lower().startswith("x") and words[-1].startswith("thimod_"):
+            instances.setdefault(words[-1], []).append(words[1:-1])
+    q, qb = instances["thimod_dff"][0][3:5]
+    assert instances["thimod_dac"][0][:2] == [q, qb]
+    assert not {q, qb} & {"dout", "doutb"}
+    assert sorted((nodes[0], nodes[1]) for nodes in instances["thimod_outbuf"]) == [(q, "dout"), (qb, "doutb")]
+
+
+def test_benches_load_the_pins_equally():
+    for deck in ("benches/modulator_harness.spice", "benches/model/integrators.sp"):
+        loads = {}
+        for line in (ROOT / deck).read_text().splitlines():
+            words = line.split()
+            if len(words) >= 4 and words[0].lower().startswith("c") and words[1] in ("dout", "doutb") and words[2] == "0":
+                loads[words[1]] = words[3]
+        print(f"{deck}: {loads}")
+        assert loads == {"dout": "150f", "doutb": "150f"}
