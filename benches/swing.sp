@@ -19,18 +19,18 @@ Thimod integrator swing at -3 dBFS
 set num_threads=1
 save v(vdd) v(xmod.y1p) v(xmod.y1n) v(xmod.y2p) v(xmod.y2n)
 option klu
-tran 10n 5u
+tran 10n 4.5u
 
-* extremes over one input period after 100 clocks
+* extremes over one input period after 50 clocks
 let supply = v(vdd)[0]
-meas tran y1p_high max v(xmod.y1p) from=1u to=5u
-meas tran y1p_low min v(xmod.y1p) from=1u to=5u
-meas tran y1n_high max v(xmod.y1n) from=1u to=5u
-meas tran y1n_low min v(xmod.y1n) from=1u to=5u
-meas tran y2p_high max v(xmod.y2p) from=1u to=5u
-meas tran y2p_low min v(xmod.y2p) from=1u to=5u
-meas tran y2n_high max v(xmod.y2n) from=1u to=5u
-meas tran y2n_low min v(xmod.y2n) from=1u to=5u
+meas tran y1p_high max v(xmod.y1p) from=0.5u to=4.5u
+meas tran y1p_low min v(xmod.y1p) from=0.5u to=4.5u
+meas tran y1n_high max v(xmod.y1n) from=0.5u to=4.5u
+meas tran y1n_low min v(xmod.y1n) from=0.5u to=4.5u
+meas tran y2p_high max v(xmod.y2p) from=0.5u to=4.5u
+meas tran y2p_low min v(xmod.y2p) from=0.5u to=4.5u
+meas tran y2n_high max v(xmod.y2n) from=0.5u to=4.5u
+meas tran y2n_low min v(xmod.y2n) from=0.5u to=4.5u
 
 * least distance to either rail
 let int1_headroom_v = min(min(y1p_low, y1n_low), supply-max(y1p_high, y1n_high))

@@ -140,7 +140,7 @@ The CPU column is ngspice's own analysis time from each run's log in the sign-of
 | `sine_full` | as `sine` at -1 dBFS, tt only | 1 | 4608 | 1192 s |
 | `idle` | whole modulator at zero input from the defined state, carrier over clocks 100 to 400, power | 9 and 3 samples a corner | 400 | 84 to 149 s |
 | `idle_start` | as `idle` with y1 started at -0.1 V differential | 9 | 400 | 89 to 144 s |
-| `swing` | whole modulator, one period of a -3 dBFS sine at 250 kHz after 100 clocks | 9 and 3 samples a corner | 500 | 107 to 219 s |
+| `swing` | whole modulator, one period of a -3 dBFS sine at 250 kHz after 50 clocks (100 in the sign-off run) | 9 and 3 samples a corner | 450 | 107 to 219 s (500 clocks) |
 | `opamp_swing` | whole modulator with a DC input at full scale, then op-amp 1 held at each end of y1's swing by bench servos, gain from a 10 Hz AC analysis | 9 | 200 | 71 to 112 s |
 | `loop_gain` | AC loop gains of both integrators and all four common-mode loops, at three input common modes | 9 | AC | 9 to 19 s |
 | `startup` | bias block loaded by both op-amps, 100 µs and 1 µs ramps and a power-down release | 3 | | 14 to 22 s |
