@@ -157,6 +157,7 @@ After the change, `signoff sim signoff/thimod.toml idle_start swing idle --corne
 The sweep covers six starting states, the slow and fast corners and no mismatch. The crossed cases (slow MOS with low RC, fast MOS with high RC) are not covered on transistors. The delay that the inverters add depends on MOS speed while the windows depend on RC, so a crossed case moves the two apart, and the model windows above are the only guide there.
 - Magic's extracted op-amp gives every finger its own device (107 MOSFETs against 36 in the schematic) and 186 wiring capacitors, and the whole-modulator benches took twice the CPU of the schematic (`idle_start` at tt: 350 against 179 s, run side by side). `make layout` now merges fingers with the same terminals, model and length into one device with nf fingers, drops dummies whose four terminals share one net and sums parallel capacitors (`thimod/merge_fingers.py`), and the models configuration simulates that netlist. The same run took 175 s and gave 12.71 against 12.68 MHz. The op-amp's own configuration still simulates Magic's netlist as it is.
 - Simulator options were tried on `idle` at tt with the extracted op-amp against the default settings. Gear integration, a looser `reltol`, `trtol` = 10 and `chgtol` = 1e-13 each moved the carrier by 1 to 3% and were rejected. The KLU solver gave the same bitstream at tt and fast with 10 to 22% less CPU, but made the loop-gain bench's AC sweeps eight times slower and was not compared on a `sine` record, so it is not used.
+- KLU was later put into every transient deck (`option klu` before `tran`, never in the `.noise` deck or `loop_gain`), and `idle` at tt was run three times with it and three times without, each pair side by side on a machine loaded by other simulations (load 6 to 11 on 8 cores). Both gave the same figures (11.864 MHz, 1.1395 mW). The analysis time was 108.8 to 117.8 s with KLU and 108.3 to 116.2 s without, so no saving showed there. The same deck on the same machine read 96 to 126 s of analysis time from run to run, so a difference of 10% cannot be seen in a single pair on a loaded machine.
 
 ## Corners and mismatch
 
@@ -193,3 +194,4 @@ The sweep covers six starting states, the slow and fast corners and no mismatch.
 - With `loop_gain` at the right supply, op-amp 1's first-stage common-mode loop at ss, 1.62 V, -40 °C with its inputs 50 mV low showed a resonant pole pair near 1 MHz, right at the start of the sweep, and the bench refused the loop because its phase started at 102°. The common-mode sweeps now start at 10 kHz, where the loop reads 31 dB at 0°, and the phase at each crossing is read within one turn. The margin at the crossing is 62.8°. The resonance itself is left in the circuit (design review).
 - The 4096-clock transistor SNDR at slow fell to 58.8 dB with the DAC delay and read 62.0 dB after the power-down gating, and at tt the -1 dBFS record moved from 67.8 to 62.7 dB with a few picoseconds of the sampling edge. The model's 65,536-clock sweeps put the noiseless peak at 62.1 (slow) to 65.3 dB (fast), so most of those swings are the short record, not the circuit.
 - The whole table with the loop model took 258 CPU minutes and 39.5 minutes on 8 cores (CI run of the final commit, quiet machine), against about 200 CPU minutes aimed for. The model costs about 4 CPU minutes a run: 186 to 259 s of ngspice (the 400-clock idle run is half of it, the comparator's 1220-clock offset ramp a quarter) and 30 to 60 s of Python for 16 runs of 66,048 clocks. Shortening the comparator ramp or running the model's idle over fewer clocks are the obvious cuts; neither was made, so the budget is exceeded by about 30%.
+- `power_down` then lost 150 clocks after the release (the release takes at most about 100 clocks and the post script needs 100 valid clocks after it) and `swing` 50 settling clocks before its period, with the same figures at tt (`power_down`: 0.0465 µA, 68 clocks) and at fast, -40 °C (`swing`: 0.493 and 0.493 V). Together with KLU, which showed no saving on the loaded machine, these cuts take a few CPU minutes off and leave the budget exceeded. In `signoff sim` the `power` row's `idle` run at tt ran apart from the `carrier_frequency` run at tt, 27 °C, with the same figures (a CI run was not checked for it).
