@@ -17,7 +17,7 @@ xamp1 x1p x1n y1p y1n vcm ibias1 pd vdd vss thimod_opamp
 * Second integrator
 xr2_p y1p x2p vss sky130_fd_pr__res_high_po w=0.69 l=44.18 $ R2 21.3k, 32k over the factor of C1, so r = c1 c2 / c3 is unchanged
 xr2_n y1n x2n vss sky130_fd_pr__res_high_po w=0.69 l=44.18 $ R2 21.3k
-xc2_p x2p y2n sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47 $ C2 2.0 pF, scales c2 and c3 by 0.7 so y2 keeps 0.2 V from the rails at low RC, 1.62 V, -40 C with mismatch
+xc2_p x2p y2n sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47 $ C2 2.0 pF, scales c2, c3 and the swing of y2 by 0.7 for headroom at low RC, 1.62 V, -40 C with mismatch
 xc2_n x2n y2p sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47 $ C2 2.0 pF
 xamp2 x2p x2n y2p y2n vcm ibias2 pd vdd vss thimod_opamp
 
