@@ -6,6 +6,7 @@ Thimod idle carrier and power
 .include ../cells/thimod_dac.spice
 .include ../cells/thimod_bias.spice
 .include ../cells/thimod_clkbuf.spice
+.include ../cells/thimod_outbuf.spice
 .include ../cells/thimod_modulator.spice
 
 .param vdd=1.8
@@ -16,6 +17,7 @@ Thimod idle carrier and power
 .control
 set num_threads=1
 save v(dout) v(clk) v(vdd) i(vsupply)
+option klu
 tran 10n 4u
 let half = v(vdd)[0]/2
 

@@ -6,6 +6,7 @@ Thimod idle carrier from a second starting state
 .include ../cells/thimod_dac.spice
 .include ../cells/thimod_bias.spice
 .include ../cells/thimod_clkbuf.spice
+.include ../cells/thimod_outbuf.spice
 .include ../cells/thimod_modulator.spice
 
 .param vdd=1.8
@@ -19,6 +20,7 @@ Thimod idle carrier from a second starting state
 .control
 set num_threads=1
 save v(dout) v(vdd)
+option klu
 tran 10n 4u
 
 * dout once a clock, 5 ns after each edge

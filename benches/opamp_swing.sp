@@ -6,6 +6,7 @@ Thimod op-amp 1 gain over the full-scale swing
 .include ../cells/thimod_dac.spice
 .include ../cells/thimod_bias.spice
 .include ../cells/thimod_clkbuf.spice
+.include ../cells/thimod_outbuf.spice
 .include ../cells/thimod_modulator.spice
 
 * Hold the input at +full scale with a 1 Hz cosine, which stays at its peak for the
@@ -62,6 +63,7 @@ xr2_n_alone y1n_alone sum2 0 sky130_fd_pr__res_high_po w=0.69 l=44.18
 .control
 set num_threads=1
 save v(vdd) v(xmod.y1p) v(xmod.y1n)
+option klu
 tran 10n 2u
 let supply = v(vdd)[0]
 set supply = "$&supply"

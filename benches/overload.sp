@@ -6,6 +6,7 @@ Thimod recovery from a 1.5 times full-scale input
 .include ../cells/thimod_dac.spice
 .include ../cells/thimod_bias.spice
 .include ../cells/thimod_clkbuf.spice
+.include ../cells/thimod_outbuf.spice
 .include ../cells/thimod_modulator.spice
 
 * Hold 1.5 V differential for clocks 0 to 200, then zero input to clock 600
@@ -19,6 +20,7 @@ Thimod recovery from a 1.5 times full-scale input
 set num_threads=1
 save v(vdd) v(dout) v(xmod.y1p) v(xmod.y1n) v(xmod.y2p) v(xmod.y2n)
 stop when time = 2u
+option klu
 tran 10n 6u
 
 * release the input to its common mode

@@ -3,6 +3,7 @@ Thimod comparator delay against overdrive for the loop model
 .include ../../cells/thimod_comparator.spice
 .include ../../cells/thimod_dff.spice
 .include ../../cells/thimod_clkbuf.spice
+.include ../../cells/thimod_outbuf.spice
 
 .param vdd=1.8
 .param period=10n
@@ -49,6 +50,7 @@ while index < 4
   let level = levels[index]
   alterparam overdrive = $&level
   reset
+  option klu
   tran 5p 60n
   let half = v(vdd)[0]/2
 

@@ -6,6 +6,7 @@ Thimod idle run for the loop model's start and edge times
 .include ../../cells/thimod_dac.spice
 .include ../../cells/thimod_bias.spice
 .include ../../cells/thimod_clkbuf.spice
+.include ../../cells/thimod_outbuf.spice
 .include ../../cells/thimod_modulator.spice
 
 .param vdd=1.8
@@ -18,6 +19,7 @@ set num_threads=1
 save v(vdd) v(clk) v(xmod.clk_buf) v(dout) v(xmod.cmp_q)
 save v(xmod.y1p) v(xmod.y1n) v(xmod.y2p) v(xmod.y2n)
 save v(xmod.xdac.drive_outer_p) v(xmod.xdac.drive_outer_n) v(xmod.xdac.drive_inner_p) v(xmod.xdac.drive_inner_n)
+option klu
 tran 10n 4u
 
 * every time point over clocks 99 to 400

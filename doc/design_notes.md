@@ -18,6 +18,11 @@ Each entry is a failure met while the design was built, with its cause and the f
 - A first draft of the op-amp, run in the whole modulator at tt, gave 31 dB SNDR at -3 dBFS with the third harmonic at -32 dBc and the fifth at -38 dBc. The final feedforward op-amp, with low-Vt loads and replica-set second-stage current, gives 64.7 dB at tt in the same bench.
 - The transistor carrier at the slow corner (15.6 to 16.0 MHz) sat 2.5 to 3 MHz above an ideal clocked loop figure of 12.5 to 13.4 MHz, and within 4% of fs/6. The section Carrier at zero input below gives the cause and the fix.
 
+## Output pins
+
+- The flip-flop's q and qb were the pins dout and doutb and also drove the four DAC drivers, so a load on a pin slowed the edges that time the DAC, and unequal loads on the two pins made the DAC asymmetric and moved the carrier. The DAC now takes q and qb on internal nets, and each pin has its own buffer (`thimod_outbuf`, two inverters, the second sized for 150 fF), so q and qb carry the same small load whatever hangs on the pins. The buffer adds about a quarter of a nanosecond. dout now comes 0.36 to 0.73 ns after the clk pin's edge with 150 fF on the pin, against 0.19 to 0.39 ns with 2 fF and no buffer (`signoff sim signoff/thimod.toml idle --corner tt,slow,fast --samples 0`, extracted op-amp, other blocks schematic), and the decimator's input delay was set from the new figures. With pd high the current from vdd at tt is 0.047 µA, as before the buffers (`power_down`).
+- With the buffers and C2 = 2.0 pF (section Corners and mismatch) the same nine `idle` runs read 10.84 to 12.80 MHz, against 11.30 to 13.40 MHz before, and fast at 105 °C is 0.84 MHz above fs/10. A run with the buffers and the old C2 of 1.4 pF read 11.60 MHz there, so most of the fall comes with C2. Raising C2 scales c2 and c3 together and leaves an ideal loop's decisions unchanged, but it makes y2's slope 0.7 times as steep against the comparator's fixed offset, hysteresis and delay, which can lengthen the runs. The loop setting was not changed. At 105 °C the second start (`idle_start`) reads 11.72 MHz at slow and 11.49 MHz at fast, and three mismatch samples at fast read 11.50 to 11.81 MHz (`signoff sim signoff/thimod.toml idle --corner fast --at temp=105 --samples 3`). The other starting-state records and the crossed corners were not rerun.
+
 ## Comparator and flip-flop
 
 - The comparator held one decision against a 1 mV input at tt. The NAND SR latch loaded the two StrongARM outputs by an amount that depended on its own state, which acted as more than 1 mV of hysteresis. The StrongARM outputs now drive the bottom of each NMOS stack in the latch.
@@ -158,11 +163,13 @@ After the change, `signoff sim signoff/thimod.toml idle_start swing idle --corne
 The sweep covers six starting states, the slow and fast corners and no mismatch. The crossed cases (slow MOS with low RC, fast MOS with high RC) are not covered on transistors. The delay that the inverters add depends on MOS speed while the windows depend on RC, so a crossed case moves the two apart, and the model windows above are the only guide there.
 - Magic's extracted op-amp gives every finger its own device (107 MOSFETs against 36 in the schematic) and 186 wiring capacitors, and the whole-modulator benches took twice the CPU of the schematic (`idle_start` at tt: 350 against 179 s, run side by side). `make layout` now merges fingers with the same terminals, model and length into one device with nf fingers, drops dummies whose four terminals share one net and sums parallel capacitors (`thimod/merge_fingers.py`), and the models configuration simulates that netlist. The same run took 175 s and gave 12.71 against 12.68 MHz. The op-amp's own configuration still simulates Magic's netlist as it is.
 - Simulator options were tried on `idle` at tt with the extracted op-amp against the default settings. Gear integration, a looser `reltol`, `trtol` = 10 and `chgtol` = 1e-13 each moved the carrier by 1 to 3% and were rejected. The KLU solver gave the same bitstream at tt and fast with 10 to 22% less CPU, but made the loop-gain bench's AC sweeps eight times slower and was not compared on a `sine` record, so it is not used.
+- KLU was later put into every transient deck (`option klu` before `tran`, never in the `.noise` deck or `loop_gain`), and `idle` at tt was run three times with it and three times without, each pair side by side on a machine loaded by other simulations (load 6 to 11 on 8 cores). Both gave the same figures (11.864 MHz, 1.1395 mW). The analysis time was 108.8 to 117.8 s with KLU and 108.3 to 116.2 s without, so no saving showed there. The same deck on the same machine read 96 to 126 s of analysis time from run to run, so a difference of 10% cannot be seen in a single pair on a loaded machine.
 
 ## Corners and mismatch
 
 - With the DAC delay in place the -3 dBFS SNDR at slow fell from 64.6 dB (first cut) to 58.8 dB (`sine`, CI run of 2026-12-20, extracted op-amp), against 63.9 dB at tt and 62.6 dB at fast. The delay of about a quarter clock at slow and the lower carrier (12 to 13 MHz against 16 MHz) both cost in-band noise shaping. The row (56 dB) still holds, with 2.8 dB to spare, and the loop model will show how much of the gap is the short record.
 - At the crossed corner ss, -40 °C, 1.62 V with low R and C the second integrator came within 0.204 V of a rail at -3 dBFS (`make crossed`), 4 mV above the headroom row, and the carrier read 10.84 MHz. Low RC and the low supply widen the swings, and the longest DAC delay lowers the carrier, all in the same case. The locked corners do not reach it. Raising C2 scales c2 and c3 together, leaves r unchanged and would widen the margin; it was not done in this change.
+- The design review then found the same case at 0.2056, 0.2040 and 0.2203 V over three mismatch samples. C2 is now 2.0 pF (from 1.4 pF, R2 and Rd2 unchanged), so y2 swings 0.7 times as far. `swing` at -40 °C now reads 0.493 V for the second integrator at fast (0.340 V before) and 0.551 V at slow, and 0.492 V (slow) and 0.493 V (fast) for the first (`signoff sim signoff/thimod.toml swing --corner slow,fast --at temp=-40 --samples 0`, extracted op-amp, other blocks schematic). The crossed corner and the mismatch samples were not rerun.
 - The whole table, with the extracted op-amp and the mismatch samples, reported 522 CPU minutes of ngspice analysis time in a CI run made while other simulations loaded the machine (load 15 to 28 on 8 cores), and 202 CPU minutes (28 minutes on 8 cores) in a CI run of the same circuits alone on the machine. CPU time per run grows with the load on this machine (`sine` 3442 against 1218 to 1300 s), so the budget is judged on the quiet run.
 
 
@@ -193,3 +200,4 @@ The sweep covers six starting states, the slow and fast corners and no mismatch.
 - With `loop_gain` at the right supply, op-amp 1's first-stage common-mode loop at ss, 1.62 V, -40 °C with its inputs 50 mV low showed a resonant pole pair near 1 MHz, right at the start of the sweep, and the bench refused the loop because its phase started at 102°. The common-mode sweeps now start at 10 kHz, where the loop reads 31 dB at 0°, and the phase at each crossing is read within one turn. The margin at the crossing is 62.8°. The resonance itself was left in the circuit then, and is fixed now (section Op-amp); `thimod.loopgain` now refuses a loop whose phase passes 180° while its gain is above 0 dB below its crossing, instead of reading its margin.
 - The 4096-clock transistor SNDR at slow fell to 58.8 dB with the DAC delay and read 62.0 dB after the power-down gating, and at tt the -1 dBFS record moved from 67.8 to 62.7 dB with a few picoseconds of the sampling edge. The model's 65,536-clock sweeps put the noiseless peak at 62.1 (slow) to 65.3 dB (fast), so most of those swings are the short record, not the circuit.
 - The whole table with the loop model took 258 CPU minutes and 39.5 minutes on 8 cores (CI run of the final commit, quiet machine), against about 200 CPU minutes aimed for. The model costs about 4 CPU minutes a run: 186 to 259 s of ngspice (the 400-clock idle run is half of it, the comparator's 1220-clock offset ramp a quarter) and 30 to 60 s of Python for 16 runs of 66,048 clocks. Shortening the comparator ramp or running the model's idle over fewer clocks are the obvious cuts; neither was made, so the budget is exceeded by about 30%.
+- `power_down` then lost 150 clocks after the release (the release takes at most about 100 clocks and the post script needs 100 valid clocks after it) and `swing` 50 settling clocks before its period, with the same figures at tt (`power_down`: 0.0465 µA, 68 clocks) and at fast, -40 °C (`swing`: 0.493 and 0.493 V). Together with KLU, which showed no saving on the loaded machine, these cuts take a few CPU minutes off and leave the budget exceeded. In `signoff sim` the `power` row's `idle` run at tt ran apart from the `carrier_frequency` run at tt, 27 °C, with the same figures (a CI run was not checked for it).
