@@ -6,6 +6,7 @@ Thimod common-mode step of both op-amps in their integrators
 .include ../cells/thimod_dac.spice
 .include ../cells/thimod_bias.spice
 .include ../cells/thimod_clkbuf.spice
+.include ../cells/thimod_outbuf.spice
 .include ../cells/thimod_modulator.spice
 
 * The clock is held low and dout and the comparator's latch are held high, as in loop_gain, so the
@@ -33,9 +34,9 @@ rsource_p input vinp 100
 rsource_n input vinn 100
 
 xmod vinp vinn clk pd dout doutb vdd 0 thimod_modulator
-cdout dout 0 2f
-cdoutb doutb 0 2f
-rhold_dout dout vdd 1k
+cdout dout 0 150f
+cdoutb doutb 0 150f
+rhold_dout xmod.q vdd 1k
 rhold_decision xmod.cmp_q vdd 1k
 
 * DC paths across the integrating capacitors

@@ -37,7 +37,7 @@ xdrive_inner_n db drive_inner_n vdd vss thimod_dac_driver
 * Matched: xrd1p, xrd1n and the input resistors of the top level share one unit geometry and one array
 xrd1p drive_outer_p outer_p vss sky130_fd_pr__res_high_po w=0.69 l=105.05 $ Rd1 = 50 kOhm at 27 C, same unit as Rin
 xrd1n drive_outer_n outer_n vss sky130_fd_pr__res_high_po w=0.69 l=105.05 $ Rd1 = 50 kOhm at 27 C, same unit as Rin
-xrd2p drive_inner_p inner_p vss sky130_fd_pr__res_high_po w=0.69 l=115.66 $ Rd2 = 55 kOhm at 27 C
-xrd2n drive_inner_n inner_n vss sky130_fd_pr__res_high_po w=0.69 l=115.66 $ Rd2 = 55 kOhm at 27 C
+xrd2p drive_inner_p inner_p vss sky130_fd_pr__res_high_po w=0.69 l=100.44 $ Rd2 = 47.8 kOhm at 27 C, c3 1.15 times that of 55 kOhm, which the pattern analysis needs to keep the low-RC carrier above 10.5 MHz
+xrd2n drive_inner_n inner_n vss sky130_fd_pr__res_high_po w=0.69 l=100.44 $ Rd2 = 47.8 kOhm at 27 C
 
 .ends thimod_dac

@@ -63,7 +63,8 @@ def test_ideal_loop_matches_the_clocked_loop_bit_for_bit():
 
 def test_rc_scale_moves_the_coefficients_inversely():
     assert model.ideal_blocks(rc=2.0).c_inner == pytest.approx(model.ideal_blocks(rc=1.0).c_inner / 2, rel=1e-12)
-    assert model.ideal_blocks(rc=1.0).r_hz() / 1e6 == pytest.approx(2.740, abs=0.001)
+    # r = Rd2 / (2 pi Rin C1 R2) with Rin 50 k, C1 3 pF, R2 21.3 k and Rd2 47.8 k
+    assert model.ideal_blocks(rc=1.0).r_hz() / 1e6 == pytest.approx(2.381, abs=0.001)
 
 
 def test_noise_lowers_the_sndr_by_its_budget():

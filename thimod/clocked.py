@@ -33,7 +33,7 @@ RIN = 50e3
 C1 = 2.0e-12
 R2 = 32e3
 C2 = 2.0e-12
-RD2 = 55e3
+RD2 = 47.8e3
 
 
 class LoopError(ValueError):

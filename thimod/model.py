@@ -28,7 +28,7 @@ SEED = 20261220
 SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n"
 
 # Nominal first-cut elements, used by the ideal loop
-NOMINAL = {"rin": 50e3, "rd1": 50e3, "c1": 3.0e-12, "r2": 21.3e3, "c2": 2.0e-12, "rd2": 55e3}
+NOMINAL = {"rin": 50e3, "rd1": 50e3, "c1": 3.0e-12, "r2": 21.3e3, "c2": 2.0e-12, "rd2": 47.8e3}
 
 # Inputs of the state equations, in this order
 INPUTS = ("u", "outer", "inner", "noise1", "noise2", "error1", "error2")

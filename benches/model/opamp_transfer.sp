@@ -40,8 +40,8 @@ xr2_n y1n sum2 0 sky130_fd_pr__res_high_po w=0.69 l=44.18
 * Op-amp 2 with the second integrator's elements
 xr2in_p input2_p x2p 0 sky130_fd_pr__res_high_po w=0.69 l=44.18
 xr2in_n input2_n x2n 0 sky130_fd_pr__res_high_po w=0.69 l=44.18
-xrd2_p dac_mid x2p 0 sky130_fd_pr__res_high_po w=0.69 l=115.66
-xrd2_n dac_mid x2n 0 sky130_fd_pr__res_high_po w=0.69 l=115.66
+xrd2_p dac_mid x2p 0 sky130_fd_pr__res_high_po w=0.69 l=100.44
+xrd2_n dac_mid x2n 0 sky130_fd_pr__res_high_po w=0.69 l=100.44
 xc2_p x2p y2n sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47
 xc2_n x2n y2p sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47
 xamp2 x2p x2n y2p y2n vcm ibias2 pd vdd 0 thimod_opamp
