@@ -21,6 +21,7 @@ CORNERS = (
     ("tt_high_rc", 27),
 )
 BENCHES = ("loop_gain", "startup", "opamp_swing", "idle", "idle_start", "swing")
+SAMPLES = {"swing": 3}
 ROW = re.compile(r"^row (?P<row>[\w]+), (?P<verdict>[^:]+): (?P<detail>.*)$")
 FIGURE = re.compile(r"^(?P<value>[-+0-9.eE]+) (?P<unit>\S*)")
 
@@ -45,10 +46,11 @@ def parse(text, bench, corner):
 
 
 def run_bench(bench, config, corner, temperature, out):
-    """One run of BENCH at one crossed corner, at that corner's own temperature and without mismatch samples."""
-    print(f"{bench} at {corner}, {temperature} C: running", flush=True)
+    """Runs of BENCH at one crossed corner, at that corner's own temperature, with mismatch samples where SAMPLES asks."""
+    samples = SAMPLES.get(bench, 0)
+    print(f"{bench} at {corner}, {temperature} C: running{f' with {samples} mismatch samples' if samples else ''}", flush=True)
     done = subprocess.run(
-        ["signoff", "sim", config, bench, "--corner", corner, "--at", f"temp={temperature}", "--samples", "0",
+        ["signoff", "sim", config, bench, "--corner", corner, "--at", f"temp={temperature}", "--samples", str(samples),
          "-j", "1", "--out", str(out / f"{bench}_{corner}")],
         capture_output=True,
         text=True,
