@@ -9,7 +9,7 @@ Thimod SNDR at -3 dBFS
 .include ../cells/thimod_outbuf.spice
 .include ../cells/thimod_modulator.spice
 
-* Bin 5 of a 4096-clock record after 512 settling clocks, fixed phase
+* Bin 5 of a 4096-clock record after 128 settling clocks, fixed phase
 .param vdd=1.8
 .param period=10n
 .param input_cm={vdd/2} amplitude={pow(10,-3/20)} frequency={5/(4096*period)} phase=0
@@ -19,7 +19,7 @@ Thimod SNDR at -3 dBFS
 set num_threads=1
 save v(dout)
 option klu
-tran 10n 46.08u
+tran 10n 42.24u
 
 * dout once a clock, 5 ns after each edge
 linearize v(dout)

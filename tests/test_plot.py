@@ -66,12 +66,12 @@ def test_spectrum_refuses_non_finite_samples():
 
 def test_full_scale_sigma_delta_run(tmp_path, capsys):
     print("checking the plot of a first-order sigma-delta run at 0 dBFS, tt, 1.8 V")
-    bits = sigma_delta(0, 4608)
+    bits = sigma_delta(0, 4224)
     run = make_run(tmp_path / "tt", bits)
     output = tmp_path / "plots" / "spectrum.png"
     found = plot.spectrum(run, output)
     assert found["tone_dbfs"] == pytest.approx(0.0, abs=0.02)
-    assert found["sndr_db"] == pytest.approx(measure.sndr(bits[512:]).sndr_db, abs=1e-9)
+    assert found["sndr_db"] == pytest.approx(measure.sndr(bits[128:]).sndr_db, abs=1e-9)
     assert "tt, 1.80 V, 27 °C, 0.0 dBFS input" in found["title"]
     assert "extracted op-amp, other blocks schematic, devices noiseless in transient" in found["title"]
     data = output.read_bytes()
@@ -82,7 +82,7 @@ def test_full_scale_sigma_delta_run(tmp_path, capsys):
 
 def test_conditions_from_the_arguments(tmp_path):
     print("checking a run whose deck gives no conditions, at slow, 1.62 V, -40 °C, -1 dBFS")
-    run = make_run(tmp_path / "slow", sigma_delta(-1, 4608, vdd=1.62), vdd=1.62,
+    run = make_run(tmp_path / "slow", sigma_delta(-1, 4224, vdd=1.62), vdd=1.62,
                    deck="spectrum_run_bare.sp", cells="spectrum_cells_schematic.spice")
     found = plot.spectrum(run, tmp_path / "spectrum.png", vdd=1.62, corner="slow", temp_c=-40.0, level_dbfs=-1.0)
     assert found["tone_dbfs"] == pytest.approx(-1.0, abs=0.02)
@@ -95,7 +95,7 @@ def test_conditions_from_the_environment(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_CORNER", "fast")
     monkeypatch.setenv("SIGNOFF_VDD", "1.98")
     monkeypatch.setenv("SIGNOFF_TEMP", "105")
-    run = make_run(tmp_path / "fast", sigma_delta(-1, 4608, vdd=1.98), vdd=1.98, deck="spectrum_run_bare.sp", cells=None)
+    run = make_run(tmp_path / "fast", sigma_delta(-1, 4224, vdd=1.98), vdd=1.98, deck="spectrum_run_bare.sp", cells=None)
     found = plot.spectrum(run, tmp_path / "spectrum.png", level_dbfs=-1.0, source="extracted")
     assert "fast, 1.98 V, 105 °C, -1.0 dBFS input" in found["title"]
 
@@ -108,7 +108,7 @@ def test_conditions_read_from_a_deck(tmp_path):
 
 def spoil_record(folder, column, value):
     """Full-scale record with one time or voltage replaced by value on line 3001."""
-    write_levels(folder / "dout.txt", sigma_delta(0, 4608), 1.8)
+    write_levels(folder / "dout.txt", sigma_delta(0, 4224), 1.8)
     lines = (folder / "dout.txt").read_text().splitlines()
     fields = lines[3000].split()
     fields[column] = value
@@ -125,7 +125,7 @@ def spoil_record(folder, column, value):
     ("time -inf", [], "time -inf"),
     ("empty", [], "is empty"),
     ("garbled", [], "not a table of numbers"),
-    ("short", [], "4608 expected"),
+    ("short", [], "4224 expected"),
     ("clean", ["--vdd", "1.62"], "gives vdd 1.8 but --vdd gives 1.62"),
     ("clean", ["--temp", "105"], "gives temp_c 27.0 but --temp gives 105.0"),
     ("clean", ["--level", "-3"], "gives level_dbfs 0.0 but --level gives -3.0"),
@@ -145,7 +145,7 @@ def test_bad_run_is_refused(tmp_path, capsys, setup, extra, message):
     print(f"checking that the plot refuses a run with {setup} {' '.join(extra)}")
     run = tmp_path / "run"
     if setup != "no folder":
-        make_run(run, sigma_delta(0, 4608),
+        make_run(run, sigma_delta(0, 4224),
                  deck={"bare": "spectrum_run_bare.sp", "zero supply": "spectrum_run_zero_supply.sp"}.get(setup, "spectrum_run.sp"),
                  cells=None if setup == "no cells" else "spectrum_cells_extracted.spice")
     if setup == "no record":
@@ -158,19 +158,19 @@ def test_bad_run_is_refused(tmp_path, capsys, setup, extra, message):
     if setup == "short":
         write_levels(run / "dout.txt", sigma_delta(0, 4000), 1.8)
     if setup == "quiet input":
-        write_levels(run / "dout.txt", sigma_delta(-7, 4608), 1.8)
+        write_levels(run / "dout.txt", sigma_delta(-7, 4224), 1.8)
     output = tmp_path / "spectrum.png"
     refused(capsys, ["spectrum", "--run", str(run), "--output", str(output)] + extra, message, output)
 
 
 def test_environment_that_disagrees_with_the_deck_is_refused(tmp_path, capsys, monkeypatch):
     monkeypatch.setenv("SIGNOFF_VDD", "1.62")
-    run = make_run(tmp_path / "run", sigma_delta(0, 4608))
+    run = make_run(tmp_path / "run", sigma_delta(0, 4224))
     output = tmp_path / "spectrum.png"
     refused(capsys, ["spectrum", "--run", str(run), "--output", str(output)], "but SIGNOFF_VDD gives 1.62", output)
 
 
 def test_output_other_than_png_is_refused(tmp_path, capsys):
-    run = make_run(tmp_path / "run", sigma_delta(0, 4608))
+    run = make_run(tmp_path / "run", sigma_delta(0, 4224))
     output = tmp_path / "spectrum.svg"
     refused(capsys, ["spectrum", "--run", str(run), "--output", str(output)], "must end in .png", output)

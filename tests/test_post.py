@@ -33,18 +33,18 @@ def refused(capsys, argv, message):
 
 def test_sine_prints_sndr_and_level(run_folder, capsys):
     print("checking the sine post script on a first-order sigma-delta record at -3 dBFS")
-    bits = sigma_delta(-3, 4608)
+    bits = sigma_delta(-3, 4224)
     write_levels(run_folder / "dout.txt", bits, 1.8)
     assert post.main(["sine"]) == 0
     found = figures(capsys.readouterr().out)
     assert found["signal_dbfs"] == pytest.approx(-3.0, abs=0.02)
-    assert found["sndr_db"] == pytest.approx(measure.sndr(bits[512:]).sndr_db, abs=1e-3)
+    assert found["sndr_db"] == pytest.approx(measure.sndr(bits[128:]).sndr_db, abs=1e-3)
 
 
 def test_sine_of_a_periodic_pwm_stream(run_folder, capsys):
     print("checking the sine post script against the exact spectrum of a periodic PWM stream")
     bits = pwm_stream(0.39)
-    write_levels(run_folder / "dout.txt", np.concatenate([bits[-512:], bits]), 1.8)
+    write_levels(run_folder / "dout.txt", np.concatenate([bits[-128:], bits]), 1.8)
     expected_sndr, amplitude = periodic_reference(bits)
     assert post.main(["sine"]) == 0
     found = figures(capsys.readouterr().out)
@@ -73,7 +73,7 @@ def test_missing_file_fails(run_folder, capsys):
 
 def test_short_file_fails(run_folder, capsys):
     write_levels(run_folder / "dout.txt", sigma_delta(-3, 1000), 1.8)
-    refused(capsys, ["sine"], "4608 expected")
+    refused(capsys, ["sine"], "4224 expected")
 
 
 @pytest.mark.parametrize("case, message", [("dout_garbled.txt", "not a table of numbers"),
@@ -94,7 +94,7 @@ def test_broken_file_fails(run_folder, capsys, case, message):
 
 def test_nan_in_a_sine_record_fails(run_folder, capsys):
     print("checking that one NaN sample in a sine record stops the figures")
-    write_levels(run_folder / "dout.txt", sigma_delta(-3, 4608), 1.8)
+    write_levels(run_folder / "dout.txt", sigma_delta(-3, 4224), 1.8)
     lines = (run_folder / "dout.txt").read_text().splitlines()
     lines[2000] = lines[2000].split()[0] + " nan"
     (run_folder / "dout.txt").write_text("\n".join(lines) + "\n")
@@ -102,7 +102,7 @@ def test_nan_in_a_sine_record_fails(run_folder, capsys):
 
 
 def test_wrong_signal_bin_fails(run_folder, capsys):
-    write_levels(run_folder / "dout.txt", sigma_delta(-3, 4608), 1.8)
+    write_levels(run_folder / "dout.txt", sigma_delta(-3, 4224), 1.8)
     refused(capsys, ["sine", "--bin", "9"], "not at the input's bin 9")
 
 
@@ -114,7 +114,7 @@ def test_unset_supply_fails(run_folder, capsys, monkeypatch):
 @pytest.mark.parametrize("vdd", ["0", "-1.8", "nan", "inf", "", "1.8V"])
 def test_bad_supply_fails_before_any_figure(run_folder, capsys, monkeypatch, vdd):
     print(f"checking that SIGNOFF_VDD {vdd!r} stops the sine post script")
-    write_levels(run_folder / "dout.txt", sigma_delta(-3, 4608), 1.8)
+    write_levels(run_folder / "dout.txt", sigma_delta(-3, 4224), 1.8)
     monkeypatch.setenv("SIGNOFF_VDD", vdd)
     refused(capsys, ["sine"], "SIGNOFF_VDD")
 
@@ -123,7 +123,7 @@ def test_bad_supply_fails_before_any_figure(run_folder, capsys, monkeypatch, vdd
 @pytest.mark.parametrize("vdd", ["1.62", "1.98"])
 def test_supply_that_does_not_match_the_record_fails(run_folder, capsys, monkeypatch, bench, vdd):
     print(f"checking that a 1.8 V {bench} record is refused at SIGNOFF_VDD {vdd}")
-    bits = sigma_delta(-3, 4608) if bench == "sine" else np.where(np.arange(400) % 8 < 4, 1, -1)
+    bits = sigma_delta(-3, 4224) if bench == "sine" else np.where(np.arange(400) % 8 < 4, 1, -1)
     write_levels(run_folder / "dout.txt", bits, 1.8)
     monkeypatch.setenv("SIGNOFF_VDD", vdd)
     refused(capsys, [bench], f"does not match VDD = {vdd} V")
@@ -136,7 +136,7 @@ def test_unset_run_folder_fails(run_folder, capsys, monkeypatch):
 
 @pytest.mark.parametrize("argv", [["idle", "--first", "300", "--last", "100"], ["sine", "--record", "10"]])
 def test_bad_window_fails(run_folder, capsys, argv):
-    write_levels(run_folder / "dout.txt", sigma_delta(-3, 4608), 1.8)
+    write_levels(run_folder / "dout.txt", sigma_delta(-3, 4224), 1.8)
     refused(capsys, argv, "do not make")
 
 

@@ -153,7 +153,7 @@ def _input_level(line):
     return None
 
 
-def spectrum(run, output, settle=512, record=4096, signal_bin=5, **given):
+def spectrum(run, output, settle=128, record=4096, signal_bin=5, **given):
     """Plot the output spectrum of a sine record and return its SNDR, tone level and title."""
     run = Path(run)
     if not run.is_dir():
@@ -221,7 +221,7 @@ def main(argv=None):
     command.add_argument("--temp", type=float, dest="temp_c", help="temperature in °C, where the run folder does not give it")
     command.add_argument("--level", type=float, dest="level_dbfs", help="input level in dBFS, where the deck does not give it")
     command.add_argument("--source", choices=sorted(SOURCES), help="op-amp netlist, where cells.spice does not give it")
-    command.add_argument("--settle", type=int, default=512)
+    command.add_argument("--settle", type=int, default=128)
     command.add_argument("--record", type=int, default=4096)
     command.add_argument("--bin", type=int, default=5, dest="signal_bin")
     arguments = vars(parser.parse_args(argv))

@@ -76,7 +76,7 @@ def power_down(arguments):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m thimod.post")
     commands = parser.add_subparsers(dest="bench", required=True)
-    for name, settle, record in (("sine", 512, 4096), ("idle", 100, 300)):
+    for name, settle, record in (("sine", 128, 4096), ("idle", 100, 300)):
         command = commands.add_parser(name)
         command.add_argument("--file", default="dout.txt")
         if name == "sine":

@@ -48,7 +48,7 @@ xamp2 x2p x2n y2p y2n vcm ibias2 pd vdd 0 thimod_opamp
 
 .control
 set num_threads=1
-dc vtarget -1.7 1.7 0.02
+dc vtarget -1.7 1.7 0.04
 let y1 = v(y1p) - v(y1n)
 let e1 = v(x1p) - v(x1n)
 let y2 = v(y2p) - v(y2n)
