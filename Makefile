@@ -7,7 +7,7 @@ CORNER ?= tt
 RUNS := build/runs
 TYPICAL_RUN := build/signoff/thimod.sim.sine_full/spec/sine_full/tt
 
-.PHONY: all requirements test typical typical-notice bench signoff crossed carrier-starts mismatch lock clean layout extracted layout-plot \
+.PHONY: all requirements test typical typical-notice bench signoff crossed carrier-starts start-sweep mismatch lock clean layout extracted layout-plot \
 	decimator decimator-cases decimator-flow
 
 all: test extracted signoff
@@ -96,6 +96,14 @@ model-records: extracted
 	signoff sim $(CONFIG) overload --corner tt --samples 0 --out build/overload
 	$(PYTHON) -m thimod.model_records --transistor $(TRANSISTOR) --overload-run build/overload/spec/overload/tt/overload.txt \
 		--jobs 4 --made-by "make model-records TRANSISTOR=$(TRANSISTOR)"
+
+# Loop model carrier from 1000 random starts with noise at the locked and crossed corners, from the
+# model runs of make model-records in START_RUNS (a few minutes), or after running the model bench
+# at each corner with START_MODELS=run (about 20 minutes on 2 cores)
+START_RUNS ?= build/model_records
+start-sweep: $(if $(filter run,$(START_MODELS)),extracted)
+	$(PYTHON) -m thimod.start_sweep --runs $(START_RUNS) $(if $(filter run,$(START_MODELS)),--run-models --jobs 2) \
+		--made-by "make start-sweep START_RUNS=$(START_RUNS)$(if $(filter run,$(START_MODELS)), START_MODELS=run)"
 
 # Copy the locked specification table
 lock:
