@@ -59,9 +59,10 @@ layout-plot: layout
 	klayout -zz -r layout/plot_layout.py -rd gds=build/thimod_opamp.gds -rd png=doc/plots/opamp_layout.png \
 		-rd lyp=$(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp
 
-# Idle carrier from several starting states at slow and fast, recorded with misses
+# Idle carrier on transistors from six fixed starting states and the model start sweep's lowest and
+# highest, at slow, 105 C and fast, -40 C, recorded with misses (16 runs, two at a time, about 20 minutes)
 carrier-starts: extracted
-	$(PYTHON) -m thimod.records carrier-starts --jobs 3 --made-by "make carrier-starts"
+	$(PYTHON) -m thimod.records carrier-starts --jobs 2 --sweep doc/records/model_start_sweep_summary.csv --made-by "make carrier-starts"
 
 # Mismatch record of the offsets and the idle carrier, one file a corner, the corners at once
 # (about 40 minutes on 9 cores), e.g. make mismatch SAMPLES=2 CORNERS=tt

@@ -32,3 +32,38 @@ def test_garbled_jobs_fail(capsys):
         records.main(["carrier-starts", "--jobs", "8"])
     assert stop.value.code == 2
     assert "--jobs" in capsys.readouterr().err
+
+
+def write_summary(path, lowest="10.2", highest="16.3", decision="1"):
+    path.write_text("# made by test\n"
+                    "corner,starts,lowest_mhz,highest_mhz,outside_aim,outside_limit,lowest_start,lowest_y1_v,lowest_y2_v,lowest_dout,"
+                    "lowest_decision,highest_start,highest_y1_v,highest_y2_v,highest_dout,highest_decision\n"
+                    f"slow,1001,{lowest},15.1,3,0,17,-0.61,0.32,0,{decision},5,0.1,0.2,1,1\n"
+                    f"fast,1001,11.0,{highest},1,0,9,0.2,0.1,1,1,401,0.55,-0.7,1,0\n")
+
+
+def test_worst_starts_come_from_every_corner_of_the_sweep(tmp_path):
+    summary = tmp_path / "summary.csv"
+    write_summary(summary)
+    assert records.worst_starts(summary) == {"sweep_lowest_slow_17": (-0.61, 0.32, 0, 1), "sweep_highest_fast_401": (0.55, -0.7, 1, 0)}
+
+
+@pytest.mark.parametrize("garble", ["missing", "number", "level"])
+def test_missing_or_garbled_sweep_summary_fails(tmp_path, garble):
+    print(f"summary {garble}")
+    summary = tmp_path / "summary.csv"
+    if garble == "number":
+        write_summary(summary, lowest="none")
+    elif garble == "level":
+        write_summary(summary, decision="2")
+    with pytest.raises(records.RecordError, match="start sweep summary|cannot read the worst starts"):
+        records.worst_starts(summary)
+
+
+def test_unknown_start_is_refused_before_any_run(tmp_path, capsys):
+    summary = tmp_path / "summary.csv"
+    write_summary(summary)
+    assert records.main(["carrier-starts", "--sweep", str(summary), "--only", "defined,hottest", "--out", str(tmp_path / "runs")]) == 1
+    assert "unknown starts" in capsys.readouterr().err
+    assert not (tmp_path / "runs").exists()
+

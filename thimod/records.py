@@ -1,21 +1,19 @@
-"""Recorded carrier sweep over starting states
-
-Runs the idle bench on transistors from several starting states at the slow
-and fast corners, each at -40, 27 and 105 C, and writes one line a run.
-"""
+"""Recorded carrier sweep over starting states"""
 
 import argparse
 import csv
 import re
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 CONFIG = "signoff/thimod.toml"
 LIMIT_MHZ = (10.0, 16.666)
 AIM_MHZ = (10.5, 16.0)
-TEMPERATURES = (-40, 27, 105)
-CORNERS = ("slow", "fast")
+# Each process corner at the temperature that the locked corners leave out
+TEMPERATURES = {"slow": 105, "fast": -40}
+SWEEP_SUMMARY = "doc/records/model_start_sweep_summary.csv"
 
 # Starting states: y1 and y2 in V differential, dout and held decision 1 high, 0 low
 STARTS = {
@@ -50,46 +48,88 @@ def carrier_of(folder):
     return float(found[0])
 
 
-def run_start(name, state, out, jobs):
-    """Simulate one starting state at every corner and temperature, and read the carriers."""
-    y1, y2, dout, decision = state
-    folder = out / name
-    command = ["signoff", "sim", CONFIG, "idle", "--corner", ",".join(CORNERS), "-j", str(jobs), "--samples", "0", "--out", str(folder),
-               "--at", "temp=" + ",".join(str(t) for t in TEMPERATURES),
-               "--at", f"y1_start={y1}", "--at", f"y2_start={y2}",
-               "--at", f"dout_start={dout}", "--at", f"decision_start={decision}"]
-    print(f"start {name}: {' '.join(command)}", flush=True)
-    subprocess.run(command, check=False)
+def worst_starts(summary):
+    """The starts of the lowest and the highest carrier over every corner of the model's start sweep."""
+    path = Path(summary)
+    if not path.is_file():
+        raise RecordError(f"no start sweep summary at {path}; run make start-sweep first")
+    lines = [line for line in path.read_text().splitlines() if line and not line.startswith("#")]
+    try:
+        rows = list(csv.DictReader(lines))
+        lowest = min(rows, key=lambda row: float(row["lowest_mhz"]))
+        highest = max(rows, key=lambda row: float(row["highest_mhz"]))
+        found = {}
+        for name, row in (("lowest", lowest), ("highest", highest)):
+            state = (float(row[f"{name}_y1_v"]), float(row[f"{name}_y2_v"]), int(row[f"{name}_dout"]), int(row[f"{name}_decision"]))
+            if state[2:] not in ((0, 0), (0, 1), (1, 0), (1, 1)):
+                raise ValueError(f"dout and decision of the {name} start must be 0 or 1, got {state[2:]}")
+            found[f"sweep_{name}_{row['corner']}_{int(row[f'{name}_start'])}"] = state
+    except (KeyError, ValueError, TypeError) as error:
+        raise RecordError(f"cannot read the worst starts from {path}: {error!r}") from None
+    return found
 
-    # Read every run of this start
-    rows = []
-    for corner in CORNERS:
-        for temp in TEMPERATURES:
-            pattern = re.compile(rf"^{corner}_.*temp_{float(temp)}(_|$)")
-            runs = [path for path in (folder / "spec" / "idle").glob("*") if pattern.match(path.name)]
-            if len(runs) != 1:
-                raise RecordError(f"start {name}: expected one run at {corner}, {temp} C under {folder}, found {len(runs)}")
-            carrier = carrier_of(runs[0])
-            rows.append({"corner": corner, "temp_c": temp, "start": name, "y1_start_v": y1, "y2_start_v": y2,
-                         "dout_start": dout, "decision_start": decision, "carrier_mhz": f"{carrier:.4f}",
-                         "limit_10_to_16.666": verdict(carrier, LIMIT_MHZ), "aim_10.5_to_16.0": verdict(carrier, AIM_MHZ),
-                         "source": "extracted op-amp, other blocks schematic"})
-            print(f"  {corner} {temp:>4} C  {carrier:8.4f} MHz  limit {rows[-1]['limit_10_to_16.666']}, aim {rows[-1]['aim_10.5_to_16.0']}", flush=True)
-    return rows
+
+def run_start(name, state, corner, out):
+    """Simulate one starting state at one corner and its temperature, and read the carrier."""
+    y1, y2, dout, decision = state
+    temp = TEMPERATURES[corner]
+    folder = out / name / corner
+    command = ["signoff", "sim", CONFIG, "idle", "--corner", corner, "-j", "1", "--samples", "0", "--out", str(folder),
+               "--at", f"temp={temp}", "--at", f"y1_start={y1}", "--at", f"y2_start={y2}",
+               "--at", f"dout_start={dout}", "--at", f"decision_start={decision}"]
+    print(f"start {name} at {corner}, {temp} C: {' '.join(command)}", flush=True)
+    subprocess.run(command, check=False, capture_output=True)
+
+    # Read the run of this start
+    pattern = re.compile(rf"^{corner}_.*temp_{float(temp)}(_|$)")
+    runs = [path for path in (folder / "spec" / "idle").glob("*") if pattern.match(path.name)]
+    if len(runs) != 1:
+        raise RecordError(f"start {name}: expected one run at {corner}, {temp} C under {folder}, found {len(runs)}")
+    carrier = carrier_of(runs[0])
+    row = {"corner": corner, "temp_c": temp, "start": name, "y1_start_v": y1, "y2_start_v": y2,
+           "dout_start": dout, "decision_start": decision, "carrier_mhz": f"{carrier:.4f}",
+           "limit_10_to_16.666": verdict(carrier, LIMIT_MHZ), "aim_10.5_to_16.0": verdict(carrier, AIM_MHZ),
+           "source": "extracted op-amp, other blocks schematic"}
+    print(f"  {name} at {corner} {temp:>4} C  {carrier:8.4f} MHz  limit {row['limit_10_to_16.666']}, aim {row['aim_10.5_to_16.0']}",
+          flush=True)
+    return row
 
 
 def carrier_starts(arguments):
+    from thimod.start_sweep import commit
+
     out = Path(arguments.out)
-    rows = []
-    for number, (name, state) in enumerate(STARTS.items(), 1):
-        print(f"[{number}/{len(STARTS)}] starting state {name}", flush=True)
-        rows += run_start(name, state, out, arguments.jobs)
+    revision = commit()
+    starts = {**STARTS, **worst_starts(arguments.sweep)}
+    if arguments.only:
+        chosen = arguments.only.split(",")
+        unknown = [name for name in chosen if name not in starts]
+        if unknown:
+            raise RecordError(f"unknown starts {unknown}; known: {', '.join(starts)}")
+        starts = {name: starts[name] for name in chosen}
+    runs = [(name, state, corner) for name, state in starts.items() for corner in TEMPERATURES]
+    print(f"carrier starts: {len(starts)} starting states at {', '.join(f'{c} {t} C' for c, t in TEMPERATURES.items())}, "
+          f"{len(runs)} idle runs of about 2 CPU minutes, {arguments.jobs} at a time", flush=True)
+
+    # Run every start at every corner, keeping each run's carrier or its failure
+    rows, failures = [], []
+    with ThreadPoolExecutor(arguments.jobs) as pool:
+        futures = [pool.submit(run_start, name, state, corner, out) for name, state, corner in runs]
+        for number, future in enumerate(futures, 1):
+            try:
+                rows.append(future.result())
+            except RecordError as error:
+                failures.append(str(error))
+            print(f"[{number}/{len(runs)}] done", flush=True)
+    if failures:
+        raise RecordError("; ".join(failures) + "; no record written")
 
     # Write the record, misses included
     record = Path(arguments.record)
     record.parent.mkdir(parents=True, exist_ok=True)
     with record.open("w", newline="") as handle:
-        handle.write(f"# made by: {arguments.made_by}\n")
+        handle.write(f"# made by: {arguments.made_by} on commit {revision}\n")
+        handle.write(f"# worst starts from {arguments.sweep}\n")
         writer = csv.DictWriter(handle, fieldnames=FIELDS, lineterminator="\n")
         writer.writeheader()
         writer.writerows(rows)
@@ -102,10 +142,12 @@ def carrier_starts(arguments):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m thimod.records")
     commands = parser.add_subparsers(dest="record", required=True)
-    command = commands.add_parser("carrier-starts", help="idle carrier over starting states at slow and fast")
+    command = commands.add_parser("carrier-starts", help="idle carrier over starting states at slow, 105 C and fast, -40 C")
     command.add_argument("--out", default="build/records/carrier_starts")
     command.add_argument("--record", default="doc/records/carrier_starts.csv")
-    command.add_argument("--jobs", type=int, choices=(1, 2, 3), default=3)
+    command.add_argument("--jobs", type=int, choices=(1, 2), default=2)
+    command.add_argument("--sweep", default=SWEEP_SUMMARY, help="summary of the model's start sweep, for its worst starts")
+    command.add_argument("--only", default="", help="comma-separated starts to run, while testing")
     command.add_argument("--made-by", default="make carrier-starts")
     arguments = parser.parse_args(argv)
     try:
