@@ -103,7 +103,8 @@ Sweeps too long for CI are make targets whose results are committed with the com
 | `doc/records/model_overload.csv` | `make model-records` | recovery after 200 clocks of a 1.5 V differential input (1.5 times full scale), on the model at the locked corners and on transistors at tt (`overload` bench) |
 | `doc/records/model_clock_sweep.csv` | `make model-records` | peak SNDR and carrier at 50 to 150 MHz clocks with the blocks of each locked corner |
 | `doc/records/crossed_corners.csv` | `make crossed` | loop_gain, startup, opamp_swing, idle, idle_start and swing once at each crossing that the specification's ranges allow and the locked corners leave out (`records/crossed.toml`) |
-| `doc/records/carrier_starts.csv` | `make carrier-starts` | idle on transistors from six starting states at slow and fast, each at -40, 27 and 105 °C |
+| `doc/records/model_start_sweep.csv`, `model_start_sweep_summary.csv` | `make start-sweep` | the loop model's carrier with noise from the defined start and 1000 random starts (y1 and y2 uniform over ±0.5 of VDD differential, dout and the pending decision random, seed 20261221), 2000 clocks each, carrier and run lengths over the last 1000, at the locked and crossed corners of `make model-records` (from its model runs in `START_RUNS`, or `START_MODELS=run` to run them), and each corner's lowest and highest carrier with its start |
+| `doc/records/carrier_starts.csv` | `make carrier-starts` | idle on transistors from six fixed starting states and from the start sweep's lowest and highest, at slow, 105 °C and fast, -40 °C |
 | `doc/records/mismatch_tt.csv`, `_slow`, `_fast`, each with a summary `.md` | `make mismatch` | 20 fixed-seed mismatch samples at each corner of op-amp 1's input offset and output common-mode offset, the comparator's offset and hysteresis, and the idle carrier |
 
 The records were made by `make model-records` on the final circuits, with the transistor figures of the CI run of commit 38b5a65, which are the same as the sign-off run's. What they show:
@@ -147,7 +148,7 @@ The CPU column is ngspice's own analysis time from each run's log in the sign-of
 | `decimator` | Verilator lint, Icarus testbench and reset test | 1 | | about 2 s |
 | `decimator_flow` | OpenROAD flow on sky130hd and timing at slow and fast | 1 | | about 7 CPU minutes |
 | `opamp_loop` (`signoff/opamp.toml`) | drawn op-amp alone in its first integrator, AC loop gain | 9 | AC | a few seconds |
-| `opamp_offset`, `comparator_offset`, `overload` | op-amp 1's input offset, the comparator's thresholds from a slow ramp, recovery from 1.5 times full scale; run only by `make mismatch` and `make model-records` | | DC, 1220, 600 | |
+| `opamp_offset`, `comparator_offset`, `overload` | op-amp 1's input offset, the comparator's thresholds from a ramp and two trial sweeps, recovery from 1.5 times full scale; run only by `make mismatch` and `make model-records` | | DC, 1004, 600 | |
 
 The planted faults rerun their rows: `tests/faults/startup_disabled.patch` (`startup`, caught by `startup_slow_ramp`), `tests/faults/dff_qb_not_held.patch` (`power_down`, caught by `power_down_current`), `tests/faults/dac_outer_resistor_length.patch` (`model` at three corners, caught by `carrier_agreement`) and `tests/faults/decimator_comb_delay.patch` (`decimator`, caught by `decimator_bench`). The layout fault `tests/faults/opamp_crossed_gates.patch` is caught by LVS.
 
