@@ -70,8 +70,9 @@ print comparator_coarse_offset_mv comparator_coarse_hysteresis_mv
 * the same inputs, as in the loop's carrier. The test levels step by 0.5 mV
 * through 5 mV either side of the coarse thresholds, then by 40 uV through
 * 0.4 mV either side of the thresholds found, so each threshold is known within
-* 20 uV. The trials cap the time step at 0.1 ns, because with the 1 ns cap
-* decisions on inputs below 1 mV came out wrong and not monotonic in the input.
+* 20 uV. The trials cap the time step at 0.1 ns and tighten reltol to 1e-4,
+* because with the defaults decisions on inputs below 1 mV came out wrong and
+* not monotonic in the input.
 set half_vdd = "$&half"
 set up_centre = "$&up_coarse"
 set down_centre = "$&down_coarse"
@@ -99,6 +100,7 @@ foreach spacing 500u 40u
   alter @vlow[pulse] = [ 0 $&lead_low 0 100p 100p $&lead_width $&trial ]
   alter @vhigh[pulse] = [ 0 $&lead_high $&high_from 100p 100p $&lead_width $&trial ]
   alter @vshift[pulse] = [ 0 $&shift $&shift_from 100p 100p $&shift_width $&trial ]
+  option reltol=1e-4
   tran 1n $&trials_to 0 0.1n
 
   * Read each test decision before the next edge, and the input at its edge

@@ -26,9 +26,11 @@ def test_every_transient_runs_with_klu_on_one_thread():
     assert len(transients) == 2
 
 
-def test_trials_cap_their_time_step():
-    trial = [line for line in control_lines() if line.startswith("tran ") and "trials_to" in line]
-    assert trial == ["tran 1n $&trials_to 0 0.1n"]
+def test_trials_cap_their_time_step_and_tolerance():
+    lines = control_lines()
+    trial = [k for k, line in enumerate(lines) if line.startswith("tran ") and "trials_to" in line]
+    assert [lines[k] for k in trial] == ["tran 1n $&trials_to 0 0.1n"]
+    assert lines[trial[0] - 1] == "option reltol=1e-4"
 
 
 def test_deck_stays_within_three_thousand_clocks():

@@ -49,7 +49,8 @@ Each entry is a failure met while the design was built, with its cause and the f
 - The first `opamp_swing` deck swept op-amp 1's output by a DC sweep with the whole modulator in the same deck, and every sweep point fell back to gmin stepping (561 points in 215 s). The gain is now read from a 10 Hz AC analysis at an operating point at each end of the swing, which agreed with the sweep within 0.02 dB at tt.
 - A servo on the differential output alone pushed the other output 60 to 80 mV past anything the modulator reaches, because y1's common mode rises 30 to 50 mV at full scale. A second servo on the op-amp's vcm pin now holds the common mode where the modulator had it.
 - Left unpowered with its servo active, the separate op-amp stopped the modulator transient on a time step too small, and biased it cost 40% more CPU. Every source of that part now sits at 0 V during the transient.
-- A fast comparator ramp followed by a fine one read thresholds 2 mV apart at slow, -40 °C, because a decision depends on the ones before it. `comparator_offset` uses one slow ramp up and one down (0.5 mV a clock) and reports both the offset and the hysteresis.
+- A fast comparator ramp followed by a fine one read thresholds 2 mV apart at slow, -40 °C, which was put down to a decision depending on the ones before it. `comparator_offset` then used one slow ramp up and one down (0.5 mV a clock), which resolves each threshold to one step, so its hysteresis read -1.0 to +0.5 mV on the nominal comparator.
+- A fine ramp (25 µV a clock) through 4 mV around each coarse threshold read -1.7 mV of hysteresis at tt, and a sweep of single test decisions at 1 ns time steps gave decisions that were not monotonic in the input below 1 mV. The cause is numerical: with ngspice's time step capped at 1 ns, a StrongARM decision on less than about 1 mV comes out wrong. `comparator_offset` now finds the thresholds with a 1 mV-a-clock ramp and then two sweeps of eight-clock trials (three clocks held 20 mV low, an up test, three held 20 mV high, a down test), 0.5 mV apart through 5 mV and then 40 µV apart through 0.4 mV, with the time step capped at 0.1 ns. Every test decision follows the same inputs and decisions. The deck takes 1004 clocks and 65 to 76 s (against 1220 clocks and 55 to 65 s before).
 - Multi-finger devices stop plain ngspice with a model-bin error unless `ngbehavior=hsa` is set, as the sign-off tool does. Run decks by hand with a `.spiceinit` that sets it.
 
 - The first `make layout` also ran `signoff extract`, which runs LVS, so the planted layout fault failed in its build step and was read as no catch. `make layout` now writes the GDS alone, and `make extracted` extracts it and merges the fingers.
