@@ -111,6 +111,7 @@ The records were made by `make model-records` on the final circuits, with the tr
 - The 4096-clock record is not within 1 dB of the 65,536-clock one. At -3 dBFS without noise the two agree within 0.5 dB at tt and fast and differ by 1.9 dB at slow, and the peak over 13 input levels reads 0.6 to 4.2 dB higher on 4096 clocks than on 65,536, by more than 1 dB at 11 of the 14 corner and noise settings. With 13 noise bins in band a short record moves by a few dB with the carrier's pattern, and the peak over many levels picks its luckiest record. The specification's transistor SNDR rows use 4096 clocks, so read them with that spread in mind. The model's 65,536-clock figure is the one `peak_sndr` binds.
 - The model's noiseless 4096-clock SNDR at -3 dBFS, from the transistor bench's start and input, lies within 2.3 dB of the transistor `sine` figure at every corner (63.3 against 65.6 dB at tt, 63.4 against 62.0 at slow, 65.7 against 63.4 at fast).
 - From seven starting states the model's carrier stays between 10.56 MHz (ss, -40 °C, 1.62 V with low R and C) and 13.51 MHz (tt with high R and C), inside the window at every corner; the crossed slow-MOS, low-RC case is the closest to fs/10.
+- From 1001 starting states with noise (`make start-sweep` on the model runs of commit 2f361cc) every carrier lies within the 10 to 16.666 MHz limit, from 10.00 MHz (fast, one start in pure 5-clock runs) to 15.54 MHz (tt with high R and C), and 65 of the 7007 runs miss the 10.5 MHz aim, 57 of them at ss, -40 °C, 1.62 V with low R and C (section Start sweep on the loop model of the design notes).
 - After 200 clocks of a 1.5 V differential input both integrators are back inside their zero-input swing within 1 to 5 clocks of the release on the model, and within 2 clocks on transistors at tt.
 - With the blocks of each locked corner, the peak SNDR falls to 35 to 51 dB at a 50 MHz clock and reads 55.6 to 60.8 dB at 75 MHz; the carrier scales with the clock (about fs/9).
 

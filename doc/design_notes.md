@@ -50,7 +50,7 @@ Each entry is a failure met while the design was built, with its cause and the f
 - A servo on the differential output alone pushed the other output 60 to 80 mV past anything the modulator reaches, because y1's common mode rises 30 to 50 mV at full scale. A second servo on the op-amp's vcm pin now holds the common mode where the modulator had it.
 - Left unpowered with its servo active, the separate op-amp stopped the modulator transient on a time step too small, and biased it cost 40% more CPU. Every source of that part now sits at 0 V during the transient.
 - A fast comparator ramp followed by a fine one read thresholds 2 mV apart at slow, -40 °C, which was put down to a decision depending on the ones before it. `comparator_offset` then used one slow ramp up and one down (0.5 mV a clock), which resolves each threshold to one step, so its hysteresis read -1.0 to +0.5 mV on the nominal comparator.
-- A fine ramp (25 µV a clock) through 4 mV around each coarse threshold read -1.7 mV of hysteresis at tt, and a sweep of single test decisions at 1 ns time steps gave decisions that were not monotonic in the input below 1 mV. The cause is numerical: with ngspice's time step capped at 1 ns, a StrongARM decision on less than about 1 mV comes out wrong. `comparator_offset` now finds the thresholds with a 1 mV-a-clock ramp and then two sweeps of eight-clock trials (three clocks held 20 mV low, an up test, three held 20 mV high, a down test), 0.5 mV apart through 5 mV and then 40 µV apart through 0.4 mV, with the time step capped at 0.1 ns. Every test decision follows the same inputs and decisions. The deck takes 1004 clocks and 65 to 76 s (against 1220 clocks and 55 to 65 s before).
+- A fine ramp (25 µV a clock) through 4 mV around each coarse threshold read -1.7 mV of hysteresis at tt, and a sweep of single test decisions gave decisions that were not monotonic in the input below 1 mV. The cause is numerical. With ngspice's time step capped at 1 ns and the default reltol, a StrongARM decision on less than about 1 mV can come out wrong, and with a 0.1 ns cap alone the decisions were still not monotonic over 0.2 mV at a mismatch sample with a 41 mV offset. `comparator_offset` now finds the thresholds with a 1 mV-a-clock ramp and then two sweeps of eight-clock trials (three clocks held 20 mV low, an up test, three held 20 mV high, a down test), 0.5 mV apart through 5 mV and then 40 µV apart through 0.4 mV, with the time step capped at 0.1 ns and reltol at 1e-4. Every test decision follows the same inputs and decisions. On that sample the offset read -40.765 mV, and -40.805 mV with a 0.03 ns cap at the default reltol, both with 0.02 mV of hysteresis.
 - Multi-finger devices stop plain ngspice with a model-bin error unless `ngbehavior=hsa` is set, as the sign-off tool does. Run decks by hand with a `.spiceinit` that sets it.
 
 - The first `make layout` also ran `signoff extract`, which runs LVS, so the planted layout fault failed in its build step and was read as no catch. `make layout` now writes the GDS alone, and `make extracted` extracts it and merges the fingers.
@@ -153,6 +153,22 @@ After the change, `signoff sim signoff/thimod.toml idle_start swing idle --corne
 The sweep covers six starting states, the slow and fast corners and no mismatch. The crossed cases (slow MOS with low RC, fast MOS with high RC) are not covered on transistors. The delay that the inverters add depends on MOS speed while the windows depend on RC, so a crossed case moves the two apart, and the model windows above are the only guide there.
 - Magic's extracted op-amp gives every finger its own device (107 MOSFETs against 36 in the schematic) and 186 wiring capacitors, and the whole-modulator benches took twice the CPU of the schematic (`idle_start` at tt: 350 against 179 s, run side by side). `make layout` now merges fingers with the same terminals, model and length into one device with nf fingers, drops dummies whose four terminals share one net and sums parallel capacitors (`thimod/merge_fingers.py`), and the models configuration simulates that netlist. The same run took 175 s and gave 12.71 against 12.68 MHz. The op-amp's own configuration still simulates Magic's netlist as it is.
 - Simulator options were tried on `idle` at tt with the extracted op-amp against the default settings. Gear integration, a looser `reltol`, `trtol` = 10 and `chgtol` = 1e-13 each moved the carrier by 1 to 3% and were rejected. The KLU solver gave the same bitstream at tt and fast with 10 to 22% less CPU, but made the loop-gain bench's AC sweeps eight times slower and was not compared on a `sine` record, so it is not used.
+
+### Start sweep on the loop model
+
+`make start-sweep` runs the loop model with its noise from the defined start and 1000 random starts (y1 and y2 uniform over ±0.5 of VDD differential, dout and the pending decision random) for 2000 clocks and reads the carrier over the last 1000. The figures below are from the loop model with blocks from transistor simulations (extracted op-amp, other blocks schematic), made by `make start-sweep START_RUNS=build/model_records` on the model bench runs of `make model-records` on commit 2f361cc, so the comparator's offset and hysteresis in them come from the earlier 0.5 mV ramp.
+
+| Corner | Lowest | Highest | Starts outside 10.5 to 16.0 MHz | Starts outside 10 to 16.666 MHz |
+|---|---|---|---|---|
+| tt, 27 °C | 11.08 MHz | 13.20 MHz | 0 | 0 |
+| slow, -40 °C | 11.52 MHz | 14.19 MHz | 0 | 0 |
+| fast, 105 °C | 10.00 MHz | 12.40 MHz | 4 | 0 |
+| ss, -40 °C, 1.62 V, low R and C | 10.30 MHz | 11.59 MHz | 57 | 0 |
+| ff, 105 °C, 1.62 V, high R and C | 11.02 MHz | 13.02 MHz | 0 | 0 |
+| tt, low R and C | 10.40 MHz | 12.10 MHz | 4 | 0 |
+| tt, high R and C | 11.34 MHz | 15.54 MHz | 0 | 0 |
+
+Every start stays inside the 10 to 16.666 MHz limit, but 65 of the 7007 runs fall below the 10.5 MHz aim. They hold a pattern of mostly 5-clock runs, which the seven fixed starts of the earlier records never reached. At fast one start (y1 = 0.50 V, y2 = -0.53 V, dout and decision high) holds pure 5-clock runs, exactly fs/10 and on the limit itself, and at ss, -40 °C with low R and C the aim is missed by 57 starts with mixes of 3 to 6 clocks down to 10.30 MHz. The outer integrator's lag, largest where RC is low, lengthens the runs (section Patterns the loop can hold), and the noise does not move the loop out of that pattern within 1000 clocks. No fix was made here. A shorter DAC delay at fast or a smaller r at low RC would move the windows, and `make carrier-starts` checks the lowest and the highest start on transistors.
 
 ## Corners and mismatch
 
