@@ -1,5 +1,8 @@
 """Carrier sweep record tests"""
 
+import csv
+from pathlib import Path
+
 import pytest
 
 from thimod import records
@@ -67,3 +70,42 @@ def test_unknown_start_is_refused_before_any_run(tmp_path, capsys):
     assert "unknown starts" in capsys.readouterr().err
     assert not (tmp_path / "runs").exists()
 
+
+
+def test_record_keeps_misses_and_every_start(tmp_path, monkeypatch):
+    summary = tmp_path / "summary.csv"
+    write_summary(summary)
+    carriers = iter([12.1, 9.4, 16.9, 13.0] * 4)
+    real_run = records.subprocess.run
+
+    def fake_run(command, **options):
+        if command[0] != "signoff":
+            return real_run(command, **options)
+        folder = Path(command[command.index("--out") + 1])
+        corner = command[command.index("--corner") + 1]
+        temp = float(command[command.index("--at") + 1].split("=")[1])
+        run = folder / "spec" / "idle" / f"{corner}_temp_{temp}"
+        run.mkdir(parents=True)
+        (run / "post.log").write_text(f"carrier_mhz = {next(carriers)}\n")
+
+    monkeypatch.setattr(records.subprocess, "run", fake_run)
+    record = tmp_path / "carrier_starts.csv"
+    assert records.main(["carrier-starts", "--sweep", str(summary), "--out", str(tmp_path / "runs"), "--record", str(record), "--jobs", "1"]) == 0
+    rows = list(csv.DictReader(line for line in record.read_text().splitlines() if not line.startswith("#")))
+    print(f"{len(rows)} rows")
+    assert len(rows) == 16
+    assert {(row["corner"], row["temp_c"]) for row in rows} == {("slow", "105"), ("fast", "-40")}
+    assert {"sweep_lowest_slow_17", "sweep_highest_fast_401"} <= {row["start"] for row in rows}
+    assert sum(row["limit_10_to_16.666"] == "miss" for row in rows) == 8
+
+
+def test_a_run_without_carrier_leaves_no_record(tmp_path, monkeypatch, capsys):
+    summary = tmp_path / "summary.csv"
+    write_summary(summary)
+    real_run = records.subprocess.run
+    monkeypatch.setattr(records.subprocess, "run", lambda command, **options: real_run(command, **options) if command[0] != "signoff" else None)
+    record = tmp_path / "carrier_starts.csv"
+    assert records.main(["carrier-starts", "--sweep", str(summary), "--only", "defined", "--out", str(tmp_path / "runs"),
+                         "--record", str(record), "--jobs", "1"]) == 1
+    assert "no record written" in capsys.readouterr().err
+    assert not record.exists()
