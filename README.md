@@ -115,7 +115,7 @@ The records were made by `make model-records` on the final circuits, with the tr
 - After 200 clocks of a 1.5 V differential input both integrators are back inside their zero-input swing within 1 to 5 clocks of the release on the model, and within 2 clocks on transistors at tt.
 - With the blocks of each locked corner, the peak SNDR falls to 35 to 51 dB at a 50 MHz clock and reads 55.6 to 60.8 dB at 75 MHz; the carrier scales with the clock (about fs/9).
 
-`doc/records/crossed_corners.csv`, `doc/records/carrier_starts.csv` and the mismatch records were made before the power-down gating of the clock buffer and the flip-flop, which moved the sampling edge by a few picoseconds and the idle carrier by up to 0.5 MHz. They have not been rerun on the final circuits; the model records above were. At the crossed corners every row that the benches printed was met (100 figures), the thinnest being the second integrator's headroom at ss, -40 °C, 1.62 V with low R and C (0.204 V against 0.2 V). Over 20 mismatch samples a corner every carrier stayed inside the window (10.62 to 14.14 MHz), and the comparator's offset had a sigma of about 17.5 mV.
+`doc/records/carrier_starts.csv` was made by `make carrier-starts` on the circuits of commit 3c18fbc: all 16 carriers lie within the aim, 11.43 to 12.68 MHz, including the model's worst starts. `doc/records/crossed_corners.csv` and the mismatch records were made before the power-down gating of the clock buffer and the flip-flop, which moved the sampling edge by a few picoseconds and the idle carrier by up to 0.5 MHz. They have not been rerun on the final circuits; the model records above were. At the crossed corners every row that the benches printed was met (100 figures), the thinnest being the second integrator's headroom at ss, -40 °C, 1.62 V with low R and C (0.204 V against 0.2 V). Over 20 mismatch samples a corner every carrier stayed inside the window (10.62 to 14.14 MHz), and the comparator's offset had a sigma of about 17.5 mV.
 
 ## Running it
 

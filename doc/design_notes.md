@@ -127,16 +127,20 @@ With the measured coefficients and delay, the model keeps every one of the 141 s
 
 ### Recorded figures
 
-`make carrier-starts` runs `idle` on transistors (schematic) from six starting states at slow and fast, each at -40, 27 and 105 °C, and writes `doc/records/carrier_starts.csv`. Its run on the final setting gave every one of the 36 carriers within the aim.
+`make carrier-starts` runs `idle` on transistors (extracted op-amp, other blocks schematic) from six fixed starting states and from the lowest and the highest start of the model's start sweep, at slow, 105 °C and fast, -40 °C, the temperatures that the locked corners leave out, and writes `doc/records/carrier_starts.csv`. Its run on commit 3c18fbc gave every one of the 16 carriers within the aim, from 11.43 to 12.68 MHz.
 
-| Starting state (y1, y2 in V differential, dout, decision) | slow, -40 to 105 °C | fast, -40 to 105 °C |
+| Starting state (y1, y2 in V differential, dout, decision) | slow, 105 °C | fast, -40 °C |
 |---|---|---|
-| defined (0, 0, high, high) | 11.97 to 13.19 MHz | 11.76 to 11.97 MHz |
-| y1_low (-0.1, 0, high, high) | 13.75 to 14.73 MHz | 12.24 to 12.50 MHz |
-| y1_high (0.2, 0, high, high) | 12.68 to 13.54 MHz | 12.16 to 12.85 MHz |
-| y2_low_dout_low (0, -0.2, low, low) | 12.63 to 13.45 MHz | 11.58 to 11.90 MHz |
-| y2_high_decision_low (0.1, 0.3, high, low) | 12.67 to 13.54 MHz | 11.75 to 12.07 MHz |
-| mid_swing (-0.2, 0.15, low, high) | 12.50 to 13.70 MHz | 11.81 to 11.95 MHz |
+| defined (0, 0, high, high) | 11.68 MHz | 11.68 MHz |
+| y1_low (-0.1, 0, high, high) | 12.41 MHz | 12.07 MHz |
+| y1_high (0.2, 0, high, high) | 12.68 MHz | 12.11 MHz |
+| y2_low_dout_low (0, -0.2, low, low) | 11.56 MHz | 11.64 MHz |
+| y2_high_decision_low (0.1, 0.3, high, low) | 12.29 MHz | 11.93 MHz |
+| mid_swing (-0.2, 0.15, low, high) | 11.56 MHz | 11.93 MHz |
+| start sweep's lowest (0.4975, -0.5299, high, high) | 11.43 MHz | 11.60 MHz |
+| start sweep's highest (-0.4779, 0.4023, low, high) | 12.41 MHz | 11.99 MHz |
+
+The start sweep's lowest start held pure 5-clock runs (10.00 MHz) in the model at fast, 105 °C. On transistors at fast, -40 °C and at slow, 105 °C it settles into the usual mix, so the 5-clock pattern was not reproduced at these two corners. The transistor runs are 400 clocks and noiseless, and their carrier is read over clocks 100 to 400, so a pattern that the model holds for 1000 clocks with noise can still be missed here. An earlier run of the same target, from the six fixed starts at -40, 27 and 105 °C before the power-down gating, gave 11.58 to 14.73 MHz.
 
 Before the change `idle` gave 16.33 MHz at slow and 27 °C from the defined start, almost all in 3-clock runs and 0.34 MHz from the limit (15.6 to 16.0 MHz at slow in the earlier sign-off run). Now the lowest carrier is 11.58 MHz, 1.08 MHz above the aim's 10.5 MHz, and the highest is 14.73 MHz, 1.27 MHz below its 16.0 MHz.
 
