@@ -6,7 +6,7 @@ Thimod comparator input offset
 
 .param vdd=1.8
 .param period=10n
-.param span=0.15 coarse_clocks=300 start_clocks=20
+.param span=0.15 coarse_clocks=150 start_clocks=20
 
 * Supply and clock through 50 Ohm
 vsupply vdd 0 {vdd}
@@ -16,7 +16,7 @@ xclkbuf clk 0 clk_buf vdd 0 thimod_clkbuf
 cw_clk clk_buf 0 10f
 
 * Differential input around VDD/2 through 1 kOhm a side
-* The coarse ramp (1 mV a clock, up and down) finds both thresholds within a few
+* The coarse ramp (2 mV a clock, up and down) finds both thresholds within a few
 * mV. The trial sources stay at 0 V until the control block sets them.
 vramp ramp_sweep 0 pwl(0 {-span} {start_clocks*period} {-span} {(start_clocks+coarse_clocks)*period} {span} {(start_clocks+2*coarse_clocks)*period} {-span})
 vsweep ramp_low ramp_sweep pwl(0 0 1 0)
@@ -43,14 +43,14 @@ set num_threads=1
 option klu
 save v(vdd) v(clk_buf) v(cmp_q) v(ramp)
 
-* Sweep up over clocks 20 to 320 and down to clock 620
-tran 1n 6.2u
+* Sweep up over clocks 20 to 170 and down to clock 320
+tran 1n 3.2u
 let period = 10n
 let half = v(vdd)[0]/2
 let up_at = -1
 let down_at = -1
-meas tran up_at when v(cmp_q)=$&half rise=1 from=200n to=3.2u
-meas tran down_at when v(cmp_q)=$&half fall=1 from=3.2u
+meas tran up_at when v(cmp_q)=$&half rise=1 from=200n to=1.7u
+meas tran down_at when v(cmp_q)=$&half fall=1 from=1.7u
 if up_at lt 0 or down_at lt 0
   echo "a decision did not change within the coarse ramp, no offset figure"
   quit 1

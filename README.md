@@ -149,7 +149,7 @@ The CPU column is ngspice's own analysis time from each run's log in the sign-of
 | `decimator` | Verilator lint, Icarus testbench and reset test | 1 | | about 2 s |
 | `decimator_flow` | OpenROAD flow on sky130hd and timing at slow and fast | 1 | | about 7 CPU minutes |
 | `opamp_loop` (`signoff/opamp.toml`) | drawn op-amp alone in its first integrator, AC loop gain | 9 | AC | a few seconds |
-| `opamp_offset`, `comparator_offset`, `overload` | op-amp 1's input offset, the comparator's thresholds from a ramp and two trial sweeps, recovery from 1.5 times full scale; run only by `make mismatch` and `make model-records` | | DC, 1004, 600 | |
+| `opamp_offset`, `comparator_offset`, `overload` | op-amp 1's input offset, the comparator's thresholds from a ramp and two trial sweeps, recovery from 1.5 times full scale; run only by `make mismatch` and `make model-records` | | DC, 704, 600 | |
 
 The planted faults rerun their rows: `tests/faults/startup_disabled.patch` (`startup`, caught by `startup_slow_ramp`), `tests/faults/dff_qb_not_held.patch` (`power_down`, caught by `power_down_current`), `tests/faults/dac_outer_resistor_length.patch` (`model` at three corners, caught by `carrier_agreement`) and `tests/faults/decimator_comb_delay.patch` (`decimator`, caught by `decimator_bench`). The layout fault `tests/faults/opamp_crossed_gates.patch` is caught by LVS.
 

@@ -50,7 +50,19 @@ Each entry is a failure met while the design was built, with its cause and the f
 - A servo on the differential output alone pushed the other output 60 to 80 mV past anything the modulator reaches, because y1's common mode rises 30 to 50 mV at full scale. A second servo on the op-amp's vcm pin now holds the common mode where the modulator had it.
 - Left unpowered with its servo active, the separate op-amp stopped the modulator transient on a time step too small, and biased it cost 40% more CPU. Every source of that part now sits at 0 V during the transient.
 - A fast comparator ramp followed by a fine one read thresholds 2 mV apart at slow, -40 °C, which was put down to a decision depending on the ones before it. `comparator_offset` then used one slow ramp up and one down (0.5 mV a clock), which resolves each threshold to one step, so its hysteresis read -1.0 to +0.5 mV on the nominal comparator.
-- A fine ramp (25 µV a clock) through 4 mV around each coarse threshold read -1.7 mV of hysteresis at tt, and a sweep of single test decisions gave decisions that were not monotonic in the input below 1 mV. The cause is numerical. With ngspice's time step capped at 1 ns and the default reltol, a StrongARM decision on less than about 1 mV can come out wrong, and with a 0.1 ns cap alone the decisions were still not monotonic over 0.2 mV at a mismatch sample with a 41 mV offset. `comparator_offset` now finds the thresholds with a 1 mV-a-clock ramp and then two sweeps of eight-clock trials (three clocks held 20 mV low, an up test, three held 20 mV high, a down test), 0.5 mV apart through 5 mV and then 40 µV apart through 0.4 mV, with the time step capped at 0.1 ns and reltol at 1e-4. Every test decision follows the same inputs and decisions. On that sample the offset read -40.765 mV, and -40.805 mV with a 0.03 ns cap at the default reltol, both with 0.02 mV of hysteresis.
+- A fine ramp (25 µV a clock) through 4 mV around each coarse threshold read -1.7 mV of hysteresis at tt, and a sweep of single test decisions gave decisions that were not monotonic in the input below 1 mV. The cause is numerical. With ngspice's time step capped at 1 ns and the default reltol, a StrongARM decision on less than about 1 mV can come out wrong, and with a 0.1 ns cap alone the decisions were still not monotonic over 0.2 mV at a mismatch sample with a 41 mV offset. `comparator_offset` now finds the thresholds roughly with a ramp of 2 mV a clock and then with two sweeps of eight-clock trials (three clocks held 20 mV low, an up test, three held 20 mV high, a down test), 0.5 mV apart through 5 mV and then 40 µV apart through 0.4 mV, with the time step capped at 0.1 ns and reltol at 1e-4. Every test decision follows the same inputs and decisions. The deck takes 704 clocks and 54 to 82 s of analysis, against 1220 clocks and 55 to 65 s for the 0.5 mV ramp, because the trials run at the finer step. On that sample the offset read -40.765 mV, and -40.805 mV with a 0.03 ns cap at the default reltol, both with 0.02 mV of hysteresis.
+- The figures below are from `comparator_offset` on the schematic comparator, flip-flop and clock buffer, run by `signoff sim signoff/thimod.toml comparator_offset` with `--corner tt`, `--corner slow --at temp=-40 -j 1`, `--corner fast --at temp=105 -j 1` and `--corner tt --samples 3 -j 2`. The coarse figures take the input at the first changed decision of the 2 mV-a-clock ramp, so each threshold is one step late and the coarse hysteresis reads one step (2 mV). The earlier 0.5 mV ramp read 0 mV offset with 0.52 mV hysteresis at tt, -0.25 and -0.98 mV at slow, -40 °C and 0 and 0.51 mV at fast, 105 °C (model bench runs on commit 2f361cc).
+
+| Run | Coarse offset | Offset | Hysteresis | Analysis time |
+|---|---|---|---|---|
+| tt, 27 °C | 0.000 mV | 0.005 mV | -0.010 mV | 76 s |
+| slow, -40 °C | -0.001 mV | 0.004 mV | 0.005 mV | 77 s |
+| fast, 105 °C | 0.000 mV | 0.005 mV | -0.018 mV | 82 s |
+| tt, sample 1 | -40.000 mV | -40.775 mV | -0.010 mV | 60 s |
+| tt, sample 2 | 4.000 mV | 4.155 mV | -0.030 mV | 73 s |
+| tt, sample 3 | -6.000 mV | -4.885 mV | -0.030 mV | 54 s |
+
+- The numerical error was checked on sample 3 by rerunning its deck by hand. A 0.05 ns cap gave the same figures, reltol = 1e-5 gave -4.905 mV and 0.010 mV, and a 0.03 ns cap gave -4.945 mV and 0.010 mV (105 s against 54 s), so the offset is good to about 0.06 mV and the hysteresis to about 0.04 mV, and the 20 µV steps of the trials are not the limit. The nominal comparator has no hysteresis that the deck can resolve at any of the three corners, so the hysteresis of up to 1 mV either way that the earlier ramp reported came from the ramp's step and the simulator's tolerances. The model bench takes the new figures. Its carrier and SNDR figures were not rerun with them, except once at tt to check that the bench reads the deck.
 - Multi-finger devices stop plain ngspice with a model-bin error unless `ngbehavior=hsa` is set, as the sign-off tool does. Run decks by hand with a `.spiceinit` that sets it.
 
 - The first `make layout` also ran `signoff extract`, which runs LVS, so the planted layout fault failed in its build step and was read as no catch. `make layout` now writes the GDS alone, and `make extracted` extracts it and merges the fingers.
