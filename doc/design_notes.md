@@ -62,7 +62,7 @@ Each entry is a failure met while the design was built, with its cause and the f
 | tt, sample 2 | 4.000 mV | 4.155 mV | -0.030 mV | 73 s |
 | tt, sample 3 | -6.000 mV | -4.885 mV | -0.030 mV | 54 s |
 
-- The numerical error was checked on sample 3 by rerunning its deck by hand. A 0.05 ns cap gave the same figures, reltol = 1e-5 gave -4.905 mV and 0.010 mV, and a 0.03 ns cap gave -4.945 mV and 0.010 mV (105 s against 54 s), so the offset is good to about 0.06 mV and the hysteresis to about 0.04 mV, and the 20 µV steps of the trials are not the limit. The nominal comparator has no hysteresis that the deck can resolve at any of the three corners, so the hysteresis of up to 1 mV either way that the earlier ramp reported came from the ramp's step and the simulator's tolerances. The model bench takes the new figures. Its carrier and SNDR figures were not rerun with them, except once at tt to check that the bench reads the deck.
+- The numerical error was checked on sample 3 by rerunning its deck by hand. A 0.05 ns cap gave the same figures, reltol = 1e-5 gave -4.905 mV and 0.010 mV, and a 0.03 ns cap gave -4.945 mV and 0.010 mV (105 s against 54 s), so the offset is good to about 0.06 mV and the hysteresis to about 0.04 mV, and the 20 µV steps of the trials are not the limit. The nominal comparator has no hysteresis that the deck can resolve at any of the three corners, so the hysteresis of up to 1 mV either way that the earlier ramp reported came from the ramp's step and the simulator's tolerances. The model bench takes the new figures. It was rerun with them at tt only (`signoff sim signoff/thimod.toml model --corner tt --samples 0 -j 1`), which kept the model's carrier at 12.41 MHz (2.0% from the transistors' 12.67 MHz) and moved the peak SNDR with noise from 62.85 to 63.24 dB. The other corners, the mismatch samples and the records of `make model-records` and `make start-sweep` were not rerun.
 - Multi-finger devices stop plain ngspice with a model-bin error unless `ngbehavior=hsa` is set, as the sign-off tool does. Run decks by hand with a `.spiceinit` that sets it.
 
 - The first `make layout` also ran `signoff extract`, which runs LVS, so the planted layout fault failed in its build step and was read as no catch. `make layout` now writes the GDS alone, and `make extracted` extracts it and merges the fingers.
