@@ -7,7 +7,7 @@ CORNER ?= tt
 RUNS := build/runs
 TYPICAL_RUN := build/signoff/thimod.sim.sine_full/spec/sine_full/tt
 
-.PHONY: all requirements test typical typical-notice spectrum-plot bench signoff crossed carrier-starts mismatch lock clean layout extracted layout-plot \
+.PHONY: all requirements test typical typical-notice spectrum-plot bench signoff crossed carrier-starts start-sweep mismatch lock clean layout extracted layout-plot \
 	decimator decimator-cases decimator-flow
 
 all: test extracted signoff
@@ -64,9 +64,10 @@ layout-plot: layout
 	klayout -zz -r layout/plot_layout.py -rd gds=build/thimod_opamp.gds -rd png=doc/plots/opamp_layout.png \
 		-rd lyp=$(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp
 
-# Idle carrier from several starting states at slow and fast, recorded with misses
+# Idle carrier on transistors from six fixed starting states and the model start sweep's lowest and
+# highest, at slow, 105 C and fast, -40 C, recorded with misses (16 runs, two at a time, about 20 minutes)
 carrier-starts: extracted
-	$(PYTHON) -m thimod.records carrier-starts --jobs 3 --made-by "make carrier-starts"
+	$(PYTHON) -m thimod.records carrier-starts --jobs 2 --sweep doc/records/model_start_sweep_summary.csv --made-by "make carrier-starts"
 
 # Mismatch record of the offsets and the idle carrier, one file a corner, the corners at once
 # (about 40 minutes on 9 cores), e.g. make mismatch SAMPLES=2 CORNERS=tt
@@ -101,6 +102,14 @@ model-records: extracted
 	signoff sim $(CONFIG) overload --corner tt --samples 0 --out build/overload
 	$(PYTHON) -m thimod.model_records --transistor $(TRANSISTOR) --overload-run build/overload/spec/overload/tt/overload.txt \
 		--jobs 4 --made-by "make model-records TRANSISTOR=$(TRANSISTOR)"
+
+# Loop model carrier from 1000 random starts with noise at the locked and crossed corners, from the
+# model runs of make model-records in START_RUNS (a few minutes), or after running the model bench
+# at each corner with START_MODELS=run (about 20 minutes on 2 cores)
+START_RUNS ?= build/model_records
+start-sweep: $(if $(filter run,$(START_MODELS)),extracted)
+	$(PYTHON) -m thimod.start_sweep --runs $(START_RUNS) $(if $(filter run,$(START_MODELS)),--run-models --jobs 2) \
+		--made-by "make start-sweep START_RUNS=$(START_RUNS)$(if $(filter run,$(START_MODELS)), START_MODELS=run)"
 
 # Copy the locked specification table
 lock:

@@ -105,17 +105,19 @@ Sweeps too long for CI are make targets whose results are committed with the com
 | `doc/records/model_overload.csv` | `make model-records` | recovery after 200 clocks of a 1.5 V differential input (1.5 times full scale), on the model at the locked corners and on transistors at tt (`overload` bench) |
 | `doc/records/model_clock_sweep.csv` | `make model-records` | peak SNDR and carrier at 50 to 150 MHz clocks with the blocks of each locked corner |
 | `doc/records/crossed_corners.csv` | `make crossed` | loop_gain, startup, opamp_swing, idle, idle_start and swing once at each crossing that the specification's ranges allow and the locked corners leave out (`records/crossed.toml`) |
-| `doc/records/carrier_starts.csv` | `make carrier-starts` | idle on transistors from six starting states at slow and fast, each at -40, 27 and 105 °C |
+| `doc/records/model_start_sweep.csv`, `model_start_sweep_summary.csv` | `make start-sweep` | the loop model's carrier with noise from the defined start and 1000 random starts (y1 and y2 uniform over ±0.5 of VDD differential, dout and the pending decision random, seed 20261221), 2000 clocks each, carrier and run lengths over the last 1000, at the locked and crossed corners of `make model-records` (from its model runs in `START_RUNS`, or `START_MODELS=run` to run them), and each corner's lowest and highest carrier with its start |
+| `doc/records/carrier_starts.csv` | `make carrier-starts` | idle on transistors from six fixed starting states and from the start sweep's lowest and highest, at slow, 105 °C and fast, -40 °C |
 | `doc/records/mismatch_tt.csv`, `_slow`, `_fast`, each with a summary `.md` | `make mismatch` | 20 fixed-seed mismatch samples at each corner of op-amp 1's input offset and output common-mode offset, the comparator's offset and hysteresis, and the idle carrier |
 
 The records were made by `make model-records` on the final circuits, with the transistor figures of the CI run of commit 38b5a65, which are the same as the sign-off run's. What they show:
 - The 4096-clock record is not within 1 dB of the 65,536-clock one. At -3 dBFS without noise the two agree within 0.5 dB at tt and fast and differ by 1.9 dB at slow, and the peak over 13 input levels reads 0.6 to 4.2 dB higher on 4096 clocks than on 65,536, by more than 1 dB at 11 of the 14 corner and noise settings. With 13 noise bins in band a short record moves by a few dB with the carrier's pattern, and the peak over many levels picks its luckiest record. The specification's transistor SNDR rows use 4096 clocks, so read them with that spread in mind. The model's 65,536-clock figure is the one `peak_sndr` binds.
 - The model's noiseless 4096-clock SNDR at -3 dBFS, from the transistor bench's start and input, lies within 2.3 dB of the transistor `sine` figure at every corner (63.3 against 65.6 dB at tt, 63.4 against 62.0 at slow, 65.7 against 63.4 at fast).
 - From seven starting states the model's carrier stays between 10.56 MHz (ss, -40 °C, 1.62 V with low R and C) and 13.51 MHz (tt with high R and C), inside the window at every corner; the crossed slow-MOS, low-RC case is the closest to fs/10.
+- From 1001 starting states with noise (`make start-sweep` on the model runs of commit 2f361cc) every carrier lies within the 10 to 16.666 MHz limit, from 10.00 MHz (fast, one start in pure 5-clock runs) to 15.54 MHz (tt with high R and C), and 65 of the 7007 runs miss the 10.5 MHz aim, 57 of them at ss, -40 °C, 1.62 V with low R and C (section Start sweep on the loop model of the design notes).
 - After 200 clocks of a 1.5 V differential input both integrators are back inside their zero-input swing within 1 to 5 clocks of the release on the model, and within 2 clocks on transistors at tt.
 - With the blocks of each locked corner, the peak SNDR falls to 35 to 51 dB at a 50 MHz clock and reads 55.6 to 60.8 dB at 75 MHz; the carrier scales with the clock (about fs/9).
 
-`doc/records/crossed_corners.csv`, `doc/records/carrier_starts.csv` and the mismatch records were made before the power-down gating of the clock buffer and the flip-flop, which moved the sampling edge by a few picoseconds and the idle carrier by up to 0.5 MHz. They have not been rerun on the final circuits; the model records above were. At the crossed corners every row that the benches printed was met (100 figures), the thinnest being the second integrator's headroom at ss, -40 °C, 1.62 V with low R and C (0.204 V against 0.2 V). Over 20 mismatch samples a corner every carrier stayed inside the window (10.62 to 14.14 MHz), and the comparator's offset had a sigma of about 17.5 mV.
+`doc/records/carrier_starts.csv` was made by `make carrier-starts` on the circuits of commit 3c18fbc: all 16 carriers lie within the aim, 11.43 to 12.68 MHz, including the model's worst starts. `doc/records/crossed_corners.csv` and the mismatch records were made before the power-down gating of the clock buffer and the flip-flop, which moved the sampling edge by a few picoseconds and the idle carrier by up to 0.5 MHz. They have not been rerun on the final circuits; the model records above were. At the crossed corners every row that the benches printed was met (100 figures), the thinnest being the second integrator's headroom at ss, -40 °C, 1.62 V with low R and C (0.204 V against 0.2 V). Over 20 mismatch samples a corner every carrier stayed inside the window (10.62 to 14.14 MHz), and the comparator's offset had a sigma of about 17.5 mV.
 
 ## Running it
 
@@ -150,7 +152,7 @@ The CPU column is ngspice's own analysis time from each run's log in the sign-of
 | `decimator` | Verilator lint, Icarus testbench and reset test | 1 | | about 2 s |
 | `decimator_flow` | OpenROAD flow on sky130hd and timing at slow and fast | 1 | | about 7 CPU minutes |
 | `opamp_loop` (`signoff/opamp.toml`) | drawn op-amp alone in its first integrator, AC loop gain | 9 | AC | a few seconds |
-| `opamp_offset`, `comparator_offset`, `overload` | op-amp 1's input offset, the comparator's thresholds from a slow ramp, recovery from 1.5 times full scale; run only by `make mismatch` and `make model-records` | | DC, 1220, 600 | |
+| `opamp_offset`, `comparator_offset`, `overload` | op-amp 1's input offset, the comparator's thresholds from a ramp and two trial sweeps, recovery from 1.5 times full scale; run only by `make mismatch` and `make model-records` | | DC, 704, 600 | |
 
 The planted faults rerun their rows: `tests/faults/startup_disabled.patch` (`startup`, caught by `startup_slow_ramp`), `tests/faults/dff_qb_not_held.patch` (`power_down`, caught by `power_down_current`), `tests/faults/dac_outer_resistor_length.patch` (`model` at three corners, caught by `carrier_agreement`) and `tests/faults/decimator_comb_delay.patch` (`decimator`, caught by `decimator_bench`). The layout fault `tests/faults/opamp_crossed_gates.patch` is caught by LVS.
 

@@ -55,7 +55,20 @@ Each entry is a failure met while the design was built, with its cause and the f
 - The first `opamp_swing` deck swept op-amp 1's output by a DC sweep with the whole modulator in the same deck, and every sweep point fell back to gmin stepping (561 points in 215 s). The gain is now read from a 10 Hz AC analysis at an operating point at each end of the swing, which agreed with the sweep within 0.02 dB at tt.
 - A servo on the differential output alone pushed the other output 60 to 80 mV past anything the modulator reaches, because y1's common mode rises 30 to 50 mV at full scale. A second servo on the op-amp's vcm pin now holds the common mode where the modulator had it.
 - Left unpowered with its servo active, the separate op-amp stopped the modulator transient on a time step too small, and biased it cost 40% more CPU. Every source of that part now sits at 0 V during the transient.
-- A fast comparator ramp followed by a fine one read thresholds 2 mV apart at slow, -40 °C, because a decision depends on the ones before it. `comparator_offset` uses one slow ramp up and one down (0.5 mV a clock) and reports both the offset and the hysteresis.
+- A fast comparator ramp followed by a fine one read thresholds 2 mV apart at slow, -40 °C, which was put down to a decision depending on the ones before it. `comparator_offset` then used one slow ramp up and one down (0.5 mV a clock), which resolves each threshold to one step, so its hysteresis read -1.0 to +0.5 mV on the nominal comparator.
+- A fine ramp (25 µV a clock) through 4 mV around each coarse threshold read -1.7 mV of hysteresis at tt, and a sweep of single test decisions gave decisions that were not monotonic in the input below 1 mV. The cause is numerical. With ngspice's time step capped at 1 ns and the default reltol, a StrongARM decision on less than about 1 mV can come out wrong, and with a 0.1 ns cap alone the decisions were still not monotonic over 0.2 mV at a mismatch sample with a 41 mV offset. `comparator_offset` now finds the thresholds roughly with a ramp of 2 mV a clock and then with two sweeps of eight-clock trials (three clocks held 20 mV low, an up test, three held 20 mV high, a down test), 0.5 mV apart through 5 mV and then 40 µV apart through 0.4 mV, with the time step capped at 0.1 ns and reltol at 1e-4. Every test decision follows the same inputs and decisions. The deck takes 704 clocks and 54 to 82 s of analysis, against 1220 clocks and 55 to 65 s for the 0.5 mV ramp, because the trials run at the finer step. On that sample the offset read -40.765 mV, and -40.805 mV with a 0.03 ns cap at the default reltol, both with 0.02 mV of hysteresis.
+- The figures below are from `comparator_offset` on the schematic comparator, flip-flop and clock buffer, run by `signoff sim signoff/thimod.toml comparator_offset` with `--corner tt`, `--corner slow --at temp=-40 -j 1`, `--corner fast --at temp=105 -j 1` and `--corner tt --samples 3 -j 2`. The coarse figures take the input at the first changed decision of the 2 mV-a-clock ramp, so each threshold is one step late and the coarse hysteresis reads one step (2 mV). The earlier 0.5 mV ramp read 0 mV offset with 0.52 mV hysteresis at tt, -0.25 and -0.98 mV at slow, -40 °C and 0 and 0.51 mV at fast, 105 °C (model bench runs on commit 2f361cc).
+
+| Run | Coarse offset | Offset | Hysteresis | Analysis time |
+|---|---|---|---|---|
+| tt, 27 °C | 0.000 mV | 0.005 mV | -0.010 mV | 76 s |
+| slow, -40 °C | -0.001 mV | 0.004 mV | 0.005 mV | 77 s |
+| fast, 105 °C | 0.000 mV | 0.005 mV | -0.018 mV | 82 s |
+| tt, sample 1 | -40.000 mV | -40.775 mV | -0.010 mV | 60 s |
+| tt, sample 2 | 4.000 mV | 4.155 mV | -0.030 mV | 73 s |
+| tt, sample 3 | -6.000 mV | -4.885 mV | -0.030 mV | 54 s |
+
+- The numerical error was checked on sample 3 by rerunning its deck by hand. A 0.05 ns cap gave the same figures, reltol = 1e-5 gave -4.905 mV and 0.010 mV, and a 0.03 ns cap gave -4.945 mV and 0.010 mV (105 s against 54 s), so the offset is good to about 0.06 mV and the hysteresis to about 0.04 mV, and the 20 µV steps of the trials are not the limit. The nominal comparator has no hysteresis that the deck can resolve at any of the three corners, so the hysteresis of up to 1 mV either way that the earlier ramp reported came from the ramp's step and the simulator's tolerances. The model bench takes the new figures. It was rerun with them at tt only (`signoff sim signoff/thimod.toml model --corner tt --samples 0 -j 1`), which kept the model's carrier at 12.41 MHz (2.0% from the transistors' 12.67 MHz) and moved the peak SNDR with noise from 62.85 to 63.24 dB. The other corners, the mismatch samples and the records of `make model-records` and `make start-sweep` were not rerun.
 - Multi-finger devices stop plain ngspice with a model-bin error unless `ngbehavior=hsa` is set, as the sign-off tool does. Run decks by hand with a `.spiceinit` that sets it.
 - At ss, 1.62 V, -40 °C with op-amp 1's inputs 50 mV below VCM the first-stage common-mode loop, opened at the gates of xm3a and xm3b, had two right-half-plane poles near 1 MHz: its phase rose through 180° at 31 to 45 dB of gain, and the 63 to 67° read at its 15 to 21 MHz crossing showed only that the closed loop was conditionally stable (design review). The cause is a second loop inside the op-amp that stays closed when cmfb1 is opened, and is positive. The input common mode moves the tail node, the tail (xmtail1) turns that into current through its output conductance, the first-stage common mode takes the current up on its high impedance, xm5a and xm5b carry it to the outputs, and C1 brings the outputs back to the inputs. It is a band-pass, the first-stage common-mode pole (near 0.6 MHz) times C1's coupling against Rin || Rd1 (2 MHz), so its phase passes 0° near 1 MHz, and where its gain there exceeds 1 the opened cmfb1 loop has its right-half-plane pair. To measure it, a copy of the `loop_gain` deck made by hand (not kept in the project) holds the tail's drain at its operating voltage with a source, copies the tail's current into tail1 and leaves cmfb1 open, and reads the gain from that source round to tail1. On the schematic it read +2.9 dB at slow, -40 °C, -0.7 dB at 27 °C, -3.2 dB at 105 °C and -6 to -15 dB at tt and fast. At the failing corner the tail had 0.155 V across it, 64 mV above its saturation voltage, where its output conductance was 23 µS, 0.59 /V of its 40 µA (schematic operating point). With an ideal tail the cmfb1 loop's phase stayed below 98° (schematic, `loop_gain` deck).
 - The input stage now gives the tail headroom and gives its current less impedance to work into, with no change of current. The input pair is 60/0.5 (from 30/0.75), whose VGS is 22 mV lower near weak inversion. Every mirror unit of xmbias is one 10 µm finger (from 5 µm), the same currents at half the density, which lowers the tails' saturation voltage from 91 to 72 mV (a wider xmtail1, with its reference and every other mirror widened alike so that the ratios hold). The tail then has 0.175 V, 103 mV above its saturation voltage, and 14 µS (schematic operating point). The loads xm3a, xm3b and their diode xmc1d are 0.5 µm long (from 0.75), which doubles the first stage's common-mode conductance (7.5 against 3.9 µS a side). With the extracted op-amp the tail loop reads -4.4 dB at slow, -40 °C, -7.3 and -9.4 dB at 27 and 105 °C, and -10 to -17 dB at tt and fast (the same hand-made deck), and in `loop_gain` the cmfb1 loop's phase below its crossing stays within 119° of 0° at every corner and temperature with the inputs low (`signoff sim signoff/thimod.toml loop_gain`, extracted op-amp). Each change alone was short of a margin (schematic, slow, -40 °C): the pair alone -0.2 dB, the mirror density alone +1.2 dB, the loads alone 0.0 dB. Headroom alone cannot go much further, because an L = 1 tail well in saturation still has 0.12 to 0.17 /V.
@@ -137,16 +150,20 @@ With the measured coefficients and delay, the model keeps every one of the 141 s
 
 ### Recorded figures
 
-`make carrier-starts` runs `idle` on transistors (schematic) from six starting states at slow and fast, each at -40, 27 and 105 °C, and writes `doc/records/carrier_starts.csv`. Its run on the final setting gave every one of the 36 carriers within the aim.
+`make carrier-starts` runs `idle` on transistors (extracted op-amp, other blocks schematic) from six fixed starting states and from the lowest and the highest start of the model's start sweep, at slow, 105 °C and fast, -40 °C, the temperatures that the locked corners leave out, and writes `doc/records/carrier_starts.csv`. Its run on commit 3c18fbc gave every one of the 16 carriers within the aim, from 11.43 to 12.68 MHz.
 
-| Starting state (y1, y2 in V differential, dout, decision) | slow, -40 to 105 °C | fast, -40 to 105 °C |
+| Starting state (y1, y2 in V differential, dout, decision) | slow, 105 °C | fast, -40 °C |
 |---|---|---|
-| defined (0, 0, high, high) | 11.97 to 13.19 MHz | 11.76 to 11.97 MHz |
-| y1_low (-0.1, 0, high, high) | 13.75 to 14.73 MHz | 12.24 to 12.50 MHz |
-| y1_high (0.2, 0, high, high) | 12.68 to 13.54 MHz | 12.16 to 12.85 MHz |
-| y2_low_dout_low (0, -0.2, low, low) | 12.63 to 13.45 MHz | 11.58 to 11.90 MHz |
-| y2_high_decision_low (0.1, 0.3, high, low) | 12.67 to 13.54 MHz | 11.75 to 12.07 MHz |
-| mid_swing (-0.2, 0.15, low, high) | 12.50 to 13.70 MHz | 11.81 to 11.95 MHz |
+| defined (0, 0, high, high) | 11.68 MHz | 11.68 MHz |
+| y1_low (-0.1, 0, high, high) | 12.41 MHz | 12.07 MHz |
+| y1_high (0.2, 0, high, high) | 12.68 MHz | 12.11 MHz |
+| y2_low_dout_low (0, -0.2, low, low) | 11.56 MHz | 11.64 MHz |
+| y2_high_decision_low (0.1, 0.3, high, low) | 12.29 MHz | 11.93 MHz |
+| mid_swing (-0.2, 0.15, low, high) | 11.56 MHz | 11.93 MHz |
+| start sweep's lowest (0.4975, -0.5299, high, high) | 11.43 MHz | 11.60 MHz |
+| start sweep's highest (-0.4779, 0.4023, low, high) | 12.41 MHz | 11.99 MHz |
+
+The start sweep's lowest start held pure 5-clock runs (10.00 MHz) in the model at fast, 105 °C. On transistors at fast, -40 °C and at slow, 105 °C it settles into the usual mix, so the 5-clock pattern was not reproduced at these two corners. The transistor runs are 400 clocks and noiseless, and their carrier is read over clocks 100 to 400, so a pattern that the model holds for 1000 clocks with noise can still be missed here. An earlier run of the same target, from the six fixed starts at -40, 27 and 105 °C before the power-down gating, gave 11.58 to 14.73 MHz.
 
 Before the change `idle` gave 16.33 MHz at slow and 27 °C from the defined start, almost all in 3-clock runs and 0.34 MHz from the limit (15.6 to 16.0 MHz at slow in the earlier sign-off run). Now the lowest carrier is 11.58 MHz, 1.08 MHz above the aim's 10.5 MHz, and the highest is 14.73 MHz, 1.27 MHz below its 16.0 MHz.
 
@@ -164,6 +181,22 @@ The sweep covers six starting states, the slow and fast corners and no mismatch.
 - Magic's extracted op-amp gives every finger its own device (107 MOSFETs against 36 in the schematic) and 186 wiring capacitors, and the whole-modulator benches took twice the CPU of the schematic (`idle_start` at tt: 350 against 179 s, run side by side). `make layout` now merges fingers with the same terminals, model and length into one device with nf fingers, drops dummies whose four terminals share one net and sums parallel capacitors (`thimod/merge_fingers.py`), and the models configuration simulates that netlist. The same run took 175 s and gave 12.71 against 12.68 MHz. The op-amp's own configuration still simulates Magic's netlist as it is.
 - Simulator options were tried on `idle` at tt with the extracted op-amp against the default settings. Gear integration, a looser `reltol`, `trtol` = 10 and `chgtol` = 1e-13 each moved the carrier by 1 to 3% and were rejected. The KLU solver gave the same bitstream at tt and fast with 10 to 22% less CPU, but made the loop-gain bench's AC sweeps eight times slower and was not compared on a `sine` record, so it is not used.
 - KLU was later put into every transient deck (`option klu` before `tran`, never in the `.noise` deck or `loop_gain`), and `idle` at tt was run three times with it and three times without, each pair side by side on a machine loaded by other simulations (load 6 to 11 on 8 cores). Both gave the same figures (11.864 MHz, 1.1395 mW). The analysis time was 108.8 to 117.8 s with KLU and 108.3 to 116.2 s without, so no saving showed there. The same deck on the same machine read 96 to 126 s of analysis time from run to run, so a difference of 10% cannot be seen in a single pair on a loaded machine.
+
+### Start sweep on the loop model
+
+`make start-sweep` runs the loop model with its noise from the defined start and 1000 random starts (y1 and y2 uniform over ±0.5 of VDD differential, dout and the pending decision random) for 2000 clocks and reads the carrier over the last 1000. The figures below are from the loop model with blocks from transistor simulations (extracted op-amp, other blocks schematic), made by `make start-sweep START_RUNS=build/model_records` on the model bench runs of `make model-records` on commit 2f361cc, so the comparator's offset and hysteresis in them come from the earlier 0.5 mV ramp.
+
+| Corner | Lowest | Highest | Starts outside 10.5 to 16.0 MHz | Starts outside 10 to 16.666 MHz |
+|---|---|---|---|---|
+| tt, 27 °C | 11.08 MHz | 13.20 MHz | 0 | 0 |
+| slow, -40 °C | 11.52 MHz | 14.19 MHz | 0 | 0 |
+| fast, 105 °C | 10.00 MHz | 12.40 MHz | 4 | 0 |
+| ss, -40 °C, 1.62 V, low R and C | 10.30 MHz | 11.59 MHz | 57 | 0 |
+| ff, 105 °C, 1.62 V, high R and C | 11.02 MHz | 13.02 MHz | 0 | 0 |
+| tt, low R and C | 10.40 MHz | 12.10 MHz | 4 | 0 |
+| tt, high R and C | 11.34 MHz | 15.54 MHz | 0 | 0 |
+
+Every start stays inside the 10 to 16.666 MHz limit, but 65 of the 7007 runs fall below the 10.5 MHz aim. They hold a pattern of mostly 5-clock runs, which the seven fixed starts of the earlier records never reached. At fast one start (y1 = 0.50 V, y2 = -0.53 V, dout and decision high) holds pure 5-clock runs, exactly fs/10 and on the limit itself, and at ss, -40 °C with low R and C the aim is missed by 57 starts with mixes of 3 to 6 clocks down to 10.30 MHz. The outer integrator's lag, largest where RC is low, lengthens the runs (section Patterns the loop can hold), and the noise does not move the loop out of that pattern within 1000 clocks. No fix was made here. A shorter DAC delay at fast or a smaller r at low RC would move the windows, and `make carrier-starts` checks the lowest and the highest start on transistors.
 
 ## Corners and mismatch
 
