@@ -758,7 +758,7 @@ def characterise(folder, header, netlist, top, decks, vdd, temperature):
     (folder / "comparator_delay.txt").unlink(missing_ok=True)
     deck = prepare_deck(decks / "comparator_delay.sp", header, netlist, top, folder)
     threshold = comparator["comparator_offset_mv"] * 1e-3
-    margin = (abs(comparator["comparator_hysteresis_mv"]) + 0.5) * 1e-3 / 2
+    margin = (abs(comparator["comparator_hysteresis_mv"]) + 0.1) * 1e-3 / 2
     line = ".param overdrive=1m threshold=0 margin=0"
     if line not in deck.read_text():
         raise ModelError(f"{deck.name} has no line {line!r} to set the comparator's threshold in")
