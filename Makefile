@@ -34,7 +34,7 @@ spectrum-plot: requirements
 	$(PYTHON) -m thimod.plot spectrum --run $(TYPICAL_RUN) --output doc/plots/spectrum_typical.png
 
 typical-notice:
-	@echo "make typical: a long run. sine_full is 4608 clocks of the whole modulator on transistors at tt,"
+	@echo "make typical: a long run. sine_full is 4224 clocks of the whole modulator on transistors at tt,"
 	@echo "about 20 to 25 minutes on one quiet core and up to an hour on a busy machine."
 
 # One bench at one corner while designing, e.g. make bench BENCH=idle CORNER=slow

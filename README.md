@@ -128,7 +128,7 @@ make typical    # the whole modulator on transistors converting a -1 dBFS sine a
 make test       # the unit tests of the measurement routines, the loop model, the loop cuts, the decimator benches and the cell netlists
 ```
 
-`make typical` draws the op-amp, extracts it and then runs one 4608-clock record, which takes about 22 minutes of CPU on a quiet machine and up to an hour on a busy one. It says so before it starts and prints the elapsed time once a minute. The plot then takes the corner, supply, temperature, input level and op-amp netlist from the run folder and refuses a record that does not match them. `make spectrum-plot` redraws the committed `doc/plots/spectrum_typical.png` from that run (or from the run you give as `TYPICAL_RUN`) and says so before it writes. `make signoff` runs every bench at every corner and judges each figure against the specification table (`signoff/thimod.limits.toml`, a copy of the locked table). Its last line is the verdict. `make bench BENCH=model CORNER=slow` runs one bench at one corner while you design. CI (`.ci/run`) installs what it uses, runs `make test`, draws and extracts the op-amp (`make extracted`), runs `signoff run` on every configuration in `signoff/` and prints `signoff/pending`.
+`make typical` draws the op-amp, extracts it and then runs one 4224-clock record, which takes about 22 minutes of CPU on a quiet machine and up to an hour on a busy one. It says so before it starts and prints the elapsed time once a minute. The plot then takes the corner, supply, temperature, input level and op-amp netlist from the run folder and refuses a record that does not match them. `make spectrum-plot` redraws the committed `doc/plots/spectrum_typical.png` from that run (or from the run you give as `TYPICAL_RUN`) and says so before it writes. `make signoff` runs every bench at every corner and judges each figure against the specification table (`signoff/thimod.limits.toml`, a copy of the locked table). Its last line is the verdict. `make bench BENCH=model CORNER=slow` runs one bench at one corner while you design. CI (`.ci/run`) installs what it uses, runs `make test`, draws and extracts the op-amp (`make extracted`), runs `signoff run` on every configuration in `signoff/` and prints `signoff/pending`.
 
 ## Benches
 

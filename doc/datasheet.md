@@ -147,7 +147,7 @@ Every case lies inside the specified fs/10 to fs/6 (10 to 16.666 MHz). The close
 
 ![Output spectrum at tt, -1 dBFS](plots/spectrum_typical.png)
 
-Spectrum of dout at tt with a -1 dBFS input, 4096 clocks after 512 settling clocks, from the sign-off run's `sine_full` record (transistors, noiseless). Made by `python3 -m thimod.plot spectrum`.
+Spectrum of dout at tt with a -1 dBFS input, 4096 clocks after 128 settling clocks, from the sign-off run's `sine_full` record (transistors, noiseless). Made by `python3 -m thimod.plot spectrum`.
 
 ![SNDR against input level](plots/sndr_against_level.png)
 
