@@ -1,7 +1,7 @@
 Design review
 =============
 
-Before any circuit work the plan was searched for faults by hand calculation and with a clocked model of the ideal loop, and a second reading of the plan and the specification added two more findings. No circuit was simulated for either. The first transistor cut was then reviewed from its sign-off run, its waveforms at tt, slow and fast, and short block and whole-modulator runs, which gave six findings, and building the loop model and the decimator gave the last three. The table keeps each finding with its failing case, its fix and the test or run that covers it now. A finding whose test does not exist yet says so.
+Before any circuit work the plan was searched for faults by hand calculation and with a clocked model of the ideal loop, and a second reading of the plan and the specification added two more findings. No circuit was simulated for either. The first transistor cut was then reviewed from its sign-off run, its waveforms at tt, slow and fast, and short block and whole-modulator runs, which gave six findings, and building the loop model and the decimator gave three more. The signed-off second-order design was then reviewed again from a clean-clone sign-off run, an independent clocked loop, a new user's reading of the README and short runs at conditions that no row reached, which gave the last six rows. The table keeps each finding with its failing case, its fix and the test or run that covers it now. A finding whose test does not exist yet says so.
 
 .. list-table::
    :header-rows: 1
@@ -102,4 +102,33 @@ Before any circuit work the plan was searched for faults by hand calculation and
      - Medium
      - The model prints the ratio of the AC gain at 1 MHz to the gain from R and C, and the misfit of each integrator's shape, with its figures, and compares its carrier with its own transistor run from the same state.
      - Row ``carrier_agreement`` and the planted fault ``tests/faults/dac_outer_resistor_length.patch``, which moves the transistor carrier by more than half and must fail that row.
-
+   * - The carrier can reach the window's top from some starting states
+     - The project's own clocked loop with the measured DAC step (0.08 to 0.14 clock after the edge) and a 0.04-clock aperture reached 16.60 to 16.63 MHz, almost pure 3-clock runs, from 20 of 150 random starts at RC 1.315, and 10.0 MHz from one start at RC 0.745. The committed starting-state records had used six and seven starts.
+     - High
+     - The loop model enumerates every balanced periodic pattern of up to 24 clocks, solves each one's orbit, keeps the consistent ones and tries them on the full model with and without the circuit's own noise (``thimod/patterns.py``). On the transistor blocks it showed the low-RC corners short of the 10.5 MHz aim once C2 rose to 2.0 pF, and Rd2 went from 55 to 47.8 kΩ (c3 times 1.15) to lift them (design notes, section Patterns from the loop model). The DAC delay stays as it was and no hysteresis is added.
+     - Project rows ``pattern_carrier_min`` and ``pattern_carrier_max`` (10.5 to 16.0 MHz) at every corner, with mismatch and at slow and 105 °C, ``tests/test_patterns.py`` (the pure integrator's patterns, the margin against a simulated offset, hysteresis and noise breaking a pattern, refused inputs), the start sweep of at least 1000 starts at the locked and crossed corners (``make start-sweep``) and ``idle`` from eight starts at slow, 105 °C and fast, -40 °C (``make carrier-starts``), both in ``doc/records/``.
+   * - dout is a node inside the loop
+     - The flip-flop's outputs were the pins dout and doutb and also drove the four DAC drivers. A load on a pin slowed the edges that time the DAC, and unequal loads made the DAC asymmetric and moved the carrier. The datasheet gave no load limit.
+     - High
+     - The DAC takes q and qb on internal nets, and each pin has its own buffer (``thimod_outbuf``, two inverters, the second sized for 150 fF). The datasheet states the 150 fF load, and every bench loads the pins with it.
+     - ``idle`` and ``sine`` with 150 fF on each pin, ``tests/test_cells.py`` (the DAC takes the internal nets and the pins carry equal loads), and the decimator's input delay from the buffered pin.
+   * - The model rows never saw the slow corner hot
+     - ``peak_sndr`` and ``carrier_agreement`` ran each corner at its own temperature, so slow meant -40 °C. At slow and 105 °C, where RC and the DAC delay are largest, the model gave 59.5 to 61.5 dB and up to 9.2% of carrier error over two mismatch samples.
+     - Medium
+     - Project rows on the model at slow and 105 °C with three mismatch samples.
+     - Rows ``peak_sndr_slow_hot`` (at least 56 dB), ``carrier_agreement_slow_hot`` (at most 10%) and the two pattern rows at slow and 105 °C.
+   * - The second integrator had 4 mV of headroom at a crossed corner with mismatch, and three records were stale
+     - ``swing`` at ss, 1.62 V, -40 °C with low R and C gave 0.2056, 0.2040 and 0.2203 V over three mismatch samples. The crossed-corner, starting-state and mismatch records were made before the power-down gating moved the carrier.
+     - Medium
+     - C2 from 1.4 to 2.0 pF, which scales c2 and c3 together and cuts y2's swing by 0.7. Every record was rerun on the final circuits, and each names the commit it ran on.
+     - Rows ``int2_headroom`` and ``int2_headroom_mismatch``, ``swing`` with three mismatch samples at each crossed corner (``make crossed``), and the records in ``doc/records/``.
+   * - CI was past its CPU budget
+     - The final sign-off run took 258 CPU minutes and two clean-clone reruns 304 and 347, against 200, so a 2-core machine would not finish inside CI's 120 minutes.
+     - Medium
+     - KLU in every transient deck, the zero-input carrier with mismatch read from the model bench's own idle run instead of nine more ``idle`` runs, 128 settling clocks before each 4096-clock SNDR record instead of 512, ``swing`` and ``power_down`` shortened to the clocks that their figures use, and the op-amp transfer deck in 40 mV steps.
+     - The CPU of a clean-clone CI run, per bench in the README.
+   * - The datasheet was a verification summary more than a user guide, and bad input still gave figures
+     - The datasheet gave no input-referred offset, gain error, THD, PSRR, pin capacitance or dout load. ``python3 -m thimod.curves`` plotted NaN values and failed with a traceback on a garbled one, ``thimod.model ideal --vdd 0`` divided by zero and ``--noise-nv -20`` was accepted, the decimator's input constraint held 0.38 ns against a measured 0.39 ns, and ``make typical`` rewrote a tracked plot.
+     - Medium
+     - The curves and the ideal loop refuse those inputs with a message and write nothing. ``make typical`` writes its plot under ``build/`` and ``make spectrum-plot`` redraws the committed one. The decimator's input delay comes from the buffered pin's measured clock-to-dout delays. The datasheet states the dout load. The datasheet's other missing figures are not measured yet.
+     - ``tests/test_curves.py``, ``tests/test_patterns.py`` (``test_ideal_loop_refuses_bad_settings``) and ``flow/decimator/constraint.sdc``.

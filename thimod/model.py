@@ -7,6 +7,7 @@ import os
 import re
 import subprocess
 import sys
+import time
 from dataclasses import asdict, dataclass, field, replace
 from pathlib import Path
 
@@ -848,6 +849,7 @@ def bench(arguments):
     print(f"predicted_sndr_db = {predicted:.3f}")
     print(f"peak_sndr_dbfs = {best['dbfs']:.1f}")
     print(f"peak_sndr_db = {best['sndr_db']:.3f}")
+    print(f"python_cpu_s = {time.process_time():.1f}")
 
 
 def supply(text):

@@ -1,0 +1,31 @@
+"""CPU summary tests"""
+
+import pytest
+
+from thimod import cpu
+
+
+def write(path, text):
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(text)
+
+
+def test_decks_and_model_python_are_summed_once(tmp_path, capsys):
+    print("summing a made-up run folder")
+    write(tmp_path / "spec/idle/tt/run.log", "Total analysis time (seconds) = 100.5\n")
+    write(tmp_path / "spec/idle/slow/run.log", "Total analysis time (seconds) = 150.0\n")
+    model = tmp_path / "spec/model/tt"
+    write(model / "idle_state.log", "Total analysis time (seconds) = 90\n")
+    write(model / "integrators.log", "Total analysis time (seconds) = 10\n")
+    write(model / "command.log", "  Total analysis time (seconds) = 90\n  Total analysis time (seconds) = 10\npython_cpu_s = 40.0\n")
+    table = cpu.collect(tmp_path)
+    assert table == {"idle": [2, pytest.approx(250.5)], "model": [1, pytest.approx(140.0)]}
+    assert cpu.main([str(tmp_path)]) == 0
+    assert "total_cpu_min = 6.5" in capsys.readouterr().out
+
+
+def test_a_folder_without_logs_fails(tmp_path, capsys):
+    write(tmp_path / "spec/idle/tt/run.log", "no time here\n")
+    assert cpu.main([str(tmp_path)]) == 1
+    assert "no bench log" in capsys.readouterr().err
+    assert cpu.main([str(tmp_path / "absent")]) == 1

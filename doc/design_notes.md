@@ -196,7 +196,23 @@ The sweep covers six starting states, the slow and fast corners and no mismatch.
 | tt, low R and C | 10.40 MHz | 12.10 MHz | 4 | 0 |
 | tt, high R and C | 11.34 MHz | 15.54 MHz | 0 | 0 |
 
-Every start stays inside the 10 to 16.666 MHz limit, but 65 of the 7007 runs fall below the 10.5 MHz aim. They hold a pattern of mostly 5-clock runs, which the seven fixed starts of the earlier records never reached. At fast one start (y1 = 0.50 V, y2 = -0.53 V, dout and decision high) holds pure 5-clock runs, exactly fs/10 and on the limit itself, and at ss, -40 °C with low R and C the aim is missed by 57 starts with mixes of 3 to 6 clocks down to 10.30 MHz. The outer integrator's lag, largest where RC is low, lengthens the runs (section Patterns the loop can hold), and the noise does not move the loop out of that pattern within 1000 clocks. No fix was made here. A shorter DAC delay at fast or a smaller r at low RC would move the windows, and `make carrier-starts` checks the lowest and the highest start on transistors.
+Every start stays inside the 10 to 16.666 MHz limit, but 65 of the 7007 runs fall below the 10.5 MHz aim. They hold a pattern of mostly 5-clock runs, which the seven fixed starts of the earlier records never reached. At fast one start (y1 = 0.50 V, y2 = -0.53 V, dout and decision high) holds pure 5-clock runs, exactly fs/10 and on the limit itself, and at ss, -40 °C with low R and C the aim is missed by 57 starts with mixes of 3 to 6 clocks down to 10.30 MHz. The outer integrator's lag, largest where RC is low, lengthens the runs (section Patterns the loop can hold), and the noise does not move the loop out of that pattern within 1000 clocks. These runs are of the loop before C2 and Rd2 changed (next section). `make carrier-starts` checks the lowest and the highest start on transistors.
+
+### Patterns from the loop model
+
+`python3 -m thimod.model patterns` (and the `model` bench, which writes `patterns.csv` into its run folder) enumerates every periodic pattern of up to 24 clocks with as many high clocks as low ones, 155,000 patterns in all, and solves the clocked map of the loop model for each one's orbit. The op-amps' DC error is left out of that solve, so the second integrator's level is free, and it is set to the middle of the range over which every comparator sample has the sign that the pattern needs. A pattern is consistent when that range is not empty. Each consistent orbit is then started on the full model (op-amp tables and regeneration included), without noise and with y1 and y2 moved by a quarter of the pattern's margin, and with the circuit's own noise and jitter from four seeds over 2000 clocks. A pattern is stable when every noiseless run stays on it for 90% of clocks 600 to 1000, and it survives noise when one of the noisy runs stays on it for 90% of clocks 1000 to 2000. `pattern_carrier_min_mhz` and `pattern_carrier_max_mhz` are the lowest and highest of the surviving patterns' carriers and of the carriers that the noisy runs reach over their second half.
+
+On the transistor blocks no pattern survives noise at any corner that was run. Between 12 and 16 patterns are consistent (pure 3, 4 and 5 clocks, and mixes such as 3 3 4 4 or 4 4 5 5), but even the noiseless loop leaves them within a few hundred clocks and wanders between bursts of 3-clock and 5-clock runs, so the carrier is a property of that slow wander rather than of one pattern. The pure-integrator rule of the previous sections still holds in the model. With the inner loop alone and the DAC 0.2 clock after the edge only the 3- and 4-clock patterns are consistent, and at 0.7 clock only the 4- and 5-clock ones and the toggling pattern (`tests/test_patterns.py`).
+
+The first runs, on the loop before this change (C2 = 1.4 pF, Rd2 = 55 kΩ, `signoff sim signoff/thimod.toml model --samples 0`), gave pattern carriers of 11.53 to 12.75 MHz at tt, 11.94 to 13.46 MHz at slow, 11.34 to 12.15 MHz at slow and 105 °C and 10.56 to 12.02 MHz at fast. Scaling those blocks to C2 = 2.0 pF (c2 and c3 times 0.7) took fast down to 10.39 MHz, below the 10.5 MHz aim, in line with the start sweep's misses at low RC. The outer loop's lag lengthens the runs where RC is low, and a stronger inner loop (c3) shortens them. With the same scaled blocks, c3 raised by 1.10, 1.15 and 1.20 times gave these lowest and highest pattern carriers over eight block sets (tt, slow, slow at 105 °C, fast and the crossed corners of `make model-records`, with ff hot and high RC only for 1.15 and fast twice for the others), each with the comparator's offset at 0, +20 and -40 mV (short scripts run by hand around `thimod.patterns.analyse` and `thimod.model.simulate`, not kept in the project):
+
+| c3 against Rd2 = 55 kΩ | Lowest | Highest | 300-start sweeps outside 10.5 to 16.0 MHz |
+|---|---|---|---|
+| 1.10 (Rd2 = 50 kΩ) | 10.57 MHz (tt, low R and C) | 15.19 MHz (tt, high R and C) | 3 of 7200 |
+| 1.15 (Rd2 = 47.8 kΩ) | 10.70 MHz (tt, low R and C) | 15.40 MHz (tt, high R and C) | 1 of 7200 (16.15 MHz, tt, high R and C) |
+| 1.20 (Rd2 = 45.8 kΩ) | 10.86 MHz (fast, -40 mV) | 15.07 MHz (tt, high R and C) | 2 of 7200 |
+
+Rd2 is now 47.8 kΩ, which raises c3 by 1.15 and lowers r by the same factor. The DAC delay is unchanged and no hysteresis is added, because the margins above are met without them and a deliberate hysteresis would need a new comparator. After the change the model bench on transistors (`signoff sim signoff/thimod.toml model --samples 0` at each corner, extracted op-amp, other blocks schematic) gave pattern carriers of 12.17 to 13.45 MHz at tt, 12.25 to 14.17 MHz at slow, 11.37 to 12.80 MHz at slow and 105 °C and 11.19 to 12.75 MHz at fast, and `idle` gave 12.84, 13.45 and 11.72 MHz at tt, slow and fast. The peak SNDR fell by 0.6 to 1.6 dB with r (62.15 dB at tt, 60.88 dB at slow, 59.91 dB at slow and 105 °C, 64.18 dB at fast, against 62.85, 61.21, 61.48 and 64.52 dB before).
 
 ## Corners and mismatch
 
