@@ -55,7 +55,7 @@ The transistor SNDR figures are noiseless, because ngspice devices are silent in
 
 The spectrum is made by `python3 -m thimod.plot spectrum` from the sign-off run's `sine_full` record. With its own output buffer and 150 fF on the pin, dout comes 0.36 to 0.73 ns after the rising edge at the clk pin (`idle.dout_rise_delay_ns` and `idle.dout_fall_delay_ns`, fast at -40 °C to slow at -40 °C, buffer runs below), which the decimator's input constraint takes.
 
-The output buffers, the 150 fF pin load and C2 = 2.0 pF came after the sign-off run, and the table above is still that run's. `idle` was rerun on them at tt, slow and fast at -40, 27 and 105 °C (`signoff sim signoff/thimod.toml idle --corner tt,slow,fast --samples 0`, extracted op-amp, other blocks schematic, the "buffer runs"): the carrier reads 10.84 MHz (fast, 105 °C) to 12.80 MHz (slow, -40 °C), 11.86 MHz at tt, and the power 1.140 mW at tt. `swing` at slow and fast at -40 °C (`signoff sim signoff/thimod.toml swing --corner slow,fast --at temp=-40 --samples 0`) leaves the first integrator 0.492 V and the second 0.493 V from the rails at worst, the second at fast against 0.340 V before. Every other row must be rerun on the new circuits.
+The output buffers, the 150 fF pin load and C2 = 2.0 pF came after the sign-off run, and the table above is still that run's. `idle` was rerun on them at tt, slow and fast at -40, 27 and 105 °C (`signoff sim signoff/thimod.toml idle --corner tt,slow,fast --samples 0`, extracted op-amp, other blocks schematic, the "buffer runs"): the carrier reads 10.84 MHz (fast, 105 °C) to 12.80 MHz (slow, -40 °C), 11.86 MHz at tt, and the power 1.140 mW at tt. `swing` at slow and fast at -40 °C (`signoff sim signoff/thimod.toml swing --corner slow,fast --at temp=-40 --samples 0`) leaves the first integrator 0.492 V and the second 0.493 V from the rails at worst, the second at fast against 0.340 V before. The 4096-clock `sine` record reads 63.6 dB at tt and 58.5 dB at slow (65.6 and 62.0 dB in the sign-off run), and `sine_full` 62.6 dB at tt (`signoff sim signoff/thimod.toml sine --corner tt` and `--corner slow`, `sine_full --corner tt`, each with `--samples 0`). Every other row must be rerun on the new circuits.
 
 ## Loop model
 
