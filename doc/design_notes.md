@@ -20,7 +20,7 @@ Each entry is a failure met while the design was built, with its cause and the f
 ## Output pins
 
 - The flip-flop's q and qb were the pins dout and doutb and also drove the four DAC drivers, so a load on a pin slowed the edges that time the DAC, and unequal loads on the two pins made the DAC asymmetric and moved the carrier. The DAC now takes q and qb on internal nets, and each pin has its own buffer (`thimod_outbuf`, two inverters, the second sized for 150 fF), so q and qb carry the same small load whatever hangs on the pins. The buffer adds about a quarter of a nanosecond. dout now comes 0.36 to 0.73 ns after the clk pin's edge with 150 fF on the pin, against 0.19 to 0.39 ns with 2 fF and no buffer (`signoff sim signoff/thimod.toml idle --corner tt,slow,fast --samples 0`, extracted op-amp, other blocks schematic), and the decimator's input delay was set from the new figures. With pd high the current from vdd at tt is 0.047 µA, as before the buffers (`power_down`).
-- With the buffers and C2 = 2.0 pF (section Corners and mismatch) the same nine `idle` runs read 10.84 to 12.80 MHz, against 11.30 to 13.40 MHz before, and fast at 105 °C is 0.84 MHz above fs/10. A run with the buffers and the old C2 of 1.4 pF read 11.60 MHz there, so most of the fall comes with C2. Raising C2 scales c2 and c3 together and leaves an ideal loop's decisions unchanged, but it makes y2's slope 0.7 times as steep against the comparator's fixed offset, hysteresis and delay, which can lengthen the runs. The loop setting was not changed. At 105 °C the second start (`idle_start`) reads 11.72 MHz at slow and 11.49 MHz at fast, and three mismatch samples at fast read 11.50 to 11.81 MHz (`signoff sim signoff/thimod.toml idle --corner fast --at temp=105 --samples 3`). The other starting-state records and the crossed corners were not rerun. The 4096-clock `sine` record at -3 dBFS fell from 62.0 to 58.5 dB at slow and from 65.6 to 63.6 dB at tt, 2.5 dB above the 56 dB row at slow, and `sine_full` at tt reads 62.6 dB against 62.7 dB. A short record moves by a few dB with the carrier's pattern, and the model was not rerun at slow, so the share of the fall that the circuit causes is not known.
+- With the buffers and C2 = 2.0 pF (section Corners and mismatch) the same nine `idle` runs read 10.84 to 12.80 MHz, against 11.30 to 13.40 MHz before, and fast at 105 °C is 0.84 MHz above fs/10. A run with the buffers and the old C2 of 1.4 pF read 11.60 MHz there, so most of the fall comes with C2. Raising C2 scales c2 and c3 together and leaves an ideal loop's decisions unchanged, but it makes y2's slope 0.7 times as steep against the comparator's fixed offset, hysteresis and delay, which can lengthen the runs. The loop setting was not changed. At 105 °C the second start (`idle_start`) reads 11.72 MHz at slow and 11.49 MHz at fast, and three mismatch samples at fast read 11.50 to 11.81 MHz (`signoff sim signoff/thimod.toml idle --corner fast --at temp=105 --samples 3`). The other starting-state records and the crossed corners were not rerun. The 4096-clock `sine` record at -3 dBFS fell from 62.0 to 58.5 dB at slow and from 65.6 to 63.6 dB at tt, 2.5 dB above the 56 dB row at slow, and `sine_full` at tt reads 62.6 dB against 62.7 dB. A short record moves by a few dB with the carrier's pattern, and the model was not rerun at slow, so the share of the fall that the circuit causes is not known. The nominal `model` run (`signoff sim signoff/thimod.toml model --corner slow,fast --samples 0`) gives a peak SNDR of 61.2 dB at slow and 64.3 dB at fast, as before, but its carrier at fast (11.64 MHz) is now 7.4% above the transistor's 10.84 MHz (0.0% in the sign-off run), against the 10% limit, and 5.7% below it at slow. The mismatch samples were not run.
 
 ## Comparator and flip-flop
 
