@@ -139,6 +139,18 @@ def main(argv=None):
                 paths = dict(found)
         loaded = {corner: load(path) for corner, path in paths.items()}
 
+        # Pattern table of every corner, from its model run
+        pattern_rows = []
+        for corner, path in paths.items():
+            table = Path(path).parent / "patterns.csv"
+            if not table.is_file():
+                raise RecordError(f"the model run of {corner} wrote no patterns.csv")
+            lines = table.read_text().splitlines()
+            if len(lines) < 2 or not lines[0].startswith("runs,"):
+                raise RecordError(f"{table} is not a pattern table")
+            pattern_header = lines[0].split(",")
+            pattern_rows += [[corner] + line.split(",") for line in lines[1:]]
+
         # SNDR against amplitude, and 4096 against 65,536 clocks
         sweep_rows, length_rows = [], []
         for corner, (blocks, _, _) in loaded.items():
@@ -203,6 +215,7 @@ def main(argv=None):
 
     output.mkdir(parents=True, exist_ok=True)
     made_by = arguments.made_by
+    write(output / "model_patterns.csv", ["corner"] + pattern_header, pattern_rows, made_by)
     write(output / "model_sweep.csv", ("corner", "clocks", "input_dbfs", "noise", "sndr_db", "y1_peak_v", "y2_peak_v"), sweep_rows, made_by)
     write(output / "model_record_length.csv", ("corner", "noise", "sndr_4096_at_-3dbfs_db", "sndr_65536_at_-3dbfs_db", "peak_4096_db",
                                                  "peak_65536_db", "peaks_within_1_db"), length_rows, made_by)

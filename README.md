@@ -72,7 +72,9 @@ The output buffers, the 150 fF pin load and C2 = 2.0 pF came after the sign-off 
 
 The loop then runs clock by clock with exact transitions between events (matrix exponentials of the state equations), from the transistor's own y1, y2, dout and pending decision at clock 100, and compares its carrier over clocks 100 to 400 with the transistor's (`carrier_error_pct`). It sweeps eight input levels from -20 to 0 dBFS, 65,536 clocks each after 512 settling clocks, once noiseless and once with seeded thermal noise and 10 ps rms jitter, and prints `peak_sndr_db` and the noise budget. Each characterisation deck of a mismatch sample draws its own mismatch of the blocks it holds, so the sample's blocks are samples of the same distribution, not one circuit.
 
-`python3 -m thimod.model ideal --delay 0.2 --rc 1.3 --clocks 4096` runs the ideal loop (infinite gain, no poles, no noise, one DAC delay after the edge) from a starting state you give and prints the carrier, the run lengths and the SQNR. The unit tests use it to check the pattern rule (runs of 3 or 4 clocks below half a clock of delay, 4 or 5 above), that noise lowers the SNDR by the amount the budget predicts, and that a missing or garbled block figure is refused.
+Before the sweep it enumerates the zero-input carrier patterns (`thimod/patterns.py`). Every periodic pattern of up to 24 clocks with as many high clocks as low ones (155,000 of them) has its orbit solved on the clocked map, with each op-amp's output shape, the DAC edges and levels, the sampling instant, the comparator's offset and hysteresis, and the second integrator's level set to the middle of the range in which every comparator sample has the sign the pattern needs. The consistent patterns are started on the full model, without noise and with the circuit's own noise and jitter from four seeds over 2000 clocks. The bench prints how many patterns are consistent and how many survive the noise, and `pattern_carrier_min_mhz` and `pattern_carrier_max_mhz`, the lowest and highest carrier that the loop holds from any consistent orbit (a surviving pattern's own, or the one a noisy run reaches over its second half). It writes the table to `patterns.csv` in its run folder. `python3 -m thimod.model patterns --blocks RUN/blocks.json` gives the same table for a finished run, and without `--blocks` for the ideal loop (`--rc`, `--delay`, `--offset-mv`, `--hysteresis-mv`, `--inner-only`, `--noise-nv`).
+
+`python3 -m thimod.model ideal --delay 0.2 --rc 1.3 --clocks 4096` runs the ideal loop (infinite gain, no poles, no noise, one DAC delay after the edge) from a starting state you give and prints the carrier, the run lengths and the SQNR. The unit tests use it to check the pattern rule (runs of 3 or 4 clocks below half a clock of delay, 4 or 5 above), that noise lowers the SNDR by the amount the budget predicts, and that a missing or garbled block figure, a supply of 0 V or a negative noise density is refused.
 
 The planted fault `tests/faults/dac_outer_resistor_length.patch` gives the negative side's outer DAC resistor a tenth of its length. The model reads R from the drawn side and keeps its carrier, the transistor carrier moves by more than half, and `carrier_agreement` fails.
 
@@ -170,7 +172,7 @@ The planted faults rerun their rows: `tests/faults/startup_disabled.patch` (`sta
 | `thimod_modulator` | `cells/thimod_modulator.spice` | vinp vinn clk pd dout doutb vdd vss | `idle`, `idle_start`, `swing`, `sine`, `sine_full`, `power_down`, `model` | `carrier_frequency`, `power`, `transistor_sndr`, `transistor_sndr_typical`, the headroom and mismatch rows, `peak_sndr` |
 | `thimod_decimator` | `rtl/thimod_decimator.sv`, flow in `flow/decimator/` | clk rst_n dout data[15:0] valid | `decimator`, `decimator_flow` | `decimator_bench`, `decimator_reset`, `decimator_setup_slack`, `decimator_hold_slack`, `decimator_route` |
 
-The op-amp is a feedforward-compensated two-stage amplifier with two continuous common-mode loops, the comparator a StrongARM latch with a NAND SR latch, and the flip-flop a static transmission-gate master-slave, the loop's one clock of delay, whose output stages are NANDs with the inverse of pd. Each of the DAC's four drivers has five inverters, the first two long-channel to set the DAC's delay after the edge, and drives Rd1 = 50 kΩ or Rd2 = 55 kΩ. The bias block is a beta-multiplier core with a start-up circuit and the VCM divider. The clock buffer is a NAND of clk_in and the inverse of pd and a driver, so the internal clock rests low in power-down. The top level holds Rin = 50 kΩ, C1 = 3.0 pF, R2 = 21.3 kΩ, C2 = 2.0 pF and estimated wire loads. The flip-flop's q and qb drive the DAC on internal nets, and the pins dout and doutb each have their own output buffer (two inverters, the second sized for 150 fF), so a load on a pin does not reach the edges that time the DAC. pd high powers down the bias and the op-amps and stops the internal clock; dout and doutb then rest high and every DAC output rests low, so each input sees Rin + Rd1 (100 kΩ) to vss and no current comes from vdd. No cell holds an ideal element, and every MOSFET gives its junction areas and perimeters in the kit's convention (`tests/test_cells.py` checks them and every instance's port count).
+The op-amp is a feedforward-compensated two-stage amplifier with two continuous common-mode loops, the comparator a StrongARM latch with a NAND SR latch, and the flip-flop a static transmission-gate master-slave, the loop's one clock of delay, whose output stages are NANDs with the inverse of pd. Each of the DAC's four drivers has five inverters, the first two long-channel to set the DAC's delay after the edge, and drives Rd1 = 50 kΩ or Rd2 = 47.8 kΩ. The bias block is a beta-multiplier core with a start-up circuit and the VCM divider. The clock buffer is a NAND of clk_in and the inverse of pd and a driver, so the internal clock rests low in power-down. The top level holds Rin = 50 kΩ, C1 = 3.0 pF, R2 = 21.3 kΩ, C2 = 2.0 pF and estimated wire loads. The flip-flop's q and qb drive the DAC on internal nets, and the pins dout and doutb each have their own output buffer (two inverters, the second sized for 150 fF), so a load on a pin does not reach the edges that time the DAC. pd high powers down the bias and the op-amps and stops the internal clock; dout and doutb then rest high and every DAC output rests low, so each input sees Rin + Rd1 (100 kΩ) to vss and no current comes from vdd. No cell holds an ideal element, and every MOSFET gives its junction areas and perimeters in the kit's convention (`tests/test_cells.py` checks them and every instance's port count).
 
 ## Documents
 
