@@ -100,13 +100,14 @@ Sweeps too long for CI are make targets whose results are committed with the com
 
 | Record | Command | What it holds |
 |---|---|---|
+| `doc/records/model_patterns.csv` | `make model-records` | every consistent zero-input pattern of up to 24 clocks at the locked and crossed corners, with its carrier, margin, stability, whether it survives the circuit's noise and the carriers that its noisy runs reach |
 | `doc/records/model_sweep.csv` | `make model-records` | the loop model's SNDR against input level (-40 to 0 dBFS) at the three locked corners and the four crossed corners, 4096 and 65,536 clocks, noiseless and with noise and jitter |
 | `doc/records/model_record_length.csv` | `make model-records` | the 4096-clock SNDR against the 65,536-clock one at every corner |
 | `doc/records/model_against_sine.csv` | `make model-records` | the model's noiseless 4096-clock SNDR at -3 dBFS, from the `sine` bench's start and input, against the transistor `sine` figure of the sign-off run |
 | `doc/records/model_carrier_starts.csv` | `make model-records` | the model's zero-input carrier from the transistor state at clock 100 and from six other starting states, at every corner |
 | `doc/records/model_overload.csv` | `make model-records` | recovery after 200 clocks of a 1.5 V differential input (1.5 times full scale), on the model at the locked corners and on transistors at tt (`overload` bench) |
 | `doc/records/model_clock_sweep.csv` | `make model-records` | peak SNDR and carrier at 50 to 150 MHz clocks with the blocks of each locked corner |
-| `doc/records/crossed_corners.csv` | `make crossed` | loop_gain, startup, opamp_swing, idle, idle_start and swing once at each crossing that the specification's ranges allow and the locked corners leave out (`records/crossed.toml`) |
+| `doc/records/crossed_corners.csv` | `make crossed` | loop_gain, startup, opamp_swing, idle and idle_start once, and swing with three mismatch samples, at each crossing that the specification's ranges allow and the locked corners leave out (`records/crossed.toml`) |
 | `doc/records/model_start_sweep.csv`, `model_start_sweep_summary.csv` | `make start-sweep` | the loop model's carrier with noise from the defined start and 1000 random starts (y1 and y2 uniform over ±0.5 of VDD differential, dout and the pending decision random, seed 20261221), 2000 clocks each, carrier and run lengths over the last 1000, at the locked and crossed corners of `make model-records` (from its model runs in `START_RUNS`, or `START_MODELS=run` to run them), and each corner's lowest and highest carrier with its start |
 | `doc/records/carrier_starts.csv` | `make carrier-starts` | idle on transistors from six fixed starting states and from the start sweep's lowest and highest, at slow, 105 °C and fast, -40 °C |
 | `doc/records/mismatch_tt.csv`, `_slow`, `_fast`, each with a summary `.md` | `make mismatch` | 20 fixed-seed mismatch samples at each corner of op-amp 1's input offset and output common-mode offset, the comparator's offset and hysteresis, and the idle carrier |
