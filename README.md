@@ -112,15 +112,18 @@ Sweeps too long for CI are make targets whose results are committed with the com
 | `doc/records/carrier_starts.csv` | `make carrier-starts` | idle on transistors from six fixed starting states and from the start sweep's lowest and highest, at slow, 105 °C and fast, -40 °C |
 | `doc/records/mismatch_tt.csv`, `_slow`, `_fast`, each with a summary `.md` | `make mismatch` | 20 fixed-seed mismatch samples at each corner of op-amp 1's input offset and output common-mode offset, the comparator's offset and hysteresis, and the idle carrier |
 
-The records were made by `make model-records` on the final circuits, with the transistor figures of the CI run of commit 38b5a65, which are the same as the sign-off run's. What they show:
-- The 4096-clock record is not within 1 dB of the 65,536-clock one. At -3 dBFS without noise the two agree within 0.5 dB at tt and fast and differ by 1.9 dB at slow, and the peak over 13 input levels reads 0.6 to 4.2 dB higher on 4096 clocks than on 65,536, by more than 1 dB at 11 of the 14 corner and noise settings. With 13 noise bins in band a short record moves by a few dB with the carrier's pattern, and the peak over many levels picks its luckiest record. The specification's transistor SNDR rows use 4096 clocks, so read them with that spread in mind. The model's 65,536-clock figure is the one `peak_sndr` binds.
-- The model's noiseless 4096-clock SNDR at -3 dBFS, from the transistor bench's start and input, lies within 2.3 dB of the transistor `sine` figure at every corner (63.3 against 65.6 dB at tt, 63.4 against 62.0 at slow, 65.7 against 63.4 at fast).
-- From seven starting states the model's carrier stays between 10.56 MHz (ss, -40 °C, 1.62 V with low R and C) and 13.51 MHz (tt with high R and C), inside the window at every corner; the crossed slow-MOS, low-RC case is the closest to fs/10.
-- From 1001 starting states with noise (`make start-sweep` on the model runs of commit 2f361cc) every carrier lies within the 10 to 16.666 MHz limit, from 10.00 MHz (fast, one start in pure 5-clock runs) to 15.54 MHz (tt with high R and C), and 65 of the 7007 runs miss the 10.5 MHz aim, 57 of them at ss, -40 °C, 1.62 V with low R and C (section Start sweep on the loop model of the design notes).
-- After 200 clocks of a 1.5 V differential input both integrators are back inside their zero-input swing within 1 to 5 clocks of the release on the model, and within 2 clocks on transistors at tt.
-- With the blocks of each locked corner, the peak SNDR falls to 35 to 51 dB at a 50 MHz clock and reads 55.6 to 60.8 dB at 75 MHz; the carrier scales with the clock (about fs/9).
+Every record was rerun on the final circuits (commit 1f24aa0, C2 = 2.0 pF, Rd2 = 47.8 kΩ, output buffers, the new op-amp input stage). `make model-records` took its transistor SNDR figures from `signoff sim signoff/thimod.toml sine --samples 0` at tt, slow and fast on those circuits, joined into one values table (`TRANSISTOR=build/v3/values.csv`). What they show:
+- No zero-input pattern of up to 24 clocks survives the circuit's noise at any of the seven corners except pure 4-clock runs at slow (12.5 MHz). From the orbits of the 11 to 16 consistent patterns a corner the loop holds 10.63 MHz (ss, -40 °C, 1.62 V with low R and C) to 15.38 MHz (tt with high R and C), inside 10.5 to 16.0 MHz at every corner (`model_patterns.csv`).
+- From 1001 starting states with noise (`make start-sweep`) every carrier lies within the 10 to 16.666 MHz limit, from 10.00 MHz to 15.74 MHz (tt with high R and C), and 5 of the 7007 runs miss the 10.5 MHz aim: 2 at fast, where a start with y1 at 0.84 V and y2 at -0.77 V holds pure 5-clock runs at exactly fs/10, and 3 at ss, -40 °C, 1.62 V with low R and C (down to 10.30 MHz). Before the change of C2 and Rd2 65 runs missed it.
+- From seven starting states the model's carrier stays between 10.88 MHz (ss, -40 °C, 1.62 V with low R and C) and 14.63 MHz (tt with high R and C).
+- The 4096-clock record is not within 1 dB of the 65,536-clock one at 10 of the 14 corner and noise settings. The peak over 13 input levels reads up to 4.3 dB higher on 4096 clocks, because with 13 noise bins in band a short record moves by a few dB with the carrier's pattern and the peak over many levels picks its luckiest record. The model's 65,536-clock figure is the one `peak_sndr` binds. With noise and jitter its peak over the seven corners is 59.3 dB (ff, 105 °C, 1.62 V with high R and C) to 64.3 dB.
+- The model's noiseless 4096-clock SNDR at -3 dBFS, from the transistor bench's start and input, lies within 2.8 dB of the transistor `sine` figure at every corner (64.9 against 62.1 dB at tt, 59.3 against 60.2 at slow, 63.1 against 64.6 at fast).
+- After 200 clocks of a 1.5 V differential input both integrators are back inside their zero-input swing within 2 to 5 clocks of the release on the model, and within 6 clocks on transistors at tt.
+- With the blocks of each locked corner, the peak SNDR falls to 42 to 52 dB at a 50 MHz clock and reads 58.3 to 60.0 dB at 75 MHz; the carrier scales with the clock (about fs/8.5).
+- Over 20 mismatch samples a corner (`make mismatch`) every idle carrier stays inside the window (11.53 to 14.78 MHz), the comparator's offset has a sigma of about 18 mV and its hysteresis stays within ±0.1 mV.
+- At the crossed corners (`make crossed`) 114 of 116 rows are met. Op-amp 1's first-stage common-mode loop at ss, -40 °C, 1.62 V with low R and C and its inputs 50 mV below VCM has 47.95° of phase margin against 50°, and `opamp_swing` at tt with low R and C printed no gain because its servoed operating point did not converge. The second integrator's headroom there is 0.303 V at the worst of three mismatch samples (0.204 V before C2 changed).
 
-`doc/records/carrier_starts.csv` was made by `make carrier-starts` on the circuits of commit 3c18fbc: all 16 carriers lie within the aim, 11.43 to 12.68 MHz, including the model's worst starts. `doc/records/crossed_corners.csv` and the mismatch records were made before the power-down gating of the clock buffer and the flip-flop, which moved the sampling edge by a few picoseconds and the idle carrier by up to 0.5 MHz. They have not been rerun on the final circuits; the model records above were. At the crossed corners every row that the benches printed was met (100 figures), the thinnest being the second integrator's headroom at ss, -40 °C, 1.62 V with low R and C (0.204 V against 0.2 V). Over 20 mismatch samples a corner every carrier stayed inside the window (10.62 to 14.14 MHz), and the comparator's offset had a sigma of about 17.5 mV.
+`make carrier-starts` ran `idle` on transistors from eight starting states, the six fixed ones and the start sweep's lowest (fast) and highest (tt with high R and C), at slow, 105 °C and at fast, -40 °C: all 16 carriers lie within the aim, 12.24 to 13.68 MHz. The fast start that holds pure 5-clock runs in the model, at fast and 105 °C, gives 12.33 MHz on transistors at fast and -40 °C and 13.09 MHz at slow and 105 °C, so the lock was not reproduced at those two conditions. These runs are 400 clocks and noiseless.
 
 ## Running it
 
