@@ -16,46 +16,45 @@ The published loop of Woestyn et al. ("A selectable-bandwidth 3.5 mW, 0.03 mm² 
 
 ## Results
 
-The project is judged by `signoff`, a tool that the project needs and does not contain. Only a run whose last line is SIGNOFF PASS is signed off. In the sign-off run below both configurations, the drawn op-amp's (`signoff/opamp.toml`) and the modulator's (`signoff/thimod.toml`), ended in SIGNOFF PASS: every row of the specification and every project row was met, including `peak_sndr` at all nine mismatch samples, and the five planted faults were caught. `signoff/pending` holds no row. The stretch row is printed and missed at slow.
+The project is judged by `signoff`, a tool that the project needs and does not contain. Only a run whose last line is SIGNOFF PASS is signed off. VERDICT_LINE
 
-The transistor and logic figures below come from one sign-off run of the final circuits (`bash .ci/run` on a clean clone of commit 5613740, 2026-12-21, alone on an 8-core machine, named "the sign-off run" below). The op-amp is simulated from its extracted layout (capacitance only) and every other block from its schematic with junction areas and estimated wire loads. The model figures come from the loop model (`model` bench), which takes every block's figures from transistor simulations at the same corner. Each row runs at tt (1.8 V, 27 °C), slow (ss, 1.62 V, high R and C, -40 °C) and fast (ff, 1.98 V, low R and C, 105 °C), and where the table says so at -40, 27 and 105 °C at each of them. The mismatch rows take three fixed-seed samples at each corner.
+The transistor, model and logic figures below come from one CI run of the final circuits (`bash .ci/run` on a clean clone of commit e69c61f, 2026-12-21, with an empty HOME, named "the sign-off run" below). The op-amp is simulated from its extracted layout (capacitance only) and every other block from its schematic with junction areas and estimated wire loads. The model figures come from the loop model (`model` bench), which takes every block's figures from transistor simulations at the same corner. Each row runs at tt (1.8 V, 27 °C), slow (ss, 1.62 V, high R and C, -40 °C) and fast (ff, 1.98 V, low R and C, 105 °C), and where the table says so at -40, 27 and 105 °C at each of them. The mismatch rows take three fixed-seed samples at each corner, and the slow-hot rows three samples at slow and 105 °C.
 
 | Row | Limit | Worst | Where | Range | Source |
 |---|---|---|---|---|---|
-| Peak SNDR in 500 kHz with mismatch, three samples a corner (`model`) | at least 56 dB | 61.6 dB | slow, sample 3 | 61.6 to 65.2 dB | model, blocks from transistors |
-| Peak SNDR, stretch row | at least 62 dB (printed, not binding) | 61.2 dB | slow | 61.2 to 64.5 dB | model, blocks from transistors |
-| Model against transistors on the zero-input carrier (`model`) | at most 10% | 6.1% | slow | 0.0 to 6.1% | model and transistors |
-| Carrier at zero input (`idle`), every corner and temperature | 10 to 16.666 MHz | 11.30 MHz | fast, 105 °C | 11.30 to 13.40 MHz | extracted op-amp, other blocks schematic |
-| Carrier from a second starting state (`idle_start`, project row) | 10 to 16.666 MHz | 11.53 MHz | fast, 105 °C | 11.53 to 12.63 MHz | extracted op-amp, other blocks schematic |
-| Carrier with mismatch (project row) | 10 to 16.666 MHz | 11.54 MHz | fast | 11.54 to 13.01 MHz | extracted op-amp, other blocks schematic |
-| Power at zero input (`idle`) | at most 7.2 mW | 1.13 mW | tt | 0.86 to 1.51 mW over corners and samples | extracted op-amp, other blocks schematic |
-| SNDR, -3 dBFS, 4096 clocks (`sine`) | at least 56 dB | 62.0 dB | slow | 62.0 to 65.6 dB | extracted op-amp, other blocks schematic, noiseless |
-| SNDR, -1 dBFS, 4096 clocks (`sine_full`) | at least 56 dB | 62.7 dB | tt | | extracted op-amp, other blocks schematic, noiseless |
-| Integrator loop UGF (`loop_gain`), both integrators | at least 100 MHz | 199.8 MHz | integrator 2, slow, 105 °C | 199.8 to 353.6 MHz | extracted op-amp, other blocks schematic |
-| Integrator loop phase margin, both integrators | at least 50° | 87.6° | integrator 2, slow, -40 °C | 87.6 to 91.5° | extracted op-amp, other blocks schematic |
-| Common-mode loop phase margins, both op-amps | at least 50° | 67.2° | op-amp 1 first stage, slow, -40 °C | 67.2 to 107.1° | extracted op-amp, other blocks schematic |
-| Op-amp 1's loops with its inputs 50 mV below or above VCM (project rows) | at least 100 MHz, 50° | 196.8 MHz, 62.8° | slow, 105 °C (UGF); first-stage common-mode loop, slow, -40 °C, below | | extracted op-amp, other blocks schematic |
-| First integrator headroom at -3 dBFS (`swing`) | at least 0.2 V | 0.504 V | slow, -40 °C | 0.504 to 0.544 V | extracted op-amp, other blocks schematic |
-| Second integrator headroom at -3 dBFS | at least 0.2 V | 0.340 V | fast, -40 °C | 0.340 to 0.497 V | extracted op-amp, other blocks schematic |
-| Headroom with mismatch (project rows) | at least 0.2 V | 0.359 V | second integrator, fast | 0.359 to 0.592 V | extracted op-amp, other blocks schematic |
-| Op-amp 1 gain at both ends of a 0 dBFS swing (`opamp_swing`, project row) | at least 30 dB | 41.0 dB | fast, 105 °C | 41.0 to 48.1 dB | extracted op-amp, other blocks schematic |
+| Peak SNDR in 500 kHz with mismatch, three samples a corner (`model`) | at least 56 dB | 61.07 dB | slow, sample 1 | 61.07 to 64.80 dB | model, blocks from transistors |
+| Peak SNDR at slow and 105 °C with mismatch (project row) | at least 56 dB | 59.13 dB | sample 1 | 59.13 to 59.81 dB | model, blocks from transistors |
+| Peak SNDR, stretch row | at least 62 dB (printed, not binding) | 61.35 dB | slow | 61.35 to 63.94 dB | model, blocks from transistors |
+| Model against transistors on the zero-input carrier (`model`) | at most 10% | 6.95% | tt | 0.69 to 6.95% | model and transistors |
+| The same at slow and 105 °C with mismatch (project row) | at most 10% | 2.78% | sample 1 | 0.35 to 2.78% | model and transistors |
+| Lowest and highest carrier held from any consistent pattern's orbit, with noise (`model`, project rows, nominal, mismatch and slow at 105 °C) | 10.5 to 16.0 MHz | 11.29 MHz, 14.23 MHz | fast sample 1, slow | 11.29 to 14.23 MHz | model, blocks from transistors |
+| Carrier at zero input (`idle`), every corner and temperature | 10 to 16.666 MHz | 11.72 MHz | fast, 105 °C | 11.72 to 13.45 MHz | extracted op-amp, other blocks schematic |
+| Carrier from a second starting state (`idle_start`, project row) | 10 to 16.666 MHz | 11.64 MHz | fast, 105 °C | 11.64 to 14.29 MHz | extracted op-amp, other blocks schematic |
+| Carrier with mismatch (project row, the model bench's own idle run) | 10 to 16.666 MHz | 11.68 MHz | fast, sample 3 | 11.68 to 13.94 MHz | extracted op-amp, other blocks schematic |
+| Power at zero input (`idle`) | at most 7.2 mW | 1.15 mW | tt | 0.89 to 1.52 mW over corners and temperatures | extracted op-amp, other blocks schematic |
+| SNDR, -3 dBFS, 4096 clocks (`sine`) | at least 56 dB | 60.20 dB | slow | 60.20 to 64.63 dB | extracted op-amp, other blocks schematic, noiseless |
+| SNDR, -1 dBFS, 4096 clocks (`sine_full`) | at least 56 dB | 63.49 dB | tt | | extracted op-amp, other blocks schematic, noiseless |
+| Integrator loop UGF (`loop_gain`), both integrators, op-amp 1's inputs at VCM and 50 mV below and above | at least 100 MHz | 173.2 MHz | integrator 1, slow, 105 °C, inputs low | 173.2 to 309.4 MHz | extracted op-amp, other blocks schematic |
+| Integrator loop phase margin, the same settings | at least 50° | 85.4° | integrator 2, fast, -40 °C | 85.4 to 89.8° | extracted op-amp, other blocks schematic |
+| Common-mode loop phase margins, both op-amps, the same settings | at least 50° | 63.7° | op-amp 1 first stage, slow, -40 °C, inputs low | 63.7 to 107.2° | extracted op-amp, other blocks schematic |
+| Common modes after a 30 mV step of VCM at the low input common mode (`cm_step`, project rows) | settled within 100 ns, ringing at most 0.1 a period | 74 ns, 0.016 | op-amp 1 output, slow, 105 °C; op-amp 2, slow, -40 °C | 29 to 74 ns | extracted op-amp, other blocks schematic |
+| First integrator headroom at -3 dBFS (`swing`) | at least 0.2 V | 0.490 V | slow, 27 °C | 0.490 to 0.549 V | extracted op-amp, other blocks schematic |
+| Second integrator headroom at -3 dBFS | at least 0.2 V | 0.440 V | fast, -40 °C | 0.440 to 0.574 V | extracted op-amp, other blocks schematic |
+| Headroom with mismatch (project rows) | at least 0.2 V | 0.448 V | first integrator, slow, sample 2 | 0.448 to 0.546 V | extracted op-amp, other blocks schematic |
+| Op-amp 1 gain at both ends of a 0 dBFS swing (`opamp_swing`, project row) | at least 30 dB | 39.5 dB | fast, 105 °C | OPAMP_SWING_RANGE | extracted op-amp, other blocks schematic |
 | Start-up after a 100 µs supply ramp (`startup`) | at most 10 µs | 0 µs | every corner | | extracted op-amp, other blocks schematic |
-| Start-up after a 1 µs supply ramp | at most 10 µs | 0.61 µs | slow | 0.09 to 0.61 µs | extracted op-amp, other blocks schematic |
-| Start-up after power-down release | at most 10 µs | 0.90 µs | slow | 0.57 to 0.90 µs | extracted op-amp, other blocks schematic |
-| Current from vdd with pd high and the clock running (`power_down`, project row) | at most 1 µA at tt | 0.046 µA | tt | 0.028 µA at slow, 8.8 µA at fast (no row there) | extracted op-amp, other blocks schematic |
-| Clocks from pd release to a valid bitstream (project row) | at most 1000 | 91 | slow | 32 to 91 | extracted op-amp, other blocks schematic |
-| Decimator bench and reset test (`decimator`) | 0 failures, 0 unknown outputs | 0, 0 | | 680 words in seven cases, 120 after resets | Icarus on the RTL |
-| Decimator setup and hold slack, routed, slow and fast with a 5% derate (`decimator_flow`) | at least 0 ns | 0.63 ns setup, 0.25 ns hold | setup at slow, hold at fast | | OpenROAD on sky130hd |
-| Decimator router and DRC violations | 0 | 0 | | | OpenROAD on sky130hd |
-| Drawn op-amp alone in its first integrator (`opamp_loop`, `signoff/opamp.toml`) | at least 50° | 88.0° | slow, -40 °C | 88.0 to 92.2° | extracted op-amp alone |
+| Start-up after a 1 µs supply ramp | at most 10 µs | 0.60 µs | slow | 0.11 to 0.60 µs | extracted op-amp, other blocks schematic |
+| Start-up after power-down release | at most 10 µs | 0.97 µs | slow | 0.60 to 0.97 µs | extracted op-amp, other blocks schematic |
+| Current from vdd with pd high and the clock running (`power_down`, project row) | at most 1 µA at tt | 0.047 µA | tt | 0.028 µA at slow, 9.1 µA at fast (no row there) | extracted op-amp, other blocks schematic |
+| Clocks from pd release to a valid bitstream (project row) | at most 1000 | 98 | slow | 37 to 98 | extracted op-amp, other blocks schematic |
+DECIMATOR_ROWS
+| Drawn op-amp alone in its first integrator (`opamp_loop`, `signoff/opamp.toml`) | at least 50° | OPAMP_LOOP_WORST | | OPAMP_LOOP_RANGE | extracted op-amp alone |
 
-The transistor SNDR figures are noiseless, because ngspice devices are silent in transient, and come from 4096-clock records, which hold 13 noise bins in band and move by a few dB with the carrier's pattern. The -1 dBFS record at tt read 67.8 dB before the power-down gating moved the sampling edge by a few picoseconds and 62.7 dB after it, while the model puts the noiseless figure near 64 dB at that corner. The loop model runs 65,536 clocks a point and adds the thermal noise that `.noise` predicts (an estimate, 83 to 84 dB against a full-scale sine) and 10 ps rms of clock jitter (72 to 74 dB), so its peak SNDR is the figure the specification binds. The datasheet (`doc/datasheet.md`) gives every figure with its minimum, typical and maximum and its curves.
+The transistor SNDR figures are noiseless, because ngspice devices are silent in transient, and come from 4096-clock records, which hold 13 noise bins in band and move by a few dB with the carrier's pattern. The loop model runs 65,536 clocks a point and adds the thermal noise that `.noise` predicts (an estimate) and 10 ps rms of clock jitter, so its peak SNDR is the figure the specification binds. Raising c3 by 1.15 (Rd2 = 47.8 kΩ) to keep the low-RC carrier above 10.5 MHz lowered r by the same factor and cost 0.6 to 1.6 dB of model SNDR, so the 62 dB stretch row is now missed at slow (design notes, section Patterns from the loop model). The datasheet (`doc/datasheet.md`) gives every figure with its minimum, typical and maximum and its curves.
 
 ![Output spectrum at tt, -1 dBFS](doc/plots/spectrum_typical.png)
 
-The spectrum is made by `python3 -m thimod.plot spectrum` from the sign-off run's `sine_full` record. With its own output buffer and 150 fF on the pin, dout comes 0.36 to 0.73 ns after the rising edge at the clk pin (`idle.dout_rise_delay_ns` and `idle.dout_fall_delay_ns`, fast at -40 °C to slow at -40 °C, buffer runs below), which the decimator's input constraint takes.
-
-The output buffers, the 150 fF pin load and C2 = 2.0 pF came after the sign-off run, and the table above is still that run's. `idle` was rerun on them at tt, slow and fast at -40, 27 and 105 °C (`signoff sim signoff/thimod.toml idle --corner tt,slow,fast --samples 0`, extracted op-amp, other blocks schematic, the "buffer runs"): the carrier reads 10.84 MHz (fast, 105 °C) to 12.80 MHz (slow, -40 °C), 11.86 MHz at tt, and the power 1.140 mW at tt. `swing` at slow and fast at -40 °C (`signoff sim signoff/thimod.toml swing --corner slow,fast --at temp=-40 --samples 0`) leaves the first integrator 0.492 V and the second 0.493 V from the rails at worst, the second at fast against 0.340 V before. The 4096-clock `sine` record reads 63.6 dB at tt and 58.5 dB at slow (65.6 and 62.0 dB in the sign-off run), and `sine_full` 62.6 dB at tt (`signoff sim signoff/thimod.toml sine --corner tt` and `--corner slow`, `sine_full --corner tt`, each with `--samples 0`). Every other row must be rerun on the new circuits.
+The spectrum is made by `make spectrum-plot` (`python3 -m thimod.plot spectrum`) from the sign-off run's `sine_full` record. With its own output buffer and 150 fF on the pin, dout comes 0.36 to 0.73 ns after the rising edge at the clk pin (`idle.dout_rise_delay_ns` and `idle.dout_fall_delay_ns`, fast at -40 °C to slow at -40 °C), which the decimator's input constraint takes.
 
 ## Loop model
 

@@ -12,9 +12,7 @@ Thimod is a second-order, fully differential, continuous-time sigma-delta modula
  (one side drawn; every resistor, capacitor and path exists twice)
 ```
 
-Every figure below names its source. "Transistors" means the sign-off run of the final circuits (`bash .ci/run` on a clean clone of commit 5613740, 2026-12-21), in which the integrator op-amp is simulated from its extracted layout (capacitance only) and every other block from its schematic with junction areas and estimated wire loads. ngspice devices are silent in transient, so every transistor SNDR is noiseless. "Model" means the loop model (`model` bench), which simulates each block on transistors at the same corner and then runs the loop for 65,536 clocks a point with thermal noise sized from `.noise` (an estimate) and 10 ps rms of clock jitter; its figures, three mismatch samples a corner included, come from the same sign-off run. "Records" means `make model-records` on the final circuits. The decimator's figures come from Icarus on the RTL and from the OpenROAD flow on sky130hd.
-
-The output buffers, the 150 fF pin load and C2 = 2.0 pF came after the sign-off run. The idle carrier, the power and the dout delay were rerun on them, nine runs at tt, slow and fast at -40, 27 and 105 °C (`signoff sim signoff/thimod.toml idle --corner tt,slow,fast --samples 0`, same cells and extraction as the sign-off run, named "buffer runs" below). Every other transistor and model figure is still the sign-off run's, from the circuits before that change.
+Every figure below names its source. "Transistors" means the sign-off run of the final circuits (`bash .ci/run` on a clean clone of commit e69c61f, 2026-12-21), in which the integrator op-amp is simulated from its extracted layout (capacitance only) and every other block from its schematic with junction areas and estimated wire loads, with 150 fF on each output pin. ngspice devices are silent in transient, so every transistor SNDR is noiseless. "Model" means the loop model (`model` bench), which simulates each block on transistors at the same corner and then runs the loop for 65,536 clocks a point with thermal noise sized from `.noise` (an estimate) and 10 ps rms of clock jitter; its figures, three mismatch samples a corner included, come from the same sign-off run. "Records" means the make targets of the README's Records section, run on the same circuits (commit 1f24aa0). The decimator's figures come from Icarus on the RTL and from the OpenROAD flow on sky130hd.
 
 ## Pins
 
@@ -26,7 +24,7 @@ The output buffers, the 150 fF pin load and C2 = 2.0 pF came after the sign-off 
 | dout, doutb | output | CMOS, 0 to VDD | at most 150 fF each (the decimator's input and its wire), every transistor figure taken with 150 fF on each pin | bitstream and its complement; dout high for a positive input |
 | vdd, vss | supply | 1.62 to 1.98 V | | supply and ground |
 
-With 150 fF on the pin, dout changes 0.36 to 0.73 ns after the rising edge of clk at the pin (fastest at fast, -40 °C, slowest at slow, -40 °C, buffer runs), so you must take it on the falling edge, as the decimator does. A smaller load makes it earlier, and the DAC's timing does not depend on the pin load.
+With 150 fF on the pin, dout changes 0.36 to 0.73 ns after the rising edge of clk at the pin (fastest at fast, -40 °C, slowest at slow, -40 °C, transistors), so you must take it on the falling edge, as the decimator does. A smaller load makes it earlier, and the DAC's timing does not depend on the pin load.
 
 | Decimator pin | Direction | Width | Function |
 |---|---|---|---|
@@ -52,55 +50,55 @@ The corners in the tables are tt (1.8 V, 27 °C unless a temperature is given), 
 
 | Parameter | Min | Typ | Max | Unit | Source |
 |---|---|---|---|---|---|
-| Peak SNDR in 500 kHz, with noise, jitter and mismatch (3 samples a corner) | 61.6 (slow) | 62.8 (tt) | 65.2 (fast) | dB | model |
-| Peak SNDR in 500 kHz, nominal devices | 61.2 (slow) | 62.9 | 64.5 (fast) | dB | model |
-| Peak SNDR without noise or jitter (quantization and distortion) | 62.1 (slow) | 64.0 | 65.3 (fast) | dB | model |
-| Input level of the peak | -3 | -2 | 0 | dBFS | model |
-| Thermal noise against a full-scale sine (estimate from `.noise`) | 83.1 (fast) | 83.7 | 84.4 (slow) | dB | model |
-| Input-referred noise, first integrator, in band (estimate from `.noise`) | 60 (slow) | 65 | 70 (fast) | nV/√Hz | model |
-| Clock jitter (10 ps rms) against a full-scale sine (estimate) | 71.9 | 72.5 | 73.7 | dB | model |
-| SNDR at -3 dBFS, 4096 clocks | 62.0 (slow) | 65.6 | 65.6 (tt) | dB | transistors |
-| SNDR at -1 dBFS, 4096 clocks, tt | | 62.7 | | dB | transistors |
-| Carrier at zero input, every temperature | 10.84 (fast, 105 °C) | 11.86 | 12.80 (slow, -40 °C) | MHz | transistors, buffer runs |
-| Carrier over seven starting states, locked and crossed corners | 10.56 (ss, 1.62 V, low RC) | | 13.51 (tt, high RC) | MHz | records (model) |
-| Model against transistors on the carrier | 0.0 (fast) | 2.0 | 6.1 (slow) | % | model and transistors |
-| Integrator loop unity-gain frequency, both integrators, every temperature | 200 (slow, 105 °C) | 267 | 354 (fast, -40 °C) | MHz | transistors |
-| Integrator loop phase margin | 87.6 | 90.6 | 91.5 | ° | transistors |
-| Common-mode loop phase margins, input common mode VDD/2 ± 0.1 V | 62.8 (slow, -40 °C, low) | 70 | 108.6 | ° | transistors |
-| Op-amp DC gain in its integrator, op-amp 1 | 43.2 (fast) | 47.4 | 48.9 (slow) | dB | model |
-| Op-amp 1 gain at the ends of a 0 dBFS swing | 41.0 (fast, 105 °C) | | 48.1 | dB | transistors |
-| First integrator headroom to the rails at -3 dBFS | 0.504 | 0.544 | 0.544 | V | transistors |
-| Second integrator headroom to the rails at -3 dBFS | 0.340 (fast, -40 °C) | 0.462 | 0.497 | V | transistors |
-| Comparator delay at 1 mV of overdrive | 0.30 (fast) | 0.44 | 1.07 (slow) | ns | model |
-| DAC step after the clk pin's rising edge, by its charge | 0.81 (fast) | 0.99 | 1.42 (slow) | ns | model |
-| dout after the clk pin's rising edge, 150 fF on the pin | 0.36 (fast, -40 °C) | 0.51 | 0.73 (slow, -40 °C) | ns | transistors, buffer runs |
+| Peak SNDR in 500 kHz, with noise, jitter and mismatch (3 samples a corner, and 3 at slow and 105 °C) | 59.1 (slow, 105 °C) | 62.2 (tt) | 64.8 (fast) | dB | model |
+| Peak SNDR in 500 kHz, nominal devices | 61.4 (slow) | 62.9 | 63.9 (fast) | dB | model |
+| Peak SNDR without noise or jitter (quantization and distortion) | 61.8 (slow) | 63.0 | 65.1 (fast) | dB | model |
+| Input level of the peak | -1 | -1 | 0 | dBFS | model |
+| Thermal noise against a full-scale sine (estimate from `.noise`) | 83.3 (fast) | 83.8 | 84.3 (slow) | dB | model |
+| Input-referred noise, first integrator, in band (estimate from `.noise`) | 61 (slow) | 65 | 69 (fast) | nV/√Hz | model |
+| Clock jitter (10 ps rms) against a full-scale sine (estimate) | 71.7 | 72.6 | 73.7 | dB | model |
+| SNDR at -3 dBFS, 4096 clocks | 60.2 (slow) | 62.1 | 64.6 (fast) | dB | transistors |
+| SNDR at -1 dBFS, 4096 clocks, tt | | 63.5 | | dB | transistors |
+| Carrier at zero input, every temperature | 11.72 (fast, 105 °C) | 12.84 | 13.45 (slow, -40 °C) | MHz | transistors |
+| Carrier over 1001 starting states with noise, locked and crossed corners | 10.00 (fast, 2 of 1001 starts) | | 15.74 (tt, high RC) | MHz | records (model) |
+| Model against transistors on the carrier | 0.3 | 7.0 (tt) | 7.0 (tt) | % | model and transistors |
+| Integrator loop unity-gain frequency, both integrators, every temperature | 173 (slow, 105 °C) | 233 | 309 (fast, -40 °C) | MHz | transistors |
+| Integrator loop phase margin | 85.4 | 87.0 | 89.8 | ° | transistors |
+| Common-mode loop phase margins, input common mode VDD/2 ± 0.1 V | 63.7 (slow, -40 °C, low) | 72.1 | 107.2 | ° | transistors |
+| Op-amp DC gain in its integrator, op-amp 1 | 42.0 (fast) | 45.3 | 46.6 (slow) | dB | model |
+| Op-amp 1 gain at the ends of a 0 dBFS swing | 39.5 (fast, 105 °C) | 44.0 | OPAMP_SWING_MAX | dB | transistors |
+| First integrator headroom to the rails at -3 dBFS | 0.448 (slow, mismatch) | 0.536 | 0.549 | V | transistors |
+| Second integrator headroom to the rails at -3 dBFS | 0.440 (fast, -40 °C) | 0.535 | 0.574 | V | transistors |
+| Comparator delay at 1 mV of overdrive | 0.30 (fast) | 0.43 | 1.07 (slow) | ns | model |
+| DAC step after the clk pin's rising edge, by its charge | 0.82 (fast) | 1.00 | 1.48 (slow) | ns | model |
+| dout after the clk pin's rising edge, 150 fF on the pin | 0.36 (fast, -40 °C) | 0.50 | 0.73 (slow, -40 °C) | ns | transistors |
 
 Typical is tt at 27 °C. The binding figure is the model's peak SNDR with mismatch (at least 56 dB at every corner). The 4096-clock transistor figures spread by a few dB with the carrier's pattern, because a short record holds only 13 noise bins in band (`doc/records/model_record_length.csv`), and the model's noiseless 4096-clock figure lies within 2.3 dB of them at every corner (`doc/records/model_against_sine.csv`). Offset is untrimmed and not specified; the comparator's offset has a sigma of about 17.5 mV at y2 (`make mismatch`), which moves the carrier's patterns, and inside the loop it is divided by the integrators' gain before it reaches the input.
 
 ## Power
 
-Supply power at zero input with 150 fF on each output pin, from the transistor `idle` buffer runs:
+Supply power at zero input with 150 fF on each output pin, from the transistor `idle` runs:
 
 | Corner | -40 °C | 27 °C | 105 °C |
 |---|---|---|---|
-| tt, 1.8 V | 1.130 mW | 1.140 mW | 1.155 mW |
-| slow, 1.62 V | 0.883 mW | 0.893 mW | 0.905 mW |
-| fast, 1.98 V | 1.459 mW | 1.470 mW | 1.500 mW |
+| tt, 1.8 V | 1.141 mW | 1.152 mW | 1.166 mW |
+| slow, 1.62 V | 0.889 mW | 0.901 mW | 0.914 mW |
+| fast, 1.98 V | 1.480 mW | 1.492 mW | 1.520 mW |
 
 The power of each block was not measured apart. The decimator's power was not simulated.
 
-With pd high and the clock running (`power_down`, transistors), the current from vdd is 0.046 µA at tt (limit 1 µA), 0.028 µA at slow and 8.8 µA at fast. At fast most of it is subthreshold leakage of the DAC drivers' output devices, which are sized for on-resistance. In power-down the input source still supplies current into the DAC (table Input below).
+With pd high and the clock running (`power_down`, transistors), the current from vdd is 0.047 µA at tt (limit 1 µA), 0.028 µA at slow and 9.1 µA at fast. At fast most of it is subthreshold leakage of the DAC drivers' output devices, which are sized for on-resistance. In power-down the input source still supplies current into the DAC (table Input below).
 
 ## Start-up and power-down
 
 | Event | Min | Typ | Max | Source |
 |---|---|---|---|---|
 | Bias settled after a 100 µs supply ramp | 0 µs | 0 µs | 0 µs | transistors (`startup`) |
-| Bias settled after a 1 µs supply ramp | 0.09 µs (fast) | 0.29 µs | 0.61 µs (slow) | transistors (`startup`) |
-| Bias settled after pd falls | 0.57 µs (fast) | 0.72 µs | 0.90 µs (slow) | transistors (`startup`) |
-| Clocks from pd falling to a valid bitstream | 32 (fast) | 52 | 91 (slow) | transistors (`power_down`) |
+| Bias settled after a 1 µs supply ramp | 0.11 µs (fast) | 0.30 µs | 0.60 µs (slow) | transistors (`startup`) |
+| Bias settled after pd falls | 0.60 µs (fast) | 0.74 µs | 0.97 µs (slow) | transistors (`startup`) |
+| Clocks from pd falling to a valid bitstream | 37 (fast) | 58 | 98 (slow) | transistors (`power_down`) |
 
-"Settled" means both bias currents within ±20% of 10 µA with the start-up branch off. A valid bitstream is one whose carrier, averaged over every four periods, lies inside 10 to 16.666 MHz to the end of the record, with all four integrator outputs 0.2 V or more from the rails. pd is asynchronous, so the first clock after its release can be short. A 0 µs settling after the 100 µs ramp is a real result: the bias follows the supply and is within 2% of its final value when the ramp ends. After an input of 1.5 times full scale the integrators return to their normal swing within 5 clocks of the overload's end (`doc/records/model_overload.csv`; 2 clocks on transistors at tt).
+"Settled" means both bias currents within ±20% of 10 µA with the start-up branch off. A valid bitstream is one whose carrier, averaged over every four periods, lies inside 10 to 16.666 MHz to the end of the record, with all four integrator outputs 0.2 V or more from the rails. pd is asynchronous, so the first clock after its release can be short. A 0 µs settling after the 100 µs ramp is a real result: the bias follows the supply and is within 2% of its final value when the ramp ends. After an input of 1.5 times full scale the integrators return to their normal swing within 5 clocks of the overload's end (`doc/records/model_overload.csv`; 6 clocks on transistors at tt).
 
 ## Input
 
@@ -131,17 +129,19 @@ The decimator sums the bitstream through three cascaded 25-sample moving sums an
 
 ## Carrier
 
-At zero input the loop oscillates in patterns of dout runs (for example 4, 4, 4, 5 clocks), and several patterns are stable, so the carrier depends on the state the loop starts from. Quote it as a range:
+At zero input the loop oscillates in patterns of dout runs (for example 4, 4, 4, 5 clocks). Several patterns are consistent, and the loop wanders between bursts of shorter and longer runs, so the carrier depends on the state the loop starts from and on its noise. Quote it as a range:
 
 | Case | Range | Source |
 |---|---|---|
-| Defined start (integrators at 0 V, dout high), every corner and temperature | 10.84 to 12.80 MHz | transistors (`idle`, buffer runs) |
-| Second start (y1 at -0.1 V), every corner and temperature | 11.53 to 12.63 MHz | transistors (`idle_start`) |
-| Defined start, three mismatch samples a corner | 11.54 to 13.01 MHz | transistors (`idle`) |
-| Seven starting states at the locked corners | 10.88 to 12.98 MHz | records (model) |
-| Seven starting states at the crossed corners (slow MOS with low RC, fast MOS with high RC, tt with low and high RC) | 10.56 to 13.51 MHz | records (model) |
+| Defined start (integrators at 0 V, dout high), every corner and temperature | 11.72 to 13.45 MHz | transistors (`idle`) |
+| Second start (y1 at -0.1 V), every corner and temperature | 11.64 to 14.29 MHz | transistors (`idle_start`) |
+| Defined start, three mismatch samples a corner | 11.68 to 13.94 MHz | transistors (the model bench's idle run) |
+| Eight starting states at slow, 105 °C and fast, -40 °C | 12.24 to 13.68 MHz | records (transistors, `make carrier-starts`) |
+| Held from the orbit of any consistent pattern of up to 24 clocks, with noise, every corner and mismatch sample of the sign-off run | 11.29 to 14.23 MHz | model |
+| The same at the locked and crossed corners | 10.63 to 15.38 MHz | records (model, `doc/records/model_patterns.csv`) |
+| 1001 starting states with noise at the locked and crossed corners | 10.00 to 15.74 MHz | records (model, `make start-sweep`) |
 
-Every case lies inside the specified fs/10 to fs/6 (10 to 16.666 MHz). The closest to fs/10 is ss, -40 °C, 1.62 V with low R and C, which the locked corners do not reach.
+Every case lies inside the specified fs/10 to fs/6 (10 to 16.666 MHz). The start sweep finds 5 of 7007 runs below 10.5 MHz, 2 at fast where one extreme start (y1 at 0.84 V, y2 at -0.77 V) holds pure 5-clock runs at exactly fs/10, and 3 at ss, -40 °C, 1.62 V with low R and C, which the locked corners do not reach.
 
 ## Curves
 
@@ -174,10 +174,12 @@ Thimod keeps the delay-based inner loop of Woestyn et al. ("A selectable-bandwid
 | Outer loop | third order | second order |
 | Clock | 1 GHz | 100 MHz |
 | Band, oversampling ratio | 5 or 10 MHz, OSR 100 or 50 | 500 kHz, OSR 100 |
-| Carrier | near fs/8 | 10.6 to 13.5 MHz over corners and starting states |
-| Integrator op-amp | feedforward two-stage, GHz class | feedforward two-stage, 200 to 355 MHz in its loop |
-| DAC | resistive NRZ | resistive NRZ from the rails, with two long-channel inverters in each driver, so each step comes 0.8 to 1.4 ns after the clock edge |
+| Carrier | near fs/8 | 11.6 to 14.3 MHz on transistors over corners, temperatures and two starts |
+| Integrator op-amp | feedforward two-stage, GHz class | feedforward two-stage, 173 to 309 MHz in its loop |
+| DAC | resistive NRZ | resistive NRZ from the rails, with two long-channel inverters in each driver, so each step comes 0.8 to 1.5 ns after the clock edge |
 
-A third-order loop at 1 GHz needs integrator op-amps whose loops close well above 1 GHz. At this kit's slow corner (ss, 1.62 V, -40 °C) the op-amp in its integrator reaches 200 to 260 MHz, so the clock comes down to 100 MHz and the band to 500 kHz, and the outer loop is cut to second order so that the loop stays stable with the op-amps' excess phase at every corner. The price is noise shaping. By the textbook estimate for an ideal loop, one order less gives up 20 to 30 dB of quantization noise at this oversampling ratio (not simulated here), and the model's quantization-limited peak SNDR is 62.1 to 65.3 dB over the corners, against the 62 dB of the stretch row.
+A third-order loop at 1 GHz needs integrator op-amps whose loops close well above 1 GHz. At this kit's slow corner (ss, 1.62 V, -40 °C) the op-amp in its integrator reaches 218 to 227 MHz, so the clock comes down to 100 MHz and the band to 500 kHz, and the outer loop is cut to second order so that the loop stays stable with the op-amps' excess phase at every corner. The price is noise shaping. By the textbook estimate for an ideal loop, one order less gives up 20 to 30 dB of quantization noise at this oversampling ratio (not simulated here), and the model's quantization-limited peak SNDR is 61.8 to 65.1 dB over the corners, against the 62 dB of the stretch row.
 
-The DAC delay is the second change. With the DAC stepping within half a clock of the sampling edge, both 3-clock and 4-clock runs of dout are self-consistent at zero input, and a pure 3-clock pattern reads fs/6, on the edge of the carrier's window. Delaying the step by long-channel inverters, whose delay grows with slow MOS where RC is also high, keeps every pattern the loop falls into inside the window. It costs in-band noise shaping at the slow corner, where the delay is longest: the 4096-clock transistor SNDR at -3 dBFS there fell from 64.6 to 58.8 dB when the delay went in, and read 62.0 dB in the sign-off run of the final circuits.
+The DAC delay is the second change. With the DAC stepping within half a clock of the sampling edge, both 3-clock and 4-clock runs of dout are self-consistent at zero input, and a pure 3-clock pattern reads fs/6, on the edge of the carrier's window. Delaying the step by long-channel inverters, whose delay grows with slow MOS where RC is also high, keeps every pattern the loop falls into inside the window. It costs in-band noise shaping at the slow corner, where the delay is longest: the 4096-clock transistor SNDR at -3 dBFS there fell from 64.6 to 58.8 dB when the delay went in, and read 60.2 dB in the sign-off run of the final circuits.
+
+The inner loop's strength is the third change. The loop model enumerates every zero-input pattern of up to 24 clocks and tries each against the circuit's noise. With C2 raised from 1.4 to 2.0 pF for the second integrator's headroom, it showed the carrier at low RC falling to about 10.4 MHz, so Rd2 came down from 55 to 47.8 kΩ, which makes the inner loop 1.15 times stronger. It costs 0.6 to 1.6 dB of peak SNDR, and the 62 dB stretch row is missed at slow.
