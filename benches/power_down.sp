@@ -22,10 +22,10 @@ Thimod power-down current and release
 set num_threads=1
 save v(dout) v(clk) v(pd) v(vdd) i(vsupply) i(vinput_p) i(vinput_n)
 save v(xmod.y1p) v(xmod.y1n) v(xmod.y2p) v(xmod.y2n) v(xmod.x1p) v(xmod.x1n)
-* The release takes at most about 100 clocks and the post script then needs 100 valid
-* clocks, so the run ends 250 clocks after the release.
+* The run ends 400 clocks after the release. With 250 clocks, the planted fault that leaves qb
+* loose in power-down gave no valid bitstream at the end and so no figure at all.
 option klu
-tran 10n 5.5u
+tran 10n 7u
 let vsup = v(vdd)[0]
 
 * supply current in power-down over clocks 200 to 300

@@ -41,14 +41,16 @@ The transistor, model and logic figures below come from one CI run of the final 
 | First integrator headroom at -3 dBFS (`swing`) | at least 0.2 V | 0.490 V | slow, 27 °C | 0.490 to 0.549 V | extracted op-amp, other blocks schematic |
 | Second integrator headroom at -3 dBFS | at least 0.2 V | 0.440 V | fast, -40 °C | 0.440 to 0.574 V | extracted op-amp, other blocks schematic |
 | Headroom with mismatch (project rows) | at least 0.2 V | 0.448 V | first integrator, slow, sample 2 | 0.448 to 0.546 V | extracted op-amp, other blocks schematic |
-| Op-amp 1 gain at both ends of a 0 dBFS swing (`opamp_swing`, project row) | at least 30 dB | 39.5 dB | fast, 105 °C | OPAMP_SWING_RANGE | extracted op-amp, other blocks schematic |
+| Op-amp 1 gain at both ends of a 0 dBFS swing (`opamp_swing`, project row) | at least 30 dB | 39.5 dB | fast, 105 °C | 39.5 to 46.2 dB | extracted op-amp, other blocks schematic |
 | Start-up after a 100 µs supply ramp (`startup`) | at most 10 µs | 0 µs | every corner | | extracted op-amp, other blocks schematic |
 | Start-up after a 1 µs supply ramp | at most 10 µs | 0.60 µs | slow | 0.11 to 0.60 µs | extracted op-amp, other blocks schematic |
 | Start-up after power-down release | at most 10 µs | 0.97 µs | slow | 0.60 to 0.97 µs | extracted op-amp, other blocks schematic |
 | Current from vdd with pd high and the clock running (`power_down`, project row) | at most 1 µA at tt | 0.047 µA | tt | 0.028 µA at slow, 9.1 µA at fast (no row there) | extracted op-amp, other blocks schematic |
 | Clocks from pd release to a valid bitstream (project row) | at most 1000 | 98 | slow | 37 to 98 | extracted op-amp, other blocks schematic |
-DECIMATOR_ROWS
-| Drawn op-amp alone in its first integrator (`opamp_loop`, `signoff/opamp.toml`) | at least 50° | OPAMP_LOOP_WORST | | OPAMP_LOOP_RANGE | extracted op-amp alone |
+| Decimator bench and reset test (`decimator`) | 0 failures, 0 unknown outputs | 0, 0 | | 680 words in seven cases, 120 after resets | Icarus on the RTL |
+| Decimator setup and hold slack, routed, slow and fast with a 5% derate (`decimator_flow`) | at least 0 ns | 0.63 ns setup, 0.25 ns hold | setup at slow, hold at fast | | OpenROAD on sky130hd |
+| Decimator router and DRC violations | 0 | 0 | | | OpenROAD on sky130hd |
+| Drawn op-amp alone in its first integrator (`opamp_loop`, `signoff/opamp.toml`) | at least 50° | 85.6° | slow, -40 °C | 85.6 to 90.4° | extracted op-amp alone |
 
 The transistor SNDR figures are noiseless, because ngspice devices are silent in transient, and come from 4096-clock records, which hold 13 noise bins in band and move by a few dB with the carrier's pattern. The loop model runs 65,536 clocks a point and adds the thermal noise that `.noise` predicts (an estimate) and 10 ps rms of clock jitter, so its peak SNDR is the figure the specification binds. Raising c3 by 1.15 (Rd2 = 47.8 kΩ) to keep the low-RC carrier above 10.5 MHz lowered r by the same factor and cost 0.6 to 1.6 dB of model SNDR, so the 62 dB stretch row is now missed at slow (design notes, section Patterns from the loop model). The datasheet (`doc/datasheet.md`) gives every figure with its minimum, typical and maximum and its curves.
 
@@ -139,21 +141,21 @@ make test       # the unit tests of the measurement routines, the loop model, th
 
 Benches are plain ngspice decks in `benches/`. The whole-modulator decks share `benches/modulator_harness.spice`: the clock comes through 50 Ω with 100 ps edges, each input side through 100 Ω, dout and doutb each drive their stated load of 150 fF, and the run starts from a defined state (integrator capacitors at 0 V, DFF output and pending decision high). The starting state and a power-down interval are parameters of the harness. `loop_gain` and `model` are command benches: they write their decks into the run folder with the run's models, netlists and supply, and `loop_gain` cuts each loop in copies of the netlists, found by connectivity, so it works on the extracted op-amp.
 
-The CPU column is ngspice's own analysis time from each run's log in the sign-off run, with eight runs sharing eight cores. The whole run took 39.5 minutes and 258 CPU minutes (user time of `.ci/run`, ngspice, Python and OpenROAD together), against about 200 CPU minutes aimed for so that CI also passes on a 2-core machine within 120 minutes. On two cores it would take about 130 minutes. The model's twelve runs (43 CPU minutes of ngspice and about 8 of Python) and its planted fault (9 CPU minutes) are most of the increase over the 202 CPU minutes of the table without them.
+The CPU column is ngspice's own analysis time, plus the loop model's own Python time, from each run's log in the sign-off run (`python3 -m thimod.cpu build/signoff/thimod` sums them), with eight runs sharing eight cores. CPU_SUMMARY
 
 | Bench | What it runs | Runs | Clocks a run | CPU a run |
 |---|---|---|---|---|
-| `sine` | whole modulator, -3 dBFS sine at bin 5 of 4096, 512 settling clocks | 3 | 4608 | 1117 to 1190 s |
-| `sine_full` | as `sine` at -1 dBFS, tt only | 1 | 4608 | 1192 s |
-| `idle` | whole modulator at zero input from the defined state, carrier over clocks 100 to 400, power | 9 and 3 samples a corner | 400 | 84 to 149 s |
-| `idle_start` | as `idle` with y1 started at -0.1 V differential | 9 | 400 | 89 to 144 s |
-| `swing` | whole modulator, one period of a -3 dBFS sine at 250 kHz after 50 clocks (100 in the sign-off run) | 9 and 3 samples a corner | 450 | 107 to 219 s (500 clocks) |
-| `opamp_swing` | whole modulator with a DC input at full scale, then op-amp 1 held at each end of y1's swing by bench servos, gain from a 10 Hz AC analysis | 9 | 200 | 71 to 112 s |
-| `loop_gain` | AC loop gains of both integrators and all four common-mode loops, with op-amp 1's inputs at VCM and 50 mV below and above it; refuses a loop whose phase passes 180° while it still has gain | 9 | AC | 9 to 19 s |
-| `cm_step` | both op-amps in their integrators, clock held and DAC static, inputs at VDD/2 - 0.1 V; VCM steps 30 mV down and back with 1 ns edges, and each op-amp's output and first-stage common modes are timed to 1 mV and checked for ringing | 9 | 900 ns | 7 to 12 s (loaded machine, not the sign-off run) |
-| `startup` | bias block loaded by both op-amps, 100 µs and 1 µs ramps and a power-down release | 3 | | 14 to 22 s |
-| `power_down` | whole modulator with pd high and the clock running for 300 clocks, then 250 clocks after the release (400 in the sign-off run) | 3 | 550 | 115 to 124 s (700 clocks) |
-| `model` | block decks (element values, AC and `.noise` in place, DC transfer, comparator offset and delay), 400 clocks of the whole modulator, then the loop model (30 to 60 s of Python) | 3 and 3 samples a corner | 400 | 186 to 259 s |
+| `sine` | whole modulator, -3 dBFS sine at bin 5 of 4096, 128 settling clocks | 3 | 4224 | 886 to 965 s |
+| `sine_full` | as `sine` at -1 dBFS, tt only | 1 | 4224 | 925 s |
+| `idle` | whole modulator at zero input from the defined state, carrier over clocks 100 to 400, power | 9, and 1 more at tt for the `power` row | 400 | 109 to 197 s |
+| `idle_start` | as `idle` with y1 started at -0.1 V differential | 9 | 400 | 83 to 134 s |
+| `swing` | whole modulator, one period of a -3 dBFS sine at 250 kHz after 50 clocks | 9 and 3 samples a corner | 450 | 96 to 174 s |
+| `opamp_swing` | whole modulator with a DC input at full scale, then op-amp 1 held at each end of y1's swing by bench servos, gain from a 10 Hz AC analysis | 9 | 200 | 55 to 99 s |
+| `loop_gain` | AC loop gains of both integrators and all four common-mode loops, with op-amp 1's inputs at VCM and 50 mV below and above it; refuses a loop whose phase passes 180° while it still has gain | 9 | AC | 13 to 24 s |
+| `cm_step` | both op-amps in their integrators, clock held and DAC static, inputs at VDD/2 - 0.1 V; VCM steps 30 mV down and back with 1 ns edges, and each op-amp's output and first-stage common modes are timed to 1 mV and checked for ringing | 9 | 900 ns | 5 to 7 s |
+| `startup` | bias block loaded by both op-amps, 100 µs and 1 µs ramps and a power-down release | 3 | | 11 to 14 s |
+| `power_down` | whole modulator with pd high and the clock running for 300 clocks, then 400 clocks after the release (250 in the sign-off run) | 3 | 700 | 81 to 88 s (550 clocks) |
+| `model` | block decks (element values, AC and `.noise` in place, DC transfer, comparator offset and delay), 400 clocks of the whole modulator, then the pattern analysis and the loop model (about 48 s of Python) | 3, 3 samples a corner and 3 samples at slow and 105 °C | 400 | 200 to 248 s |
 | `decimator` | Verilator lint, Icarus testbench and reset test | 1 | | about 2 s |
 | `decimator_flow` | OpenROAD flow on sky130hd and timing at slow and fast | 1 | | about 7 CPU minutes |
 | `opamp_loop` (`signoff/opamp.toml`) | drawn op-amp alone in its first integrator, AC loop gain | 9 | AC | a few seconds |
