@@ -141,7 +141,7 @@ make test       # the unit tests of the measurement routines, the loop model, th
 
 Benches are plain ngspice decks in `benches/`. The whole-modulator decks share `benches/modulator_harness.spice`: the clock comes through 50 Ω with 100 ps edges, each input side through 100 Ω, dout and doutb each drive their stated load of 150 fF, and the run starts from a defined state (integrator capacitors at 0 V, DFF output and pending decision high). The starting state and a power-down interval are parameters of the harness. `loop_gain` and `model` are command benches: they write their decks into the run folder with the run's models, netlists and supply, and `loop_gain` cuts each loop in copies of the netlists, found by connectivity, so it works on the extracted op-amp.
 
-The CPU column is ngspice's own analysis time, plus the loop model's own Python time, from each run's log in the sign-off run (`python3 -m thimod.cpu build/signoff/thimod` sums them), with eight runs sharing eight cores. CPU_SUMMARY
+The CPU column is ngspice's own analysis time, plus the loop model's own Python time, from each run's log in the sign-off run (`python3 -m thimod.cpu build/signoff/thimod` sums them), with eight runs sharing eight cores. The whole run took 37.3 minutes on eight cores and 238 CPU minutes (user plus system time of `.ci/run` and everything it started), against the 200 CPU minutes within which CI must stay so that a 2-core machine also finishes inside CI's 120 minutes. The budget is not met, and `signoff/pending` lists it (`ci_cpu_budget`). The benches below add up to 212 CPU minutes. The planted faults (the model's three runs among them), the decimator flow, the op-amp's own sign-off, the unit tests and signoff itself make up the rest. Every run in the table serves a row, and KLU, which the plan counted on for about a tenth, showed no saving on this machine (design notes, section Recorded figures).
 
 | Bench | What it runs | Runs | Clocks a run | CPU a run |
 |---|---|---|---|---|
