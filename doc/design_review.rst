@@ -126,7 +126,7 @@ Before any circuit work the plan was searched for faults by hand calculation and
      - The final sign-off run took 258 CPU minutes and two clean-clone reruns 304 and 347, against 200, so a 2-core machine would not finish inside CI's 120 minutes.
      - Medium
      - KLU in every transient deck, the zero-input carrier with mismatch read from the model bench's own idle run instead of nine more ``idle`` runs, 128 settling clocks before each 4096-clock SNDR record instead of 512, ``swing`` and ``power_down`` shortened to the clocks that their figures use, and the op-amp transfer deck in 40 mV steps.
-     - The CPU of a clean-clone CI run, per bench in the README.
+     - The CPU of a clean-clone CI run, per bench in the README. Not met: the sign-off run of commit e69c61f took 238 CPU minutes, and ``signoff/pending`` lists it as ``ci_cpu_budget``.
    * - The datasheet was a verification summary more than a user guide, and bad input still gave figures
      - The datasheet gave no input-referred offset, gain error, THD, PSRR, pin capacitance or dout load. ``python3 -m thimod.curves`` plotted NaN values and failed with a traceback on a garbled one, ``thimod.model ideal --vdd 0`` divided by zero and ``--noise-nv -20`` was accepted, the decimator's input constraint held 0.38 ns against a measured 0.39 ns, and ``make typical`` rewrote a tracked plot.
      - Medium

@@ -177,20 +177,25 @@ def test_power_down_waits_for_the_integrators(run_folder, capsys):
 
 
 @pytest.mark.parametrize("change, message", [("silent", "does not hold a carrier"),
-                                             ("late", "not valid for the last 100 samples"),
-                                             ("short", "integrator outputs of shape")])
-def test_power_down_without_a_valid_stream_fails(run_folder, capsys, change, message):
+                                             ("late", "not valid for the last 100 samples")])
+def test_power_down_that_never_settles_prints_no_release_figure(run_folder, capsys, change, message):
     bits, outputs = release_record(40)
     if change == "silent":
         bits[301:] = -1.0
     if change == "late":
         outputs[:650, 0] = 1.75
-    if change == "short":
-        outputs = outputs[:600]
-        write_levels(run_folder / "dout.txt", bits, 1.8)
-        times = np.arange(600) * 10e-9
-        np.savetxt(run_folder / "integrators.txt", np.column_stack([times, outputs]))
-    else:
-        write_power_down(run_folder, bits, outputs)
+    write_power_down(run_folder, bits, outputs)
+    assert post.main(["power_down"]) == 0
+    out = capsys.readouterr().out
+    assert "no release figure: " in out and message in out
+    assert "pd_release_clocks" not in out and "release_carrier_mhz" not in out
+
+
+def test_power_down_with_a_short_record_fails(run_folder, capsys):
+    bits, outputs = release_record(40)
+    outputs = outputs[:600]
+    write_levels(run_folder / "dout.txt", bits, 1.8)
+    times = np.arange(600) * 10e-9
+    np.savetxt(run_folder / "integrators.txt", np.column_stack([times, outputs]))
     assert post.main(["power_down"]) == 1
-    assert message in capsys.readouterr().err
+    assert "integrator outputs of shape" in capsys.readouterr().err

@@ -23,6 +23,10 @@ class BitstreamError(ValueError):
     """The input is missing, garbled or not a bitstream."""
 
 
+class NotSettledError(BitstreamError):
+    """A record that reads well, of a loop that does not settle to a valid bitstream within it."""
+
+
 @dataclass(frozen=True)
 class Spectrum:
     sndr_db: float
@@ -228,7 +232,7 @@ def valid_from(bits, outputs, vdd, first, clock_hz=CLOCK_HZ, carrier_min_hz=10e6
     rising = rising[rising >= first]
     longest = clock_hz / carrier_min_hz
     if len(rising) <= periods or len(bits) - rising[-1] > longest:
-        raise BitstreamError("the bitstream does not hold a carrier at the end of the record")
+        raise NotSettledError("the bitstream does not hold a carrier at the end of the record")
     spans = rising[periods:] - rising[:-periods]
     frequency = periods * clock_hz / spans
     good = (frequency >= carrier_min_hz) & (frequency <= carrier_max_hz)
@@ -240,4 +244,4 @@ def valid_from(bits, outputs, vdd, first, clock_hz=CLOCK_HZ, carrier_min_hz=10e6
             if len(bits) - edge < settled:
                 break
             return int(edge)
-    raise BitstreamError(f"the bitstream is not valid for the last {settled} samples of the record")
+    raise NotSettledError(f"the bitstream is not valid for the last {settled} samples of the record")

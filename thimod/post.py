@@ -69,7 +69,13 @@ def power_down(arguments):
     period_ns = 1e9 / measure.CLOCK_HZ
     first_edge = math.ceil((arguments.release_ns - arguments.first_edge_ns) / period_ns)
     print(f"judging {len(bits) - first_edge - 1} clocks after the release at {arguments.release_ns} ns")
-    start = measure.valid_from(bits, outputs, vdd, first_edge + 1)
+    # Print no release figure for a loop that never settles, and leave the deck's own figures standing
+    # The deck's power-down current does not depend on the release, and a failing post would void it.
+    try:
+        start = measure.valid_from(bits, outputs, vdd, first_edge + 1)
+    except measure.NotSettledError as error:
+        print(f"no release figure: {error}")
+        return {}
     return {"pd_release_clocks": start - first_edge, "release_carrier_mhz": measure.carrier_hz(bits[start:]) / 1e6}
 
 

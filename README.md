@@ -2,7 +2,7 @@
 
 Thimod is a second-order, fully differential, continuous-time sigma-delta modulator in SKY130 for the shared readout channel of an industrial sensor chip. It converts a 500 kHz band at a 100 MHz clock into a one-bit stream from a 1.62 to 1.98 V supply and from -40 to 105 °C, and a sinc3 decimator turns the stream into 16-bit words at 4 MS/s. The loop oscillates by itself. One explicit clock cycle of delay, a D flip-flop behind a StrongARM comparator, sits inside a dominant first-order inner loop and sets a PWM carrier near fs/8, so the one-bit quantizer acts as a time quantizer and no external carrier or multibit quantizer is needed. The integrators are active-RC with the kit's `res_high_po` resistors and MIM capacitors, and the DAC takes the supply rails as its reference, so the conversion is ratiometric to VDD. The integrator op-amp is drawn, and every whole-modulator figure is simulated with its extracted layout. Full scale is 1.0 V differential peak.
 
-The published loop of Woestyn et al. ("A selectable-bandwidth 3.5 mW, 0.03 mm² self-oscillating Sigma Delta modulator with 71 dB dynamic range at 5 MHz and 65 dB at 10 MHz bandwidth", Section 3) is third order at 1 GHz. An op-amp with that bandwidth does not close at this kit's slow corner, so Thimod keeps the inner loop, cuts the outer loop to second order and clocks at 100 MHz (oversampling ratio 100). The price is noise shaping. The loop model, with every block simulated at its corner, gives 61.2 to 64.5 dB of peak SNDR over the corners with noise and jitter, above the 56 dB row; the 62 dB stretch row is met at tt and fast and missed at slow.
+The published loop of Woestyn et al. ("A selectable-bandwidth 3.5 mW, 0.03 mm² self-oscillating Sigma Delta modulator with 71 dB dynamic range at 5 MHz and 65 dB at 10 MHz bandwidth", Section 3) is third order at 1 GHz. An op-amp with that bandwidth does not close at this kit's slow corner, so Thimod keeps the inner loop, cuts the outer loop to second order and clocks at 100 MHz (oversampling ratio 100). The price is noise shaping. The loop model, with every block simulated at its corner, gives 61.4 to 63.9 dB of peak SNDR over the corners with noise and jitter (59.1 dB at slow and 105 °C with mismatch), above the 56 dB row, and the 62 dB stretch row is met at tt and fast and missed at slow.
 
 ```
  vinp ──Rin──┐                  ┌──Rd2── DAC (inner)
@@ -16,7 +16,7 @@ The published loop of Woestyn et al. ("A selectable-bandwidth 3.5 mW, 0.03 mm² 
 
 ## Results
 
-The project is judged by `signoff`, a tool that the project needs and does not contain. Only a run whose last line is SIGNOFF PASS is signed off. VERDICT_LINE
+The project is judged by `signoff`, a tool that the project needs and does not contain. Only a run whose last line is SIGNOFF PASS is signed off. In the sign-off run below the drawn op-amp's configuration (`signoff/opamp.toml`) ended in SIGNOFF PASS, and the modulator's (`signoff/thimod.toml`) met all 53 of its rows, every row of the specification and every project row, but ended in SIGNOFF FAIL on the planted fault `dff_qb_not_held`: the faulty circuit gave no valid bitstream after the power-down release, and the post script's error voided the power-down current that the fault raises. The post script now prints no release figure for a loop that does not settle and leaves the deck's figures standing, and `power_down` runs 400 clocks after the release again. On that fix `signoff sim signoff/thimod.toml power_down --corner tt` read 0.047 µA and 58 clocks, and the same run with the fault's patch applied to a copy read 34.7 µA (the row fails, so the fault is caught) and no release figure. The whole CI was not rerun after the fix. The CPU budget of 200 minutes is not met (238) and stands in `signoff/pending`. The stretch row is printed and missed at slow.
 
 The transistor, model and logic figures below come from one CI run of the final circuits (`bash .ci/run` on a clean clone of commit e69c61f, 2026-12-21, with an empty HOME, named "the sign-off run" below). The op-amp is simulated from its extracted layout (capacitance only) and every other block from its schematic with junction areas and estimated wire loads. The model figures come from the loop model (`model` bench), which takes every block's figures from transistor simulations at the same corner. Each row runs at tt (1.8 V, 27 °C), slow (ss, 1.62 V, high R and C, -40 °C) and fast (ff, 1.98 V, low R and C, 105 °C), and where the table says so at -40, 27 and 105 °C at each of them. The mismatch rows take three fixed-seed samples at each corner, and the slow-hot rows three samples at slow and 105 °C.
 

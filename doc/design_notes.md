@@ -180,6 +180,7 @@ After the change, `signoff sim signoff/thimod.toml idle_start swing idle --corne
 The sweep covers six starting states, the slow and fast corners and no mismatch. The crossed cases (slow MOS with low RC, fast MOS with high RC) are not covered on transistors. The delay that the inverters add depends on MOS speed while the windows depend on RC, so a crossed case moves the two apart, and the model windows above are the only guide there.
 - Magic's extracted op-amp gives every finger its own device (107 MOSFETs against 36 in the schematic) and 186 wiring capacitors, and the whole-modulator benches took twice the CPU of the schematic (`idle_start` at tt: 350 against 179 s, run side by side). `make layout` now merges fingers with the same terminals, model and length into one device with nf fingers, drops dummies whose four terminals share one net and sums parallel capacitors (`thimod/merge_fingers.py`), and the models configuration simulates that netlist. The same run took 175 s and gave 12.71 against 12.68 MHz. The op-amp's own configuration still simulates Magic's netlist as it is.
 - Simulator options were tried on `idle` at tt with the extracted op-amp against the default settings. Gear integration, a looser `reltol`, `trtol` = 10 and `chgtol` = 1e-13 each moved the carrier by 1 to 3% and were rejected. The KLU solver gave the same bitstream at tt and fast with 10 to 22% less CPU, but made the loop-gain bench's AC sweeps eight times slower and was not compared on a `sine` record, so it is not used.
+- In the sign-off run of commit e69c61f every one of the 53 rows was met, but the planted fault `dff_qb_not_held` was not counted as caught. With `power_down` cut to 250 clocks after the release, the faulty circuit had no valid bitstream over the last 100 clocks, so the post script refused the record and printed no figure, not even the power-down current that the fault raises. The bench runs 400 clocks after the release again, as before the cut, but the faulty circuit then still gave no valid bitstream within the record (its power-down current read 34.7 µA in the deck's own output). Its post script had refused the record with an error, and signoff voids every figure of a run whose post fails. The post script now prints a plain message and no release figure for a loop that does not settle within the record, and keeps its error for a record that cannot be read, so the deck's power-down current stands and the release row still fails for want of a figure. Why the loop does not come back within 400 clocks after a power-down in which qb rested low was not found.
 - With KLU in `opamp_swing`, the servoed operating points of op-amp 1 alone failed gmin and source stepping at fast, -40 °C in a clean-clone CI run and fell back to a transient operating point that ran for more than 25 minutes, and the crossed record's tt run with low R and C printed no gain for the same reason. The deck now goes back to the default solver (`option sparse`) before those operating points; at fast, -40 °C it then gives 45.1 dB, with or without KLU in the transient before them.
 - KLU was later put into every transient deck (`option klu` before `tran`, never in the `.noise` deck or `loop_gain`), and `idle` at tt was run three times with it and three times without, each pair side by side on a machine loaded by other simulations (load 6 to 11 on 8 cores). Both gave the same figures (11.864 MHz, 1.1395 mW). The analysis time was 108.8 to 117.8 s with KLU and 108.3 to 116.2 s without, so no saving showed there. The same deck on the same machine read 96 to 126 s of analysis time from run to run, so a difference of 10% cannot be seen in a single pair on a loaded machine.
 
