@@ -221,7 +221,7 @@ Rd2 is now 47.8 kΩ, which raises c3 by 1.15 and lowers r by the same factor. Th
 - With the DAC delay in place the -3 dBFS SNDR at slow fell from 64.6 dB (first cut) to 58.8 dB (`sine`, CI run of 2026-12-20, extracted op-amp), against 63.9 dB at tt and 62.6 dB at fast. The delay of about a quarter clock at slow and the lower carrier (12 to 13 MHz against 16 MHz) both cost in-band noise shaping. The row (56 dB) still holds, with 2.8 dB to spare, and the loop model will show how much of the gap is the short record.
 - At the crossed corner ss, -40 °C, 1.62 V with low R and C the second integrator came within 0.204 V of a rail at -3 dBFS (`make crossed`), 4 mV above the headroom row, and the carrier read 10.84 MHz. Low RC and the low supply widen the swings, and the longest DAC delay lowers the carrier, all in the same case. The locked corners do not reach it. Raising C2 scales c2 and c3 together, leaves r unchanged and would widen the margin; it was not done in this change.
 - The design review then found the same case at 0.2056, 0.2040 and 0.2203 V over three mismatch samples. C2 is now 2.0 pF (from 1.4 pF, R2 and Rd2 unchanged), so y2 swings 0.7 times as far. `swing` at -40 °C now reads 0.493 V for the second integrator at fast (0.340 V before) and 0.551 V at slow, and 0.492 V (slow) and 0.493 V (fast) for the first (`signoff sim signoff/thimod.toml swing --corner slow,fast --at temp=-40 --samples 0`, extracted op-amp, other blocks schematic). The crossed corner and the mismatch samples were not rerun.
-- With C2 = 2.0 pF, Rd2 = 47.8 kΩ and the new op-amp input stage, `make crossed` on commit 1f24aa0 (swing with three mismatch samples at each crossed corner) met 114 of 116 rows. The second integrator's headroom at ss, -40 °C, 1.62 V with low R and C is now 0.357 V nominal and 0.303 V at the worst of three samples (0.204 V before), and the carrier there 10.84 MHz. Two rows were not met. The first-stage common-mode loop of op-amp 1 at that corner with its inputs 50 mV below VCM has 47.95° of phase margin against 50° (63.65° at slow, -40 °C with high R and C), so the tail headroom that the input stage gained is thinner where the integrator's R and C are low. At tt with low R and C `opamp_swing` printed no gain, because its servoed operating point did not converge (gmin and source stepping failed, servo error 712 mV). Neither case is at a locked corner, and neither is mended here.
+- With C2 = 2.0 pF, Rd2 = 47.8 kΩ and the new op-amp input stage, `make crossed` on commit 1f24aa0 (swing with three mismatch samples at each crossed corner) met 114 of 116 rows. The second integrator's headroom at ss, -40 °C, 1.62 V with low R and C is now 0.357 V nominal and 0.303 V at the worst of three samples (0.204 V before), and the carrier there 10.84 MHz. Two rows were not met. The first-stage common-mode loop of op-amp 1 at that corner with its inputs 50 mV below VCM has 47.95° of phase margin against 50° (63.65° at slow, -40 °C with high R and C), so the tail headroom that the input stage gained is thinner where the integrator's R and C are low. At tt with low R and C `opamp_swing` printed no gain, because its servoed operating point did not converge (gmin and source stepping failed, servo error 712 mV). Neither case is at a locked corner. The second was a fault of the bench, mended later by solving those operating points without KLU (below), and that corner was not rerun; the first is not mended.
 - The whole table, with the extracted op-amp and the mismatch samples, reported 522 CPU minutes of ngspice analysis time in a CI run made while other simulations loaded the machine (load 15 to 28 on 8 cores), and 202 CPU minutes (28 minutes on 8 cores) in a CI run of the same circuits alone on the machine. CPU time per run grows with the load on this machine (`sine` 3442 against 1218 to 1300 s), so the budget is judged on the quiet run.
 
 
