@@ -239,6 +239,79 @@ class Loop:
         return x
 
 
+# Case of a clock (rising, falling or no DAC step) from (new - old) // 2 + 1 of the flip-flop output
+CASE_OF_STEP = np.array([1, 2, 0])
+TAYLOR_ORDERS = np.arange(1, 7)
+TAYLOR_FACTORIALS = np.array([1.0, 2.0, 6.0, 24.0, 120.0, 720.0])
+
+
+class ClockMaps:
+    """One clock of the loop as maps from the edge, for a rising, a falling and no DAC step.
+
+    A clock has four segments: to the comparator's sample, to the first DAC
+    step, to the second and to the next edge. Each segment holds the input at
+    its midpoint, which enters through a column of its own, so a map from the
+    edge covers several segments and one product serves every run of a batch.
+    The maps act on row vectors of the augmented state, the three cases side by
+    side.
+    """
+
+    def __init__(self, loop):
+        b = loop.blocks
+        n = loop.states
+        width = len(loop.matrix)
+        hold = np.eye(width)
+        hold[n + U, n + U] = 0.0
+        unit = np.zeros(width)
+        unit[n + U] = 1.0
+        levels = {OUTER: (-b.outer_low, b.outer_high), INNER: (-b.inner_low, b.inner_high)}
+
+        samples, steps, lasts = [], [], []
+        self.sample_input = np.zeros(3)
+        self.step_inputs = np.zeros((3, 3, width))
+        self.step_levels = np.zeros((3, width))
+        self.last_input = np.zeros((3, width))
+        self.midpoints = np.zeros((3, 4))
+        for case, (outer, inner) in enumerate(((b.outer_rise, b.inner_rise), (b.outer_fall, b.inner_fall), (b.outer_rise, b.inner_rise))):
+            first, second = sorted((outer, inner))
+            order = (OUTER, INNER) if outer <= inner else (INNER, OUTER)
+            bounds = (0.0, b.sample_delay, first, second, 1.0)
+            segments = [loop.transition(end - begin) for begin, end in zip(bounds[:-1], bounds[1:])]
+            self.midpoints[case] = [(begin + end) / 2 for begin, end in zip(bounds[:-1], bounds[1:])]
+
+            # Sample of y2 after the first segment
+            samples.append(loop.out2 @ (segments[0] @ hold)[:n])
+            self.sample_input[case] = loop.out2 @ (segments[0] @ unit)[:n]
+
+            # Both DAC segments, each ending where a DAC takes its new level
+            carried = [segments[0] @ hold, segments[0] @ unit]
+            constant = np.zeros(width)
+            for segment, which in ((1, order[0]), (2, order[1])):
+                carried = [segments[segment] @ hold @ part for part in carried] + [segments[segment] @ unit]
+                constant = segments[segment] @ hold @ constant
+                if case < 2:
+                    keep = np.eye(width)
+                    keep[n + which, n + which] = 0.0
+                    carried = [keep @ part for part in carried]
+                    constant = keep @ constant
+                    constant[n + which] = levels[which][1 - case]
+            steps.append(carried[0])
+            self.step_inputs[case] = carried[1:]
+            self.step_levels[case] = constant
+
+            # Last segment to the next edge
+            lasts.append(segments[3] @ hold)
+            self.last_input[case] = segments[3] @ unit
+
+        self.sample = np.array(samples).T
+        self.steps = np.concatenate([m.T for m in steps], axis=1)
+        self.step_inputs = self.step_inputs.transpose(1, 0, 2).reshape(3, 3 * width)
+        self.step_levels = self.step_levels.reshape(3 * width)
+        self.last = np.concatenate([m.T for m in lasts], axis=1)
+        self.last_input = self.last_input.reshape(3 * width)
+        self.powers = np.concatenate([np.linalg.matrix_power(loop.matrix.T, order) for order in range(1, 7)], axis=1)
+
+
 def error_curve(table):
     """Output levels and errors of a DC transfer table, extended by its end slopes, for np.interp."""
     if not table:
@@ -281,16 +354,7 @@ def simulate(blocks, clocks, amplitudes=(0.0,), frequency=0.0, starts=None, nois
     noise1 = generator.normal(0.0, 1.0, (clocks, runs)) * sigma1 * noisy
     noise2 = generator.normal(0.0, 1.0, (clocks, runs)) * sigma2 * noisy
     edges = generator.normal(0.0, 1.0, (clocks + 1, runs)) * sigma_edge * noisy
-
-    # Segments of a clock for a rising, a falling and no DAC step
-    cases = []
-    for outer, inner in ((b.outer_rise, b.inner_rise), (b.outer_fall, b.inner_fall), (b.outer_rise, b.inner_rise)):
-        first, second = sorted((outer, inner))
-        cases.append((b.sample_delay, first, second, outer <= inner))
-    transitions = np.array([[loop.transition(length) for length in (sample, first - sample, second - first, 1.0 - second)]
-                            for sample, first, second, _ in cases])
-    outer_first = np.array([case[3] for case in cases])
-    starts_at = np.array([case[:3] for case in cases])
+    maps = ClockMaps(loop)
 
     x = np.array([loop.state(start) for start in starts])
     x[:, n + U] = 0.0
@@ -298,92 +362,82 @@ def simulate(blocks, clocks, amplitudes=(0.0,), frequency=0.0, starts=None, nois
     held = np.array([start.decision for start in starts])
     bits = np.empty((runs, clocks), dtype=np.int8)
     bits[:, 0] = dout
-    traced = np.zeros((2, runs, clocks)) if trace else None
-    peak1 = np.zeros(runs)
-    peak2 = np.zeros(runs)
-    outside = np.zeros(runs, dtype=bool)
-    table_ends = [(t[0][0], t[0][-1]) if t else (-np.inf, np.inf) for t in (b.error1, b.error2)]
-    levels = {OUTER: np.array([-b.outer_low, b.outer_high]), INNER: np.array([-b.inner_low, b.inner_high])}
+    outputs = np.stack([loop.out1, loop.out2], axis=1)
+    levels = np.empty((2, runs, clocks))
     rows = np.arange(runs)
-    transposed = loop.matrix.T
     jittered = bool(np.any(edges != 0))
-
     curve1, curve2 = error_curve(b.error1), error_curve(b.error2)
+    silent = not np.any(amplitudes)
+    silence = np.zeros((runs, 4))
+    edge_times = np.arange(clocks)[:, None] + 0.5 + edges[:-1]
+    shifts = np.diff(edges, axis=0)
+    if b.regeneration:
+        # The comparator resets when the clock falls, so a decision whose regeneration
+        # outlasts the high phase, at an overdrive below this, is lost
+        least_overdrive = math.exp(-(0.5 - b.sample_delay - b.regeneration[0]) / b.regeneration[1]) / b.vdd
 
-    def hold_errors(x):
-        y1 = x[:, :n] @ loop.out1
-        y2 = x[:, :n] @ loop.out2
-        x[:, n + ERROR1] = np.interp(y1, *curve1)
-        x[:, n + ERROR2] = np.interp(y2, *curve2)
-        outside[:] |= (y1 < table_ends[0][0]) | (y1 > table_ends[0][1]) | (y2 < table_ends[1][0]) | (y2 > table_ends[1][1])
+    def hold_errors(x, y):
+        x[:, n + ERROR1] = np.interp(y[:, 0], *curve1)
+        x[:, n + ERROR2] = np.interp(y[:, 1], *curve2)
 
-    def advance(x, steps, begin, end, clock):
-        x[:, n + U] = amplitudes * np.sin(np.pi * frequency * (begin + end) + phase)
-        if release is not None:
-            x[:, n + U] *= (begin + end) / 2 < release
-        return np.einsum("rij,rj->ri", steps, x)
-
-    def dac_level(which, value):
-        low_high = levels[which]
-        return low_high[(value > 0).astype(int)]
+    def inputs_at(midpoints):
+        if silent:
+            return silence
+        u = amplitudes[:, None] * np.sin(2 * np.pi * frequency * midpoints + phase)
+        return u if release is None else u * (midpoints < release)
 
     # Run the half clock before the first edge
     x[:, n + NOISE1] = noise1[0]
     x[:, n + NOISE2] = noise2[0]
+    first_levels = x[:, :n] @ outputs
+    hold_errors(x, first_levels)
     first_steps = np.array([loop.transition(0.5 + edge) for edge in edges[0]])
-    hold_errors(x)
-    x = advance(x, first_steps, 0.0, 0.5 + edges[0], 0)
+    x[:, n + U] = inputs_at((0.5 + edges[0])[:, None] / 2)[:, 0]
+    x = np.einsum("rij,rj->ri", first_steps, x)
 
     for k in range(clocks - 1):
-        if trace:
-            traced[0, :, k] = x[:, :n] @ loop.out1
-            traced[1, :, k] = x[:, :n] @ loop.out2
-        edge = k + 0.5 + edges[k]
-        new = held.copy()
-        case = np.where(new > dout, 0, np.where(new < dout, 1, 2))
-        dout = new
+        y = x[:, :n] @ outputs
+        levels[:, :, k] = y.T
+        edge = edge_times[k]
+        shift = shifts[k]
+        case = CASE_OF_STEP[(held - dout + 2) // 2]
+        dout = held
         x[:, n + NOISE1] = noise1[k + 1]
         x[:, n + NOISE2] = noise2[k + 1]
-        hold_errors(x)
+        hold_errors(x, y)
+        midpoints = edge[:, None] + maps.midpoints[case]
+        midpoints[:, 3] += shift / 2
+        u = inputs_at(midpoints)
 
         # Sample y2 with the comparator
-        sample, first, second = starts_at[case].T
-        x = advance(x, transitions[case, 0], edge, edge + sample, k)
-        y2 = x[:, :n] @ loop.out2
+        y2 = (x @ maps.sample)[rows, case] + u[:, 0] * maps.sample_input[case]
         threshold = b.offset - held * b.hysteresis / 2
         decision = np.where(y2 > threshold, 1, -1)
         if b.regeneration:
-            # The comparator resets when the clock falls, so a decision not made in the high phase is lost
-            overdrive = np.maximum(np.abs(y2 - threshold) * b.vdd, 1e-30)
-            late = sample + b.regeneration[0] + b.regeneration[1] * np.log(1.0 / overdrive) > 0.5
-            decision = np.where(late, held, decision)
+            decision = np.where(np.abs(y2 - threshold) < least_overdrive, held, decision)
         held = decision
 
-        # Step the two DACs in their order
-        x = advance(x, transitions[case, 1], edge + sample, edge + first, k)
-        first_is_outer = outer_first[case]
-        x[rows, n + np.where(first_is_outer, OUTER, INNER)] = np.where(first_is_outer, dac_level(OUTER, dout), dac_level(INNER, dout))
-        x = advance(x, transitions[case, 2], edge + first, edge + second, k)
-        x[rows, n + np.where(first_is_outer, INNER, OUTER)] = np.where(first_is_outer, dac_level(INNER, dout), dac_level(OUTER, dout))
+        # Step the two DACs in their order, as one map from the edge
+        x = (x @ maps.steps + u[:, :3] @ maps.step_inputs + maps.step_levels).reshape(runs, 3, width)[rows, case]
 
         # Run to the next edge, which jitter moves
-        shift = edges[k + 1] - edges[k]
         if jittered:
             # Apply exp(M shift) as six Taylor terms, within 1e-9 for the shifts of 10 ps of jitter
-            term = x
-            moved = x.copy()
-            for order in range(1, 7):
-                term = (term @ transposed) * (shift[:, None] / order)
-                moved += term
-            x = moved
-        x = advance(x, transitions[case, 3], edge + second, edge + 1.0 + shift, k)
-        peak1 = np.maximum(peak1, np.abs(x[:, :n] @ loop.out1))
-        peak2 = np.maximum(peak2, np.abs(x[:, :n] @ loop.out2))
+            powers = shift[:, None] ** TAYLOR_ORDERS / TAYLOR_FACTORIALS
+            x = x + np.einsum("rk,rkw->rw", powers, (x @ maps.powers).reshape(runs, 6, width))
+        x = (x @ maps.last + u[:, 3:4] * maps.last_input).reshape(runs, 3, width)[rows, case]
         bits[:, k + 1] = dout
-    if trace:
-        traced[0, :, -1] = x[:, :n] @ loop.out1
-        traced[1, :, -1] = x[:, :n] @ loop.out2
-    return Run(bits=bits, y1_peak=peak1, y2_peak=peak2, outside_tables=outside, traced=traced)
+    levels[:, :, -1] = (x[:, :n] @ outputs).T
+
+    # Peaks after the first edge, and any level outside the op-amp tables
+    peak1 = np.max(np.abs(levels[0, :, 1:]), axis=1)
+    peak2 = np.max(np.abs(levels[1, :, 1:]), axis=1)
+    table_ends = [(t[0][0], t[0][-1]) if t else (-np.inf, np.inf) for t in (b.error1, b.error2)]
+    used = np.concatenate([first_levels.T[:, :, None], levels[:, :, :-1]], axis=2)
+    outside = np.zeros(runs, dtype=bool)
+    for which, (low, high) in enumerate(table_ends):
+        outside |= np.any((used[which] < low) | (used[which] > high), axis=1)
+    return Run(bits=bits, y1_peak=peak1, y2_peak=peak2, outside_tables=outside, traced=levels if trace else None)
 
 
 def carrier_hz(blocks, start=Start(), clocks=LAST_CLOCK - START_CLOCK):

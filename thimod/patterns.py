@@ -81,8 +81,7 @@ def balanced_patterns(period):
     if period % 2 or period < 2:
         return np.zeros((0, period), dtype=np.int8)
     codes = np.arange(1 << period, dtype=np.int64)
-    ones = np.array([bin(k).count("1") for k in range(1 << 13)], dtype=np.int8)
-    codes = codes[ones[codes & 0x1FFF] + ones[codes >> 13] == period // 2]
+    codes = codes[np.bitwise_count(codes) == period // 2]
 
     # Keep the least rotation of each necklace, and only necklaces of exactly this period
     mask = (1 << period) - 1
@@ -180,7 +179,11 @@ def orbits(blocks, patterns):
     system = total[:, :n, :n] - np.eye(n)
     unknown_columns = np.concatenate([system[:, :, keep], total[:, :n, n : n + 1]], axis=2)
     constant = -total[:, :n, n + 1]
-    solution = np.einsum("pij,pj->pi", np.linalg.pinv(unknown_columns), constant)
+    try:
+        solution = np.linalg.solve(unknown_columns, constant[:, :, None])[:, :, 0]
+    except np.linalg.LinAlgError:
+        # A singular system in the batch: least squares for every pattern, judged by the residual below
+        solution = np.einsum("pij,pj->pi", np.linalg.pinv(unknown_columns), constant)
     residual = np.einsum("pij,pj->pi", unknown_columns, solution) - constant
     w = np.zeros((count, size))
     w[:, keep] = solution[:, : n - 1]
