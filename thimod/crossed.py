@@ -13,6 +13,9 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+from thimod.start_sweep import RecordError as SweepError
+from thimod.start_sweep import commit
+
 CONFIG = "records/crossed.toml"
 CORNERS = (
     ("ss_cold_low_rc", -40),
@@ -76,6 +79,11 @@ def main(argv=None):
         print("error: --jobs must be at least 1", file=sys.stderr)
         return 1
     benches = [name for name in arguments.benches.split(",") if name]
+    try:
+        revision = commit()
+    except SweepError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
     print(f"crossed corners: {len(benches)} benches at {len(CORNERS)} corners, 20 to 400 s of CPU a run", flush=True)
     try:
         with ThreadPoolExecutor(max_workers=arguments.jobs) as pool:
@@ -88,7 +96,8 @@ def main(argv=None):
     output = Path(arguments.output)
     output.parent.mkdir(parents=True, exist_ok=True)
     with output.open("w", newline="") as handle:
-        handle.write(f"# made by python3 -m thimod.crossed --output {arguments.output} (make crossed), schematic unless the configuration gives a layout\n")
+        handle.write(f"# made by python3 -m thimod.crossed --output {arguments.output} (make crossed) on commit {revision}, "
+                     "schematic unless the configuration gives a layout\n")
         writer = csv.writer(handle)
         writer.writerow(["corner", "temperature_c", "bench", "row", "verdict", "value", "unit", "detail"])
         for lines in results:
