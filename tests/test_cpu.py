@@ -29,3 +29,12 @@ def test_a_folder_without_logs_fails(tmp_path, capsys):
     assert cpu.main([str(tmp_path)]) == 1
     assert "no bench log" in capsys.readouterr().err
     assert cpu.main([str(tmp_path / "absent")]) == 1
+
+
+def test_the_models_own_count_replaces_its_decks_times(tmp_path):
+    print("summing a model run that counts its simulators' CPU")
+    model = tmp_path / "spec/model/tt"
+    write(model / "comparator_delay.log", "Total analysis time (seconds) = 5\n")
+    write(model / "idle_state.log", "Total analysis time (seconds) = 90\n")
+    write(model / "command.log", "  Total analysis time (seconds) = 90\npython_cpu_s = 20.0\nngspice_cpu_s = 120.5\n")
+    assert cpu.collect(tmp_path) == {"model": [1, pytest.approx(140.5)]}

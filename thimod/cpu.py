@@ -1,9 +1,9 @@
 """CPU of a sign-off run from its logs
 
-Sums ngspice's analysis time and the loop model's own Python time for each
-bench of a `signoff run` or `signoff sim` output folder. The figures are
-the simulators' own, so they leave out the time of signoff itself, of the
-post scripts and of the layout checks.
+Sums ngspice's analysis time for each bench of a `signoff run` or
+`signoff sim` output folder, and for the loop model its own count of its
+simulators' and its Python CPU. The figures leave out the time of signoff
+itself, of the post scripts and of the layout checks.
 """
 
 import argparse
@@ -14,6 +14,7 @@ from pathlib import Path
 
 ANALYSIS = re.compile(r"Total analysis time \(seconds\) = ([0-9.]+)")
 PYTHON = re.compile(r"^python_cpu_s = ([0-9.]+)", re.MULTILINE)
+SIMULATORS = re.compile(r"^ngspice_cpu_s = ([0-9.]+)", re.MULTILINE)
 
 
 def bench_of(path, root):
@@ -27,6 +28,36 @@ def bench_of(path, root):
     return parts[index + 1], "/".join(parts[: index]) + ":" + parts[index + 2]
 
 
+def command_total(path):
+    """The model's own count of its simulators' and its Python CPU, or None where its log has none."""
+    text = path.read_text(errors="replace")
+    simulators = SIMULATORS.findall(text)
+    if not simulators:
+        return None
+    return sum(float(value) for value in simulators + PYTHON.findall(text))
+
+
+def log_seconds(path):
+    """CPU seconds that one log adds to its run."""
+    text = path.read_text(errors="replace")
+    command = path.parent / "command.log"
+    counted = command_total(command) if command.is_file() else None
+    if path.name == "command.log":
+        if counted is not None:
+            return counted
+
+        # An older command log: its decks' own logs hold their times, else it repeats them
+        decks = [p for p in path.parent.glob("*.log") if p.name != "command.log"]
+        times = [] if decks else [float(value) for value in ANALYSIS.findall(text)]
+        return sum(times + [float(value) for value in PYTHON.findall(text)])
+    if counted is not None:
+        return 0.0
+
+    # A deck's own log holds its analysis time once
+    times = [float(value) for value in ANALYSIS.findall(text)]
+    return times[-1] if times else 0.0
+
+
 def collect(root):
     """CPU seconds and run count of each bench."""
     root = Path(root)
@@ -37,17 +68,9 @@ def collect(root):
         found = bench_of(path, root)
         if found is None:
             continue
-        text = path.read_text(errors="replace")
-        times = [float(value) for value in ANALYSIS.findall(text)]
-        if path.name != "command.log" and times:
-            # A deck's own log holds its analysis time once; the command's log repeats each deck's
-            times = times[-1:]
-        if path.name == "command.log":
-            decks = [p for p in path.parent.glob("*.log") if p.name != "command.log"]
-            times = [] if decks else times
-            times += [float(value) for value in PYTHON.findall(text)]
-        if times:
-            runs[found] += sum(times)
+        seconds = log_seconds(path)
+        if seconds:
+            runs[found] += seconds
     table = defaultdict(lambda: [0, 0.0])
     for (bench, _), seconds in runs.items():
         table[bench][0] += 1

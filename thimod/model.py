@@ -5,6 +5,7 @@ import json
 import math
 import os
 import re
+import resource
 import subprocess
 import sys
 import time
@@ -904,6 +905,8 @@ def bench(arguments):
     print(f"peak_sndr_dbfs = {best['dbfs']:.1f}")
     print(f"peak_sndr_db = {best['sndr_db']:.3f}")
     print(f"python_cpu_s = {time.process_time():.1f}")
+    simulators = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"ngspice_cpu_s = {simulators.ru_utime + simulators.ru_stime:.1f}")
 
 
 def supply(text):
