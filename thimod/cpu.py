@@ -58,8 +58,8 @@ def log_seconds(path):
     return times[-1] if times else 0.0
 
 
-def collect(root):
-    """CPU seconds and run count of each bench."""
+def run_seconds(root):
+    """CPU seconds of each run, keyed by bench and run."""
     root = Path(root)
     if not root.is_dir():
         raise FileNotFoundError(f"no run folder at {root}")
@@ -71,12 +71,17 @@ def collect(root):
         seconds = log_seconds(path)
         if seconds:
             runs[found] += seconds
+    if not runs:
+        raise ValueError(f"no bench log with an analysis time below {root}")
+    return dict(runs)
+
+
+def collect(root):
+    """CPU seconds and run count of each bench."""
     table = defaultdict(lambda: [0, 0.0])
-    for (bench, _), seconds in runs.items():
+    for (bench, _), seconds in run_seconds(root).items():
         table[bench][0] += 1
         table[bench][1] += seconds
-    if not table:
-        raise ValueError(f"no bench log with an analysis time below {root}")
     return dict(table)
 
 
@@ -85,15 +90,18 @@ def main(argv=None):
     parser.add_argument("root", help="output folder of signoff run or signoff sim, e.g. build/signoff/thimod")
     arguments = parser.parse_args(argv)
     try:
-        table = collect(arguments.root)
+        runs = run_seconds(arguments.root)
     except (FileNotFoundError, ValueError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
+    benches = defaultdict(list)
+    for (bench, _), seconds in runs.items():
+        benches[bench].append(seconds)
     total = 0.0
-    print(f"{'bench':24s} {'runs':>5s} {'cpu_s':>9s}")
-    for bench, (count, seconds) in sorted(table.items(), key=lambda item: -item[1][1]):
-        print(f"{bench:24s} {count:5d} {seconds:9.0f}")
-        total += seconds
+    print(f"{'bench':24s} {'runs':>5s} {'cpu_s':>9s} {'least_s':>9s} {'most_s':>9s}")
+    for bench, seconds in sorted(benches.items(), key=lambda item: -sum(item[1])):
+        print(f"{bench:24s} {len(seconds):5d} {sum(seconds):9.0f} {min(seconds):9.1f} {max(seconds):9.1f}")
+        total += sum(seconds)
     print(f"total_cpu_min = {total / 60:.1f}")
     return 0
 
