@@ -122,7 +122,7 @@ Every record was rerun on the final circuits (commit 1f24aa0, C2 = 2.0 pF, Rd2 =
 - After 200 clocks of a 1.5 V differential input both integrators are back inside their zero-input swing within 2 to 5 clocks of the release on the model, and within 6 clocks on transistors at tt.
 - With the blocks of each locked corner, the peak SNDR falls to 42 to 52 dB at a 50 MHz clock and reads 58.3 to 60.0 dB at 75 MHz; the carrier scales with the clock (about fs/8.5).
 - Over 20 mismatch samples a corner (`make mismatch`) every idle carrier stays inside the window (11.53 to 14.78 MHz), the comparator's offset has a sigma of about 18 mV and its hysteresis stays within ±0.1 mV.
-- At the crossed corners (`make crossed`) 114 of 116 rows are met. Op-amp 1's first-stage common-mode loop at ss, -40 °C, 1.62 V with low R and C and its inputs 50 mV below VCM has 47.95° of phase margin against 50°, and `opamp_swing` at tt with low R and C printed no gain because its servoed operating point did not converge under KLU, a bench fault mended after the record was made (design notes) and not rerun at that corner. The second integrator's headroom there is 0.303 V at the worst of three mismatch samples (0.204 V before C2 changed).
+- At the crossed corners (`make crossed`, rerun on commit 5310c6f with the same circuits and the mended `opamp_swing`) 115 of 116 rows are met. Op-amp 1's first-stage common-mode loop at ss, -40 °C, 1.62 V with low R and C and its inputs 50 mV below VCM has 47.95° of phase margin against 50°. `opamp_swing` at tt with low R and C, which printed no gain in the run of commit 1f24aa0, reads 42.6 dB. The second integrator's headroom at ss, -40 °C, 1.62 V with low R and C is 0.303 V at the worst of three mismatch samples (0.204 V before C2 changed).
 
 `make carrier-starts` ran `idle` on transistors from eight starting states, the six fixed ones and the start sweep's lowest (fast) and highest (tt with high R and C), at slow, 105 °C and at fast, -40 °C: all 16 carriers lie within the aim, 12.24 to 13.68 MHz. The fast start that holds pure 5-clock runs in the model, at fast and 105 °C, gives 12.33 MHz on transistors at fast and -40 °C and 13.09 MHz at slow and 105 °C, so the lock was not reproduced at those two conditions. These runs are 400 clocks and noiseless.
 

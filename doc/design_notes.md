@@ -12,6 +12,8 @@ Each entry is a failure met while the design was built, with its cause and the f
 - `compose shifts values 0 -0.05 0.05` in the loop-gain deck read `0 -0.05` as one expression and made a vector of two, so the low and high common-mode settings both ran 50 mV above VCM and printed the same figures. The deck now sets each element with `let shifts[1] = -0.05`.
 - Even then the low and high settings did not put op-amp 1's inputs 50 mV from VCM. The shift sources sit in the DC paths from the outputs, so they set the inputs 50 mV from op-amp 1's own output common mode, which lies 3 to 27 mV above VCM (more with the inputs low), and the low setting had the inputs only 23 to 40 mV below VCM. In the modulator the inputs sit halfway between the input common mode and the DAC's, whatever the outputs do. The deck now corrects the shift twice from the operating point, writes the inputs it reached, and `thimod.loopgain` refuses a setting whose inputs lie more than 2 mV from VCM, 50 mV below it or 50 mV above it.
 - Without its 0 V source the start-up branch had nothing to read a current from. `startup` now saves the drain current of the injector device itself (`@m.xslow.xbias.xmsui.msky130_fd_pr__nfet_01v8[id]`), which peaks at 0.2 to 36 µA during the three start-ups at tt and ends below 1 fA.
+- The sign-off run on eight cores took 238 CPU minutes against 200, and part of that was the machine, not the work. Eight copies of `idle` at tt, 27 °C started together took 157 to 172 s of user time each, against 131 s for the same deck alone and 131 s with three other simulations beside it (ngspice by hand with `rusage all`, commit 22a7c79), and their wall time exceeded their CPU time, so the cores were shared with the host. `.ci/run` now gives `signoff run` half the cores (at least two), which costs wall time and no CPU.
+- Solver settings gave no saving on `idle` at tt, 27 °C (same runs): Gear integration took 170 s against 131 s (23,475 accepted and 5,423 rejected time points against 19,548 and 3,067), and `abstol` = 1e-10 took 135 s with the same Newton iterations. Over 60 clocks, 30 of the 49 time points of a clock fall within 0.5 ns after the clock's two edges, where the clock buffer, comparator, flip-flop and DAC drivers switch, so the cost follows the digital edges and not the analog nodes.
 
 ## Whole modulator
 
@@ -221,7 +223,7 @@ Rd2 is now 47.8 kΩ, which raises c3 by 1.15 and lowers r by the same factor. Th
 - With the DAC delay in place the -3 dBFS SNDR at slow fell from 64.6 dB (first cut) to 58.8 dB (`sine`, CI run of 2026-12-20, extracted op-amp), against 63.9 dB at tt and 62.6 dB at fast. The delay of about a quarter clock at slow and the lower carrier (12 to 13 MHz against 16 MHz) both cost in-band noise shaping. The row (56 dB) still holds, with 2.8 dB to spare, and the loop model will show how much of the gap is the short record.
 - At the crossed corner ss, -40 °C, 1.62 V with low R and C the second integrator came within 0.204 V of a rail at -3 dBFS (`make crossed`), 4 mV above the headroom row, and the carrier read 10.84 MHz. Low RC and the low supply widen the swings, and the longest DAC delay lowers the carrier, all in the same case. The locked corners do not reach it. Raising C2 scales c2 and c3 together, leaves r unchanged and would widen the margin; it was not done in this change.
 - The design review then found the same case at 0.2056, 0.2040 and 0.2203 V over three mismatch samples. C2 is now 2.0 pF (from 1.4 pF, R2 and Rd2 unchanged), so y2 swings 0.7 times as far. `swing` at -40 °C now reads 0.493 V for the second integrator at fast (0.340 V before) and 0.551 V at slow, and 0.492 V (slow) and 0.493 V (fast) for the first (`signoff sim signoff/thimod.toml swing --corner slow,fast --at temp=-40 --samples 0`, extracted op-amp, other blocks schematic). The crossed corner and the mismatch samples were not rerun.
-- With C2 = 2.0 pF, Rd2 = 47.8 kΩ and the new op-amp input stage, `make crossed` on commit 1f24aa0 (swing with three mismatch samples at each crossed corner) met 114 of 116 rows. The second integrator's headroom at ss, -40 °C, 1.62 V with low R and C is now 0.357 V nominal and 0.303 V at the worst of three samples (0.204 V before), and the carrier there 10.84 MHz. Two rows were not met. The first-stage common-mode loop of op-amp 1 at that corner with its inputs 50 mV below VCM has 47.95° of phase margin against 50° (63.65° at slow, -40 °C with high R and C), so the tail headroom that the input stage gained is thinner where the integrator's R and C are low. At tt with low R and C `opamp_swing` printed no gain, because its servoed operating point did not converge (gmin and source stepping failed, servo error 712 mV). Neither case is at a locked corner. The second was a fault of the bench, mended later by solving those operating points without KLU (below), and that corner was not rerun; the first is not mended.
+- With C2 = 2.0 pF, Rd2 = 47.8 kΩ and the new op-amp input stage, `make crossed` on commit 1f24aa0 (swing with three mismatch samples at each crossed corner) met 114 of 116 rows. The second integrator's headroom at ss, -40 °C, 1.62 V with low R and C is now 0.357 V nominal and 0.303 V at the worst of three samples (0.204 V before), and the carrier there 10.84 MHz. Two rows were not met. The first-stage common-mode loop of op-amp 1 at that corner with its inputs 50 mV below VCM has 47.95° of phase margin against 50° (63.65° at slow, -40 °C with high R and C), so the tail headroom that the input stage gained is thinner where the integrator's R and C are low. At tt with low R and C `opamp_swing` printed no gain, because its servoed operating point did not converge (gmin and source stepping failed, servo error 712 mV). Neither case is at a locked corner. The second was a fault of the bench, mended later by solving those operating points without KLU (below). `make crossed` on commit 5310c6f, with the same circuits and the mended bench, reads 42.6 dB there and every other figure as before, so 115 of 116 rows are met; the first case is not mended.
 - The whole table, with the extracted op-amp and the mismatch samples, reported 522 CPU minutes of ngspice analysis time in a CI run made while other simulations loaded the machine (load 15 to 28 on 8 cores), and 202 CPU minutes (28 minutes on 8 cores) in a CI run of the same circuits alone on the machine. CPU time per run grows with the load on this machine (`sine` 3442 against 1218 to 1300 s), so the budget is judged on the quiet run.
 
 
@@ -253,3 +255,5 @@ Rd2 is now 47.8 kΩ, which raises c3 by 1.15 and lowers r by the same factor. Th
 - The 4096-clock transistor SNDR at slow fell to 58.8 dB with the DAC delay and read 62.0 dB after the power-down gating, and at tt the -1 dBFS record moved from 67.8 to 62.7 dB with a few picoseconds of the sampling edge. The model's 65,536-clock sweeps put the noiseless peak at 62.1 (slow) to 65.3 dB (fast), so most of those swings are the short record, not the circuit.
 - The whole table with the loop model took 258 CPU minutes and 39.5 minutes on 8 cores (CI run of the final commit, quiet machine), against about 200 CPU minutes aimed for. The model costs about 4 CPU minutes a run: 186 to 259 s of ngspice (the 400-clock idle run is half of it, the comparator's 1220-clock offset ramp a quarter) and 30 to 60 s of Python for 16 runs of 66,048 clocks. Shortening the comparator ramp or running the model's idle over fewer clocks are the obvious cuts; neither was made, so the budget is exceeded by about 30%.
 - `power_down` then lost 150 clocks after the release (the release takes at most about 100 clocks and the post script needs 100 valid clocks after it) and `swing` 50 settling clocks before its period, with the same figures at tt (`power_down`: 0.0465 µA, 68 clocks) and at fast, -40 °C (`swing`: 0.493 and 0.493 V). Together with KLU, which showed no saving on the loaded machine, these cuts take a few CPU minutes off and leave the budget exceeded. In `signoff sim` the `power` row's `idle` run at tt ran apart from the `carrier_frequency` run at tt, 27 °C, with the same figures (a CI run was not checked for it).
+- The comparator delay deck ran `tran 5p 60n` four times, and the time step of a transient is capped at its first argument, so each run took 12,000 points. Its log holds the analysis time of the last run alone, so 16 of its 21 s of CPU never reached the CPU table. The step is now capped at 20 ps, which reads the delay at 1 mV of overdrive as 0.4316 against 0.4335 ns and the regeneration slope as 25.3 against 26.2 ps at tt in 7 s. The model's figures at tt did not move (6.952% carrier error, 62.871 dB, `signoff sim signoff/thimod.toml model --corner tt --samples 0 -j 1`). The model now prints its simulators' CPU (`ngspice_cpu_s`, from the operating system's count for its child processes), and `thimod.cpu` takes that figure for the model in place of the decks' logs.
+- The model's Python took 46 s a run, 38 s of it in the amplitude sweep, because each clock applied four segment maps, two DAC steps and six Taylor terms of the jitter shift as separate small products, with a gathered matrix for every run of the batch. Each stage of a clock is now one precomputed map from the edge for each step case (rising, falling, none), with the input of each segment on a column of its own and the jitter terms in one product. The bitstreams are the same to the bit on the ideal loop, on the blocks of a tt run at four levels with and without noise and on the overload run, and the sweep takes 18 s. The pattern orbits are solved with a direct solver (least squares only where the batch holds a singular system) and the balanced codes are counted with NumPy's bit count, which takes the pattern analysis from 16 to 10 s with the same table. The model at tt then took 20 s of Python.
