@@ -112,9 +112,10 @@ set y1_high_v = "$&y1_high_v"
 rusage time
 
 * switch the modulator off and op-amp 1 alone on
-* The operating points go back to the default solver. With KLU the servoed
-* operating point failed gmin and source stepping at fast, -40 C.
+* The operating points go back to the default solver without bypass. With KLU the
+* servoed operating point failed gmin and source stepping at fast, -40 C.
 option sparse
+option bypass=0
 alter vsupply dc=0
 alter @vinput_p[sin] = [ 0 0 1 0 0 90 ]
 alter @vinput_n[sin] = [ 0 0 1 0 0 90 ]
