@@ -101,7 +101,7 @@ Before any circuit work the plan was searched for faults by hand calculation and
      - The model takes R and C from the drawn side of each matched pair and the op-amps' shape from an AC run of the input path. A slip on the other side of a pair, such as the outer DAC resistor of the negative side at a tenth of its length, changes the transistor loop while the model's SNDR stays where it was.
      - Medium
      - The model prints the ratio of the AC gain at 1 MHz to the gain from R and C, and the misfit of each integrator's shape, with its figures, and compares its carrier with its own transistor run from the same state.
-     - Row ``carrier_agreement`` and the planted fault ``tests/faults/dac_outer_resistor_length.patch``, which moves the transistor carrier by more than half and must fail that row.
+     - Row ``carrier_agreement`` and the planted fault ``tests/faults/dac_outer_resistor_length.patch``, which moves the transistor carrier by more than half and must fail the same figure at tt (row ``carrier_agreement_typical``).
    * - The carrier can reach the window's top from some starting states
      - The project's own clocked loop with the measured DAC step (0.08 to 0.14 clock after the edge) and a 0.04-clock aperture reached 16.60 to 16.63 MHz, almost pure 3-clock runs, from 20 of 150 random starts at RC 1.315, and 10.0 MHz from one start at RC 0.745. The committed starting-state records had used six and seven starts.
      - High

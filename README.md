@@ -77,7 +77,7 @@ Before the sweep it enumerates the zero-input carrier patterns (`thimod/patterns
 
 `python3 -m thimod.model ideal --delay 0.2 --rc 1.3 --clocks 4096` runs the ideal loop (infinite gain, no poles, no noise, one DAC delay after the edge) from a starting state you give and prints the carrier, the run lengths and the SQNR. The unit tests use it to check the pattern rule (runs of 3 or 4 clocks below half a clock of delay, 4 or 5 above), that noise lowers the SNDR by the amount the budget predicts, and that a missing or garbled block figure, a supply of 0 V or a negative noise density is refused.
 
-The planted fault `tests/faults/dac_outer_resistor_length.patch` gives the negative side's outer DAC resistor a tenth of its length. The model reads R from the drawn side and keeps its carrier, the transistor carrier moves by more than half, and `carrier_agreement` fails.
+The planted fault `tests/faults/dac_outer_resistor_length.patch` gives the negative side's outer DAC resistor a tenth of its length. The model reads R from the drawn side and keeps its carrier, the transistor carrier moves by more than half, and the model's agreement with the transistors fails. The fault reruns `carrier_agreement_typical`, the same figure at tt alone, so that it costs one model run and not three.
 
 ## Decimator
 
@@ -139,7 +139,7 @@ make test       # the unit tests of the measurement routines, the loop model, th
 
 ## Benches
 
-Benches are plain ngspice decks in `benches/`. The whole-modulator decks share `benches/modulator_harness.spice`: the clock comes through 50 Ω with 100 ps edges, each input side through 100 Ω, dout and doutb each drive their stated load of 150 fF, and the run starts from a defined state (integrator capacitors at 0 V, DFF output and pending decision high). The starting state and a power-down interval are parameters of the harness. `loop_gain` and `model` are command benches: they write their decks into the run folder with the run's models, netlists and supply, and `loop_gain` cuts each loop in copies of the netlists, found by connectivity, so it works on the extracted op-amp.
+Benches are plain ngspice decks in `benches/`. The whole-modulator decks share `benches/modulator_harness.spice`: the clock comes through 50 Ω with 100 ps edges, each input side through 100 Ω, dout and doutb each drive their stated load of 150 fF, and the run starts from a defined state (integrator capacitors at 0 V, DFF output and pending decision high). The starting state and a power-down interval are parameters of the harness. The harness also turns on ngspice's device bypass, which skips a device whose terminals held still since its last evaluation; it takes a quarter off the CPU of a whole-modulator run and keeps y1 and y2 within the spread of the default tolerances. `loop_gain`, the operating points of `opamp_swing` and the model's own idle run turn it off again (design notes, section Benches). Every transient deck uses the KLU solver. `loop_gain` and `model` are command benches: they write their decks into the run folder with the run's models, netlists and supply, and `loop_gain` cuts each loop in copies of the netlists, found by connectivity, so it works on the extracted op-amp.
 
 The CPU column is ngspice's own analysis time, plus the loop model's own Python time, from each run's log in the sign-off run (`python3 -m thimod.cpu build/signoff/thimod` sums them), with eight runs sharing eight cores. The whole run took 37.3 minutes on eight cores and 238 CPU minutes (user plus system time of `.ci/run` and everything it started), against the 200 CPU minutes within which CI must stay so that a 2-core machine also finishes inside CI's 120 minutes. The budget is not met, and `signoff/pending` lists it (`ci_cpu_budget`). The benches below add up to 212 CPU minutes. The planted faults (the model's three runs among them), the decimator flow, the op-amp's own sign-off, the unit tests and signoff itself make up the rest. Every run in the table serves a row, and KLU, which the plan counted on for about a tenth, showed no saving on this machine (design notes, section Recorded figures).
 
@@ -161,7 +161,7 @@ The CPU column is ngspice's own analysis time, plus the loop model's own Python 
 | `opamp_loop` (`signoff/opamp.toml`) | drawn op-amp alone in its first integrator, AC loop gain | 9 | AC | a few seconds |
 | `opamp_offset`, `comparator_offset`, `overload` | op-amp 1's input offset, the comparator's thresholds from a ramp and two trial sweeps, recovery from 1.5 times full scale; run only by `make mismatch` and `make model-records` | | DC, 704, 600 | |
 
-The planted faults rerun their rows: `tests/faults/startup_disabled.patch` (`startup`, caught by `startup_slow_ramp`), `tests/faults/dff_qb_not_held.patch` (`power_down`, caught by `power_down_current`), `tests/faults/dac_outer_resistor_length.patch` (`model` at three corners, caught by `carrier_agreement`) and `tests/faults/decimator_comb_delay.patch` (`decimator`, caught by `decimator_bench`). The layout fault `tests/faults/opamp_crossed_gates.patch` is caught by LVS.
+The planted faults rerun their rows: `tests/faults/startup_disabled.patch` (`startup`, caught by `startup_slow_ramp`), `tests/faults/dff_qb_not_held.patch` (`power_down`, caught by `power_down_current`), `tests/faults/dac_outer_resistor_length.patch` (`model` at tt, caught by `carrier_agreement_typical`) and `tests/faults/decimator_comb_delay.patch` (`decimator`, caught by `decimator_bench`). The layout fault `tests/faults/opamp_crossed_gates.patch` is caught by LVS.
 
 ## Blocks
 
