@@ -56,9 +56,6 @@ iinject_amp2_cmfb2 0 xmod.xamp2.cmfb2_load dc 0 ac 0
 .control
 set num_threads=1
 
-* Evaluate every device at the operating points that the AC sweeps linearise
-option bypass=0
-
 * op-amp 1's input common mode: at VCM, 50 mV below, 50 mV above
 * Each input sits at the far output plus its shift source, so a shift of -50 mV alone would put the
 * inputs 50 mV below op-amp 1's output common mode, which lies 3 to 27 mV above VCM. Two corrections

@@ -1,11 +1,5 @@
 * Modulator harness
 
-* Solver
-* Bypass skips a device whose terminal voltages moved by less than the tolerances
-* since its last evaluation. On idle at tt it cut the CPU by a quarter and kept y1 and
-* y2 within the spread that the default tolerances already have (design notes).
-.option bypass=1
-
 * Supply, power-down and clock
 * pd_start = 1 holds pd high from the start until pd_release. The default
 * release lies far beyond every run, so pd stays low.

@@ -64,6 +64,9 @@ xr2_n_alone y1n_alone sum2 0 sky130_fd_pr__res_high_po w=0.69 l=44.18
 set num_threads=1
 save v(vdd) v(xmod.y1p) v(xmod.y1n)
 option klu
+
+* Skip devices whose terminals held still, as the amplitude figures allow (design notes)
+option bypass=1
 tran 10n 2u
 let supply = v(vdd)[0]
 set supply = "$&supply"

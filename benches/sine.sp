@@ -19,6 +19,9 @@ Thimod SNDR at -3 dBFS
 set num_threads=1
 save v(dout)
 option klu
+
+* Skip devices whose terminals held still, as the amplitude figures allow (design notes)
+option bypass=1
 tran 10n 42.24u
 
 * dout once a clock, 5 ns after each edge

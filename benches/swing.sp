@@ -19,6 +19,9 @@ Thimod integrator swing at -3 dBFS
 set num_threads=1
 save v(vdd) v(xmod.y1p) v(xmod.y1n) v(xmod.y2p) v(xmod.y2n)
 option klu
+
+* Skip devices whose terminals held still, as the amplitude figures allow (design notes)
+option bypass=1
 tran 10n 4.5u
 
 * extremes over one input period after 50 clocks

@@ -20,12 +20,6 @@ save v(vdd) v(clk) v(xmod.clk_buf) v(dout) v(xmod.cmp_q)
 save v(xmod.y1p) v(xmod.y1n) v(xmod.y2p) v(xmod.y2n)
 save v(xmod.xdac.drive_outer_p) v(xmod.xdac.drive_outer_n) v(xmod.xdac.drive_inner_p) v(xmod.xdac.drive_inner_n)
 option klu
-
-* Evaluate every device at every step
-* The agreement rows compare the model's carrier with this run's within 10%. With bypass
-* this run's carrier moved by 0.3% at tt and the model's, started from this run's state,
-* by 2%, which those rows would read as model error.
-option bypass=0
 tran 10n 4u
 
 * every time point over clocks 99 to 400

@@ -139,7 +139,7 @@ make test       # the unit tests of the measurement routines, the loop model, th
 
 ## Benches
 
-Benches are plain ngspice decks in `benches/`. The whole-modulator decks share `benches/modulator_harness.spice`: the clock comes through 50 Ω with 100 ps edges, each input side through 100 Ω, dout and doutb each drive their stated load of 150 fF, and the run starts from a defined state (integrator capacitors at 0 V, DFF output and pending decision high). The starting state and a power-down interval are parameters of the harness. The harness also turns on ngspice's device bypass, which skips a device whose terminals held still since its last evaluation; it takes a quarter off the CPU of a whole-modulator run and keeps y1 and y2 within the spread of the default tolerances. `loop_gain`, the operating points of `opamp_swing` and the model's own idle run turn it off again (design notes, section Benches). Every transient deck uses the KLU solver. `loop_gain` and `model` are command benches: they write their decks into the run folder with the run's models, netlists and supply, and `loop_gain` cuts each loop in copies of the netlists, found by connectivity, so it works on the extracted op-amp.
+Benches are plain ngspice decks in `benches/`. The whole-modulator decks share `benches/modulator_harness.spice`: the clock comes through 50 Ω with 100 ps edges, each input side through 100 Ω, dout and doutb each drive their stated load of 150 fF, and the run starts from a defined state (integrator capacitors at 0 V, DFF output and pending decision high). The starting state and a power-down interval are parameters of the harness. Every transient deck uses the KLU solver. The decks whose figures are amplitudes (`sine`, `sine_full`, `swing` and the transient of `opamp_swing`) and `comparator_offset` also turn on ngspice's device bypass, which skips a device whose terminals held still since its last evaluation and takes a quarter off the CPU of a whole-modulator run. The decks whose figures are carriers or a release (`idle`, `idle_start`, `power_down` and the model's idle run) evaluate every device, because any numerical change moves the loop onto another pattern (design notes, section Benches). `loop_gain` and `model` are command benches: they write their decks into the run folder with the run's models, netlists and supply, and `loop_gain` cuts each loop in copies of the netlists, found by connectivity, so it works on the extracted op-amp.
 
 The CPU column is ngspice's own analysis time, plus the loop model's own Python time, from each run's log in the sign-off run (`python3 -m thimod.cpu build/signoff/thimod` sums them), with eight runs sharing eight cores. The whole run took 37.3 minutes on eight cores and 238 CPU minutes (user plus system time of `.ci/run` and everything it started), against the 200 CPU minutes within which CI must stay so that a 2-core machine also finishes inside CI's 120 minutes. The budget is not met, and `signoff/pending` lists it (`ci_cpu_budget`). The benches below add up to 212 CPU minutes. The planted faults (the model's three runs among them), the decimator flow, the op-amp's own sign-off, the unit tests and signoff itself make up the rest. Every run in the table serves a row, and KLU, which the plan counted on for about a tenth, showed no saving on this machine (design notes, section Recorded figures).
 
