@@ -1,7 +1,7 @@
 Design review
 =============
 
-Before any circuit work the plan was searched for faults by hand calculation and with a clocked model of the ideal loop, and a second reading of the plan and the specification added two more findings. No circuit was simulated for either. The first transistor cut was then reviewed from its sign-off run, its waveforms at tt, slow and fast, and short block and whole-modulator runs, which gave six findings, and building the loop model and the decimator gave three more. The signed-off second-order design was then reviewed again from a clean-clone sign-off run, an independent clocked loop, a new user's reading of the README and short runs at conditions that no row reached, which gave the last six rows. The table keeps each finding with its failing case, its fix and the test or run that covers it now. A finding whose test does not exist yet says so.
+Before any circuit work the plan was searched for faults by hand calculation and with a clocked model of the ideal loop, and a second reading of the plan and the specification added two more findings. No circuit was simulated for either. The first transistor cut was then reviewed from its sign-off run, its waveforms at tt, slow and fast, and short block and whole-modulator runs, which gave six findings, and building the loop model and the decimator gave three more. The signed-off second-order design was then reviewed again from a clean-clone sign-off run, an independent clocked loop, a new user's reading of the README and short runs at conditions that no row reached, which gave six rows, and cutting CI's CPU gave one more. The table keeps each finding with its failing case, its fix and the test or run that covers it now. A finding whose test does not exist yet says so.
 
 .. list-table::
    :header-rows: 1
@@ -120,13 +120,18 @@ Before any circuit work the plan was searched for faults by hand calculation and
    * - The second integrator had 4 mV of headroom at a crossed corner with mismatch, and three records were stale
      - ``swing`` at ss, 1.62 V, -40 °C with low R and C gave 0.2056, 0.2040 and 0.2203 V over three mismatch samples. The crossed-corner, starting-state and mismatch records were made before the power-down gating moved the carrier.
      - Medium
-     - C2 from 1.4 to 2.0 pF, which scales c2 and c3 together and cuts y2's swing by 0.7. Every record was rerun on the final circuits, and each names the commit it ran on.
+     - C2 from 1.4 to 2.0 pF, which scales c2 and c3 together and cuts y2's swing by 0.7. Every record was rerun on the final circuits. The crossed-corner and carrier-start records name the commit they ran on in the file, the start sweep names its commit with uncommitted changes, and the README names the commit of the model and mismatch records.
      - Rows ``int2_headroom`` and ``int2_headroom_mismatch``, ``swing`` with three mismatch samples at each crossed corner (``make crossed``), and the records in ``doc/records/``.
    * - CI was past its CPU budget
      - The final sign-off run took 258 CPU minutes and two clean-clone reruns 304 and 347, against 200, so a 2-core machine would not finish inside CI's 120 minutes.
      - Medium
      - KLU in every transient deck, the zero-input carrier with mismatch read from the model bench's own idle run instead of nine more ``idle`` runs, 128 settling clocks before each 4096-clock SNDR record instead of 512, ``swing`` and ``power_down`` shortened to the clocks that their figures use, and the op-amp transfer deck in 40 mV steps.
-     - The CPU of a clean-clone CI run, per bench in the README. Not met: the sign-off run of commit e69c61f took 238 CPU minutes, and ``signoff/pending`` lists it as ``ci_cpu_budget``.
+     - The CPU of a clean-clone CI run, per bench in the README. Not met: the sign-off run of commit 555118b took 214 CPU minutes after the model's Python was halved, the comparator delay deck's step cap corrected, the outer-resistor fault moved to a row at tt alone, device bypass put into the amplitude decks and the comparator offset deck and ``signoff run`` given half the cores; ``signoff/pending`` lists it as ``ci_cpu_budget``. The run of commit e69c61f took 238 CPU minutes on a machine whose CPU per clock was lower.
+   * - After a power-down release at slow the loop can hold fs/6 bursts for 400 clocks
+     - With ngspice's device bypass in every whole-modulator deck (commit 116bb57), ``power_down`` at slow ran bursts of six and more 3-clock runs (16.67 MHz) between runs of 4 and 5 for all 400 clocks after the release, with y1 swinging to 0.86 V differential, and printed no release figure. The same deck at the default settings releases in 98 clocks. Which pattern the loop falls into after a release depends on the numerical draw.
+     - Medium
+     - Not mended in the circuit. It belongs with the carrier patterns from any starting state (design notes, section Benches). Bypass is kept out of every deck whose figure is a carrier or a release.
+     - Row ``power_down_release`` at the default settings (98 clocks at slow). No run covers the other states that a release can leave.
    * - The datasheet was a verification summary more than a user guide, and bad input still gave figures
      - The datasheet gave no input-referred offset, gain error, THD, PSRR, pin capacitance or dout load. ``python3 -m thimod.curves`` plotted NaN values and failed with a traceback on a garbled one, ``thimod.model ideal --vdd 0`` divided by zero and ``--noise-nv -20`` was accepted, the decimator's input constraint held 0.38 ns against a measured 0.39 ns, and ``make typical`` rewrote a tracked plot.
      - Medium

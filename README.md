@@ -16,14 +16,14 @@ The published loop of Woestyn et al. ("A selectable-bandwidth 3.5 mW, 0.03 mm² 
 
 ## Results
 
-The project is judged by `signoff`, a tool that the project needs and does not contain. Only a run whose last line is SIGNOFF PASS is signed off. In the sign-off run below the drawn op-amp's configuration (`signoff/opamp.toml`) ended in SIGNOFF PASS, and the modulator's (`signoff/thimod.toml`) met all 53 of its rows, every row of the specification and every project row, but ended in SIGNOFF FAIL on the planted fault `dff_qb_not_held`: the faulty circuit gave no valid bitstream after the power-down release, and the post script's error voided the power-down current that the fault raises. The post script now prints no release figure for a loop that does not settle and leaves the deck's figures standing, and `power_down` runs 400 clocks after the release again. On that fix `signoff sim signoff/thimod.toml power_down --corner tt` read 0.047 µA and 58 clocks, and the same run with the fault's patch applied to a copy read 34.7 µA (the row fails, so the fault is caught) and no release figure. The whole CI was not rerun after the fix. The CPU budget of 200 minutes is not met (238) and stands in `signoff/pending`. The stretch row is printed and missed at slow.
+The project is judged by `signoff`, a tool that the project needs and does not contain. Only a run whose last line is SIGNOFF PASS is signed off. In the sign-off run below both configurations ended in SIGNOFF PASS: the drawn op-amp's (`signoff/opamp.toml`) and the modulator's (`signoff/thimod.toml`), with all 54 of its rows (every row of the specification and every project row) and all four planted faults caught. The stretch row is printed and missed at slow. The CI budget of 200 CPU minutes is not met on this machine and stands in `signoff/pending` (section Benches).
 
-The transistor, model and logic figures below come from one CI run of the final circuits (`bash .ci/run` on a clean clone of commit e69c61f, 2026-12-21, with an empty HOME, named "the sign-off run" below). The op-amp is simulated from its extracted layout (capacitance only) and every other block from its schematic with junction areas and estimated wire loads. The model figures come from the loop model (`model` bench), which takes every block's figures from transistor simulations at the same corner. Each row runs at tt (1.8 V, 27 °C), slow (ss, 1.62 V, high R and C, -40 °C) and fast (ff, 1.98 V, low R and C, 105 °C), and where the table says so at -40, 27 and 105 °C at each of them. The mismatch rows take three fixed-seed samples at each corner, and the slow-hot rows three samples at slow and 105 °C.
+The transistor, model and logic figures below come from one CI run of the final circuits and benches (`bash .ci/run` on a clean clone of commit 555118b, 2026-12-21, with an empty HOME, named "the sign-off run" below). The op-amp is simulated from its extracted layout (capacitance only) and every other block from its schematic with junction areas and estimated wire loads. The model figures come from the loop model (`model` bench), which takes every block's figures from transistor simulations at the same corner. Each row runs at tt (1.8 V, 27 °C), slow (ss, 1.62 V, high R and C, -40 °C) and fast (ff, 1.98 V, low R and C, 105 °C), and where the table says so at -40, 27 and 105 °C at each of them. The mismatch rows take three fixed-seed samples at each corner, and the slow-hot rows three samples at slow and 105 °C.
 
 | Row | Limit | Worst | Where | Range | Source |
 |---|---|---|---|---|---|
-| Peak SNDR in 500 kHz with mismatch, three samples a corner (`model`) | at least 56 dB | 61.07 dB | slow, sample 1 | 61.07 to 64.80 dB | model, blocks from transistors |
-| Peak SNDR at slow and 105 °C with mismatch (project row) | at least 56 dB | 59.13 dB | sample 1 | 59.13 to 59.81 dB | model, blocks from transistors |
+| Peak SNDR in 500 kHz with mismatch, three samples a corner (`model`) | at least 56 dB | 60.70 dB | slow, sample 3 | 60.70 to 64.80 dB | model, blocks from transistors |
+| Peak SNDR at slow and 105 °C with mismatch (project row) | at least 56 dB | 59.13 dB | sample 1 | 59.13 to 60.20 dB | model, blocks from transistors |
 | Peak SNDR, stretch row | at least 62 dB (printed, not binding) | 61.35 dB | slow | 61.35 to 63.94 dB | model, blocks from transistors |
 | Model against transistors on the zero-input carrier (`model`) | at most 10% | 6.95% | tt | 0.69 to 6.95% | model and transistors |
 | The same at slow and 105 °C with mismatch (project row) | at most 10% | 2.78% | sample 1 | 0.35 to 2.78% | model and transistors |
@@ -32,16 +32,16 @@ The transistor, model and logic figures below come from one CI run of the final 
 | Carrier from a second starting state (`idle_start`, project row) | 10 to 16.666 MHz | 11.64 MHz | fast, 105 °C | 11.64 to 14.29 MHz | extracted op-amp, other blocks schematic |
 | Carrier with mismatch (project row, the model bench's own idle run) | 10 to 16.666 MHz | 11.68 MHz | fast, sample 3 | 11.68 to 13.94 MHz | extracted op-amp, other blocks schematic |
 | Power at zero input (`idle`) | at most 7.2 mW | 1.15 mW | tt | 0.89 to 1.52 mW over corners and temperatures | extracted op-amp, other blocks schematic |
-| SNDR, -3 dBFS, 4096 clocks (`sine`) | at least 56 dB | 60.20 dB | slow | 60.20 to 64.63 dB | extracted op-amp, other blocks schematic, noiseless |
-| SNDR, -1 dBFS, 4096 clocks (`sine_full`) | at least 56 dB | 63.49 dB | tt | | extracted op-amp, other blocks schematic, noiseless |
+| SNDR, -3 dBFS, 4096 clocks (`sine`) | at least 56 dB | 61.25 dB | tt | 61.25 to 64.25 dB | extracted op-amp, other blocks schematic, noiseless |
+| SNDR, -1 dBFS, 4096 clocks (`sine_full`) | at least 56 dB | 66.34 dB | tt | | extracted op-amp, other blocks schematic, noiseless |
 | Integrator loop UGF (`loop_gain`), both integrators, op-amp 1's inputs at VCM and 50 mV below and above | at least 100 MHz | 173.2 MHz | integrator 1, slow, 105 °C, inputs low | 173.2 to 309.4 MHz | extracted op-amp, other blocks schematic |
 | Integrator loop phase margin, the same settings | at least 50° | 85.4° | integrator 2, fast, -40 °C | 85.4 to 89.8° | extracted op-amp, other blocks schematic |
 | Common-mode loop phase margins, both op-amps, the same settings | at least 50° | 63.7° | op-amp 1 first stage, slow, -40 °C, inputs low | 63.7 to 107.2° | extracted op-amp, other blocks schematic |
 | Common modes after a 30 mV step of VCM at the low input common mode (`cm_step`, project rows) | settled within 100 ns, ringing at most 0.1 a period | 74 ns, 0.016 | op-amp 1 output, slow, 105 °C; op-amp 2, slow, -40 °C | 29 to 74 ns | extracted op-amp, other blocks schematic |
-| First integrator headroom at -3 dBFS (`swing`) | at least 0.2 V | 0.490 V | slow, 27 °C | 0.490 to 0.549 V | extracted op-amp, other blocks schematic |
-| Second integrator headroom at -3 dBFS | at least 0.2 V | 0.440 V | fast, -40 °C | 0.440 to 0.574 V | extracted op-amp, other blocks schematic |
-| Headroom with mismatch (project rows) | at least 0.2 V | 0.448 V | first integrator, slow, sample 2 | 0.448 to 0.546 V | extracted op-amp, other blocks schematic |
-| Op-amp 1 gain at both ends of a 0 dBFS swing (`opamp_swing`, project row) | at least 30 dB | 39.5 dB | fast, 105 °C | 39.5 to 46.2 dB | extracted op-amp, other blocks schematic |
+| First integrator headroom at -3 dBFS (`swing`) | at least 0.2 V | 0.490 V | slow, -40 °C | 0.490 to 0.547 V | extracted op-amp, other blocks schematic |
+| Second integrator headroom at -3 dBFS | at least 0.2 V | 0.465 V | fast, 27 °C | 0.465 to 0.569 V | extracted op-amp, other blocks schematic |
+| Headroom with mismatch (project rows) | at least 0.2 V | 0.457 V | first integrator, slow, sample 2 | 0.457 to 0.544 V | extracted op-amp, other blocks schematic |
+| Op-amp 1 gain at both ends of a 0 dBFS swing (`opamp_swing`, project row) | at least 30 dB | 40.1 dB | fast, 105 °C | 40.1 to 45.7 dB | extracted op-amp, other blocks schematic |
 | Start-up after a 100 µs supply ramp (`startup`) | at most 10 µs | 0 µs | every corner | | extracted op-amp, other blocks schematic |
 | Start-up after a 1 µs supply ramp | at most 10 µs | 0.60 µs | slow | 0.11 to 0.60 µs | extracted op-amp, other blocks schematic |
 | Start-up after power-down release | at most 10 µs | 0.97 µs | slow | 0.60 to 0.97 µs | extracted op-amp, other blocks schematic |
@@ -52,7 +52,7 @@ The transistor, model and logic figures below come from one CI run of the final 
 | Decimator router and DRC violations | 0 | 0 | | | OpenROAD on sky130hd |
 | Drawn op-amp alone in its first integrator (`opamp_loop`, `signoff/opamp.toml`) | at least 50° | 85.6° | slow, -40 °C | 85.6 to 90.4° | extracted op-amp alone |
 
-The transistor SNDR figures are noiseless, because ngspice devices are silent in transient, and come from 4096-clock records, which hold 13 noise bins in band and move by a few dB with the carrier's pattern. The loop model runs 65,536 clocks a point and adds the thermal noise that `.noise` predicts (an estimate) and 10 ps rms of clock jitter, so its peak SNDR is the figure the specification binds. Raising c3 by 1.15 (Rd2 = 47.8 kΩ) to keep the low-RC carrier above 10.5 MHz lowered r by the same factor and cost 0.6 to 1.6 dB of model SNDR, so the 62 dB stretch row is now missed at slow (design notes, section Patterns from the loop model). The datasheet (`doc/datasheet.md`) gives every figure with its minimum, typical and maximum and its curves.
+The transistor SNDR figures are noiseless, because ngspice devices are silent in transient, and come from 4096-clock records, which hold 13 noise bins in band and move by a few dB with the carrier's pattern. Device bypass in the `sine`, `sine_full` and `swing` decks picked other patterns than the run of commit e69c61f, which read 60.20 to 64.63 dB at -3 dBFS, 63.49 dB at -1 dBFS and 0.440 V of second-integrator headroom at fast, -40 °C. The loop model runs 65,536 clocks a point and adds the thermal noise that `.noise` predicts (an estimate) and 10 ps rms of clock jitter, so its peak SNDR is the figure the specification binds. Raising c3 by 1.15 (Rd2 = 47.8 kΩ) to keep the low-RC carrier above 10.5 MHz lowered r by the same factor and cost 0.6 to 1.6 dB of model SNDR, so the 62 dB stretch row is now missed at slow (design notes, section Patterns from the loop model). The datasheet (`doc/datasheet.md`) gives every figure with its minimum, typical and maximum and its curves.
 
 ![Output spectrum at tt, -1 dBFS](doc/plots/spectrum_typical.png)
 
@@ -141,25 +141,24 @@ make test       # the unit tests of the measurement routines, the loop model, th
 
 Benches are plain ngspice decks in `benches/`. The whole-modulator decks share `benches/modulator_harness.spice`: the clock comes through 50 Ω with 100 ps edges, each input side through 100 Ω, dout and doutb each drive their stated load of 150 fF, and the run starts from a defined state (integrator capacitors at 0 V, DFF output and pending decision high). The starting state and a power-down interval are parameters of the harness. Every transient deck uses the KLU solver. The decks whose figures are amplitudes (`sine`, `sine_full`, `swing` and the transient of `opamp_swing`) and `comparator_offset` also turn on ngspice's device bypass, which skips a device whose terminals held still since its last evaluation and takes a quarter off the CPU of a whole-modulator run. The decks whose figures are carriers or a release (`idle`, `idle_start`, `power_down` and the model's idle run) evaluate every device, because any numerical change moves the loop onto another pattern (design notes, section Benches). `loop_gain` and `model` are command benches: they write their decks into the run folder with the run's models, netlists and supply, and `loop_gain` cuts each loop in copies of the netlists, found by connectivity, so it works on the extracted op-amp.
 
-The CPU column is ngspice's own analysis time, plus the loop model's own Python time, from each run's log in the sign-off run (`python3 -m thimod.cpu build/signoff/thimod` sums them), with eight runs sharing eight cores. The whole run took 37.3 minutes on eight cores and 238 CPU minutes (user plus system time of `.ci/run` and everything it started), against the 200 CPU minutes within which CI must stay so that a 2-core machine also finishes inside CI's 120 minutes. The budget is not met, and `signoff/pending` lists it (`ci_cpu_budget`). The benches below add up to 212 CPU minutes. The planted faults (the model's three runs among them), the decimator flow, the op-amp's own sign-off, the unit tests and signoff itself make up the rest. Every run in the table serves a row, and KLU, which the plan counted on for about a tenth, showed no saving on this machine (design notes, section Recorded figures).
+The CPU columns are ngspice's analysis time from each run's log and, for the model, its own count of its simulators' and its Python CPU, in the sign-off run (`python3 -m thimod.cpu build/signoff/thimod` sums them; `.ci/run` prints the table). The whole run took 55.8 minutes with `signoff run` on four of the eight cores and 214 CPU minutes (user plus system time of `.ci/run` and everything it started), against the 200 CPU minutes within which CI must stay so that a 2-core machine also finishes inside CI's 120 minutes. The budget is not met, and `signoff/pending` lists it (`ci_cpu_budget`). The benches below add up to 205 CPU minutes, planted faults included; the decimator flow, the op-amp's own sign-off, the unit tests and signoff itself make up the rest. Every run in the table serves a row. The clock counts are the part that does not move: on this machine the same `idle` deck alone took 131 and 89 s of CPU two hours apart, and `sine` without device bypass took 1521 to 1609 s a record in a CI run of this work, against 886 to 965 s in the run of commit e69c61f, which took 238 CPU minutes in all (design notes, section Benches).
 
-| Bench | What it runs | Runs | Clocks a run | CPU a run |
-|---|---|---|---|---|
-| `sine` | whole modulator, -3 dBFS sine at bin 5 of 4096, 128 settling clocks | 3 | 4224 | 886 to 965 s |
-| `sine_full` | as `sine` at -1 dBFS, tt only | 1 | 4224 | 925 s |
-| `idle` | whole modulator at zero input from the defined state, carrier over clocks 100 to 400, power | 9, and 1 more at tt for the `power` row | 400 | 109 to 197 s |
-| `idle_start` | as `idle` with y1 started at -0.1 V differential | 9 | 400 | 83 to 134 s |
-| `swing` | whole modulator, one period of a -3 dBFS sine at 250 kHz after 50 clocks | 9 and 3 samples a corner | 450 | 96 to 174 s |
-| `opamp_swing` | whole modulator with a DC input at full scale, then op-amp 1 held at each end of y1's swing by bench servos, gain from a 10 Hz AC analysis | 9 | 200 | 55 to 99 s |
-| `loop_gain` | AC loop gains of both integrators and all four common-mode loops, with op-amp 1's inputs at VCM and 50 mV below and above it; refuses a loop whose phase passes 180° while it still has gain | 9 | AC | 13 to 24 s |
-| `cm_step` | both op-amps in their integrators, clock held and DAC static, inputs at VDD/2 - 0.1 V; VCM steps 30 mV down and back with 1 ns edges, and each op-amp's output and first-stage common modes are timed to 1 mV and checked for ringing | 9 | 900 ns | 5 to 7 s |
-| `startup` | bias block loaded by both op-amps, 100 µs and 1 µs ramps and a power-down release | 3 | | 11 to 14 s |
-| `power_down` | whole modulator with pd high and the clock running for 300 clocks, then 400 clocks after the release (250 in the sign-off run) | 3 | 700 | 81 to 88 s (550 clocks) |
-| `model` | block decks (element values, AC and `.noise` in place, DC transfer, comparator offset and delay), 400 clocks of the whole modulator, then the pattern analysis and the loop model (about 48 s of Python) | 3, 3 samples a corner and 3 samples at slow and 105 °C | 400 | 200 to 248 s |
-| `decimator` | Verilator lint, Icarus testbench and reset test | 1 | | about 2 s |
-| `decimator_flow` | OpenROAD flow on sky130hd and timing at slow and fast | 1 | | about 7 CPU minutes |
-| `opamp_loop` (`signoff/opamp.toml`) | drawn op-amp alone in its first integrator, AC loop gain | 9 | AC | a few seconds |
-| `opamp_offset`, `comparator_offset`, `overload` | op-amp 1's input offset, the comparator's thresholds from a ramp and two trial sweeps, recovery from 1.5 times full scale; run only by `make mismatch` and `make model-records` | | DC, 704, 600 | |
+| Bench | What it runs | Runs | Clocks a run | Clocks in all | CPU a run | CPU in all |
+|---|---|---|---|---|---|---|
+| `model` | block decks (element values, AC and `.noise` in place, DC transfer, comparator offset with device bypass, comparator delay), 400 clocks of the whole modulator, then the pattern analysis and the loop model | 3, 3 samples a corner, 3 samples at slow and 105 °C, and 1 for its planted fault | 400 | 6,400 | 179 to 364 s | 69.0 min |
+| `sine` | whole modulator, -3 dBFS sine at bin 5 of 4096, 128 settling clocks, device bypass | 3 | 4224 | 12,672 | 806 to 829 s | 40.9 min |
+| `swing` | whole modulator, one period of a -3 dBFS sine at 250 kHz after 50 clocks, device bypass | 9 and 3 samples a corner | 450 | 8,100 | 70 to 125 s | 26.7 min |
+| `idle` | whole modulator at zero input from the defined state, carrier over clocks 100 to 400, power | 9, and 1 more at tt for the `power` row | 400 | 4,000 | 120 to 187 s | 22.6 min |
+| `sine_full` | as `sine` at -1 dBFS, tt only | 1 | 4224 | 4,224 | 833 s | 13.9 min |
+| `idle_start` | as `idle` with y1 started at -0.1 V differential | 9 | 400 | 3,600 | 68 to 119 s | 12.6 min |
+| `opamp_swing` | whole modulator with a DC input at full scale (device bypass), then op-amp 1 held at each end of y1's swing by bench servos, gain from a 10 Hz AC analysis | 9 | 200 | 1,800 | 42 to 70 s | 7.5 min |
+| `power_down` | whole modulator with pd high and the clock running for 300 clocks, then 400 clocks after the release | 3, and 1 for its planted fault | 700 | 2,800 | 99 to 116 s | 7.0 min |
+| `loop_gain` | AC loop gains of both integrators and all four common-mode loops, with op-amp 1's inputs at VCM and 50 mV below and above it; refuses a loop whose phase passes 180° while it still has gain | 9 |  |  | 14 to 29 s | 2.6 min |
+| `startup` | bias block loaded by both op-amps, 100 µs and 1 µs ramps and a power-down release | 3, and 3 for its planted fault |  |  | 10 to 15 s | 1.2 min |
+| `cm_step` | both op-amps in their integrators, clock held and DAC static, inputs at VDD/2 - 0.1 V; VCM steps 30 mV down and back with 1 ns edges, and each op-amp's output and first-stage common modes are timed to 1 mV and checked for ringing | 9 |  |  | 4 to 6 s | 0.7 min |
+| all benches | | | | 43,596 | | 204.7 min |
+| `decimator`, `decimator_flow`, `opamp_loop` | Verilator lint, Icarus testbench and reset test; OpenROAD flow on sky130hd and timing at slow and fast; the drawn op-amp alone in its first integrator (`signoff/opamp.toml`) | 1, 1, 9 | | | | not in the logs' count |
+| `opamp_offset`, `comparator_offset`, `overload` | op-amp 1's input offset, the comparator's thresholds from a ramp and two trial sweeps, recovery from 1.5 times full scale; run only by `make mismatch` and `make model-records` | | DC, 704, 600 | | | |
 
 The planted faults rerun their rows: `tests/faults/startup_disabled.patch` (`startup`, caught by `startup_slow_ramp`), `tests/faults/dff_qb_not_held.patch` (`power_down`, caught by `power_down_current`), `tests/faults/dac_outer_resistor_length.patch` (`model` at tt, caught by `carrier_agreement_typical`) and `tests/faults/decimator_comb_delay.patch` (`decimator`, caught by `decimator_bench`). The layout fault `tests/faults/opamp_crossed_gates.patch` is caught by LVS.
 

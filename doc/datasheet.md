@@ -12,7 +12,7 @@ Thimod is a second-order, fully differential, continuous-time sigma-delta modula
  (one side drawn; every resistor, capacitor and path exists twice)
 ```
 
-Every figure below names its source. "Transistors" means the sign-off run of the final circuits (`bash .ci/run` on a clean clone of commit e69c61f, 2026-12-21), in which the integrator op-amp is simulated from its extracted layout (capacitance only) and every other block from its schematic with junction areas and estimated wire loads, with 150 fF on each output pin. ngspice devices are silent in transient, so every transistor SNDR is noiseless. "Model" means the loop model (`model` bench), which simulates each block on transistors at the same corner and then runs the loop for 65,536 clocks a point with thermal noise sized from `.noise` (an estimate) and 10 ps rms of clock jitter; its figures, three mismatch samples a corner included, come from the same sign-off run. "Records" means the make targets of the README's Records section, run on the same circuits (commit 1f24aa0). The decimator's figures come from Icarus on the RTL and from the OpenROAD flow on sky130hd.
+Every figure below names its source. "Transistors" means the sign-off run of the final circuits (`bash .ci/run` on a clean clone of commit 555118b, 2026-12-21), in which the integrator op-amp is simulated from its extracted layout (capacitance only) and every other block from its schematic with junction areas and estimated wire loads, with 150 fF on each output pin. ngspice devices are silent in transient, so every transistor SNDR is noiseless. "Model" means the loop model (`model` bench), which simulates each block on transistors at the same corner and then runs the loop for 65,536 clocks a point with thermal noise sized from `.noise` (an estimate) and 10 ps rms of clock jitter; its figures, three mismatch samples a corner included, come from the same sign-off run. "Records" means the make targets of the README's Records section, run on the same circuits (commit 1f24aa0). The decimator's figures come from Icarus on the RTL and from the OpenROAD flow on sky130hd.
 
 ## Pins
 
@@ -57,8 +57,8 @@ The corners in the tables are tt (1.8 V, 27 °C unless a temperature is given), 
 | Thermal noise against a full-scale sine (estimate from `.noise`) | 83.3 (fast) | 83.8 | 84.3 (slow) | dB | model |
 | Input-referred noise, first integrator, in band (estimate from `.noise`) | 61 (slow) | 65 | 69 (fast) | nV/√Hz | model |
 | Clock jitter (10 ps rms) against a full-scale sine (estimate) | 71.7 | 72.6 | 73.7 | dB | model |
-| SNDR at -3 dBFS, 4096 clocks | 60.2 (slow) | 62.1 | 64.6 (fast) | dB | transistors |
-| SNDR at -1 dBFS, 4096 clocks, tt | | 63.5 | | dB | transistors |
+| SNDR at -3 dBFS, 4096 clocks | 61.2 (tt) | 61.2 | 64.2 (fast) | dB | transistors |
+| SNDR at -1 dBFS, 4096 clocks, tt | | 66.3 | | dB | transistors |
 | Carrier at zero input, every temperature | 11.72 (fast, 105 °C) | 12.84 | 13.45 (slow, -40 °C) | MHz | transistors |
 | Carrier over 1001 starting states with noise, locked and crossed corners | 10.00 (fast, 2 of 1001 starts) | | 15.74 (tt, high RC) | MHz | records (model) |
 | Model against transistors on the carrier | 0.3 | 7.0 (tt) | 7.0 (tt) | % | model and transistors |
@@ -66,14 +66,14 @@ The corners in the tables are tt (1.8 V, 27 °C unless a temperature is given), 
 | Integrator loop phase margin | 85.4 | 87.0 | 89.8 | ° | transistors |
 | Common-mode loop phase margins, input common mode VDD/2 ± 0.1 V | 63.7 (slow, -40 °C, low) | 72.1 | 107.2 | ° | transistors |
 | Op-amp DC gain in its integrator, op-amp 1 | 42.0 (fast) | 45.3 | 46.6 (slow) | dB | model |
-| Op-amp 1 gain at the ends of a 0 dBFS swing | 39.5 (fast, 105 °C) | 44.0 | OPAMP_SWING_MAX | dB | transistors |
-| First integrator headroom to the rails at -3 dBFS | 0.448 (slow, mismatch) | 0.536 | 0.549 | V | transistors |
-| Second integrator headroom to the rails at -3 dBFS | 0.440 (fast, -40 °C) | 0.535 | 0.574 | V | transistors |
+| Op-amp 1 gain at the ends of a 0 dBFS swing | 40.1 (fast, 105 °C) | 44.0 | 45.7 (slow, -40 °C) | dB | transistors |
+| First integrator headroom to the rails at -3 dBFS | 0.457 (slow, mismatch) | 0.528 | 0.547 (tt, 105 °C) | V | transistors |
+| Second integrator headroom to the rails at -3 dBFS | 0.458 (fast, mismatch) | 0.538 | 0.569 (tt, 105 °C) | V | transistors |
 | Comparator delay at 1 mV of overdrive | 0.30 (fast) | 0.43 | 1.07 (slow) | ns | model |
 | DAC step after the clk pin's rising edge, by its charge | 0.82 (fast) | 1.00 | 1.48 (slow) | ns | model |
 | dout after the clk pin's rising edge, 150 fF on the pin | 0.36 (fast, -40 °C) | 0.50 | 0.73 (slow, -40 °C) | ns | transistors |
 
-Typical is tt at 27 °C. The binding figure is the model's peak SNDR with mismatch (at least 56 dB at every corner). The 4096-clock transistor figures spread by a few dB with the carrier's pattern, because a short record holds only 13 noise bins in band (`doc/records/model_record_length.csv`), and the model's noiseless 4096-clock figure lies within 2.3 dB of them at every corner (`doc/records/model_against_sine.csv`). Offset is untrimmed and not specified; the comparator's offset has a sigma of about 17.5 mV at y2 (`make mismatch`), which moves the carrier's patterns, and inside the loop it is divided by the integrators' gain before it reaches the input.
+Typical is tt at 27 °C. The `sine`, `sine_full` and `swing` decks run with ngspice's device bypass, which picks another carrier pattern than the default settings; the run of commit e69c61f read 60.2 to 64.6 dB at -3 dBFS, 63.5 dB at -1 dBFS and 0.440 V of second-integrator headroom at fast, -40 °C. The binding figure is the model's peak SNDR with mismatch (at least 56 dB at every corner). The 4096-clock transistor figures spread by a few dB with the carrier's pattern, because a short record holds only 13 noise bins in band (`doc/records/model_record_length.csv`), and the model's noiseless 4096-clock figure lies within 2.3 dB of them at every corner (`doc/records/model_against_sine.csv`). Offset is untrimmed and not specified; the comparator's offset has a sigma of about 17.5 mV at y2 (`make mismatch`), which moves the carrier's patterns, and inside the loop it is divided by the integrators' gain before it reaches the input.
 
 ## Power
 
@@ -180,6 +180,6 @@ Thimod keeps the delay-based inner loop of Woestyn et al. ("A selectable-bandwid
 
 A third-order loop at 1 GHz needs integrator op-amps whose loops close well above 1 GHz. At this kit's slow corner (ss, 1.62 V, -40 °C) the op-amp in its integrator reaches 218 to 227 MHz, so the clock comes down to 100 MHz and the band to 500 kHz, and the outer loop is cut to second order so that the loop stays stable with the op-amps' excess phase at every corner. The price is noise shaping. By the textbook estimate for an ideal loop, one order less gives up 20 to 30 dB of quantization noise at this oversampling ratio (not simulated here), and the model's quantization-limited peak SNDR is 61.8 to 65.1 dB over the corners, against the 62 dB of the stretch row.
 
-The DAC delay is the second change. With the DAC stepping within half a clock of the sampling edge, both 3-clock and 4-clock runs of dout are self-consistent at zero input, and a pure 3-clock pattern reads fs/6, on the edge of the carrier's window. Delaying the step by long-channel inverters, whose delay grows with slow MOS where RC is also high, keeps every pattern the loop falls into inside the window. It costs in-band noise shaping at the slow corner, where the delay is longest: the 4096-clock transistor SNDR at -3 dBFS there fell from 64.6 to 58.8 dB when the delay went in, and read 60.2 dB in the sign-off run of the final circuits.
+The DAC delay is the second change. With the DAC stepping within half a clock of the sampling edge, both 3-clock and 4-clock runs of dout are self-consistent at zero input, and a pure 3-clock pattern reads fs/6, on the edge of the carrier's window. Delaying the step by long-channel inverters, whose delay grows with slow MOS where RC is also high, keeps every pattern the loop falls into inside the window. It costs in-band noise shaping at the slow corner, where the delay is longest: the 4096-clock transistor SNDR at -3 dBFS there fell from 64.6 to 58.8 dB when the delay went in. On the final circuits it read 60.2 dB at the default solver settings (commit e69c61f) and 63.8 dB with device bypass in the sign-off run, two patterns of the same short record.
 
 The inner loop's strength is the third change. The loop model enumerates every zero-input pattern of up to 24 clocks and tries each against the circuit's noise. With C2 raised from 1.4 to 2.0 pF for the second integrator's headroom, it showed the carrier at low RC falling to about 10.4 MHz, so Rd2 came down from 55 to 47.8 kΩ, which makes the inner loop 1.15 times stronger. It costs 0.6 to 1.6 dB of peak SNDR, and the 62 dB stretch row is missed at slow.
