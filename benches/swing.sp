@@ -20,7 +20,8 @@ set num_threads=1
 save v(vdd) v(xmod.y1p) v(xmod.y1n) v(xmod.y2p) v(xmod.y2n)
 option klu
 
-* Skip devices whose terminals held still, as the amplitude figures allow (design notes)
+* Skip devices whose terminals held still, which moves the carrier's pattern but leaves
+* the amplitude figures far from their limits (design notes)
 option bypass=1
 tran 10n 4.5u
 

@@ -19,7 +19,7 @@ cw_clk clk_buf 0 10f
 * Alternate the sign of the input every clock, changing between edges
 * The loop model sets threshold and margin to the comparator's offset and half its
 * hysteresis, so that each overdrive counts from the threshold that the decision crosses.
-* The offset comes from a ramp of 0.5 mV a clock, so the least overdrive is 1 mV.
+* The least overdrive is 1 mV, well above the 20 uV to which the offset is found.
 vsign sign 0 pulse(1 -1 {period} 100p 100p {period-100p} {2*period})
 vinput_cm input_cm 0 {vdd/2}
 einput_p input_p_drive input_cm sign 0 {(overdrive+margin)/2}

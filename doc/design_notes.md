@@ -12,10 +12,10 @@ Each entry is a failure met while the design was built, with its cause and the f
 - `compose shifts values 0 -0.05 0.05` in the loop-gain deck read `0 -0.05` as one expression and made a vector of two, so the low and high common-mode settings both ran 50 mV above VCM and printed the same figures. The deck now sets each element with `let shifts[1] = -0.05`.
 - Even then the low and high settings did not put op-amp 1's inputs 50 mV from VCM. The shift sources sit in the DC paths from the outputs, so they set the inputs 50 mV from op-amp 1's own output common mode, which lies 3 to 27 mV above VCM (more with the inputs low), and the low setting had the inputs only 23 to 40 mV below VCM. In the modulator the inputs sit halfway between the input common mode and the DAC's, whatever the outputs do. The deck now corrects the shift twice from the operating point, writes the inputs it reached, and `thimod.loopgain` refuses a setting whose inputs lie more than 2 mV from VCM, 50 mV below it or 50 mV above it.
 - Without its 0 V source the start-up branch had nothing to read a current from. `startup` now saves the drain current of the injector device itself (`@m.xslow.xbias.xmsui.msky130_fd_pr__nfet_01v8[id]`), which peaks at 0.2 to 36 µA during the three start-ups at tt and ends below 1 fA.
-- The sign-off run on eight cores took 238 CPU minutes against 200, and part of that was the machine, not the work. Eight copies of `idle` at tt, 27 °C started together took 157 to 172 s of user time each, against 131 s for the same deck alone and 131 s with three other simulations beside it (ngspice by hand with `rusage all`, commit 22a7c79), and their wall time exceeded their CPU time, so the cores were shared with the host. `.ci/run` now gives `signoff run` half the cores (at least two), which costs wall time and no CPU.
+- The sign-off run on eight cores took 238 CPU minutes against 200, and part of that was the machine, not the work. Eight copies of `idle` at tt, 27 °C started together took 157 to 172 s of user time each, against 131 s for the same deck alone and 131 s with three other simulations beside it (ngspice by hand with `rusage all`, commit 22a7c79), and their wall time exceeded their CPU time, so the cores were shared with the host. `.ci/run` now gives `signoff run` half the cores (at least two), which costs wall time.
 - Solver settings gave no saving on `idle` at tt, 27 °C (same runs): Gear integration took 170 s against 131 s (23,475 accepted and 5,423 rejected time points against 19,548 and 3,067), and `abstol` = 1e-10 took 135 s with the same Newton iterations. Over 60 clocks, 30 of the 49 time points of a clock fall within 0.5 ns after the clock's two edges, where the clock buffer, comparator, flip-flop and DAC drivers switch, so the cost follows the digital edges and not the analog nodes.
 - `option bypass=1`, which ngspice leaves off, skips a device whose terminal voltages moved by less than the tolerances since its last evaluation. On 150 clocks of `idle` at tt it took 45 against 60 s of CPU with the same Newton iterations (run side by side). Over the first 40 clocks y1 and y2 differed from a `reltol` = 1e-4 run by at most 0.71 and 2.9 mV differential with bypass and by 0.67 and 3.0 mV at the default settings, and their common mode by 0.66 against 0.30 mV, so bypass stays within the spread that the default tolerances already have.
-- With bypass in every whole-modulator deck (the harness, commit 116bb57) the CI run failed `power_down_release` at slow. After the release the loop ran bursts of six and more 3-clock runs (fs/6) between runs of 4 and 5 for all 400 clocks, with y1 swinging to 0.86 V differential, so no four-period window of the last 100 clocks lay in the carrier window and the post printed no figure. The same deck at the default settings releases in 98 clocks (`signoff sim signoff/thimod.toml power_down --corner slow`). The same run moved `idle_start` at tt, 105 °C from 14.29 to 15.63 MHz and, in the model's idle run, the agreement at tt from 6.95 to 8.98%. The carrier figures follow whichever pattern the loop falls into, and any numerical change picks another, so bypass is kept out of every deck whose figure is a carrier or a release: `idle`, `idle_start`, `power_down` and the model's idle run. It stays in the decks whose figures are amplitudes (`sine`, `sine_full`, `swing` and the transient of `opamp_swing`, whose servoed operating points turn it off again), which met every row with it in that run. `comparator_offset`, whose trials already run at `reltol` = 1e-4, gave the same thresholds within 1 µV with bypass at tt and at three mismatch samples (0.0049, -40.7748, 4.1551 and -4.885 mV offset) with a fifth less CPU, and keeps it. The failure itself stands: after a release at slow this loop can hold fs/6 bursts for at least 400 clocks, which belongs with the carrier patterns (section Carrier at zero input).
+- With bypass in every whole-modulator deck (the harness, commit 116bb57) the CI run failed `power_down_release` at slow. After the release the loop ran bursts of six and more 3-clock runs (fs/6) between runs of 4 and 5 for all 400 clocks, with y1 swinging to 0.86 V differential, so no four-period window of the last 100 clocks lay in the carrier window and the post printed no figure. The same deck at the default settings releases in 98 clocks (`signoff sim signoff/thimod.toml power_down --corner slow`). The same run moved `idle_start` at tt, 105 °C from 14.29 to 15.63 MHz and, in the model's idle run, the agreement at tt from 6.95 to 8.98%. The carrier figures follow whichever pattern the loop falls into, and any numerical change picks another, so bypass is kept out of every deck whose figure is a carrier or a release: `idle`, `idle_start`, `power_down` and the model's idle run. It stays in the decks whose figures are amplitudes (`sine`, `sine_full`, `swing` and the transient of `opamp_swing`, whose servoed operating points turn it off again), which met every row with it in that run. Those figures moved too, because the short records took other patterns, but stayed far from their limits: the -3 dBFS SNDR read 61.25, 63.78 and 64.25 dB at tt, slow and fast against 62.11, 60.20 and 64.63 dB at the default settings, the -1 dBFS SNDR 66.34 against 63.49 dB, and the second integrator's headroom at fast, -40 °C 0.468 against 0.440 V. `comparator_offset`, whose trials already run at `reltol` = 1e-4, gave the same thresholds within 1 µV with bypass at tt and at three mismatch samples (0.0049, -40.7748, 4.1551 and -4.885 mV offset) with a fifth less CPU, and keeps it. The failure itself stands: after a release at slow this loop can hold fs/6 bursts for at least 400 clocks, which belongs with the carrier patterns (section Carrier at zero input).
 - This machine's CPU per clock moved by half with conditions outside it. `idle` at tt, 27 °C alone read 131 s of CPU at the start of this work and 88.7 s two hours later, and in a CI run between them `sine` read 1521 to 1609 s per record, against 886 to 965 s in the run of commit e69c61f, with the same figures to the last digit. A CPU figure therefore names its run, and the clock counts in the README's CPU table are the part that does not move.
 - With every cut of this section (commit 555118b) the whole `.ci/run` on a clean clone took 214 CPU minutes and 55.8 minutes on four of eight cores, 205 of them in the benches' own simulation and Python time, against 200. The run of commit 116bb57, with bypass in every whole-modulator deck, took 232 CPU minutes. The budget is not met on this machine, and it stays in `signoff/pending`.
 
