@@ -5,9 +5,27 @@ Thimod comparator input offset
 .include ../cells/thimod_clkbuf.spice
 .include ../cells/thimod_outbuf.spice
 
+* Both thresholds by successive approximation, one register for each
+* Trials of eight clocks: three held 20 mV below the up register, an up test at
+* it, three held 20 mV above the down register and a down test at it, so every
+* test follows three decisions the other way, as in the loop's carrier.
+* After trial k's up test the up register moves by window/2^k against the
+* decision (down if the comparator went high), and after its down test the down
+* register does the same. Trial 0 only sets the comparator's state. After
+* trials 1 to steps each register lies within window/2^steps of its threshold
+* (16 uV), if the threshold lies within the window (sampled offsets at one
+* sigma are 18 mV). Trials steps+1 and steps+2 test each register 0.1 mV
+* either side, which must decide both ways. A decision repeats only to a few
+* tens of uV, because it depends on the decisions before the leads and on the
+* solver's settings. At tt, 105 C, sample 3 an up test decided low at
+* -5.906 mV and, three trials later, high at -5.940 mV, and the thresholds
+* found there with 0.1 and 0.05 ns step caps and reltol 1e-4 and 1e-5 spread
+* over 63 uV, so a check at 0.05 mV failed where one at 0.1 mV holds.
 .param vdd=1.8
 .param period=10n
-.param span=0.15 coarse_clocks=150 start_clocks=20
+.param window=0.128 steps=13 lead=0.02 check_level=100u
+.param trial={8*period} resolution={window/pow(2,steps)}
+.param checks_from={(steps+1)*trial}
 
 * Supply and clock through 50 Ohm
 vsupply vdd 0 {vdd}
@@ -16,14 +34,33 @@ rclock clock_source clk 50
 xclkbuf clk 0 clk_buf vdd 0 thimod_clkbuf
 cw_clk clk_buf 0 10f
 
+* Test sequence, changing halfway between clock edges
+* up_phase is high over the up lead and test (clocks 0 to 3 of a trial); the
+* lead sources add -20 mV over clocks 0 to 2 and +20 mV over clocks 4 to 6.
+* The checks shift the up test by +0.1 then -0.1 mV and the down test by -0.1 then +0.1 mV.
+vup_phase up_phase 0 pulse(0 1 0 100p 100p {4*period-100p} {trial})
+vlead_low lead_low 0 pulse(0 {-lead} 0 100p 100p {3*period-100p} {trial})
+vlead_high lead_high 0 pulse(0 {lead} {4*period} 100p 100p {3*period-100p} {trial})
+vcheck check 0 pwl(0 0 {checks_from} 0 {checks_from+100p} {check_level} {checks_from+trial} {check_level} {checks_from+trial+100p} {-check_level})
+bramp ramp 0 v=v(up_phase)*(v(sar_up)+v(check)) + (1-v(up_phase))*(v(sar_down)-v(check)) + v(lead_low) + v(lead_high)
+
+* Registers: 1 nF each from 0 V, a 1e15 Ohm path to ground for the operating point, moved by a 1 ns current pulse (0.9 ns flat, 100 ps
+* edges) while the test's decision is held, 7.5 ns after its edge
+* The up register moves in clock 4 of trials 1 to steps, the down register in
+* clock 0 of trials 2 to steps+1. The step halves every trial.
+vmove_up move_up 0 pulse(0 1 {trial+4*period+2.5n} 100p 100p 0.9n {trial})
+vmove_down move_down 0 pulse(0 1 {2*trial+2.5n} 100p 100p 0.9n {trial})
+bstep_up step_up 0 v=(time < {checks_from}) ? {window}*pow(0.5, floor(time/{trial})) : 0
+bstep_down step_down 0 v=(time < {checks_from+trial}) ? {window}*pow(0.5, floor((time - {period})/{trial})) : 0
+csar_up sar_up 0 1n
+csar_down sar_down 0 1n
+rleak_up sar_up 0 1e15
+rleak_down sar_down 0 1e15
+.ic v(sar_up)=0 v(sar_down)=0
+bsar_up 0 sar_up i=-v(move_up)*v(step_up)*tanh((v(cmp_q) - {vdd/2})/0.05)
+bsar_down 0 sar_down i=-v(move_down)*v(step_down)*tanh((v(cmp_q) - {vdd/2})/0.05)
+
 * Differential input around VDD/2 through 1 kOhm a side
-* The coarse ramp (2 mV a clock, up and down) finds both thresholds within a few
-* mV. The trial sources stay at 0 V until the control block sets them.
-vramp ramp_sweep 0 pwl(0 {-span} {start_clocks*period} {-span} {(start_clocks+coarse_clocks)*period} {span} {(start_clocks+2*coarse_clocks)*period} {-span})
-vsweep ramp_low ramp_sweep pwl(0 0 1 0)
-vlow ramp_high ramp_low pulse(0 0 0 100p 100p {period} {8*period})
-vhigh ramp_shift ramp_high pulse(0 0 0 100p 100p {period} {8*period})
-vshift ramp ramp_shift pulse(0 0 0 100p 100p {period} {8*period})
 vinput_cm input_cm 0 {vdd/2}
 einput_p input_p input_cm ramp 0 0.5
 einput_n input_n input_cm ramp 0 -0.5
@@ -43,128 +80,50 @@ cdoutb doutb 0 10f
 set num_threads=1
 option klu
 
-* Bypass devices whose terminals held still, which gave the same thresholds within 1 uV
-* at tt and three mismatch samples with a fifth less CPU
-option bypass=1
-save v(vdd) v(clk_buf) v(cmp_q) v(ramp)
+* Every device evaluated at every step: with device bypass, at tt, 105 C and a sample
+* with a -40 mV offset, the down test decided both ways at inputs 16 uV apart.
 
-* Sweep up over clocks 20 to 170 and down to clock 320
-tran 1n 3.2u
-let period = 10n
+* The time step capped at 0.1 ns and reltol at 1e-4: with a 1 ns cap and the default
+* reltol, decisions on inputs below 1 mV came out wrong and not monotonic in the input
+option reltol=1e-4
+save v(vdd) v(clk_buf) v(cmp_q) v(ramp) v(sar_up) v(sar_down)
+let trial = 80n
+let steps = 13
+let stop = (steps + 3)*trial + 5n
+tran 1n $&stop 0 0.1n
+
+* Registers after their last move, and the decisions of the checks, each read
+* 9 ns after its test's clock edge (edges 5 ns into each clock)
 let half = v(vdd)[0]/2
-let up_at = -1
-let down_at = -1
-meas tran up_at when v(cmp_q)=$&half rise=1 from=200n to=1.7u
-meas tran down_at when v(cmp_q)=$&half fall=1 from=1.7u
-if up_at lt 0 or down_at lt 0
-  echo "a decision did not change within the coarse ramp, no offset figure"
+let final_at = (steps + 1)*trial + 5n
+meas tran up_threshold find v(sar_up) at=$&final_at
+meas tran down_threshold find v(sar_down) at=$&final_at
+let up_above_at = (steps + 1)*trial + 3*10n + 14n
+let down_below_at = (steps + 1)*trial + 7*10n + 14n
+let up_below_at = (steps + 2)*trial + 3*10n + 14n
+let down_above_at = (steps + 2)*trial + 7*10n + 14n
+meas tran up_above find v(cmp_q) at=$&up_above_at
+meas tran down_below find v(cmp_q) at=$&down_below_at
+meas tran up_below find v(cmp_q) at=$&up_below_at
+meas tran down_above find v(cmp_q) at=$&down_above_at
+let resolution_mv = 128/2^steps
+print up_threshold down_threshold resolution_mv
+
+* A register at the end of its window, or a check that did not decide both ways
+* (a threshold not within 0.1 mV of its register), gives no figure
+let reach = 0.128 - 1.5*resolution_mv*1e-3
+if abs(up_threshold) gt reach or abs(down_threshold) gt reach
+  echo "a threshold lay outside the search window, no offset figure"
   quit 1
 end
-
-* Coarse thresholds, the input at the clock edge of each first change
-meas tran up_edge when v(clk_buf)=$&half rise=last to=$&up_at
-meas tran down_edge when v(clk_buf)=$&half rise=last to=$&down_at
-meas tran up_coarse find v(ramp) at=$&up_edge
-meas tran down_coarse find v(ramp) at=$&down_edge
-let comparator_coarse_offset_mv = 1e3*(up_coarse + down_coarse)/2
-let comparator_coarse_hysteresis_mv = 1e3*(up_coarse - down_coarse)
-print comparator_coarse_offset_mv comparator_coarse_hysteresis_mv
-
-* Trials of eight clocks: three held 20 mV low, an up test, three held 20 mV
-* high and a down test. Every test decision then follows the same decisions and
-* the same inputs, as in the loop's carrier. The test levels step by 0.5 mV
-* through 5 mV either side of the coarse thresholds, then by 40 uV through
-* 0.4 mV either side of the thresholds found, so each threshold is known within
-* 20 uV. The trials cap the time step at 0.1 ns and tighten reltol to 1e-4,
-* because with the defaults decisions on inputs below 1 mV came out wrong and
-* not monotonic in the input.
-set half_vdd = "$&half"
-set up_centre = "$&up_coarse"
-set down_centre = "$&down_coarse"
-set coarse_offset = "$&comparator_coarse_offset_mv"
-set coarse_hysteresis = "$&comparator_coarse_hysteresis_mv"
-foreach spacing 500u 40u
-  let period = 10n
-  let settle = 2
-  let trials = 21
-  let up_low = $up_centre - 10*$spacing
-  let up_high = $up_centre + 10*$spacing
-  let shift = $down_centre - $up_centre
-  let sweep_from = ((8*settle + 3)*10 + 5)*1n
-  let sweep_to = sweep_from + (trials - 1)*8*period
-  let trials_to = (settle + trials + 1)*8*period
-  let lead_low = -20m
-  let lead_high = 20m
-  let lead_width = 3*period - 100p
-  let trial = 8*period
-  let high_from = 4*period
-  let shift_from = 7*period
-  let shift_width = period - 100p
-  alter @vramp[pwl] = [ 0 0 1 0 ]
-  alter @vsweep[pwl] = [ 0 $&up_low $&sweep_from $&up_low $&sweep_to $&up_high ]
-  alter @vlow[pulse] = [ 0 $&lead_low 0 100p 100p $&lead_width $&trial ]
-  alter @vhigh[pulse] = [ 0 $&lead_high $&high_from 100p 100p $&lead_width $&trial ]
-  alter @vshift[pulse] = [ 0 $&shift $&shift_from 100p 100p $&shift_width $&trial ]
-  option reltol=1e-4
-  tran 1n $&trials_to 0 0.1n
-
-  * Read each test decision before the next edge, and the input at its edge
-  linearize v(cmp_q) v(ramp)
-  let q = v(cmp_q)
-  let input = v(ramp)
-  let half = $half_vdd
-  let settle = 2
-  let trials = 21
-  let up_changes = 0
-  let down_changes = 0
-  let up_threshold = 0
-  let down_threshold = 0
-  let up_last = -1
-  let down_last = -1
-  let up_first = 1
-  let down_first = 1
-  let k = settle
-  while k lt settle + trials
-    let up_edge = (8*k + 3)*10 + 5
-    let down_edge = (8*k + 7)*10 + 5
-    let up_now = q[up_edge + 9] gt half
-    let down_now = q[down_edge + 9] gt half
-    if k eq settle
-      let up_first = up_now
-      let down_first = down_now
-    end
-    if up_last eq 0 and up_now eq 1 and up_changes eq 0
-      let up_threshold = (input[up_edge] + input[up_edge - 80])/2
-    end
-    if down_last eq 0 and down_now eq 1 and down_changes eq 0
-      let down_threshold = (input[down_edge] + input[down_edge - 80])/2
-    end
-    if up_last ge 0 and up_now ne up_last
-      let up_changes = up_changes + 1
-    end
-    if down_last ge 0 and down_now ne down_last
-      let down_changes = down_changes + 1
-    end
-    let up_last = up_now
-    let down_last = down_now
-    let k = k + 1
-  end
-
-  * A test that never changed, or began or ended on the wrong side, gives no figure
-  if up_first ne 0 or down_first ne 0 or up_last ne 1 or down_last ne 1 or up_changes eq 0 or down_changes eq 0
-    echo "a threshold lay outside its trial window, no offset figure"
-    quit 1
-  end
-  print up_threshold down_threshold up_changes down_changes
-  set up_centre = "$&up_threshold"
-  set down_centre = "$&down_threshold"
+if up_above lt half or up_below gt half or down_above lt half or down_below gt half
+  echo "a check 0.1 mV from a register decided the wrong way, no offset figure"
+  quit 1
 end
 
 let comparator_offset_mv = 1e3*(up_threshold + down_threshold)/2
 let comparator_hysteresis_mv = 1e3*(up_threshold - down_threshold)
-let comparator_coarse_offset_mv = $coarse_offset
-let comparator_coarse_hysteresis_mv = $coarse_hysteresis
-print comparator_offset_mv comparator_hysteresis_mv comparator_coarse_offset_mv comparator_coarse_hysteresis_mv
+print comparator_offset_mv comparator_hysteresis_mv
 
 * report analysis time
 rusage time

@@ -18,6 +18,9 @@ Thimod idle carrier and power
 set num_threads=1
 save v(dout) v(clk) v(vdd) i(vsupply)
 option klu
+* Skip devices whose terminals held still: a quarter less CPU. Like any numerical change it
+* can move the loop onto another carrier pattern (12.84 against 12.88 MHz at tt, 27 C).
+option bypass=1
 tran 10n 4u
 let half = v(vdd)[0]/2
 

@@ -21,6 +21,9 @@ Thimod idle carrier from a second starting state
 set num_threads=1
 save v(dout) v(vdd)
 option klu
+* Skip devices whose terminals held still: a quarter less CPU. Like any numerical change it
+* can move the loop onto another carrier pattern (12.84 against 12.88 MHz at tt, 27 C).
+option bypass=1
 tran 10n 4u
 
 * dout once a clock, 5 ns after each edge

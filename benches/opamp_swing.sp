@@ -68,39 +68,41 @@ option klu
 * Skip devices whose terminals held still, which moves the carrier's pattern but leaves
 * the amplitude figures far from their limits (design notes)
 option bypass=1
-tran 10n 2u
+tran 10n 1.5u
 let supply = v(vdd)[0]
 set supply = "$&supply"
 
-* find the lowest and highest output over clocks 100 to 200
+* find the lowest and highest output over clocks 50 to 150
+* At slow, -40 C the extremes over clocks 30 to 130, 50 to 150 and 100 to 200 were
+* within 6 mV of each other (waveform at 10 ns steps), so 50 clocks settle the loop.
 let partner_of_low = -1
 let partner_of_high = -1
-meas tran y1p_low min v(xmod.y1p) from=1u to=2u
-meas tran y1n_low min v(xmod.y1n) from=1u to=2u
-meas tran y1p_high max v(xmod.y1p) from=1u to=2u
-meas tran y1n_high max v(xmod.y1n) from=1u to=2u
+meas tran y1p_low min v(xmod.y1p) from=0.5u to=1.5u
+meas tran y1n_low min v(xmod.y1n) from=0.5u to=1.5u
+meas tran y1p_high max v(xmod.y1p) from=0.5u to=1.5u
+meas tran y1n_high max v(xmod.y1n) from=0.5u to=1.5u
 
 * read the other output at each of those instants
 if y1n_low lt y1p_low
   let y1_low_v = y1n_low
   let near = y1_low_v + 1e-4
-  meas tran partner_of_low find v(xmod.y1p) when v(xmod.y1n)=$&near fall=1 from=1u to=2u
+  meas tran partner_of_low find v(xmod.y1p) when v(xmod.y1n)=$&near fall=1 from=0.5u to=1.5u
   let low_differential = partner_of_low - y1_low_v
 else
   let y1_low_v = y1p_low
   let near = y1_low_v + 1e-4
-  meas tran partner_of_low find v(xmod.y1n) when v(xmod.y1p)=$&near fall=1 from=1u to=2u
+  meas tran partner_of_low find v(xmod.y1n) when v(xmod.y1p)=$&near fall=1 from=0.5u to=1.5u
   let low_differential = y1_low_v - partner_of_low
 end
 if y1p_high gt y1n_high
   let y1_high_v = y1p_high
   let near = y1_high_v - 1e-4
-  meas tran partner_of_high find v(xmod.y1n) when v(xmod.y1p)=$&near rise=1 from=1u to=2u
+  meas tran partner_of_high find v(xmod.y1n) when v(xmod.y1p)=$&near rise=1 from=0.5u to=1.5u
   let high_differential = y1_high_v - partner_of_high
 else
   let y1_high_v = y1n_high
   let near = y1_high_v - 1e-4
-  meas tran partner_of_high find v(xmod.y1p) when v(xmod.y1n)=$&near rise=1 from=1u to=2u
+  meas tran partner_of_high find v(xmod.y1p) when v(xmod.y1n)=$&near rise=1 from=0.5u to=1.5u
   let high_differential = partner_of_high - y1_high_v
 end
 let partners_found = partner_of_low gt 0 and partner_of_high gt 0

@@ -20,6 +20,9 @@ save v(vdd) v(clk) v(xmod.clk_buf) v(dout) v(xmod.cmp_q)
 save v(xmod.y1p) v(xmod.y1n) v(xmod.y2p) v(xmod.y2n)
 save v(xmod.xdac.drive_outer_p) v(xmod.xdac.drive_outer_n) v(xmod.xdac.drive_inner_p) v(xmod.xdac.drive_inner_n)
 option klu
+* Skip devices whose terminals held still: a quarter less CPU. Like any numerical change it
+* can move the loop onto another carrier pattern (12.84 against 12.88 MHz at tt, 27 C).
+option bypass=1
 tran 10n 4u
 
 * every time point over clocks 99 to 400
