@@ -1,7 +1,7 @@
 Design review
 =============
 
-Before any circuit work the plan was searched for faults by hand calculation and with a clocked model of the ideal loop, and a second reading of the plan and the specification added two more findings. No circuit was simulated for either. The first transistor cut was then reviewed from its sign-off run, its waveforms at tt, slow and fast, and short block and whole-modulator runs, which gave six findings, and building the loop model and the decimator gave three more. The signed-off second-order design was then reviewed again from a clean-clone sign-off run, an independent clocked loop, a new user's reading of the README and short runs at conditions that no row reached, which gave six rows, and cutting CI's CPU gave one more. The table keeps each finding with its failing case, its fix and the test or run that covers it now. A finding whose test does not exist yet says so.
+Before any circuit work the plan was searched for faults by hand calculation and with a clocked model of the ideal loop, and a second reading of the plan and the specification added two more findings. No circuit was simulated for either. The first transistor cut was then reviewed from its sign-off run, its waveforms at tt, slow and fast, and short block and whole-modulator runs, which gave six findings, and building the loop model and the decimator gave three more. The signed-off second-order design was then reviewed again from a clean-clone sign-off run, an independent clocked loop, a new user's reading of the README and short runs at conditions that no row reached, which gave six rows, and cutting CI's CPU gave two more. The table keeps each finding with its failing case, its fix and the test or run that covers it now. A finding whose test does not exist yet says so.
 
 .. list-table::
    :header-rows: 1
@@ -126,12 +126,17 @@ Before any circuit work the plan was searched for faults by hand calculation and
      - The final sign-off run took 258 CPU minutes and two clean-clone reruns 304 and 347, against 200, so a 2-core machine would not finish inside CI's 120 minutes.
      - Medium
      - KLU in every transient deck, the zero-input carrier with mismatch read from the model bench's own idle run instead of nine more ``idle`` runs, 128 settling clocks before each 4096-clock SNDR record instead of 512, ``swing`` and ``power_down`` shortened to the clocks that their figures use, and the op-amp transfer deck in 40 mV steps.
-     - The CPU of a clean-clone CI run, per bench in the README. Not met: the sign-off run of commit 555118b took 214 CPU minutes after the model's Python was halved, the comparator delay deck's step cap corrected, the outer-resistor fault moved to a row at tt alone, device bypass put into the amplitude decks and the comparator offset deck and ``signoff run`` given half the cores; ``signoff/pending`` lists it as ``ci_cpu_budget``. The run of commit e69c61f took 238 CPU minutes on a machine whose CPU per clock was lower.
+     - The CPU of a clean-clone CI run, per bench in the README. Not met: the sign-off run of commit 555118b took 214 CPU minutes after the model's Python was halved, the comparator delay deck's step cap corrected, the outer-resistor fault moved to a row at tt alone, device bypass put into the amplitude decks and ``signoff run`` given half the cores, and the run of commit 3742a25 204 CPU minutes after the comparator's thresholds moved to successive-approximation registers (128 clocks instead of 704), device bypass went into the idle decks and ``opamp_swing`` lost 50 clocks; in that run the unchanged ``swing``, ``sine`` and ``power_down`` decks took 21, 8 and 28% more CPU than in the one before. ``signoff/pending`` lists it as ``ci_cpu_budget`` with its four attempts (238, 232, 214 and 204).
    * - After a power-down release at slow the loop can hold fs/6 bursts for 400 clocks
      - With ngspice's device bypass in every whole-modulator deck (commit 116bb57), ``power_down`` at slow ran bursts of six and more 3-clock runs (16.67 MHz) between runs of 4 and 5 for all 400 clocks after the release, with y1 swinging to 0.86 V differential, and printed no release figure. The same deck at the default settings releases in 98 clocks. Which pattern the loop falls into after a release depends on the numerical draw.
      - Medium
-     - Not mended in the circuit. It belongs with the carrier patterns from any starting state (design notes, section Benches). Bypass is kept out of every deck whose figure is a carrier or a release.
+     - Not mended in the circuit. It belongs with the carrier patterns from any starting state (design notes, section Benches). ``power_down`` runs without bypass, so its release row is met with the default numerics only; the carrier decks took bypass back, because their figure is one pattern among those the loop can hold either way.
      - Row ``power_down_release`` at the default settings (98 clocks at slow). No run covers the other states that a release can leave.
+   * - A comparator threshold is known to a few tens of microvolts only
+     - The successive-approximation offset deck first checked its registers 31 µV either side, and a check went the wrong way at slow, sample 3 and at tt, 105 °C, sample 3. At the latter an up test decided low at -5.906 mV and, three trials later, high at -5.940 mV, and the thresholds found there with 0.1 and 0.05 ns step caps and ``reltol`` 1e-4 and 1e-5 spread over 63 µV. With device bypass the down test at tt, 105 °C, sample 1 decided both ways at inputs 16 µV apart.
+     - Low
+     - The checks sit 0.1 mV either side of the registers and the deck gives no figure if one goes the wrong way; bypass is off in the deck. Offset and hysteresis are read to the registers' 16 µV steps and are known to a few tens of µV, against the 0.5 mV steps of the ramp before the trial sweeps (design notes, section Benches).
+     - The checks in ``benches/comparator_offset.sp``, which run in every ``model`` run, and ``tests/test_comparator_offset.py``.
    * - The datasheet was a verification summary more than a user guide, and bad input still gave figures
      - The datasheet gave no input-referred offset, gain error, THD, PSRR, pin capacitance or dout load. ``python3 -m thimod.curves`` plotted NaN values and failed with a traceback on a garbled one, ``thimod.model ideal --vdd 0`` divided by zero and ``--noise-nv -20`` was accepted, the decimator's input constraint held 0.38 ns against a measured 0.39 ns, and ``make typical`` rewrote a tracked plot.
      - Medium

@@ -16,21 +16,21 @@ The published loop of Woestyn et al. ("A selectable-bandwidth 3.5 mW, 0.03 mm² 
 
 ## Results
 
-The project is judged by `signoff`, a tool that the project needs and does not contain. Only a run whose last line is SIGNOFF PASS is signed off. In the sign-off run below both configurations ended in SIGNOFF PASS: the drawn op-amp's (`signoff/opamp.toml`) and the modulator's (`signoff/thimod.toml`), with all 54 of its rows (every row of the specification and every project row) and all four planted faults caught. The stretch row is printed and missed at slow. The CI budget of 200 CPU minutes is not met on this machine and stands in `signoff/pending` (section Benches).
+The project is judged by `signoff`, a tool that the project needs and does not contain. Only a run whose last line is SIGNOFF PASS is signed off. In the sign-off run below both configurations ended in SIGNOFF PASS: the drawn op-amp's (`signoff/opamp.toml`) and the modulator's (`signoff/thimod.toml`), with all 54 of its rows (every row of the specification and every project row) and all four planted faults caught. The stretch row is printed and missed at slow. The CI budget of 200 CPU minutes is not met on this machine (204 CPU minutes in this run) and stands in `signoff/pending` (section Benches).
 
-The transistor, model and logic figures below come from one CI run of the final circuits and benches (`bash .ci/run` on a clean clone of commit 555118b, 2026-12-21, with an empty HOME, named "the sign-off run" below). The op-amp is simulated from its extracted layout (capacitance only) and every other block from its schematic with junction areas and estimated wire loads. The model figures come from the loop model (`model` bench), which takes every block's figures from transistor simulations at the same corner. Each row runs at tt (1.8 V, 27 °C), slow (ss, 1.62 V, high R and C, -40 °C) and fast (ff, 1.98 V, low R and C, 105 °C), and where the table says so at -40, 27 and 105 °C at each of them. The mismatch rows take three fixed-seed samples at each corner, and the slow-hot rows three samples at slow and 105 °C.
+The transistor, model and logic figures below come from one CI run of the final circuits and benches (`bash .ci/run` on a clean clone of commit 3742a25, 2026-12-21, with an empty HOME, named "the sign-off run" below). The op-amp is simulated from its extracted layout (capacitance only) and every other block from its schematic with junction areas and estimated wire loads. The model figures come from the loop model (`model` bench), which takes every block's figures from transistor simulations at the same corner. Each row runs at tt (1.8 V, 27 °C), slow (ss, 1.62 V, high R and C, -40 °C) and fast (ff, 1.98 V, low R and C, 105 °C), and where the table says so at -40, 27 and 105 °C at each of them. The mismatch rows take three fixed-seed samples at each corner, and the slow-hot rows three samples at slow and 105 °C.
 
 | Row | Limit | Worst | Where | Range | Source |
 |---|---|---|---|---|---|
-| Peak SNDR in 500 kHz with mismatch, three samples a corner (`model`) | at least 56 dB | 60.70 dB | slow, sample 3 | 60.70 to 64.80 dB | model, blocks from transistors |
-| Peak SNDR at slow and 105 °C with mismatch (project row) | at least 56 dB | 59.13 dB | sample 1 | 59.13 to 60.20 dB | model, blocks from transistors |
-| Peak SNDR, stretch row | at least 62 dB (printed, not binding) | 61.35 dB | slow | 61.35 to 63.94 dB | model, blocks from transistors |
-| Model against transistors on the zero-input carrier (`model`) | at most 10% | 6.95% | tt | 0.69 to 6.95% | model and transistors |
-| The same at slow and 105 °C with mismatch (project row) | at most 10% | 2.78% | sample 1 | 0.35 to 2.78% | model and transistors |
-| Lowest and highest carrier held from any consistent pattern's orbit, with noise (`model`, project rows, nominal, mismatch and slow at 105 °C) | 10.5 to 16.0 MHz | 11.29 MHz, 14.23 MHz | fast sample 1, slow | 11.29 to 14.23 MHz | model, blocks from transistors |
-| Carrier at zero input (`idle`), every corner and temperature | 10 to 16.666 MHz | 11.72 MHz | fast, 105 °C | 11.72 to 13.45 MHz | extracted op-amp, other blocks schematic |
-| Carrier from a second starting state (`idle_start`, project row) | 10 to 16.666 MHz | 11.64 MHz | fast, 105 °C | 11.64 to 14.29 MHz | extracted op-amp, other blocks schematic |
-| Carrier with mismatch (project row, the model bench's own idle run) | 10 to 16.666 MHz | 11.68 MHz | fast, sample 3 | 11.68 to 13.94 MHz | extracted op-amp, other blocks schematic |
+| Peak SNDR in 500 kHz with mismatch, three samples a corner (`model`) | at least 56 dB | 60.68 dB | slow, sample 3 | 60.68 to 63.94 dB | model, blocks from transistors |
+| Peak SNDR at slow and 105 °C with mismatch (project row) | at least 56 dB | 59.92 dB | sample 2 | 59.92 to 60.94 dB | model, blocks from transistors |
+| Peak SNDR, stretch row | at least 62 dB (printed, not binding) | 61.50 dB | slow | 61.50 to 63.36 dB | model, blocks from transistors |
+| Model against transistors on the zero-input carrier (`model`) | at most 10% | 8.98% | tt | 2.76 to 8.98% | model and transistors |
+| The same at slow and 105 °C with mismatch (project row) | at most 10% | 6.87% | sample 2 | 2.86 to 6.87% | model and transistors |
+| Lowest and highest carrier held from any consistent pattern's orbit, with noise (`model`, project rows, nominal, mismatch and slow at 105 °C) | 10.5 to 16.0 MHz | 11.34 MHz, 14.27 MHz | fast sample 3, slow | 11.34 to 14.27 MHz | model, blocks from transistors |
+| Carrier at zero input (`idle`), every corner and temperature | 10 to 16.666 MHz | 11.46 MHz | fast, 105 °C | 11.46 to 13.36 MHz | extracted op-amp, other blocks schematic |
+| Carrier from a second starting state (`idle_start`, project row) | 10 to 16.666 MHz | 12.16 MHz | fast, 27 °C | 12.16 to 15.63 MHz | extracted op-amp, other blocks schematic |
+| Carrier with mismatch (project row, the model bench's own idle run) | 10 to 16.666 MHz | 12.12 MHz | fast, sample 3 | 12.12 to 13.84 MHz | extracted op-amp, other blocks schematic |
 | Power at zero input (`idle`) | at most 7.2 mW | 1.15 mW | tt | 0.89 to 1.52 mW over corners and temperatures | extracted op-amp, other blocks schematic |
 | SNDR, -3 dBFS, 4096 clocks (`sine`) | at least 56 dB | 61.25 dB | tt | 61.25 to 64.25 dB | extracted op-amp, other blocks schematic, noiseless |
 | SNDR, -1 dBFS, 4096 clocks (`sine_full`) | at least 56 dB | 66.34 dB | tt | | extracted op-amp, other blocks schematic, noiseless |
@@ -41,7 +41,7 @@ The transistor, model and logic figures below come from one CI run of the final 
 | First integrator headroom at -3 dBFS (`swing`) | at least 0.2 V | 0.490 V | slow, -40 °C | 0.490 to 0.547 V | extracted op-amp, other blocks schematic |
 | Second integrator headroom at -3 dBFS | at least 0.2 V | 0.465 V | fast, 27 °C | 0.465 to 0.569 V | extracted op-amp, other blocks schematic |
 | Headroom with mismatch (project rows) | at least 0.2 V | 0.457 V | first integrator, slow, sample 2 | 0.457 to 0.544 V | extracted op-amp, other blocks schematic |
-| Op-amp 1 gain at both ends of a 0 dBFS swing (`opamp_swing`, project row) | at least 30 dB | 40.1 dB | fast, 105 °C | 40.1 to 45.7 dB | extracted op-amp, other blocks schematic |
+| Op-amp 1 gain at both ends of a 0 dBFS swing (`opamp_swing`, project row) | at least 30 dB | 39.6 dB | fast, 105 °C | 39.6 to 45.7 dB | extracted op-amp, other blocks schematic |
 | Start-up after a 100 µs supply ramp (`startup`) | at most 10 µs | 0 µs | every corner | | extracted op-amp, other blocks schematic |
 | Start-up after a 1 µs supply ramp | at most 10 µs | 0.60 µs | slow | 0.11 to 0.60 µs | extracted op-amp, other blocks schematic |
 | Start-up after power-down release | at most 10 µs | 0.97 µs | slow | 0.60 to 0.97 µs | extracted op-amp, other blocks schematic |
@@ -139,26 +139,26 @@ make test       # the unit tests of the measurement routines, the loop model, th
 
 ## Benches
 
-Benches are plain ngspice decks in `benches/`. The whole-modulator decks share `benches/modulator_harness.spice`: the clock comes through 50 Ω with 100 ps edges, each input side through 100 Ω, dout and doutb each drive their stated load of 150 fF, and the run starts from a defined state (integrator capacitors at 0 V, DFF output and pending decision high). The starting state and a power-down interval are parameters of the harness. Every transient deck uses the KLU solver. The decks whose figures are amplitudes (`sine`, `sine_full`, `swing` and the transient of `opamp_swing`) and `comparator_offset` also turn on ngspice's device bypass, which skips a device whose terminals held still since its last evaluation and takes a quarter off the CPU of a whole-modulator run. The decks whose figures are carriers or a release (`idle`, `idle_start`, `power_down` and the model's idle run) evaluate every device, because any numerical change moves the loop onto another pattern (design notes, section Benches). `loop_gain` and `model` are command benches: they write their decks into the run folder with the run's models, netlists and supply, and `loop_gain` cuts each loop in copies of the netlists, found by connectivity, so it works on the extracted op-amp.
+Benches are plain ngspice decks in `benches/`. The whole-modulator decks share `benches/modulator_harness.spice`: the clock comes through 50 Ω with 100 ps edges, each input side through 100 Ω, dout and doutb each drive their stated load of 150 fF, and the run starts from a defined state (integrator capacitors at 0 V, DFF output and pending decision high). The starting state and a power-down interval are parameters of the harness. Every transient deck uses the KLU solver. The whole-modulator decks also turn on ngspice's device bypass, which skips a device whose terminals held still since its last evaluation and takes a quarter off the CPU of a run: `sine`, `sine_full`, `swing`, the transient of `opamp_swing`, `idle`, `idle_start` and the model's idle run. Any numerical change moves the loop onto another carrier pattern, with or without bypass, so a carrier figure is one of the patterns the loop can hold, and the pattern rows bound them. `power_down` evaluates every device: with bypass its release at slow held fs/6 bursts and printed no figure, an open finding (design review). `comparator_offset` evaluates every device too, because with bypass its decisions tens of µV from a threshold went both ways (design notes, section Benches). `loop_gain` and `model` are command benches: they write their decks into the run folder with the run's models, netlists and supply, and `loop_gain` cuts each loop in copies of the netlists, found by connectivity, so it works on the extracted op-amp.
 
-The CPU columns are ngspice's analysis time from each run's log and, for the model, its own count of its simulators' and its Python CPU, in the sign-off run (`python3 -m thimod.cpu build/signoff/thimod` sums them; `.ci/run` prints the table). The whole run took 55.8 minutes with `signoff run` on four of the eight cores and 214 CPU minutes (user plus system time of `.ci/run` and everything it started), against the 200 CPU minutes within which CI must stay so that a 2-core machine also finishes inside CI's 120 minutes. The budget is not met, and `signoff/pending` lists it (`ci_cpu_budget`). The benches below add up to 205 CPU minutes, planted faults included; the decimator flow, the op-amp's own sign-off, the unit tests and signoff itself make up the rest. Every run in the table serves a row. The clock counts are the part that does not move: on this machine the same `idle` deck alone took 131 and 89 s of CPU two hours apart, and `sine` without device bypass took 1521 to 1609 s a record in a CI run of this work, against 886 to 965 s in the run of commit e69c61f, which took 238 CPU minutes in all (design notes, section Benches).
+The CPU columns are ngspice's analysis time from each run's log and, for the model, its own count of its simulators' and its Python CPU, in the sign-off run (`python3 -m thimod.cpu build/signoff/thimod` sums them; `.ci/run` prints the table). The whole run took 53.3 minutes with `signoff run` on four of the eight cores and 204 CPU minutes (user plus system time of `.ci/run` and everything it started, 12,241 s), against the 200 CPU minutes within which CI must stay so that a 2-core machine also finishes inside CI's 120 minutes. The budget is not met, and `signoff/pending` lists it (`ci_cpu_budget`) with its four attempts: 238, 232, 214 and 204 CPU minutes. The benches below add up to 194 CPU minutes, planted faults included; the decimator flow, the op-amp's own sign-off, the unit tests, the post scripts and signoff itself make up the rest. Every run in the table serves a row. The cuts since the run of commit 555118b (214 CPU minutes) replaced the comparator deck's 704 clocks (384 of them at a 0.1 ns step) by 128 in every model run, put device bypass into 35 idle runs (a quarter less CPU for `idle` at tt side by side) and took 50 clocks out of each `opamp_swing` run, which took the model from 69.0 to 49.4 minutes and `idle` from 22.6 to 15.6, but the machine ran slower per clock in this run: the same `swing`, `sine` and `power_down` decks took 21, 8 and 28% more CPU than in that run. The clock counts are the part that does not move: on this machine the same `idle` deck alone took 131 and 89 s of CPU two hours apart (design notes, section Benches).
 
 | Bench | What it runs | Runs | Clocks a run | Clocks in all | CPU a run | CPU in all |
 |---|---|---|---|---|---|---|
-| `model` | block decks (element values, AC and `.noise` in place, DC transfer, comparator offset with device bypass, comparator delay), 400 clocks of the whole modulator, then the pattern analysis and the loop model | 3, 3 samples a corner, 3 samples at slow and 105 °C, and 1 for its planted fault | 400 | 6,400 | 179 to 364 s | 69.0 min |
-| `sine` | whole modulator, -3 dBFS sine at bin 5 of 4096, 128 settling clocks, device bypass | 3 | 4224 | 12,672 | 806 to 829 s | 40.9 min |
-| `swing` | whole modulator, one period of a -3 dBFS sine at 250 kHz after 50 clocks, device bypass | 9 and 3 samples a corner | 450 | 8,100 | 70 to 125 s | 26.7 min |
-| `idle` | whole modulator at zero input from the defined state, carrier over clocks 100 to 400, power | 9, and 1 more at tt for the `power` row | 400 | 4,000 | 120 to 187 s | 22.6 min |
-| `sine_full` | as `sine` at -1 dBFS, tt only | 1 | 4224 | 4,224 | 833 s | 13.9 min |
-| `idle_start` | as `idle` with y1 started at -0.1 V differential | 9 | 400 | 3,600 | 68 to 119 s | 12.6 min |
-| `opamp_swing` | whole modulator with a DC input at full scale (device bypass), then op-amp 1 held at each end of y1's swing by bench servos, gain from a 10 Hz AC analysis | 9 | 200 | 1,800 | 42 to 70 s | 7.5 min |
-| `power_down` | whole modulator with pd high and the clock running for 300 clocks, then 400 clocks after the release | 3, and 1 for its planted fault | 700 | 2,800 | 99 to 116 s | 7.0 min |
-| `loop_gain` | AC loop gains of both integrators and all four common-mode loops, with op-amp 1's inputs at VCM and 50 mV below and above it; refuses a loop whose phase passes 180° while it still has gain | 9 |  |  | 14 to 29 s | 2.6 min |
-| `startup` | bias block loaded by both op-amps, 100 µs and 1 µs ramps and a power-down release | 3, and 3 for its planted fault |  |  | 10 to 15 s | 1.2 min |
-| `cm_step` | both op-amps in their integrators, clock held and DAC static, inputs at VDD/2 - 0.1 V; VCM steps 30 mV down and back with 1 ns edges, and each op-amp's output and first-stage common modes are timed to 1 mV and checked for ringing | 9 |  |  | 4 to 6 s | 0.7 min |
-| all benches | | | | 43,596 | | 204.7 min |
+| `model` | block decks (element values, AC and `.noise` in place, DC transfer, comparator thresholds by successive approximation over 128 clocks, comparator delay), 400 clocks of the whole modulator with device bypass, then the pattern analysis and the loop model | 3, 3 samples a corner, 3 samples at slow and 105 °C, and 1 for its planted fault | 400 | 6,400 | 168 to 201 s | 49.4 min |
+| `sine` | whole modulator, -3 dBFS sine at bin 5 of 4096, 128 settling clocks, device bypass | 3 | 4224 | 12,672 | 847 to 908 s | 44.1 min |
+| `swing` | whole modulator, one period of a -3 dBFS sine at 250 kHz after 50 clocks, device bypass | 9 and 3 samples a corner | 450 | 8,100 | 96 to 144 s | 32.3 min |
+| `idle` | whole modulator at zero input from the defined state, carrier over clocks 100 to 400, power, device bypass | 9, and 1 more at tt for the `power` row | 400 | 4,000 | 76 to 133 s | 15.6 min |
+| `sine_full` | as `sine` at -1 dBFS, tt only | 1 | 4224 | 4,224 | 925 s | 15.4 min |
+| `idle_start` | as `idle` with y1 started at -0.1 V differential, device bypass | 9 | 400 | 3,600 | 83 to 128 s | 14.2 min |
+| `opamp_swing` | whole modulator with a DC input at full scale (device bypass), extremes over clocks 50 to 150, then op-amp 1 held at each end of y1's swing by bench servos, gain from a 10 Hz AC analysis | 9 | 150 | 1,350 | 53 to 80 s | 9.0 min |
+| `power_down` | whole modulator with pd high and the clock running for 300 clocks, then 400 clocks after the release, every device evaluated | 3, and 1 for its planted fault | 700 | 2,800 | 129 to 136 s | 8.9 min |
+| `loop_gain` | AC loop gains of both integrators and all four common-mode loops, with op-amp 1's inputs at VCM and 50 mV below and above it; refuses a loop whose phase passes 180° while it still has gain | 9 |  |  | 14 to 26 s | 2.5 min |
+| `startup` | bias block loaded by both op-amps, 100 µs and 1 µs ramps and a power-down release | 3, and 3 for its planted fault |  |  | 11 to 14 s | 1.3 min |
+| `cm_step` | both op-amps in their integrators, clock held and DAC static, inputs at VDD/2 - 0.1 V; VCM steps 30 mV down and back with 1 ns edges, and each op-amp's output and first-stage common modes are timed to 1 mV and checked for ringing | 9 |  |  | 6 to 9 s | 1.1 min |
+| all benches | | | | 43,146 | | 193.9 min |
 | `decimator`, `decimator_flow`, `opamp_loop` | Verilator lint, Icarus testbench and reset test; OpenROAD flow on sky130hd and timing at slow and fast; the drawn op-amp alone in its first integrator (`signoff/opamp.toml`) | 1, 1, 9 | | | | not in the logs' count |
-| `opamp_offset`, `comparator_offset`, `overload` | op-amp 1's input offset, the comparator's thresholds from a ramp and two trial sweeps, recovery from 1.5 times full scale; run only by `make mismatch` and `make model-records` | | DC, 704, 600 | | | |
+| `opamp_offset`, `comparator_offset`, `overload` | op-amp 1's input offset, the comparator's thresholds by two successive-approximation registers in the bench (also a block deck of `model`), recovery from 1.5 times full scale; run alone only by `make mismatch` and `make model-records` | | DC, 128, 600 | | | |
 
 The planted faults rerun their rows: `tests/faults/startup_disabled.patch` (`startup`, caught by `startup_slow_ramp`), `tests/faults/dff_qb_not_held.patch` (`power_down`, caught by `power_down_current`), `tests/faults/dac_outer_resistor_length.patch` (`model` at tt, caught by `carrier_agreement_typical`) and `tests/faults/decimator_comb_delay.patch` (`decimator`, caught by `decimator_bench`). The layout fault `tests/faults/opamp_crossed_gates.patch` is caught by LVS.
 

@@ -15,9 +15,14 @@ Each entry is a failure met while the design was built, with its cause and the f
 - The sign-off run on eight cores took 238 CPU minutes against 200, and part of that was the machine, not the work. Eight copies of `idle` at tt, 27 °C started together took 157 to 172 s of user time each, against 131 s for the same deck alone and 131 s with three other simulations beside it (ngspice by hand with `rusage all`, commit 22a7c79), and their wall time exceeded their CPU time, so the cores were shared with the host. `.ci/run` now gives `signoff run` half the cores (at least two), which costs wall time.
 - Solver settings gave no saving on `idle` at tt, 27 °C (same runs): Gear integration took 170 s against 131 s (23,475 accepted and 5,423 rejected time points against 19,548 and 3,067), and `abstol` = 1e-10 took 135 s with the same Newton iterations. Over 60 clocks, 30 of the 49 time points of a clock fall within 0.5 ns after the clock's two edges, where the clock buffer, comparator, flip-flop and DAC drivers switch, so the cost follows the digital edges and not the analog nodes.
 - `option bypass=1`, which ngspice leaves off, skips a device whose terminal voltages moved by less than the tolerances since its last evaluation. On 150 clocks of `idle` at tt it took 45 against 60 s of CPU with the same Newton iterations (run side by side). Over the first 40 clocks y1 and y2 differed from a `reltol` = 1e-4 run by at most 0.71 and 2.9 mV differential with bypass and by 0.67 and 3.0 mV at the default settings, and their common mode by 0.66 against 0.30 mV, so bypass stays within the spread that the default tolerances already have.
-- With bypass in every whole-modulator deck (the harness, commit 116bb57) the CI run failed `power_down_release` at slow. After the release the loop ran bursts of six and more 3-clock runs (fs/6) between runs of 4 and 5 for all 400 clocks, with y1 swinging to 0.86 V differential, so no four-period window of the last 100 clocks lay in the carrier window and the post printed no figure. The same deck at the default settings releases in 98 clocks (`signoff sim signoff/thimod.toml power_down --corner slow`). The same run moved `idle_start` at tt, 105 °C from 14.29 to 15.63 MHz and, in the model's idle run, the agreement at tt from 6.95 to 8.98%. The carrier figures follow whichever pattern the loop falls into, and any numerical change picks another, so bypass is kept out of every deck whose figure is a carrier or a release: `idle`, `idle_start`, `power_down` and the model's idle run. It stays in the decks whose figures are amplitudes (`sine`, `sine_full`, `swing` and the transient of `opamp_swing`, whose servoed operating points turn it off again), which met every row with it in that run. Those figures moved too, because the short records took other patterns, but stayed far from their limits: the -3 dBFS SNDR read 61.25, 63.78 and 64.25 dB at tt, slow and fast against 62.11, 60.20 and 64.63 dB at the default settings, the -1 dBFS SNDR 66.34 against 63.49 dB, and the second integrator's headroom at fast, -40 °C 0.468 against 0.440 V. `comparator_offset`, whose trials already run at `reltol` = 1e-4, gave the same thresholds within 1 µV with bypass at tt and at three mismatch samples (0.0049, -40.7748, 4.1551 and -4.885 mV offset) with a fifth less CPU, and keeps it. The failure itself stands: after a release at slow this loop can hold fs/6 bursts for at least 400 clocks, which belongs with the carrier patterns (section Carrier at zero input).
+- With bypass in every whole-modulator deck (the harness, commit 116bb57) the CI run failed `power_down_release` at slow. After the release the loop ran bursts of six and more 3-clock runs (fs/6) between runs of 4 and 5 for all 400 clocks, with y1 swinging to 0.86 V differential, so no four-period window of the last 100 clocks lay in the carrier window and the post printed no figure. The same deck at the default settings releases in 98 clocks (`signoff sim signoff/thimod.toml power_down --corner slow`). The same run moved `idle_start` at tt, 105 °C from 14.29 to 15.63 MHz and, in the model's idle run, the agreement at tt from 6.95 to 8.98%. The carrier figures follow whichever pattern the loop falls into, and any numerical change picks another, so bypass was then kept out of every deck whose figure is a carrier or a release: `idle`, `idle_start`, `power_down` and the model's idle run (commit 555118b; see below for the carrier decks since). It stayed in the decks whose figures are amplitudes (`sine`, `sine_full`, `swing` and the transient of `opamp_swing`, whose servoed operating points turn it off again), which met every row with it in that run. Those figures moved too, because the short records took other patterns, but stayed far from their limits: the -3 dBFS SNDR read 61.25, 63.78 and 64.25 dB at tt, slow and fast against 62.11, 60.20 and 64.63 dB at the default settings, the -1 dBFS SNDR 66.34 against 63.49 dB, and the second integrator's headroom at fast, -40 °C 0.468 against 0.440 V. `comparator_offset`, whose trials already run at `reltol` = 1e-4, gave the same thresholds within 1 µV with bypass at tt and at three mismatch samples (0.0049, -40.7748, 4.1551 and -4.885 mV offset) with a fifth less CPU, and kept it until its trials gave way to the registers below. The failure itself stands: after a release at slow this loop can hold fs/6 bursts for at least 400 clocks, which belongs with the carrier patterns (section Carrier at zero input).
+- `comparator_offset` took 68 s on average (54 s at tt) of the 165 to 310 s of ngspice in each model run (CI run of commit 555118b), most of it in the two trial sweeps of 192 clocks each at a 0.1 ns step cap. It now finds each threshold with a successive-approximation register in the bench: a 1 nF capacitor that a behavioural current pulse moves by 128 mV/2^k against the decision after trial k's test, so 13 trials of eight clocks bring both registers within 16 µV of their thresholds over ±128 mV (sampled offsets reach -43 mV, 18 mV at one sigma, mismatch records), with no coarse ramp. The deck runs 128 clocks, 17 to 26 s. At tt and its three samples it read -0.0077, -40.765, 4.148 and -4.890 mV of offset against 0.0049, -40.775, 4.155 and -4.885 mV from the trial sweeps, within the 20 µV of the old grid and the 16 µV of the registers.
+- Two trials after the registers test each 0.1 mV either side, and the deck gives no figure unless both go the right way. The first version tested 2 register steps (31 µV) either side and failed at slow, sample 3 and at tt, 105 °C, sample 3, and with device bypass it also failed at tt, 105 °C, sample 1, where the down test decided high at -39.975 mV and later low at -39.959 mV. Without bypass, at tt, 105 °C, sample 3, an up test decided low at -5.906 mV and, three trials later, high at -5.940 mV: the decision at a few tens of µV of overdrive depends on the decisions before the three leads and on the solver. The thresholds found there with 0.1 and 0.05 ns step caps and `reltol` 1e-4 and 1e-5 spread over 63 µV (-5.946 to -5.883 mV), and at slow, sample 3, over 44 µV. So the registers resolve 16 µV, a threshold is known to a few tens of µV, and the checks hold at 0.1 mV at tt, slow and fast, their three samples and the three samples at tt and at slow at 105 °C (`signoff sim signoff/thimod.toml comparator_offset`). Bypass is off in this deck.
+- Device bypass then went back into `idle`, `idle_start` and the model's idle run, for about a quarter of their CPU (`idle` at tt, 27 °C: 83 against 109 s, run side by side). Without it these decks do not give a truer carrier, only another one: the loop holds whichever pattern its state falls into, and the solver's tolerances already move that state by as much as bypass does (the `reltol` comparison above). `idle` at tt, 27 °C read 12.88 against 12.84 MHz and the model's agreement at tt 8.98 against 6.95%. What bounds the carrier over every start is the pattern analysis (section Carrier at zero input), not one run's numerics. `power_down` keeps every device evaluated, because with bypass its release at slow held fs/6 bursts and printed no figure: the release row is met with the default numerics only, and that finding stays open until the carrier work mends it.
 - This machine's CPU per clock moved by half with conditions outside it. `idle` at tt, 27 °C alone read 131 s of CPU at the start of this work and 88.7 s two hours later, and in a CI run between them `sine` read 1521 to 1609 s per record, against 886 to 965 s in the run of commit e69c61f, with the same figures to the last digit. A CPU figure therefore names its run, and the clock counts in the README's CPU table are the part that does not move.
 - With every cut of this section (commit 555118b) the whole `.ci/run` on a clean clone took 214 CPU minutes and 55.8 minutes on four of eight cores, 205 of them in the benches' own simulation and Python time, against 200. The run of commit 116bb57, with bypass in every whole-modulator deck, took 232 CPU minutes. The budget is not met on this machine, and it stays in `signoff/pending`.
+- With the comparator registers, bypass in the idle decks and the shorter `opamp_swing` (commit 3742a25) the whole `.ci/run` on a clean clone took 204 CPU minutes (12,241 s of user and system time) and 53.3 minutes, both configurations in SIGNOFF PASS with 54 of 54 rows and 4 of 4 faults. The model fell from 69.0 to 49.4 CPU minutes (over its 15 corner and sample runs, its comparator deck from 67.7 to 24.0 s a run on average and its idle run from 131.9 to 93.1 s) and `idle` from 22.6 to 15.6, while the decks that did not change took more: `swing` 32.3 against 26.7 minutes, `sine` 44.1 against 40.9 and `power_down` 8.9 against 7.0. Per run that is 21, 8 and 28% more CPU for the same clocks, so the machine was slower per clock than in the run of commit 555118b, and the budget is missed by 4 minutes. Four attempts are recorded (238, 232, 214 and 204), so `ci_cpu_budget` stays in `signoff/pending`. What is left to cut without easing a row: the op-amp transfer deck, whose every one of its 86 DC points needs gmin stepping (about 490 Newton iterations a point, 19 to 38 s a run; neither `itl2` up to 300, smaller steps, a 10 MΩ DC path across the integrating capacitors, ideal resistors, `abstol`, `vntol`, `gmin`, `rshunt` nor KLU made plain Newton converge, `ngspice` by hand at tt), the model's Python (about 28 s a run), and the 300 clocks of power-down before the release.
+- A clock made by a behavioural source (`tanh` of a sine, 80 ps from 10 to 90%) instead of the pulse source took 68 against 96 s for `idle` at tt, 27 °C, with 9348 against 22,615 time points, because it sets no breakpoints. It is not usable: the solver then stepped over the clock's edges (the clock went from 0.004 to 1.797 V in one 0.55 ns step and dout changed at the falling edge at 830 ns), the power read 1.18 against 1.15 mW and dout was caught mid-swing at a sample. The pulse source's four breakpoints a clock stay, with the short steps after each.
 
 ## Whole modulator
 
