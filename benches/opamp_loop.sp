@@ -80,5 +80,8 @@ alter @iinject_n[acphase]=180
 ac dec 40 1meg 10g
 wrdata opamp_int1_i.txt i(vbreak_p) i(vbreak_n)
 echo "loop-gain runs written"
+
+* report analysis time
+rusage time
 .endc
 .end

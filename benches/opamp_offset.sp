@@ -49,5 +49,8 @@ if abs(output_mv) lt 0.1
 else
   echo "differential output not held at 0 V, no offset figure"
 end
+
+* report analysis time
+rusage time
 .endc
 .end

@@ -38,3 +38,23 @@ def test_the_models_own_count_replaces_its_decks_times(tmp_path):
     write(model / "idle_state.log", "Total analysis time (seconds) = 90\n")
     write(model / "command.log", "  Total analysis time (seconds) = 90\npython_cpu_s = 20.0\nngspice_cpu_s = 120.5\n")
     assert cpu.collect(tmp_path) == {"model": [1, pytest.approx(140.5)]}
+
+
+def test_a_simulator_log_without_its_time_fails_the_sum(tmp_path, capsys):
+    print("a deck's log that ends before ngspice reports its time")
+    write(tmp_path / "spec/idle/tt/run.log", "Total analysis time (seconds) = 100.5\n")
+    write(tmp_path / "spec/idle/slow/run.sp", "* deck\n")
+    write(tmp_path / "spec/idle/slow/run.log", "Circuit: * run at slow\nError: no convergence\n")
+    with pytest.raises(ValueError, match="no analysis time"):
+        cpu.collect(tmp_path)
+    assert cpu.main([str(tmp_path)]) == 1
+    assert "slow/run.log" in capsys.readouterr().err
+
+
+def test_logs_of_scripts_are_not_simulations(tmp_path):
+    print("a post script's log and a logic bench's log beside a counted deck")
+    write(tmp_path / "spec/idle/tt/run.sp", "* deck\n")
+    write(tmp_path / "spec/idle/tt/run.log", "Total analysis time (seconds) = 90\n")
+    write(tmp_path / "spec/idle/tt/post.log", "carrier_mhz = 12.8\n")
+    write(tmp_path / "spec/decimator/tt/command.log", "decimator_bench = 0\n")
+    assert cpu.collect(tmp_path) == {"idle": [1, pytest.approx(90.0)]}

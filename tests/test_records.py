@@ -5,7 +5,13 @@ from pathlib import Path
 
 import pytest
 
-from thimod import records
+from thimod import model_records, records
+
+
+@pytest.fixture(autouse=True)
+def committed_tree(monkeypatch):
+    """These tests run on a working tree that may hold changes, so the record's commit is a stand-in."""
+    monkeypatch.setattr(model_records, "commit", lambda folder=None: "0000000 (test)")
 
 
 def test_verdict_against_limit_and_aim():

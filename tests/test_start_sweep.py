@@ -9,6 +9,12 @@ import pytest
 from thimod import model, start_sweep
 
 
+@pytest.fixture(autouse=True)
+def committed_tree(monkeypatch):
+    """These tests run on a working tree that may hold changes, so the record's commit is a stand-in."""
+    monkeypatch.setattr(start_sweep, "commit", lambda folder=None: "0000000 (test)")
+
+
 def noisy_ideal(delay=0.12):
     return replace(model.ideal_blocks(delay=delay), noise1_v2_hz=1e-16, noise2_v2_hz=1e-16)
 

@@ -3,7 +3,8 @@
 Sums ngspice's analysis time for each bench of a `signoff run` or
 `signoff sim` output folder, and for the loop model its own count of its
 simulators' and its Python CPU. The figures leave out the time of signoff
-itself, of the post scripts and of the layout checks.
+itself, of the post scripts and of the layout checks. A simulator's log (one
+with its deck beside it) that holds no analysis time fails the sum.
 """
 
 import argparse
@@ -53,9 +54,19 @@ def log_seconds(path):
     if counted is not None:
         return 0.0
 
-    # A deck's own log holds its analysis time once
+    # A deck's own log holds its analysis time once; a simulator's log without it
+    # (a crash, or a deck without rusage) cannot be counted, so the sum fails
     times = [float(value) for value in ANALYSIS.findall(text)]
-    return times[-1] if times else 0.0
+    if times:
+        return times[-1]
+    if simulator_log(path):
+        raise ValueError(f"{path} is a simulator's log with no analysis time, so its CPU cannot be counted")
+    return 0.0
+
+
+def simulator_log(path):
+    """A log that ngspice wrote: its deck lies beside it under the same name."""
+    return path.with_suffix(".sp").is_file()
 
 
 def run_seconds(root):

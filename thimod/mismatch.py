@@ -9,6 +9,8 @@ import sys
 import time
 from pathlib import Path
 
+from thimod import model_records
+
 CONFIG = "signoff/thimod.toml"
 CORNER_TEMPERATURES = {"tt": 27, "slow": -40, "fast": 105}
 FIGURES = {
@@ -92,17 +94,17 @@ def number(value, digits=4):
     return "" if value is None else f"{value:.{digits}g}"
 
 
-def write_csv(path, command, rows):
-    lines = [f"# {command}", "corner,sample,figure,value"]
+def write_csv(path, command, revision, rows):
+    lines = [f"# made by {command} on commit {revision}", "corner,sample,figure,value"]
     lines += [f"{corner},{sample},{name},{'missing' if value is None else repr(value)}" for corner, sample, name, value in rows]
     path.write_text("\n".join(lines) + "\n")
 
 
-def write_summary(path, command, rows, corners):
+def write_summary(path, command, revision, rows, corners):
     lines = [
         "# Mismatch record",
         "",
-        f"Made by `{command}` with `signoff sim`, the op-amp from its extracted layout and the other blocks from their schematics, one fixed seed a sample, each corner at its own temperature.",
+        f"Made by `{command}` on commit {revision} with `signoff sim`, the op-amp from its extracted layout and the other blocks from their schematics, one fixed seed a sample, each corner at its own temperature.",
         "",
         "| Corner | Figure | Samples | Missing | Mean | Sigma | Least | Greatest |",
         "|---|---|---|---|---|---|---|---|",
@@ -175,6 +177,10 @@ def mismatch(arguments):
     if arguments.samples < 2:
         raise RecordError("signoff sim runs 2 or more mismatch samples, not one")
     command = shlex.join(["python3", "-m", "thimod.mismatch"] + (arguments.argv or []))
+    try:
+        revision = model_records.commit()
+    except model_records.RecordError as error:
+        raise RecordError(str(error)) from None
 
     # run each bench at each corner and read its samples
     rows = []
@@ -193,9 +199,9 @@ def mismatch(arguments):
     # write the record and its summary
     output = Path(arguments.output)
     output.parent.mkdir(parents=True, exist_ok=True)
-    write_csv(output, command, rows)
+    write_csv(output, command, revision, rows)
     summary = output.with_suffix(".md")
-    write_summary(summary, command, rows, corners)
+    write_summary(summary, command, revision, rows, corners)
     print(f"wrote {output} and {summary}")
 
     # fail on a missing value or a carrier outside its window

@@ -102,6 +102,21 @@ def transistor_overload(run):
     return table[:, 3] / vdd, table[:, 5] / vdd
 
 
+def commit(folder=None):
+    """The commit a record runs on. A tree with uncommitted changes to tracked files is refused,
+    so that the commit a record names holds everything that made it."""
+    try:
+        head = subprocess.run(["git", "rev-parse", "HEAD"], capture_output=True, text=True, check=True, cwd=folder).stdout.strip()
+        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], capture_output=True, text=True, check=True,
+                               cwd=folder).stdout
+    except (OSError, subprocess.CalledProcessError) as error:
+        raise RecordError(f"cannot read the commit: {error}") from None
+    if dirty.strip():
+        changed = ", ".join(line[3:] for line in dirty.splitlines()[:5])
+        raise RecordError(f"the tree holds uncommitted changes ({changed}); commit them first, so that the record names the commit that made it")
+    return head
+
+
 def write(path, fields, rows, made_by):
     with open(path, "w", newline="") as handle:
         handle.write(f"# made by {made_by}\n")
@@ -123,6 +138,7 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
     work, output = Path(arguments.work), Path(arguments.output)
     try:
+        revision = commit()
         sine = transistor_sine(arguments.transistor)
         overload_y1, overload_y2 = transistor_overload(arguments.overload_run)
 
@@ -214,7 +230,7 @@ def main(argv=None):
         return 1
 
     output.mkdir(parents=True, exist_ok=True)
-    made_by = arguments.made_by
+    made_by = f"{arguments.made_by} on commit {revision}"
     write(output / "model_patterns.csv", ["corner"] + pattern_header, pattern_rows, made_by)
     write(output / "model_sweep.csv", ("corner", "clocks", "input_dbfs", "noise", "sndr_db", "y1_peak_v", "y2_peak_v"), sweep_rows, made_by)
     write(output / "model_record_length.csv", ("corner", "noise", "sndr_4096_at_-3dbfs_db", "sndr_65536_at_-3dbfs_db", "peak_4096_db",

@@ -96,10 +96,13 @@ def run_start(name, state, corner, out):
 
 
 def carrier_starts(arguments):
-    from thimod.start_sweep import commit
+    from thimod.model_records import RecordError as CommitError, commit
 
     out = Path(arguments.out)
-    revision = commit()
+    try:
+        revision = commit()
+    except CommitError as error:
+        raise RecordError(str(error)) from None
     starts = {**STARTS, **worst_starts(arguments.sweep)}
     if arguments.only:
         chosen = arguments.only.split(",")

@@ -2,7 +2,6 @@
 
 import argparse
 import csv
-import subprocess
 import sys
 import time
 from collections import Counter
@@ -13,7 +12,7 @@ import numpy as np
 
 from thimod import measure, model
 from thimod.clocked import run_lengths
-from thimod.model_records import CORNERS, RecordError, load, run_model
+from thimod.model_records import CORNERS, RecordError, commit, load, run_model
 
 STARTS = 1000
 CLOCKS = 2000
@@ -110,16 +109,6 @@ def find_blocks(runs, corners):
         raise RecordError(f"{runs} does not hold exactly one blocks.json for {', '.join(missing)}; run with --run-models or give a folder "
                           f"of model runs")
     return found
-
-
-def commit():
-    """The commit the sweep ran on, marked where the tree holds changes."""
-    try:
-        head = subprocess.run(["git", "rev-parse", "HEAD"], capture_output=True, text=True, check=True).stdout.strip()
-        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], capture_output=True, text=True, check=True).stdout
-    except (OSError, subprocess.CalledProcessError) as error:
-        raise RecordError(f"cannot read the commit: {error}") from None
-    return head + (" with uncommitted changes" if dirty.strip() else "")
 
 
 def write(path, fields, rows, header):

@@ -97,7 +97,7 @@ The models configuration simulates the same extraction with parallel fingers mer
 
 ## Records
 
-Sweeps too long for CI are make targets whose results are committed with the command that made them, misses included.
+Sweeps too long for CI are make targets whose results are committed with the command that made them and the commit they ran on, misses included. Each record script refuses a tree with uncommitted changes to tracked files before it runs anything, so the commit it names holds everything that made it; records made before this rule say where they ran with uncommitted changes.
 
 | Record | Command | What it holds |
 |---|---|---|
