@@ -2,11 +2,13 @@
 
 import json
 from dataclasses import replace
+from pathlib import Path
 
 import numpy as np
 import pytest
 
 from thimod import model, patterns
+from thimod.model import Start
 
 
 def surviving_runs(found):
@@ -85,9 +87,12 @@ def test_noise_breaks_a_pattern_with_a_thin_margin():
     assert not any(p.survives_noise for p in found)
     low, high, surviving, outside = patterns.summary(found)
     reached = [c for p in found for c in p.reached_hz]
+    scanned = [c for p in found for c in p.scanned_hz]
     assert len(reached) == 2 * patterns.NOISE_SEEDS
+    assert len(scanned) == 2 * patterns.SCAN_POINTS
     assert (surviving, outside) == (0, 0)
-    assert (low, high) == (min(reached), max(reached))
+    # every run from an orbit counts, the noiseless ones across the margins too
+    assert (low, high) == (min(reached + scanned), max(reached + scanned))
 
 
 # Refusals
@@ -134,3 +139,47 @@ def test_ideal_loop_refuses_bad_settings(capsys, arguments, message):
     captured = capsys.readouterr()
     assert message in captured.err
     assert "=" not in captured.out
+
+
+# The loop with its outer path and the op-amps' output shapes and DC error
+
+CASES = Path(__file__).resolve().parent / "cases"
+
+
+def transistor_blocks(corner):
+    return model.read_blocks(CASES / f"model_blocks_{corner}.json")
+
+
+def test_a_pattern_that_the_full_loop_holds_reads_stable():
+    print("blocks from the model bench at tt (sign-off run of commit 3742a25), patterns of up to 16 clocks")
+    found = {p.runs: p for p in patterns.analyse(transistor_blocks("tt"), max_period=16, noise=True, progress=print)}
+    held = found[(3, 4, 5, 4)]
+    assert held.stable and held.survives_noise and held.survives
+    # the pure 5-clock pattern is consistent there, but every run from its orbit leaves it
+    broken = found[(5, 5)]
+    assert broken.tried and not broken.stable
+    assert all(abs(carrier - broken.carrier_hz) > patterns.HOLD_TOLERANCE * broken.carrier_hz for carrier in broken.scanned_hz)
+
+
+def test_a_start_that_reaches_a_pattern_outside_the_window_sets_the_figure():
+    print("blocks from the model bench at fast; a start that dwells on 5-clock runs from clock 900 to 1500 without noise")
+    blocks = transistor_blocks("fast")
+    dwelling = Start(y1=0.17176516261128494, y2=-0.1995799185209297, dout=1, decision=1)
+    rows = patterns.sweep(blocks, starts=1, clocks=1500, window=600, extra=[dwelling], corner="fast")
+    assert [row["corner"] for row in rows] == ["fast with noise"] * 3 + ["fast noiseless"] * 3
+    assert rows[-1]["carrier_mhz"] == "10.0000" and rows[-1]["run_lengths"] == "5:119"
+    found = patterns.analyse(blocks, max_period=10, noise=False, progress=print)
+    swept = [float(row["carrier_mhz"]) * 1e6 for row in rows]
+    low, high, _, _ = patterns.summary(found, swept)
+    assert low == pytest.approx(10.0e6)
+    assert low < patterns.WINDOW_HZ[0]
+
+
+def test_a_window_holds_a_pattern_by_its_carrier_and_its_runs():
+    pattern = (1, 1, 1, -1, -1, -1, -1, 1, 1, 1, 1, 1, -1, -1, -1, -1)
+    steady = np.resize(pattern, 400)
+    assert patterns.holds(steady, pattern, 100e6)
+    # the same carrier from runs of 4 only is another pattern
+    assert not patterns.holds(np.resize((1, 1, 1, 1, -1, -1, -1, -1), 400), pattern, 100e6)
+    # a loop that stopped has no carrier and holds nothing
+    assert not patterns.holds(np.ones(400), pattern, 100e6)

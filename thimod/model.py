@@ -324,14 +324,17 @@ def error_curve(table):
     return np.concatenate([[levels[0] - reach], levels, [levels[-1] + reach]]), np.concatenate([[low], errors, [high]])
 
 
-def simulate(blocks, clocks, amplitudes=(0.0,), frequency=0.0, starts=None, noisy=None, seed=SEED, phase=0.0, release=None, trace=False):
+def simulate(blocks, clocks, amplitudes=(0.0,), frequency=0.0, starts=None, noisy=None, seed=SEED, phase=0.0, release=None, trace=False,
+             forced=None):
     """Bitstreams of a batch of runs that share the loop and differ in input amplitude, start and noise.
 
     amplitudes are in DAC units and frequency in cycles per clock; the input
     drops to zero at clock release if one is given. Clock edge k sits k + 1/2
     clocks after the start of the run, and bit k is dout half a clock before
     edge k. noisy[r] switches thermal noise and clock jitter on in run r. With
-    trace, y1 and y2 are kept at each edge.
+    trace, y1 and y2 are kept at each edge. forced[r, k], where it is +1 or -1,
+    replaces the comparator's decision at edge k of run r (0 leaves it free),
+    which drives the loop along a chosen pattern.
     """
     amplitudes = np.atleast_1d(np.asarray(amplitudes, dtype=float))
     runs = len(amplitudes)
@@ -343,6 +346,10 @@ def simulate(blocks, clocks, amplitudes=(0.0,), frequency=0.0, starts=None, nois
     noisy = np.zeros(runs, dtype=bool) if noisy is None else np.asarray(noisy, dtype=bool)
     if len(starts) != runs or len(noisy) != runs:
         raise ModelError("every run needs one amplitude, one start and one noise switch")
+    if forced is not None:
+        forced = np.asarray(forced, dtype=np.int8)
+        if forced.ndim != 2 or forced.shape[0] != runs or not np.all(np.isin(forced, (-1, 0, 1))):
+            raise ModelError("forced decisions must be one row of -1, 0 or +1 a run")
 
     b = blocks
     loop = Loop(b)
@@ -416,6 +423,8 @@ def simulate(blocks, clocks, amplitudes=(0.0,), frequency=0.0, starts=None, nois
         decision = np.where(y2 > threshold, 1, -1)
         if b.regeneration:
             decision = np.where(np.abs(y2 - threshold) < least_overdrive, held, decision)
+        if forced is not None and k < forced.shape[1]:
+            decision = np.where(forced[:, k] != 0, forced[:, k], decision)
         held = decision
 
         # Step the two DACs in their order, as one map from the edge
@@ -846,7 +855,7 @@ def characterise(folder, header, netlist, top, decks, vdd, temperature):
 
 
 def bench(arguments):
-    from thimod import patterns
+    from thimod import patterns, start_sweep
     folder = Path(arguments.folder or os.environ.get("SIGNOFF_DIR", ""))
     if not str(folder) or not folder.is_dir():
         raise ModelError(f"no run folder at {folder!s:.200}")
@@ -864,11 +873,18 @@ def bench(arguments):
     model_carrier = carrier_hz(blocks, start)
     error_pct = 100 * abs(model_carrier / transistor_carrier - 1)
 
-    # Periodic patterns at zero input
+    # Periodic patterns at zero input, then a seeded sweep of random starts
     print(f"enumerating the zero-input patterns of up to {patterns.MAX_PERIOD} clocks", flush=True)
     found = patterns.analyse(blocks, progress=lambda line: print(line, flush=True))
     (folder / "patterns.csv").write_text("\n".join(patterns.table_lines(found, vdd)) + "\n")
-    pattern_low, pattern_high, surviving, outside = patterns.summary(found)
+    print(f"sweeping {patterns.SWEEP_STARTS} random starts and the defined one over {patterns.SWEEP_CLOCKS} clocks with the circuit's noise and without, "
+          f"carrier over the last {patterns.SWEEP_WINDOW}", flush=True)
+    swept = patterns.sweep(blocks, corner=os.environ.get("SIGNOFF_CORNER") or "run")
+    start_sweep.write(folder / "start_sweep.csv", start_sweep.FIELDS, swept,
+                      [f"made by python3 -m thimod.model bench, {len(swept)} starts with seed {patterns.SEED}"])
+    swept_hz = [float(row["carrier_mhz"]) * 1e6 if row["carrier_mhz"] else 0.0 for row in swept]
+    pattern_low, pattern_high, surviving, outside = patterns.summary(found, swept_hz)
+    lowest = swept[int(np.argmin(swept_hz))]
 
     # Amplitude sweep with and without noise
     print(f"sweeping {len(AMPLITUDES_DBFS)} amplitudes over {RECORD_CLOCKS} clocks, noiseless and with noise and jitter", flush=True)
@@ -894,6 +910,11 @@ def bench(arguments):
     print(f"patterns_consistent = {len(found)}")
     print(f"patterns_surviving = {surviving}")
     print(f"patterns_outside_window = {outside}")
+    print(f"sweep_carrier_min_mhz = {min(swept_hz) / 1e6:.4f}")
+    print(f"sweep_carrier_max_mhz = {max(swept_hz) / 1e6:.4f}")
+    print(f"sweep_outside_window = {sum(not patterns.WINDOW_HZ[0] <= c <= patterns.WINDOW_HZ[1] for c in swept_hz)}")
+    print(f"sweep lowest start {lowest['start']}: y1 {lowest['y1_start_v']} V, y2 {lowest['y2_start_v']} V differential, "
+          f"dout {lowest['dout_start']}, decision {lowest['decision_start']}")
     print(f"pattern_carrier_min_mhz = {pattern_low / 1e6:.4f}")
     print(f"pattern_carrier_max_mhz = {pattern_high / 1e6:.4f}")
     print("noise figures below are estimates from .noise, because ngspice devices are silent in transient")

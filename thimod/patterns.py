@@ -11,27 +11,39 @@ for its periodic orbit:
     w[k+1] = M(b[k], b[k+1]) w[k],   w = (states, u, 1),   w[P] = w[0]
 
 The op-amps' DC error is left out of the solve, so both integrators are pure
-and the orbit is a family along the second integrator's level. Its offset is
-set to the middle of the range in which every comparator sample has the sign
-that the pattern needs (the pattern's margin), and u is the DC input that
-balances the first integrator over a period (zero for symmetric DAC edges).
+and the orbit is a family along the second integrator's level. The range of
+that level in which every comparator sample has the sign that the pattern
+needs is the pattern's margin, and u is the DC input that balances the first
+integrator over a period (zero for symmetric DAC edges).
 
-A consistent pattern is then run on the full model (op-amp tables,
-regeneration) from its orbit. It is stable if the loop stays on it without
-noise, also after small offsets of y1 and y2, and it survives noise if it
-holds over the second half of a run with the circuit's own input noise and
-jitter in at least one of several seeded runs. The carrier over the second
-half of each noisy run is kept too, because at zero input the loop mostly
-wanders between patterns, and the figures quote the lowest and highest
-carrier that the loop holds from any consistent orbit.
+The full model (op-amp tables, output shapes, regeneration) does not hold
+that family exactly: the op-amps' finite gain pins the second integrator's
+level, and the loop holds a pattern by a run one clock longer or shorter now
+and then. So each consistent pattern is started at SCAN_POINTS levels across
+its margin and run noiseless, and it reads stable if any of those runs holds
+its carrier within HOLD_TOLERANCE over the last CHECK_CLOCKS clocks. It
+survives noise if one of NOISE_SEEDS seeded runs with the circuit's own input
+noise and jitter holds its carrier over its second half. A pattern that
+cannot start the model counts as surviving, so a consistent pattern is
+dropped only when runs from its own orbit leave it.
+
+The figures take the lowest and highest carrier over the surviving patterns,
+every run started from an orbit (noiseless and noisy), and a seeded sweep of
+random starts with the circuit's noise and without it (start_sweep), so that
+a pattern the loop reaches from some start counts even where its orbit
+analysis misses it. Without noise the loop can dwell on a pattern for
+hundreds of clocks that noise breaks up, and the transistor benches are
+noiseless, so the noiseless sweep counts as well.
 """
 
+from collections import Counter
 from dataclasses import dataclass, replace
 
 import numpy as np
 
-from thimod import measure
-from thimod.model import INNER, OUTER, U, Loop, ModelError, Start, expm, simulate
+from thimod import measure, start_sweep
+from thimod.clocked import run_lengths
+from thimod.model import INNER, OUTER, U, Loop, ModelError, Start, simulate
 
 MAX_PERIOD = 24
 WINDOW_HZ = (10.5e6, 16.0e6)
@@ -40,9 +52,14 @@ SETTLE_CLOCKS = 600
 CHECK_CLOCKS = 400
 NOISE_CLOCKS = 2000
 NOISE_SEEDS = 4
-NUDGE = 0.25
+SCAN_POINTS = 7
+SCAN_REACH = 0.9
+HOLD_TOLERANCE = 0.01
 HOLD_SHARE = 0.9
 MARGIN = 1e-6
+SWEEP_STARTS = 200
+SWEEP_CLOCKS = 2000
+SWEEP_WINDOW = 1000
 
 
 @dataclass(frozen=True)
@@ -55,6 +72,7 @@ class Pattern:
     survives_noise: bool
     tried: bool = True
     reached_hz: tuple = ()
+    scanned_hz: tuple = ()
 
     @property
     def runs(self):
@@ -262,6 +280,31 @@ def pattern_carrier_hz(bits, clock_hz):
     return clock_hz * rising / len(bits)
 
 
+def holds(bits, pattern, clock_hz):
+    """Whether a window of bits runs the pattern: its carrier within HOLD_TOLERANCE of the pattern's, and
+    runs of the pattern's lengths in the pattern's shares (their histograms overlap by at least HOLD_SHARE)."""
+    wanted = pattern_carrier_hz(pattern, clock_hz)
+    try:
+        carrier = measure.carrier_hz(bits, clock_hz)
+    except measure.BitstreamError:
+        return False
+    if abs(carrier - wanted) > HOLD_TOLERANCE * wanted:
+        return False
+    found = Counter(run_lengths(np.asarray(bits)))
+    expected = Counter(run_lengths_periodic(pattern))
+    total_found, total_expected = sum(found.values()), sum(expected.values())
+    overlap = sum(min(found[length] / total_found, expected[length] / total_expected) for length in expected)
+    return overlap >= HOLD_SHARE
+
+
+def window_carrier_hz(bits, clock_hz):
+    """Carrier of a window, 0 where the loop stopped oscillating (fewer than three rising edges)."""
+    try:
+        return measure.carrier_hz(bits, clock_hz)
+    except measure.BitstreamError:
+        return 0.0
+
+
 def analyse(blocks, max_period=MAX_PERIOD, seed=SEED, noise=True, progress=print):
     """Every consistent pattern up to max_period clocks, with its stability and whether it survives noise."""
     if not 2 <= max_period <= 26:
@@ -269,48 +312,55 @@ def analyse(blocks, max_period=MAX_PERIOD, seed=SEED, noise=True, progress=print
     if noise and not (blocks.noise1_v2_hz > 0 or blocks.noise2_v2_hz > 0 or blocks.jitter_s > 0):
         raise ModelError("the blocks carry no noise, so no pattern can be tried against it")
     found = []
+    loop = Loop(blocks)
+    neutral = neutral_direction(loop)
+    n = loop.states
     for period in range(2, max_period + 1, 2):
         patterns = balanced_patterns(period)
         loop, states, _, margin, needed = orbits(blocks, patterns)
         chosen = np.flatnonzero(margin > MARGIN)
         found += [(patterns[row], states[row], float(margin[row]), float(needed[row])) for row in chosen]
         progress(f"  {period:2d} clocks: {len(patterns)} patterns, {len(chosen)} consistent")
-    loop = Loop(blocks)
-    starts = [mid_clock_start(blocks, loop, states, bits) for bits, states, _, _ in found]
-    tried = np.array([start is not None for start in starts], dtype=bool)
 
-    # Start each consistent orbit and its nudged copies on the full model, noiseless
-    # y1 is nudged only where the first integrator is in the loop.
-    nudges = [(0.0, 1.0), (0.0, -1.0)] + ([(1.0, 0.0), (-1.0, 0.0)] if blocks.c_outer > 0 else [])
-    batch, owners = [], []
-    for number, (start, (_, _, margin, _)) in enumerate(zip(starts, found)):
-        if start is None:
-            continue
-        for dy1, dy2 in [(0.0, 0.0)] + nudges:
-            batch.append(replace(start, y1=start.y1 + dy1 * NUDGE * margin, y2=start.y2 + dy2 * NUDGE * margin))
-            owners.append(number)
-    stable = tried.copy()
+    # Starts across each orbit's margin, the middle one first
+    levels = np.concatenate([[0.0], np.linspace(-SCAN_REACH, SCAN_REACH, SCAN_POINTS)[np.arange(SCAN_POINTS) != SCAN_POINTS // 2]])
+    scans = []
+    for bits, states, margin, _ in found:
+        starts = []
+        for level in levels:
+            shifted = states.copy()
+            shifted[:, :n] += level * margin * neutral
+            starts.append(mid_clock_start(blocks, loop, shifted, bits))
+        scans.append([start for start in starts if start is not None])
+    tried = np.array([bool(starts) for starts in scans], dtype=bool)
+
+    # Noiseless runs from every level; a pattern is stable if one of them holds its carrier
+    stable = np.zeros(len(found), dtype=bool)
+    scanned = [[] for _ in found]
+    batch = [start for starts in scans for start in starts]
+    owners = [k for k, starts in enumerate(scans) for _ in starts]
     if batch:
-        progress(f"  running {len(batch)} noiseless starts over {SETTLE_CLOCKS + CHECK_CLOCKS} clocks")
+        progress(f"  running {len(batch)} noiseless starts across the orbits' margins over {SETTLE_CLOCKS + CHECK_CLOCKS} clocks")
         run = simulate(blocks, SETTLE_CLOCKS + CHECK_CLOCKS, np.zeros(len(batch)), starts=batch, seed=seed)
         for row, owner in enumerate(owners):
-            if follows(run.bits[row, SETTLE_CLOCKS:], found[owner][0]) < HOLD_SHARE:
-                stable[owner] = False
+            bits = run.bits[row, SETTLE_CLOCKS:]
+            stable[owner] |= holds(bits, found[owner][0], blocks.clock_hz)
+            scanned[owner].append(window_carrier_hz(bits, blocks.clock_hz))
 
-    # Seeded noisy runs from each orbit, and the carrier that each reaches
+    # Seeded noisy runs from the middle of each orbit, and the carrier that each reaches
     survives = np.zeros(len(found), dtype=bool)
     reached = [[] for _ in found]
     if noise:
         tried_rows = np.flatnonzero(tried)
-        batch = [starts[k] for k in tried_rows for _ in range(NOISE_SEEDS)]
+        batch = [scans[k][0] for k in tried_rows for _ in range(NOISE_SEEDS)]
         owners = [k for k in tried_rows for _ in range(NOISE_SEEDS)]
         if batch:
             progress(f"  running {len(batch)} noisy starts over {NOISE_CLOCKS} clocks")
             run = simulate(blocks, NOISE_CLOCKS, np.zeros(len(batch)), starts=batch, noisy=[True] * len(batch), seed=seed + 1)
             for row, owner in enumerate(owners):
                 bits = run.bits[row, NOISE_CLOCKS // 2 :]
-                survives[owner] |= follows(bits, found[owner][0]) >= HOLD_SHARE
-                reached[owner].append(measure.carrier_hz(bits, blocks.clock_hz))
+                survives[owner] |= holds(bits, found[owner][0], blocks.clock_hz)
+                reached[owner].append(window_carrier_hz(bits, blocks.clock_hz))
     else:
         survives[:] = stable
 
@@ -319,32 +369,52 @@ def analyse(blocks, max_period=MAX_PERIOD, seed=SEED, noise=True, progress=print
     stable |= ~tried
     return [Pattern(bits=tuple(int(x) for x in bits), carrier_hz=pattern_carrier_hz(bits, blocks.clock_hz), margin=margin,
                     input_needed=needed, stable=bool(stable[k]), survives_noise=bool(survives[k]), tried=bool(tried[k]),
-                    reached_hz=tuple(reached[k]))
+                    reached_hz=tuple(reached[k]), scanned_hz=tuple(scanned[k]))
             for k, (bits, _, margin, needed) in enumerate(found)]
 
 
-def summary(patterns):
-    """Lowest and highest carrier that the loop holds from any consistent orbit, and the surviving patterns.
+def sweep(blocks, starts=SWEEP_STARTS, clocks=SWEEP_CLOCKS, window=SWEEP_WINDOW, seed=SEED, extra=(), corner="run"):
+    """The start sweep's rows: the defined start, starts random seeded starts and any extra ones, with the
+    circuit's noise and without it. The transistor benches are noiseless, and without noise the loop can
+    dwell on a pattern for hundreds of clocks that noise breaks up, so both runs count."""
+    chosen = start_sweep.draw_starts(starts, seed=seed) + list(extra)
+    try:
+        return [row for noisy, label in ((True, "with noise"), (False, "noiseless"))
+                for row in start_sweep.sweep_corner(f"{corner} {label}", blocks, chosen, clocks=clocks, window=window, seed=seed,
+                                                    noisy=noisy)]
+    except start_sweep.RecordError as error:
+        raise ModelError(str(error)) from None
 
-    A surviving pattern holds its own carrier. From the orbit of one that does
-    not, the noisy runs end wherever the loop takes them, and the carrier
-    over their second half counts too.
+
+def summary(patterns, swept=()):
+    """Lowest and highest carrier that the loop holds, the surviving patterns and those outside the window.
+
+    A surviving pattern holds its own carrier. Every run started from an orbit,
+    noiseless across its margin and noisy from its middle, ends wherever the
+    loop takes it, and the carrier over its last window counts too, as does
+    the carrier of every start of the sweep (swept, in Hz, 0 where the loop
+    stopped oscillating).
     """
     if not patterns:
         raise ModelError("no pattern is consistent, so the loop has no periodic orbit up to the longest period enumerated")
     kept = [p for p in patterns if p.survives]
-    carriers = [p.carrier_hz for p in kept] + [c for p in patterns for c in p.reached_hz]
+    carriers = [p.carrier_hz for p in kept] + [c for p in patterns for c in p.reached_hz + p.scanned_hz] + list(swept)
     if not carriers:
-        raise ModelError("no pattern survives and no noisy run was made, so no carrier can be given")
+        raise ModelError("no pattern survives and no run was made, so no carrier can be given")
     outside = sum(1 for p in kept if not WINDOW_HZ[0] <= p.carrier_hz <= WINDOW_HZ[1])
     return min(carriers), max(carriers), len(kept), outside
 
 
 def table_lines(patterns, vdd):
     """One CSV line a pattern, most clocks last."""
-    lines = ["runs,period_clocks,carrier_mhz,margin_mv,input_needed_mv,tried,stable,survives_noise,reached_min_mhz,reached_max_mhz"]
+    lines = ["runs,period_clocks,carrier_mhz,margin_mv,input_needed_mv,tried,stable,survives_noise,scanned_min_mhz,scanned_max_mhz,"
+             "reached_min_mhz,reached_max_mhz"]
+
+    def spread(values):
+        return f"{min(values) / 1e6:.4f},{max(values) / 1e6:.4f}" if values else ","
+
     for p in sorted(patterns, key=lambda p: (len(p.bits), p.runs)):
         lines.append(f"{' '.join(str(r) for r in p.runs)},{len(p.bits)},{p.carrier_hz / 1e6:.4f},{p.margin * vdd * 1e3:.3f},"
                      f"{p.input_needed * vdd * 1e3:.3f},{int(p.tried)},{int(p.stable)},{int(p.survives_noise)},"
-                     + (f"{min(p.reached_hz) / 1e6:.4f},{max(p.reached_hz) / 1e6:.4f}" if p.reached_hz else ","))
+                     f"{spread(p.scanned_hz)},{spread(p.reached_hz)}")
     return lines

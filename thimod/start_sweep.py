@@ -55,16 +55,16 @@ def verdict(carrier_hz, bounds_mhz):
     return "pass" if carrier_hz is not None and bounds_mhz[0] <= carrier_hz / 1e6 <= bounds_mhz[1] else "miss"
 
 
-def sweep_corner(corner, blocks, starts, clocks=CLOCKS, window=WINDOW, seed=SEED, chunk=CHUNK):
-    """One row a start: carrier over the last window clocks of a noisy zero-input run."""
-    if not (blocks.noise1_v2_hz > 0 and blocks.noise2_v2_hz > 0):
+def sweep_corner(corner, blocks, starts, clocks=CLOCKS, window=WINDOW, seed=SEED, chunk=CHUNK, noisy=True):
+    """One row a start: carrier over the last window clocks of a zero-input run, noisy unless noisy is False."""
+    if noisy and not (blocks.noise1_v2_hz > 0 and blocks.noise2_v2_hz > 0):
         raise RecordError(f"the blocks of {corner} hold no noise figures, so the sweep would run noiseless")
     if not 3 <= window <= clocks:
         raise RecordError(f"a window of {window} clocks does not fit a run of {clocks}")
     rows = []
     for first in range(0, len(starts), chunk):
         batch = starts[first:first + chunk]
-        run = model.simulate(blocks, clocks, np.zeros(len(batch)), starts=batch, noisy=np.ones(len(batch), dtype=bool),
+        run = model.simulate(blocks, clocks, np.zeros(len(batch)), starts=batch, noisy=np.full(len(batch), noisy, dtype=bool),
                              seed=seed + first)
         for offset, (start, bits) in enumerate(zip(batch, run.bits)):
             carrier, counts = describe(bits[-window:], blocks.clock_hz)
