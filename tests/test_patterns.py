@@ -183,3 +183,16 @@ def test_a_window_holds_a_pattern_by_its_carrier_and_its_runs():
     assert not patterns.holds(np.resize((1, 1, 1, 1, -1, -1, -1, -1), 400), pattern, 100e6)
     # a loop that stopped has no carrier and holds nothing
     assert not patterns.holds(np.ones(400), pattern, 100e6)
+
+
+def test_the_worst_start_deck_holds_the_sweeps_lowest_start_at_fast():
+    print("the model bench's start sweep on the fast blocks of the sign-off run, against benches/idle_worst.sp")
+    blocks = transistor_blocks("fast")
+    rows = patterns.sweep(blocks, corner="fast")
+    carriers = [float(row["carrier_mhz"]) if row["carrier_mhz"] else 0.0 for row in rows]
+    lowest = rows[int(np.argmin(carriers))]
+    deck = (Path(__file__).resolve().parent.parent / "benches" / "idle_worst.sp").read_text()
+    wanted = (f".param y1_start={float(lowest['y1_start_v']):g} y2_start={float(lowest['y2_start_v']):g} "
+              f"dout_start={lowest['dout_start']} decision_start={lowest['decision_start']}")
+    assert wanted in deck
+    assert f"start {lowest['start']}," in deck

@@ -324,17 +324,14 @@ def error_curve(table):
     return np.concatenate([[levels[0] - reach], levels, [levels[-1] + reach]]), np.concatenate([[low], errors, [high]])
 
 
-def simulate(blocks, clocks, amplitudes=(0.0,), frequency=0.0, starts=None, noisy=None, seed=SEED, phase=0.0, release=None, trace=False,
-             forced=None):
+def simulate(blocks, clocks, amplitudes=(0.0,), frequency=0.0, starts=None, noisy=None, seed=SEED, phase=0.0, release=None, trace=False):
     """Bitstreams of a batch of runs that share the loop and differ in input amplitude, start and noise.
 
     amplitudes are in DAC units and frequency in cycles per clock; the input
     drops to zero at clock release if one is given. Clock edge k sits k + 1/2
     clocks after the start of the run, and bit k is dout half a clock before
     edge k. noisy[r] switches thermal noise and clock jitter on in run r. With
-    trace, y1 and y2 are kept at each edge. forced[r, k], where it is +1 or -1,
-    replaces the comparator's decision at edge k of run r (0 leaves it free),
-    which drives the loop along a chosen pattern.
+    trace, y1 and y2 are kept at each edge.
     """
     amplitudes = np.atleast_1d(np.asarray(amplitudes, dtype=float))
     runs = len(amplitudes)
@@ -346,10 +343,6 @@ def simulate(blocks, clocks, amplitudes=(0.0,), frequency=0.0, starts=None, nois
     noisy = np.zeros(runs, dtype=bool) if noisy is None else np.asarray(noisy, dtype=bool)
     if len(starts) != runs or len(noisy) != runs:
         raise ModelError("every run needs one amplitude, one start and one noise switch")
-    if forced is not None:
-        forced = np.asarray(forced, dtype=np.int8)
-        if forced.ndim != 2 or forced.shape[0] != runs or not np.all(np.isin(forced, (-1, 0, 1))):
-            raise ModelError("forced decisions must be one row of -1, 0 or +1 a run")
 
     b = blocks
     loop = Loop(b)
@@ -423,8 +416,6 @@ def simulate(blocks, clocks, amplitudes=(0.0,), frequency=0.0, starts=None, nois
         decision = np.where(y2 > threshold, 1, -1)
         if b.regeneration:
             decision = np.where(np.abs(y2 - threshold) < least_overdrive, held, decision)
-        if forced is not None and k < forced.shape[1]:
-            decision = np.where(forced[:, k] != 0, forced[:, k], decision)
         held = decision
 
         # Step the two DACs in their order, as one map from the edge
