@@ -1,7 +1,7 @@
 Design review
 =============
 
-Before any circuit work the plan was searched for faults by hand calculation and with a clocked model of the ideal loop, and a second reading of the plan and the specification added two more findings. No circuit was simulated for either. The first transistor cut was then reviewed from its sign-off run, its waveforms at tt, slow and fast, and short block and whole-modulator runs, which gave six findings, and building the loop model and the decimator gave three more. The signed-off second-order design was then reviewed again from a clean-clone sign-off run, an independent clocked loop, a new user's reading of the README and short runs at conditions that no row reached, which gave six rows, and cutting CI's CPU gave two more. The table keeps each finding with its failing case, its fix and the test or run that covers it now. A finding whose test does not exist yet says so.
+Before any circuit work the plan was searched for faults by hand calculation and with a clocked model of the ideal loop, and a second reading of the plan and the specification added two more findings. No circuit was simulated for either. The first transistor cut was then reviewed from its sign-off run, its waveforms at tt, slow and fast, and short block and whole-modulator runs, which gave six findings, and building the loop model and the decimator gave three more. The signed-off second-order design was then reviewed again from a clean-clone sign-off run, an independent clocked loop, a new user's reading of the README and short runs at conditions that no row reached, which gave six rows, and cutting CI's CPU gave two more. The hardened design was reviewed once more from a clean-clone sign-off run, runs from the model's worst starts on transistors and ``idle`` at four solver settings, which gave the last six rows; four of them are not mended yet or only in part, and say so. The table keeps each finding with its failing case, its fix and the test or run that covers it now. A finding whose test does not exist yet says so.
 
 .. list-table::
    :header-rows: 1
@@ -142,3 +142,33 @@ Before any circuit work the plan was searched for faults by hand calculation and
      - Medium
      - The curves and the ideal loop refuse those inputs with a message and write nothing. ``make typical`` writes its plot under ``build/`` and ``make spectrum-plot`` redraws the committed one. The decimator's input delay comes from the buffered pin's measured clock-to-dout delays. The datasheet states the dout load. The datasheet's other missing figures are not measured yet.
      - ``tests/test_curves.py``, ``tests/test_patterns.py`` (``test_ideal_loop_refuses_bad_settings``) and ``flow/decimator/constraint.sdc``.
+   * - The loop can dwell on pure 5-clock runs, exactly fs/10, at the fast corner
+     - At fast, 105 °C the whole modulator on transistors from a start of the model's sweep (y1 0.839 V, y2 -0.7657 V differential, dout high, decision low) ran only 5-clock runs over clocks 100 to 400, so the locked carrier row read 10.0000 MHz, its limit. On the model with the fast blocks of the sign-off run of commit 3742a25, a noiseless start (y1 0.1718, y2 -0.1996 of VDD, dout and decision high) runs 119 runs of 5 clocks from clock 900 to 1500 before it leaves them.
+     - High
+     - Not mended yet: the loop is unchanged. The pattern rows now count every run that the model bench makes from the orbits and from 201 starts with and without noise, and at fast they read 10.62 MHz (noiseless sweep, carrier over clocks 1000 to 2000), and the transistor run from that sweep's lowest start reads 11.68 MHz over clocks 100 to 400. A 1000-clock window averages a 600-clock dwell away, so these rows do not yet show that no start holds 5-clock runs for a whole 300-clock window.
+     - Rows ``pattern_carrier_min`` and ``carrier_worst_start_fast`` (``benches/idle_worst.sp``), and ``tests/test_patterns.py`` (``test_a_start_that_reaches_a_pattern_outside_the_window_sets_the_figure``, which runs the dwelling start). No run yet shows the loop free of the dwell.
+   * - The pattern rows were not conservative
+     - None of the 100 consistent patterns at the seven corners of the model records read stable, because each orbit was solved with pure integrators and started at the middle of its margin, which the full model with the op-amps' DC error does not hold; the rows' figures came from four noisy runs an orbit. Driving the full model along a pattern with its decisions forced shows why: the op-amps' finite gain pins the second integrator (its orbit for pure 5-clock runs at fast sits about 0.4 V low, outside the pattern's margin), so no pure pattern is an exact orbit of the full model, and the loop holds one by a longer or shorter run now and then.
+     - High
+     - Each consistent pattern starts at seven levels across its margin on the full model, noiseless, and reads stable if one run holds its carrier within 1% with its run lengths in their shares; every one of those runs, the noisy runs from each orbit and a sweep of the defined start and 200 seeded random starts, with the circuit's noise and without it (2000 clocks, carrier over the last 1000), count in the figures. With the sign-off run's blocks the rows read 10.62 to 13.60 MHz at fast, 11.89 to 14.01 MHz at tt and 11.36 to 14.83 MHz at slow.
+     - Rows ``pattern_carrier_min`` and ``pattern_carrier_max`` at every corner, sample and slow at 105 °C; ``tests/test_patterns.py`` on the transistor blocks of tt and fast (a pattern the full loop holds reads stable, one it leaves reads unstable, a start that reaches 10 MHz sets the figure).
+   * - The model's worst starts were rerun on transistors where the model did not find them
+     - Start 107 was found at fast, 105 °C and run on transistors only at fast, -40 °C and slow, 105 °C, and the low-RC crossing's misses were never run on transistors.
+     - Medium
+     - The model bench now names its sweep's lowest start, and ``idle_worst`` runs the whole modulator from the one it found at fast, 105 °C (start 141) at that corner. ``make carrier-starts`` still runs its fixed starts at slow, 105 °C and fast, -40 °C over 400 clocks; its 2000-clock runs from every sweep miss and every corner's lowest and highest start are not built yet.
+     - Row ``carrier_worst_start_fast``; ``tests/test_patterns.py`` (``test_the_worst_start_deck_holds_the_sweeps_lowest_start_at_fast``).
+   * - The op-amp change took common-mode margin at the low-RC crossing, where no step runs
+     - At ss, 1.62 V, -40 °C with low R and C, op-amp 1's first-stage common-mode loop has 47.95° with the inputs 50 mV low, and ``cm_step`` is not in the crossed run.
+     - Medium
+     - Not mended yet.
+     - The crossed-corner record (``make crossed``), which lists the miss. No ``cm_step`` run at the crossed corners yet.
+   * - A placeholder, a silent skip and uncommitted records
+     - The datasheet printed ``OPAMP_SWING_MAX`` as a figure, ``thimod/cpu.py`` dropped a log with no analysis time without saying so, and the start sweep record says it was made with uncommitted changes.
+     - Low
+     - The datasheet gives the sign-off run's figure. ``thimod.cpu`` fails on a simulator's log (one with its deck beside it) that holds no analysis time, and the op-amp decks now report theirs. Every record script refuses a tree with uncommitted changes to tracked files and names its commit; the records made before stay as they are until they are rerun.
+     - ``tests/test_cpu.py`` and ``tests/test_commit.py``.
+   * - The transistor carrier carries 2 to 4% of numerical spread
+     - ``idle`` at tt with ``reltol`` = 1e-4 read the carrier 2.2, 1.4 and 4.1% away from the default tolerances at -40, 27 and 105 °C, while the agreement row read 6.95% at tt. Device bypass in the model's idle run (commit 3742a25) moved the agreement at tt to 8.98%.
+     - Medium
+     - Not mended yet: the record at the default tolerance and at ``reltol`` = 1e-4 at the three locked corners is not made.
+     - Nothing yet.

@@ -227,6 +227,17 @@ The first runs, on the loop before this change (C2 = 1.4 pF, Rd2 = 55 kΩ, `sign
 
 Rd2 is now 47.8 kΩ, which raises c3 by 1.15 and lowers r by the same factor. The DAC delay is unchanged and no hysteresis is added, because the margins above are met without them and a deliberate hysteresis would need a new comparator. After the change the model bench on transistors (`signoff sim signoff/thimod.toml model --samples 0` at each corner, extracted op-amp, other blocks schematic) gave pattern carriers of 12.17 to 13.45 MHz at tt, 12.25 to 14.17 MHz at slow, 11.37 to 12.80 MHz at slow and 105 °C and 11.19 to 12.75 MHz at fast, and `idle` gave 12.84, 13.45 and 11.72 MHz at tt, slow and fast. The peak SNDR fell by 0.6 to 1.6 dB with r (62.15 dB at tt, 60.88 dB at slow, 59.91 dB at slow and 105 °C, 64.18 dB at fast, against 62.85, 61.21, 61.48 and 64.52 dB before).
 
+The review of the hardened design found that none of the 100 consistent patterns in the model records read stable and that the rows' figures came from four noisy runs an orbit, while the model's start sweep held pure 5-clock runs at fast from 2 of 1001 starts. Driving the full model along a pattern with its decisions forced (a trial, not kept) shows why no orbit held: the op-amps' finite gain pins the second integrator, and at fast the forced orbit of pure 5-clock runs sits about 0.4 V low (y2 from -1.01 to +0.12 V), so its comparator samples do not have the pattern's signs. No pure pattern is an exact orbit of the full model; the loop holds one by a run one clock longer or shorter now and then, so a test that matches every bit in phase (90% of them) read every pattern as broken. The analysis now:
+
+- starts each consistent pattern at seven levels of the second integrator across its margin, noiseless for 1000 clocks, and reads it stable if one run holds its carrier within 1% over the last 400 clocks with its run lengths in their shares (histograms overlapping by 90%);
+- runs four seeded noisy runs from the middle of each orbit, and a pattern survives noise if one holds it;
+- runs the defined start and 200 seeded random starts (y1 and y2 uniform over ±0.5 of VDD, random dout and decision) for 2000 clocks, once with the circuit's noise and once without, carrier over the last 1000 clocks. The transistor benches are noiseless, and without noise the loop can dwell on a pattern for hundreds of clocks that noise breaks up, so the noiseless sweep counts too;
+- gives as `pattern_carrier_min_mhz` and `pattern_carrier_max_mhz` the lowest and highest carrier over the surviving patterns, every run from an orbit and every start of both sweeps, and prints the sweep's lowest start.
+
+On the blocks of the sign-off run of commit 3742a25 (`thimod.patterns` by hand on its `blocks.json`, then `signoff sim signoff/thimod.toml model --corner fast --samples 0` on commit d6ce908) the rows read 10.62 to 13.60 MHz at fast, 11.89 to 14.01 MHz at tt and 11.36 to 14.83 MHz at slow, against 11.37 to 13.60, 12.12 to 13.65 and 11.36 to 14.27 MHz from the previous analysis. At tt the pattern 3 4 5 4 (12.5 MHz) reads stable and survives noise; at fast and slow none does, and pure 3- and 5-clock runs are consistent at all three corners but every run from their orbits leaves them. Fast's lowest figure comes from the noiseless sweep (start 141: y1 0.6665 V, y2 -0.0688 V differential, dout high, decision low); on transistors at fast, 105 °C that start reads 11.68 MHz over clocks 100 to 400 (`idle_worst`, row `carrier_worst_start_fast`). The model bench's Python took 24 s at fast with the sweeps, against 28 s before.
+
+This does not yet bound a 300-clock window. A noiseless start on the fast blocks (y1 0.1718, y2 -0.1996 of VDD, dout and decision high, start 36 of 60 drawn with seed 7) runs 119 runs of exactly 5 clocks from clock 900 to 1500 and then leaves them, and the sweep's 1000-clock window averages such a dwell into 10.6 MHz or more. The loop itself is unchanged, so the fs/10 dwell at fast that the review found stands, and moving the loop off it (c3, the DAC's delay, a small hysteresis, the balance of the inner and outer paths) is still to be done.
+
 ## Corners and mismatch
 
 - With the DAC delay in place the -3 dBFS SNDR at slow fell from 64.6 dB (first cut) to 58.8 dB (`sine`, CI run of 2026-12-20, extracted op-amp), against 63.9 dB at tt and 62.6 dB at fast. The delay of about a quarter clock at slow and the lower carrier (12 to 13 MHz against 16 MHz) both cost in-band noise shaping. The row (56 dB) still holds, with 2.8 dB to spare, and the loop model will show how much of the gap is the short record.
