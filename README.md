@@ -16,9 +16,9 @@ The published loop of Woestyn et al. ("A selectable-bandwidth 3.5 mW, 0.03 mm² 
 
 ## Results
 
-The project is judged by `signoff`, a tool that the project needs and does not contain. Only a run whose last line is SIGNOFF PASS is signed off. In the sign-off run below both configurations ended in SIGNOFF PASS: the drawn op-amp's (`signoff/opamp.toml`) and the modulator's (`signoff/thimod.toml`), with all 54 of its rows (every row of the specification and every project row) and all four planted faults caught. The stretch row is printed and missed at slow. The CI budget of 200 CPU minutes is not met on this machine (204 CPU minutes in this run) and stands in `signoff/pending` (section Benches).
+The project is judged by `signoff`, a tool that the project needs and does not contain. Only a run whose last line is SIGNOFF PASS is signed off. In the sign-off run below both configurations ended in SIGNOFF PASS: the drawn op-amp's (`signoff/opamp.toml`) and the modulator's (`signoff/thimod.toml`), with all 55 of its rows (every row of the specification and every project row) and all four planted faults caught. The stretch row is printed and missed at slow. The CI budget of 200 CPU minutes is not met on this machine (202 CPU minutes in this run) and stands in `signoff/pending` (section Benches).
 
-The transistor, model and logic figures below come from one CI run of the final circuits and benches (`bash .ci/run` on a clean clone of commit 3742a25, 2026-12-21, with an empty HOME, named "the sign-off run" below). The op-amp is simulated from its extracted layout (capacitance only) and every other block from its schematic with junction areas and estimated wire loads. The model figures come from the loop model (`model` bench), which takes every block's figures from transistor simulations at the same corner. Each row runs at tt (1.8 V, 27 °C), slow (ss, 1.62 V, high R and C, -40 °C) and fast (ff, 1.98 V, low R and C, 105 °C), and where the table says so at -40, 27 and 105 °C at each of them. The mismatch rows take three fixed-seed samples at each corner, and the slow-hot rows three samples at slow and 105 °C.
+The transistor, model and logic figures below come from one CI run of the final circuits and benches (`bash .ci/run` on a clean clone of commit a463c96, 2026-12-21, with an empty HOME, named "the sign-off run" below). The op-amp is simulated from its extracted layout (capacitance only) and every other block from its schematic with junction areas and estimated wire loads. The model figures come from the loop model (`model` bench), which takes every block's figures from transistor simulations at the same corner. Each row runs at tt (1.8 V, 27 °C), slow (ss, 1.62 V, high R and C, -40 °C) and fast (ff, 1.98 V, low R and C, 105 °C), and where the table says so at -40, 27 and 105 °C at each of them. The mismatch rows take three fixed-seed samples at each corner, and the slow-hot rows three samples at slow and 105 °C.
 
 | Row | Limit | Worst | Where | Range | Source |
 |---|---|---|---|---|---|
@@ -27,7 +27,8 @@ The transistor, model and logic figures below come from one CI run of the final 
 | Peak SNDR, stretch row | at least 62 dB (printed, not binding) | 61.50 dB | slow | 61.50 to 63.36 dB | model, blocks from transistors |
 | Model against transistors on the zero-input carrier (`model`) | at most 10% | 8.98% | tt | 2.76 to 8.98% | model and transistors |
 | The same at slow and 105 °C with mismatch (project row) | at most 10% | 6.87% | sample 2 | 2.86 to 6.87% | model and transistors |
-| Lowest and highest carrier held from any consistent pattern's orbit, with noise (`model`, project rows, nominal, mismatch and slow at 105 °C) | 10.5 to 16.0 MHz | 11.34 MHz, 14.27 MHz | fast sample 3, slow | 11.34 to 14.27 MHz | model, blocks from transistors |
+| Lowest and highest carrier over the surviving patterns, every run from a consistent pattern's orbit and 201 starts with and without noise (`model`, project rows, nominal, mismatch and slow at 105 °C) | 10.5 to 16.0 MHz | 10.62 MHz, 14.83 MHz | fast, slow | 10.62 to 14.83 MHz | model, blocks from transistors |
+| Carrier from the model sweep's lowest start at fast (`idle_worst`, project row) | 10.5 to 16.0 MHz | 11.68 MHz | fast, 105 °C | | extracted op-amp, other blocks schematic |
 | Carrier at zero input (`idle`), every corner and temperature | 10 to 16.666 MHz | 11.46 MHz | fast, 105 °C | 11.46 to 13.36 MHz | extracted op-amp, other blocks schematic |
 | Carrier from a second starting state (`idle_start`, project row) | 10 to 16.666 MHz | 12.16 MHz | fast, 27 °C | 12.16 to 15.63 MHz | extracted op-amp, other blocks schematic |
 | Carrier with mismatch (project row, the model bench's own idle run) | 10 to 16.666 MHz | 12.12 MHz | fast, sample 3 | 12.12 to 13.84 MHz | extracted op-amp, other blocks schematic |
@@ -73,7 +74,7 @@ The spectrum is made by `make spectrum-plot` (`python3 -m thimod.plot spectrum`)
 
 The loop then runs clock by clock with exact transitions between events (matrix exponentials of the state equations), from the transistor's own y1, y2, dout and pending decision at clock 100, and compares its carrier over clocks 100 to 400 with the transistor's (`carrier_error_pct`). It sweeps eight input levels from -20 to 0 dBFS, 65,536 clocks each after 512 settling clocks, once noiseless and once with seeded thermal noise and 10 ps rms jitter, and prints `peak_sndr_db` and the noise budget. Each characterisation deck of a mismatch sample draws its own mismatch of the blocks it holds, so the sample's blocks are samples of the same distribution, not one circuit.
 
-Before the sweep it enumerates the zero-input carrier patterns (`thimod/patterns.py`). Every periodic pattern of up to 24 clocks with as many high clocks as low ones (155,000 of them) has its orbit solved on the clocked map, with each op-amp's output shape, the DAC edges and levels, the sampling instant, the comparator's offset and hysteresis, and the second integrator's level set to the middle of the range in which every comparator sample has the sign the pattern needs. The consistent patterns are started on the full model, without noise and with the circuit's own noise and jitter from four seeds over 2000 clocks. The bench prints how many patterns are consistent and how many survive the noise, and `pattern_carrier_min_mhz` and `pattern_carrier_max_mhz`, the lowest and highest carrier that the loop holds from any consistent orbit (a surviving pattern's own, or the one a noisy run reaches over its second half). It writes the table to `patterns.csv` in its run folder. `python3 -m thimod.model patterns --blocks RUN/blocks.json` gives the same table for a finished run, and without `--blocks` for the ideal loop (`--rc`, `--delay`, `--offset-mv`, `--hysteresis-mv`, `--inner-only`, `--noise-nv`).
+Before the sweep it enumerates the zero-input carrier patterns (`thimod/patterns.py`). Every periodic pattern of up to 24 clocks with as many high clocks as low ones (155,000 of them) has its orbit solved on the clocked map with pure integrators, with each op-amp's output shape, the DAC edges and levels, the sampling instant and the comparator's offset and hysteresis; its margin is the range of the second integrator's level in which every comparator sample has the sign the pattern needs. The full model, whose op-amps' finite gain pins that level, holds a pattern only by a longer or shorter run now and then, so each consistent pattern is started at seven levels across its margin without noise, and from its middle with the circuit's own noise and jitter from four seeds over 2000 clocks; it reads stable, or survives the noise, if a run holds its carrier within 1% with its run lengths in their shares. The bench then runs the defined start and 200 seeded random starts over 2000 clocks, with the noise and without it (the transistor benches are noiseless), and prints the sweep's lowest start. `pattern_carrier_min_mhz` and `pattern_carrier_max_mhz` are the lowest and highest carrier over the surviving patterns, every run from an orbit and every start of both sweeps (carrier over the last 1000 clocks). It writes the table to `patterns.csv` and the sweep to `start_sweep.csv` in its run folder. `python3 -m thimod.model patterns --blocks RUN/blocks.json` gives the same table for a finished run, and without `--blocks` for the ideal loop (`--rc`, `--delay`, `--offset-mv`, `--hysteresis-mv`, `--inner-only`, `--noise-nv`).
 
 `python3 -m thimod.model ideal --delay 0.2 --rc 1.3 --clocks 4096` runs the ideal loop (infinite gain, no poles, no noise, one DAC delay after the edge) from a starting state you give and prints the carrier, the run lengths and the SQNR. The unit tests use it to check the pattern rule (runs of 3 or 4 clocks below half a clock of delay, 4 or 5 above), that noise lowers the SNDR by the amount the budget predicts, and that a missing or garbled block figure, a supply of 0 V or a negative noise density is refused.
 
@@ -139,24 +140,25 @@ make test       # the unit tests of the measurement routines, the loop model, th
 
 ## Benches
 
-Benches are plain ngspice decks in `benches/`. The whole-modulator decks share `benches/modulator_harness.spice`: the clock comes through 50 Ω with 100 ps edges, each input side through 100 Ω, dout and doutb each drive their stated load of 150 fF, and the run starts from a defined state (integrator capacitors at 0 V, DFF output and pending decision high). The starting state and a power-down interval are parameters of the harness. Every transient deck uses the KLU solver. The whole-modulator decks also turn on ngspice's device bypass, which skips a device whose terminals held still since its last evaluation and takes a quarter off the CPU of a run: `sine`, `sine_full`, `swing`, the transient of `opamp_swing`, `idle`, `idle_start` and the model's idle run. Any numerical change moves the loop onto another carrier pattern, with or without bypass, so a carrier figure is one of the patterns the loop can hold, and the pattern rows bound them. `power_down` evaluates every device: with bypass its release at slow held fs/6 bursts and printed no figure, an open finding (design review). `comparator_offset` evaluates every device too, because with bypass its decisions tens of µV from a threshold went both ways (design notes, section Benches). `loop_gain` and `model` are command benches: they write their decks into the run folder with the run's models, netlists and supply, and `loop_gain` cuts each loop in copies of the netlists, found by connectivity, so it works on the extracted op-amp.
+Benches are plain ngspice decks in `benches/`. The whole-modulator decks share `benches/modulator_harness.spice`: the clock comes through 50 Ω with 100 ps edges, each input side through 100 Ω, dout and doutb each drive their stated load of 150 fF, and the run starts from a defined state (integrator capacitors at 0 V, DFF output and pending decision high). The starting state and a power-down interval are parameters of the harness. Every transient deck uses the KLU solver. The whole-modulator decks also turn on ngspice's device bypass, which skips a device whose terminals held still since its last evaluation and takes a quarter off the CPU of a run: `sine`, `sine_full`, `swing`, the transient of `opamp_swing`, `idle`, `idle_start`, `idle_worst` and the model's idle run. Any numerical change moves the loop onto another carrier pattern, with or without bypass, so a carrier figure is one of the patterns the loop can hold, and the pattern rows bound them. `power_down` evaluates every device: with bypass its release at slow held fs/6 bursts and printed no figure, an open finding (design review). `comparator_offset` evaluates every device too, because with bypass its decisions tens of µV from a threshold went both ways (design notes, section Benches). `loop_gain` and `model` are command benches: they write their decks into the run folder with the run's models, netlists and supply, and `loop_gain` cuts each loop in copies of the netlists, found by connectivity, so it works on the extracted op-amp.
 
-The CPU columns are ngspice's analysis time from each run's log and, for the model, its own count of its simulators' and its Python CPU, in the sign-off run (`python3 -m thimod.cpu build/signoff/thimod` sums them; `.ci/run` prints the table). The whole run took 53.3 minutes with `signoff run` on four of the eight cores and 204 CPU minutes (user plus system time of `.ci/run` and everything it started, 12,241 s), against the 200 CPU minutes within which CI must stay so that a 2-core machine also finishes inside CI's 120 minutes. The budget is not met, and `signoff/pending` lists it (`ci_cpu_budget`) with its four attempts: 238, 232, 214 and 204 CPU minutes. The benches below add up to 194 CPU minutes, planted faults included; the decimator flow, the op-amp's own sign-off, the unit tests, the post scripts and signoff itself make up the rest. Every run in the table serves a row. The cuts since the run of commit 555118b (214 CPU minutes) replaced the comparator deck's 704 clocks (384 of them at a 0.1 ns step) by 128 in every model run, put device bypass into 35 idle runs (a quarter less CPU for `idle` at tt side by side) and took 50 clocks out of each `opamp_swing` run, which took the model from 69.0 to 49.4 minutes and `idle` from 22.6 to 15.6, but the machine ran slower per clock in this run: the same `swing`, `sine` and `power_down` decks took 21, 8 and 28% more CPU than in that run. The clock counts are the part that does not move: on this machine the same `idle` deck alone took 131 and 89 s of CPU two hours apart (design notes, section Benches).
+The CPU columns are ngspice's analysis time from each run's log and, for the model, its own count of its simulators' and its Python CPU, in the sign-off run (`python3 -m thimod.cpu build/signoff/thimod` sums them; `.ci/run` prints the table). The whole run took 52.1 minutes with `signoff run` on four of the eight cores and 202 CPU minutes (user plus system time of `.ci/run` and everything it started, 12,141 s), against the 200 CPU minutes within which CI must stay so that a 2-core machine also finishes inside CI's 120 minutes. The budget is not met, and `signoff/pending` lists it (`ci_cpu_budget`) with its attempts: 238, 232, 214 and 204 CPU minutes, the last on commit 3742a25, before this run added the pattern analysis's sweeps and `idle_worst`. The benches below add up to 191 CPU minutes, planted faults included; the decimator flow, the op-amp's own sign-off, the unit tests, the post scripts and signoff itself make up the rest. Every run in the table serves a row. The cuts since the run of commit 555118b (214 CPU minutes) replaced the comparator deck's 704 clocks (384 of them at a 0.1 ns step) by 128 in every model run, put device bypass into 35 idle runs (a quarter less CPU for `idle` at tt side by side) and took 50 clocks out of each `opamp_swing` run, which took the model from 69.0 to 49.7 minutes and `idle` from 22.6 to 15.1, while the unchanged `sine` and `power_down` decks took 11 and 38% more CPU than in that run. The clock counts are the part that does not move: on this machine the same `idle` deck alone took 131 and 89 s of CPU two hours apart (design notes, section Benches).
 
 | Bench | What it runs | Runs | Clocks a run | Clocks in all | CPU a run | CPU in all |
 |---|---|---|---|---|---|---|
-| `model` | block decks (element values, AC and `.noise` in place, DC transfer, comparator thresholds by successive approximation over 128 clocks, comparator delay), 400 clocks of the whole modulator with device bypass, then the pattern analysis and the loop model | 3, 3 samples a corner, 3 samples at slow and 105 °C, and 1 for its planted fault | 400 | 6,400 | 168 to 201 s | 49.4 min |
-| `sine` | whole modulator, -3 dBFS sine at bin 5 of 4096, 128 settling clocks, device bypass | 3 | 4224 | 12,672 | 847 to 908 s | 44.1 min |
-| `swing` | whole modulator, one period of a -3 dBFS sine at 250 kHz after 50 clocks, device bypass | 9 and 3 samples a corner | 450 | 8,100 | 96 to 144 s | 32.3 min |
-| `idle` | whole modulator at zero input from the defined state, carrier over clocks 100 to 400, power, device bypass | 9, and 1 more at tt for the `power` row | 400 | 4,000 | 76 to 133 s | 15.6 min |
-| `sine_full` | as `sine` at -1 dBFS, tt only | 1 | 4224 | 4,224 | 925 s | 15.4 min |
-| `idle_start` | as `idle` with y1 started at -0.1 V differential, device bypass | 9 | 400 | 3,600 | 83 to 128 s | 14.2 min |
-| `opamp_swing` | whole modulator with a DC input at full scale (device bypass), extremes over clocks 50 to 150, then op-amp 1 held at each end of y1's swing by bench servos, gain from a 10 Hz AC analysis | 9 | 150 | 1,350 | 53 to 80 s | 9.0 min |
-| `power_down` | whole modulator with pd high and the clock running for 300 clocks, then 400 clocks after the release, every device evaluated | 3, and 1 for its planted fault | 700 | 2,800 | 129 to 136 s | 8.9 min |
-| `loop_gain` | AC loop gains of both integrators and all four common-mode loops, with op-amp 1's inputs at VCM and 50 mV below and above it; refuses a loop whose phase passes 180° while it still has gain | 9 |  |  | 14 to 26 s | 2.5 min |
-| `startup` | bias block loaded by both op-amps, 100 µs and 1 µs ramps and a power-down release | 3, and 3 for its planted fault |  |  | 11 to 14 s | 1.3 min |
-| `cm_step` | both op-amps in their integrators, clock held and DAC static, inputs at VDD/2 - 0.1 V; VCM steps 30 mV down and back with 1 ns edges, and each op-amp's output and first-stage common modes are timed to 1 mV and checked for ringing | 9 |  |  | 6 to 9 s | 1.1 min |
-| all benches | | | | 43,146 | | 193.9 min |
+| `model` | block decks (element values, AC and `.noise` in place, DC transfer, comparator thresholds by successive approximation over 128 clocks, comparator delay), 400 clocks of the whole modulator with device bypass, then the pattern analysis (each consistent orbit from seven levels across its margin, noisy runs, 201 starts with and without noise over 2000 clocks) and the loop model | 3, 3 samples a corner, 3 samples at slow and 105 °C, and 1 for its planted fault | 400 | 6,400 | 141 to 219 s | 49.7 min |
+| `sine` | whole modulator, -3 dBFS sine at bin 5 of 4096, 128 settling clocks, device bypass | 3 | 4224 | 12,672 | 899 to 926 s | 45.4 min |
+| `swing` | whole modulator, one period of a -3 dBFS sine at 250 kHz after 50 clocks, device bypass | 9 and 3 samples a corner | 450 | 8,100 | 66 to 130 s | 28.0 min |
+| `sine_full` | as `sine` at -1 dBFS, tt only | 1 | 4224 | 4,224 | 931 s | 15.5 min |
+| `idle` | whole modulator at zero input from the defined state, carrier over clocks 100 to 400, power, device bypass | 9, and 1 more at tt for the `power` row | 400 | 4,000 | 76 to 113 s | 15.1 min |
+| `idle_start` | as `idle` with y1 started at -0.1 V differential, device bypass | 9 | 400 | 3,600 | 86 to 127 s | 14.6 min |
+| `power_down` | whole modulator with pd high and the clock running for 300 clocks, then 400 clocks after the release, every device evaluated | 3, and 1 for its planted fault | 700 | 2,800 | 127 to 161 s | 9.6 min |
+| `opamp_swing` | whole modulator with a DC input at full scale (device bypass), extremes over clocks 50 to 150, then op-amp 1 held at each end of y1's swing by bench servos, gain from a 10 Hz AC analysis | 9 | 150 | 1,350 | 39 to 61 s | 6.8 min |
+| `loop_gain` | AC loop gains of both integrators and all four common-mode loops, with op-amp 1's inputs at VCM and 50 mV below and above it; refuses a loop whose phase passes 180° while it still has gain | 9 |  |  | 13 to 25 s | 2.4 min |
+| `idle_worst` | as `idle` from the model sweep's lowest start at fast, device bypass | 1 (fast) | 400 | 400 | 84 s | 1.4 min |
+| `startup` | bias block loaded by both op-amps, 100 µs and 1 µs ramps and a power-down release | 3, and 3 for its planted fault |  |  | 11 to 17 s | 1.4 min |
+| `cm_step` | both op-amps in their integrators, clock held and DAC static, inputs at VDD/2 - 0.1 V; VCM steps 30 mV down and back with 1 ns edges, and each op-amp's output and first-stage common modes are timed to 1 mV and checked for ringing | 9 |  |  | 5 to 9 s | 1.0 min |
+| all benches | | | | 43,546 | | 190.9 min |
 | `decimator`, `decimator_flow`, `opamp_loop` | Verilator lint, Icarus testbench and reset test; OpenROAD flow on sky130hd and timing at slow and fast; the drawn op-amp alone in its first integrator (`signoff/opamp.toml`) | 1, 1, 9 | | | | not in the logs' count |
 | `opamp_offset`, `comparator_offset`, `overload` | op-amp 1's input offset, the comparator's thresholds by two successive-approximation registers in the bench (also a block deck of `model`), recovery from 1.5 times full scale; run alone only by `make mismatch` and `make model-records` | | DC, 128, 600 | | | |
 

@@ -137,7 +137,9 @@ At zero input the loop oscillates in patterns of dout runs (for example 4, 4, 4,
 | Second start (y1 at -0.1 V), every corner and temperature | 11.64 to 14.29 MHz | transistors (`idle_start`) |
 | Defined start, three mismatch samples a corner | 11.68 to 13.94 MHz | transistors (the model bench's idle run) |
 | Eight starting states at slow, 105 °C and fast, -40 °C | 12.24 to 13.68 MHz | records (transistors, `make carrier-starts`) |
-| Held from the orbit of any consistent pattern of up to 24 clocks, with noise, every corner and mismatch sample of the sign-off run | 11.29 to 14.23 MHz | model |
+| Held from the orbit of any consistent pattern of up to 24 clocks, with noise, every corner and mismatch sample of the sign-off run (the analysis before commit d6ce908) | 11.29 to 14.23 MHz | model |
+| Surviving patterns, every run from a consistent pattern's orbit and 201 starts with and without noise, every corner, mismatch sample and slow at 105 °C (CI run of commit a463c96, same circuits) | 10.62 to 14.83 MHz | model |
+| From that sweep's lowest start at fast, 105 °C (y1 0.667 V, y2 -0.069 V, dout high, decision low; CI run of commit a463c96) | 11.68 MHz | transistors (`idle_worst`) |
 | The same at the locked and crossed corners | 10.63 to 15.38 MHz | records (model, `doc/records/model_patterns.csv`) |
 | 1001 starting states with noise at the locked and crossed corners | 10.00 to 15.74 MHz | records (model, `make start-sweep`) |
 
