@@ -239,6 +239,29 @@ On the blocks of the sign-off run of commit 3742a25 (`thimod.patterns` by hand o
 
 This does not yet bound a 300-clock window. A noiseless start on the fast blocks (y1 0.1718, y2 -0.1996 of VDD, dout and decision high, start 36 of 60 drawn with seed 7) runs 119 runs of exactly 5 clocks from clock 900 to 1500 and then leaves them, and the sweep's 1000-clock window averages such a dwell into 10.6 MHz or more. The loop itself is unchanged, so the fs/10 dwell at fast that the review found stands, and moving the loop off it (c3, the DAC's delay, a small hysteresis, the balance of the inner and outer paths) is still to be done.
 
+#### Moving the loop off fs/10 and fs/6: first trials on the model (not built)
+
+The pattern rows take the carrier over 1000 clocks, the transistor rows over 300. Over 300-clock windows (clocks 1000 to 1300, 1100 to 1400 and so on to 2000) of the sweep's 201 starts (seed 20261221, 2000 clocks), the loop model with the blocks of the sign-off run of commit 3742a25 reaches pure 5-clock runs (10.00 MHz) and pure 3-clock runs (16.67 MHz) at fast, tt and slow, with the circuit's noise and without it. So the loop as built can hold either end of the locked window for a whole transistor window from some starts, and the pattern rows' 1000-clock window hides it. The trials below change one block figure of the model at a time (c3 through `c_inner`, the DAC's delay added to all four edge times, hysteresis added to the comparator's) and give the lowest and highest 300-clock carrier without noise, the number of starts with a window outside 10.5 to 16.0 MHz, and the range with noise (a script run by hand around `thimod.model.simulate`, not kept). Peak SNDR was not computed for them. None holds every window inside 10.5 to 16.0 MHz:
+
+| Setting | fast | tt | slow |
+|---|---|---|---|
+| as built | 10.00 to 16.67 MHz, 9 starts out; noisy 10.00 to 16.67 | 10.03 to 16.43, 3; 10.00 to 15.70 | 10.00 to 16.67, 10; 10.00 to 16.67 |
+| c3 × 1.1 | 10.00 to 16.67, 6; 10.00 to 16.67 | 10.10 to 16.61, 6; 10.00 to 15.92 | 10.00 to 16.67, 13; 11.45 to 16.67 |
+| c3 × 1.2 | 10.00 to 16.67, 10; 10.00 to 16.67 | 11.22 to 16.61, 7; 10.00 to 16.67 | 10.73 to 16.67, 11; 12.50 to 16.67 |
+| c3 × 1.4 | 10.00 to 16.67, 11; 10.92 to 16.67 | 12.50 to 16.67, 44; 12.50 to 16.67 | 12.50 to 16.67, 47; 12.50 to 16.67 |
+| c3 × 1.6 | 12.50 to 16.67, 20; 12.50 to 16.67 | 12.50 to 16.67, 41; 12.50 to 16.67 | 12.50 to 16.67, 46; 12.50 to 16.67 |
+| DAC + 0.1 clock | 10.00 to 12.50, 52; 9.12 to 12.50 | 10.00 to 12.50, 30; 10.00 to 13.27 | 10.00 to 12.76, 26; 10.00 to 15.25 |
+| DAC + 0.2 clock | 9.06 to 12.50, 156; 8.42 to 12.50 | 10.00 to 12.50, 64; 10.00 to 12.50 | 10.00 to 12.50, 47; 10.00 to 12.50 |
+| hysteresis + 2 mV | 10.00 to 16.67, 8; 10.00 to 16.67 | 10.00 to 15.93, 3; 10.00 to 15.92 | 10.00 to 16.67, 8; 10.00 to 16.67 |
+| hysteresis + 5 mV | 10.00 to 16.67, 8; 10.00 to 16.15 | 10.00 to 15.68, 8; 10.00 to 15.31 | 10.00 to 16.61, 5; 10.00 to 16.67 |
+| c3 × 1.1, hysteresis + 2 mV | 10.00 to 16.67, 6; 10.00 to 16.67 | 10.00 to 16.49, 5; 10.03 to 16.49 | 10.00 to 16.67, 11; 10.00 to 16.67 |
+| c3 × 1.3, DAC + 0.05 clock | 10.00 to 14.29, 2; 10.00 to 16.67 | 10.00 to 16.67, 11; 10.00 to 16.67 | 10.81 to 16.67, 8; 10.00 to 16.67 |
+| c3 × 1.3, DAC + 0.1 clock | 10.00 to 12.50, 8; 10.00 to 16.67 | 10.00 to 15.81, 3; 10.00 to 15.73 | 10.00 to 16.38, 7; 10.00 to 16.67 |
+| c3 × 1.5, DAC + 0.05 clock | 11.11 to 16.67, 4; 10.00 to 16.67 | 11.64 to 16.67, 14; 12.50 to 16.67 | 12.16 to 16.67, 15; 12.50 to 16.67 |
+| c3 × 1.5, DAC + 0.1 clock | 10.00 to 16.67, 6; 10.00 to 16.67 | 10.00 to 16.67, 5; 10.00 to 16.67 | 10.00 to 16.67, 8; 10.00 to 16.67 |
+
+As the plan says, a stronger c3 lifts the low end but leaves pure 3-clock runs, and a later DAC step removes them but lengthens the slow runs; the two together still reach both ends from some starts. A single-loop change of these three figures does not look enough, and the next step is the balance of the inner and outer paths (the plan's fourth lever), judged by this 300-clock measure as well as by the rows.
+
 ## Corners and mismatch
 
 - With the DAC delay in place the -3 dBFS SNDR at slow fell from 64.6 dB (first cut) to 58.8 dB (`sine`, CI run of 2026-12-20, extracted op-amp), against 63.9 dB at tt and 62.6 dB at fast. The delay of about a quarter clock at slow and the lower carrier (12 to 13 MHz against 16 MHz) both cost in-band noise shaping. The row (56 dB) still holds, with 2.8 dB to spare, and the loop model will show how much of the gap is the short record.
