@@ -145,7 +145,7 @@ Before any circuit work the plan was searched for faults by hand calculation and
    * - The loop can dwell on pure 5-clock runs, exactly fs/10, at the fast corner
      - At fast, 105 °C the whole modulator on transistors from a start of the model's sweep (y1 0.839 V, y2 -0.7657 V differential, dout high, decision low) ran only 5-clock runs over clocks 100 to 400, so the locked carrier row read 10.0000 MHz, its limit. On the model with the fast blocks of the sign-off run of commit 3742a25, a noiseless start (y1 0.1718, y2 -0.1996 of VDD, dout and decision high) runs 119 runs of 5 clocks from clock 900 to 1500 before it leaves them.
      - High
-     - Not mended yet: the loop is unchanged. The pattern rows now count every run that the model bench makes from the orbits and from 201 starts with and without noise, and at fast they read 10.62 MHz (noiseless sweep, carrier over clocks 1000 to 2000), and the transistor run from that sweep's lowest start reads 11.68 MHz over clocks 100 to 400. A 1000-clock window averages a 600-clock dwell away, so these rows do not yet show that no start holds 5-clock runs for a whole 300-clock window.
+     - Not mended yet: the loop is unchanged. The pattern rows now count every run that the model bench makes from the orbits and from 201 starts with and without noise, and at fast they read 10.62 MHz (noiseless sweep, carrier over clocks 1000 to 2000), and the transistor run from that sweep's lowest start reads 11.68 MHz over clocks 100 to 400. A 1000-clock window averages a 600-clock dwell away: over 300-clock windows the model reaches pure 5-clock (10.00 MHz) and pure 3-clock runs (16.67 MHz) at fast, tt and slow from some of the sweep's starts, and c3, the DAC's delay and hysteresis changed alone or in pairs on the model did not remove both (design notes, section Patterns from the loop model).
      - Rows ``pattern_carrier_min`` and ``carrier_worst_start_fast`` (``benches/idle_worst.sp``), and ``tests/test_patterns.py`` (``test_a_start_that_reaches_a_pattern_outside_the_window_sets_the_figure``, which runs the dwelling start). No run yet shows the loop free of the dwell.
    * - The pattern rows were not conservative
      - None of the 100 consistent patterns at the seven corners of the model records read stable, because each orbit was solved with pure integrators and started at the middle of its margin, which the full model with the op-amps' DC error does not hold; the rows' figures came from four noisy runs an orbit. Driving the full model along a pattern with its decisions forced shows why: the op-amps' finite gain pins the second integrator (its orbit for pure 5-clock runs at fast sits about 0.4 V low, outside the pattern's margin), so no pure pattern is an exact orbit of the full model, and the loop holds one by a longer or shorter run now and then.
