@@ -185,14 +185,14 @@ def test_a_window_holds_a_pattern_by_its_carrier_and_its_runs():
     assert not patterns.holds(np.ones(400), pattern, 100e6)
 
 
-def test_the_worst_start_deck_holds_the_sweeps_lowest_start_at_fast():
-    print("the model bench's start sweep on the fast blocks of the sign-off run, against benches/idle_worst.sp")
+def test_the_worst_start_decks_hold_the_sweeps_lowest_and_highest_starts_at_fast():
+    print("the model bench's start sweep on the fast blocks of the sign-off run, against benches/idle_worst*.sp")
     blocks = transistor_blocks("fast")
     rows = patterns.sweep(blocks, corner="fast")
     carriers = [float(row["carrier_mhz"]) if row["carrier_mhz"] else 0.0 for row in rows]
-    lowest = rows[int(np.argmin(carriers))]
-    deck = (Path(__file__).resolve().parent.parent / "benches" / "idle_worst.sp").read_text()
-    wanted = (f".param y1_start={float(lowest['y1_start_v']):g} y2_start={float(lowest['y2_start_v']):g} "
-              f"dout_start={lowest['dout_start']} decision_start={lowest['decision_start']}")
-    assert wanted in deck
-    assert f"start {lowest['start']}," in deck
+    for name, chosen in (("idle_worst.sp", rows[int(np.argmin(carriers))]), ("idle_worst_high.sp", rows[int(np.argmax(carriers))])):
+        deck = (Path(__file__).resolve().parent.parent / "benches" / name).read_text()
+        wanted = (f".param y1_start={float(chosen['y1_start_v']):g} y2_start={float(chosen['y2_start_v']):g} "
+                  f"dout_start={chosen['dout_start']} decision_start={chosen['decision_start']}")
+        assert wanted in deck, name
+        assert f"start {chosen['start']}," in deck, name
