@@ -146,7 +146,7 @@ Before any circuit work the plan was searched for faults by hand calculation and
      - At fast, 105 °C the whole modulator on transistors from a start of the model's sweep (y1 0.839 V, y2 -0.7657 V differential, dout high, decision low) ran only 5-clock runs over clocks 100 to 400, so the locked carrier row read 10.0000 MHz, its limit. On the model with the fast blocks of the sign-off run of commit 3742a25, a noiseless start (y1 0.1718, y2 -0.1996 of VDD, dout and decision high) runs 119 runs of 5 clocks from clock 900 to 1500 before it leaves them.
      - High
      - Not mended yet: the loop is unchanged. The pattern rows now count every run that the model bench makes from the orbits and from 201 starts with and without noise, and at fast they read 10.62 MHz (noiseless sweep, carrier over clocks 1000 to 2000), and the transistor run from that sweep's lowest start reads 11.68 MHz over clocks 100 to 400. A 1000-clock window averages a 600-clock dwell away: over 300-clock windows the model reaches pure 5-clock (10.00 MHz) and pure 3-clock runs (16.67 MHz) at fast, tt and slow from some of the sweep's starts, and c3, the DAC's delay and hysteresis changed alone or in pairs on the model did not remove both (design notes, section Patterns from the loop model).
-     - Rows ``pattern_carrier_min`` and ``carrier_worst_start_fast`` (``benches/idle_worst.sp``), and ``tests/test_patterns.py`` (``test_a_start_that_reaches_a_pattern_outside_the_window_sets_the_figure``, which runs the dwelling start). No run yet shows the loop free of the dwell.
+     - Rows ``pattern_carrier_min``, ``carrier_worst_start_fast`` (``benches/idle_worst.sp``, 11.68 MHz) and ``carrier_highest_start_fast`` (``benches/idle_worst_high.sp``: the model sweep's highest start at fast runs only 5-clock runs on transistors, 10.00 MHz, not met and in ``signoff/pending``), and ``tests/test_patterns.py`` (``test_a_start_that_reaches_a_pattern_outside_the_window_sets_the_figure``, which runs the dwelling start). No run yet shows the loop free of the dwell.
    * - The pattern rows were not conservative
      - None of the 100 consistent patterns at the seven corners of the model records read stable, because each orbit was solved with pure integrators and started at the middle of its margin, which the full model with the op-amps' DC error does not hold; the rows' figures came from four noisy runs an orbit. Driving the full model along a pattern with its decisions forced shows why: the op-amps' finite gain pins the second integrator (its orbit for pure 5-clock runs at fast sits about 0.4 V low, outside the pattern's margin), so no pure pattern is an exact orbit of the full model, and the loop holds one by a longer or shorter run now and then.
      - High
@@ -155,8 +155,8 @@ Before any circuit work the plan was searched for faults by hand calculation and
    * - The model's worst starts were rerun on transistors where the model did not find them
      - Start 107 was found at fast, 105 °C and run on transistors only at fast, -40 °C and slow, 105 °C, and the low-RC crossing's misses were never run on transistors.
      - Medium
-     - The model bench now names its sweep's lowest start, and ``idle_worst`` runs the whole modulator from the one it found at fast, 105 °C (start 141) at that corner. ``make carrier-starts`` still runs its fixed starts at slow, 105 °C and fast, -40 °C over 400 clocks; its 2000-clock runs from every sweep miss and every corner's lowest and highest start are not built yet.
-     - Row ``carrier_worst_start_fast``; ``tests/test_patterns.py`` (``test_the_worst_start_deck_holds_the_sweeps_lowest_start_at_fast``).
+     - The model bench now names its sweep's lowest start, and ``idle_worst`` and ``idle_worst_high`` run the whole modulator from the lowest and highest it found at fast, 105 °C (starts 141 and 75) at that corner. ``make carrier-starts`` still runs its fixed starts at slow, 105 °C and fast, -40 °C over 400 clocks; its 2000-clock runs from every sweep miss and every corner's lowest and highest start are not built yet.
+     - Rows ``carrier_worst_start_fast`` and ``carrier_highest_start_fast`` (the latter not met, 10.00 MHz); the lowest and highest starts at tt and slow run by hand on transistors (12.88 to 14.09 MHz, design notes); ``tests/test_patterns.py`` (``test_the_worst_start_decks_hold_the_sweeps_lowest_and_highest_starts_at_fast``).
    * - The op-amp change took common-mode margin at the low-RC crossing, where no step runs
      - At ss, 1.62 V, -40 °C with low R and C, op-amp 1's first-stage common-mode loop has 47.95° with the inputs 50 mV low, and ``cm_step`` is not in the crossed run.
      - Medium

@@ -138,12 +138,14 @@ At zero input the loop oscillates in patterns of dout runs (for example 4, 4, 4,
 | Defined start, three mismatch samples a corner | 11.68 to 13.94 MHz | transistors (the model bench's idle run) |
 | Eight starting states at slow, 105 °C and fast, -40 °C | 12.24 to 13.68 MHz | records (transistors, `make carrier-starts`) |
 | Held from the orbit of any consistent pattern of up to 24 clocks, with noise, every corner and mismatch sample of the sign-off run (the analysis before commit d6ce908) | 11.29 to 14.23 MHz | model |
-| Surviving patterns, every run from a consistent pattern's orbit and 201 starts with and without noise, every corner, mismatch sample and slow at 105 °C (CI run of commit a463c96, same circuits) | 10.62 to 14.83 MHz | model |
-| From that sweep's lowest start at fast, 105 °C (y1 0.667 V, y2 -0.069 V, dout high, decision low; CI run of commit a463c96) | 11.68 MHz | transistors (`idle_worst`) |
 | The same at the locked and crossed corners | 10.63 to 15.38 MHz | records (model, `doc/records/model_patterns.csv`) |
 | 1001 starting states with noise at the locked and crossed corners | 10.00 to 15.74 MHz | records (model, `make start-sweep`) |
+| Surviving patterns, every run from a consistent pattern's orbit and 201 starts with and without noise, carrier over 1000 clocks, every corner, mismatch sample and slow at 105 °C (CI run of commit a463c96, same circuits) | 10.62 to 14.83 MHz | model |
+| From that sweep's lowest and highest starts at tt, 27 °C and slow, -40 °C, over clocks 100 to 400 | 12.88 to 14.09 MHz | transistors (`idle_worst` with its start edited by hand, `signoff sim` on commit bc46391) |
+| From that sweep's lowest start at fast, 105 °C (y1 0.667 V, y2 -0.069 V, dout high, decision low) | 11.68 MHz | transistors (`idle_worst`, CI run of commit a463c96) |
+| From that sweep's highest start at fast, 105 °C (y1 0.831 V, y2 0.513 V, dout and decision high) | 10.00 MHz, pure 5-clock runs | transistors (`idle_worst_high`, `signoff sim` on commit 7be115c) |
 
-Every case lies inside the specified fs/10 to fs/6 (10 to 16.666 MHz). The start sweep finds 5 of 7007 runs below 10.5 MHz, 2 at fast where one extreme start (y1 at 0.84 V, y2 at -0.77 V) holds pure 5-clock runs at exactly fs/10, and 3 at ss, -40 °C, 1.62 V with low R and C, which the locked corners do not reach.
+Every case in the table lies inside the specified fs/10 to fs/6 (10 to 16.666 MHz), and two sit on its lower end (10.00 MHz): at fast, 105 °C the loop can hold pure 5-clock runs, exactly fs/10, for a whole 300-clock window on transistors, and over 300-clock windows the loop model reaches both 10.00 and 16.67 MHz at fast, tt and slow from some starts (design notes, section Patterns from the loop model). The carrier is therefore not bounded inside 10.5 to 16.0 MHz over starting states yet, and the row `carrier_highest_start_fast` stands open. The start sweep of the records finds 5 of 7007 runs below 10.5 MHz, 2 at fast where one extreme start (y1 at 0.84 V, y2 at -0.77 V) holds pure 5-clock runs at exactly fs/10, and 3 at ss, -40 °C, 1.62 V with low R and C, which the locked corners do not reach.
 
 ## Curves
 

@@ -23,6 +23,7 @@ Each entry is a failure met while the design was built, with its cause and the f
 - With every cut of this section (commit 555118b) the whole `.ci/run` on a clean clone took 214 CPU minutes and 55.8 minutes on four of eight cores, 205 of them in the benches' own simulation and Python time, against 200. The run of commit 116bb57, with bypass in every whole-modulator deck, took 232 CPU minutes. The budget is not met on this machine, and it stays in `signoff/pending`.
 - With the comparator registers, bypass in the idle decks and the shorter `opamp_swing` (commit 3742a25) the whole `.ci/run` on a clean clone took 204 CPU minutes (12,241 s of user and system time) and 53.3 minutes, both configurations in SIGNOFF PASS with 54 of 54 rows and 4 of 4 faults. The model fell from 69.0 to 49.4 CPU minutes (over its 15 corner and sample runs, its comparator deck from 67.7 to 24.0 s a run on average and its idle run from 131.9 to 93.1 s) and `idle` from 22.6 to 15.6, while the decks that did not change took more: `swing` 32.3 against 26.7 minutes, `sine` 44.1 against 40.9 and `power_down` 8.9 against 7.0. Per run that is 21, 8 and 28% more CPU for the same clocks, so the machine was slower per clock than in the run of commit 555118b, and the budget is missed by 4 minutes. Four attempts are recorded (238, 232, 214 and 204), so `ci_cpu_budget` stays in `signoff/pending`. What is left to cut without easing a row: the op-amp transfer deck, whose every one of its 86 DC points needs gmin stepping (about 490 Newton iterations a point, 19 to 38 s a run; neither `itl2` up to 300, smaller steps, a 10 MΩ DC path across the integrating capacitors, ideal resistors, `abstol`, `vntol`, `gmin`, `rshunt` nor KLU made plain Newton converge, `ngspice` by hand at tt), the model's Python (about 28 s a run), and the 300 clocks of power-down before the release.
 - The CI run of commit a463c96, which added the pattern analysis's two sweeps of 201 starts to every model run and the `idle_worst` run, took 202 CPU minutes (12,141 s) and 52.1 minutes, SIGNOFF PASS on both configurations with 55 of 55 rows and 4 of 4 faults; its benches took 190.9 minutes against 193.9 in the run of commit 3742a25, the model 49.7 against 49.4 and `idle_worst` 1.4. The budget stays missed by about 1%.
+- The CI run of commit 7be115c, with `idle_worst_high` added, took 213 CPU minutes (12,795 s) and 55.6 minutes: the op-amp's configuration in SIGNOFF PASS and the modulator's in SIGNOFF OPEN, 55 of 56 rows met, 4 of 4 faults caught, the row `carrier_highest_start_fast` (10.00 MHz) pending. Its benches took 202.0 CPU minutes against 190.9 for nearly the same decks in the run of commit a463c96, so the run-to-run spread of this machine is larger than the 84 s that the new run added.
 - A clock made by a behavioural source (`tanh` of a sine, 80 ps from 10 to 90%) instead of the pulse source took 68 against 96 s for `idle` at tt, 27 °C, with 9348 against 22,615 time points, because it sets no breakpoints. It is not usable: the solver then stepped over the clock's edges (the clock went from 0.004 to 1.797 V in one 0.55 ns step and dout changed at the falling edge at 830 ns), the power read 1.18 against 1.15 mW and dout was caught mid-swing at a sample. The pulse source's four breakpoints a clock stay, with the short steps after each.
 
 ## Whole modulator
@@ -238,6 +239,8 @@ The review of the hardened design found that none of the 100 consistent patterns
 On the blocks of the sign-off run of commit 3742a25 (`thimod.patterns` by hand on its `blocks.json`, then `signoff sim signoff/thimod.toml model --corner fast --samples 0` on commit d6ce908) the rows read 10.62 to 13.60 MHz at fast, 11.89 to 14.01 MHz at tt and 11.36 to 14.83 MHz at slow, against 11.37 to 13.60, 12.12 to 13.65 and 11.36 to 14.27 MHz from the previous analysis. At tt the pattern 3 4 5 4 (12.5 MHz) reads stable and survives noise; at fast and slow none does, and pure 3- and 5-clock runs are consistent at all three corners but every run from their orbits leaves them. Fast's lowest figure comes from the noiseless sweep (start 141: y1 0.6665 V, y2 -0.0688 V differential, dout high, decision low); on transistors at fast, 105 °C that start reads 11.68 MHz over clocks 100 to 400 (`idle_worst`, row `carrier_worst_start_fast`). The model bench's Python took 24 s at fast with the sweeps, against 28 s before.
 
 This does not yet bound a 300-clock window. A noiseless start on the fast blocks (y1 0.1718, y2 -0.1996 of VDD, dout and decision high, start 36 of 60 drawn with seed 7) runs 119 runs of exactly 5 clocks from clock 900 to 1500 and then leaves them, and the sweep's 1000-clock window averages such a dwell into 10.6 MHz or more. The loop itself is unchanged, so the fs/10 dwell at fast that the review found stands, and moving the loop off it (c3, the DAC's delay, a small hysteresis, the balance of the inner and outer paths) is still to be done.
+
+The sweep's extreme starts were then run on transistors at the corner and temperature where the model bench found them, over clocks 100 to 400 (`idle_worst` with its start edited by hand, `signoff sim` on commit bc46391; blocks and sweep of the CI run of commit a463c96): tt, 27 °C start 176 (the lowest, 11.90 MHz in the model) 13.45 MHz and start 195 (the highest, 14.01) 12.88 MHz; slow, -40 °C start 85 (12.10) 14.04 MHz and start 92 (14.62) 14.09 MHz; fast, 105 °C start 141 (10.62) 11.68 MHz and start 75 (13.28, noiseless) 10.00 MHz, 59 runs of exactly 5 clocks. So the fs/10 dwell that the review found at fast comes back on transistors from one of the bench's own starts, which the model carried at 13.28 MHz over its last 1000 clocks: the model and the transistors pick different patterns from the same start, and the pattern rows do not bound the transistor carrier. `idle_worst_high` now runs that start with the row `carrier_highest_start_fast` (10.5 to 16.0 MHz), which is not met and stands in `signoff/pending` until the loop is moved off fs/10.
 
 #### Moving the loop off fs/10 and fs/6: first trials on the model (not built)
 
