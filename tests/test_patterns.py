@@ -196,3 +196,41 @@ def test_the_worst_start_decks_hold_the_sweeps_lowest_and_highest_starts_at_fast
                   f"dout_start={chosen['dout_start']} decision_start={chosen['decision_start']}")
         assert wanted in deck, name
         assert f"start {chosen['start']}," in deck, name
+
+
+# Pure runs with the outer loop
+
+@pytest.mark.parametrize("rc", [0.745, 1.0, 1.315])
+@pytest.mark.parametrize("delay", [0.05, 0.2, 0.35, 0.6, 0.8])
+@pytest.mark.parametrize("second", [0.5, 1.0, 1.5])
+def test_pure_runs_follow_the_crossing_rule(rc, delay, second):
+    blocks = model.ideal_blocks(rc=rc, delay=delay)
+    blocks = replace(blocks, c_second=blocks.c_second * second)
+    for length in (3, 4, 5):
+        place = patterns.pure_run_rule(blocks, length, delay)
+        if min(abs(place - 1), abs(place - 2)) < 0.05:
+            continue
+        assert (patterns.pure_run_margin(blocks, length) > 0) == (1 <= place < 2), (length, place)
+
+
+@pytest.mark.parametrize("corner", ["ideal", "fast", "tt"])
+def test_no_setting_keeps_pure_4_clock_runs_alone(corner):
+    print(f"c3, c2, DAC delay and hysteresis over a grid, {corner} blocks")
+    base = model.ideal_blocks() if corner == "ideal" else transistor_blocks(corner)
+    alone = []
+    for inner in (0.7, 1.0, 1.5, 2.5):
+        for second in (0.4, 0.7, 1.0, 1.4):
+            for added in (0.0, 0.1, 0.2, 0.3, 0.4, 0.6):
+                for hysteresis in (0.0, 0.003):
+                    edges = {name: getattr(base, name) + added for name in ("outer_rise", "outer_fall", "inner_rise", "inner_fall")}
+                    blocks = replace(base, c_inner=base.c_inner * inner, c_second=base.c_second * second,
+                                     hysteresis=base.hysteresis + hysteresis, **edges)
+                    margins = {length: patterns.pure_run_margin(blocks, length) for length in (3, 4, 5)}
+                    if margins[4] > 0 and margins[3] <= 0 and margins[5] <= 0:
+                        alone.append((inner, second, added, hysteresis))
+    assert alone == []
+
+
+def test_a_pure_run_longer_than_half_the_longest_period_is_refused():
+    with pytest.raises(model.ModelError, match="outside"):
+        patterns.pure_run_margin(model.ideal_blocks(), 13)

@@ -114,6 +114,27 @@ def balanced_patterns(period):
     return 2 * bits - 1
 
 
+def pure_run_margin(blocks, length):
+    """Margin of the pattern of length clocks high and length low, negative where it is not consistent."""
+    if not 1 <= length <= MAX_PERIOD // 2:
+        raise ModelError(f"a pure run of {length} clocks is outside 1 to {MAX_PERIOD // 2}")
+    _, _, _, margin, _ = orbits(blocks, np.array([[1] * length + [-1] * length]))
+    return float(margin[0])
+
+
+def pure_run_rule(blocks, length, delay):
+    """Where the zero crossing of a pure run falls, as N/2 - td - a N^2 clocks; consistent from 1 up to 2.
+
+    The outer loop delays y2's crossing by c_outer c_second N^2 / (8 c_inner)
+    clocks, so the term grows with the run and the next run length always
+    moves the crossing by less than half a clock. The rule is first order in
+    the lag and reads a few hundredths of a clock off the solved orbit where
+    the outer loop is strong.
+    """
+    lag = blocks.c_outer * blocks.c_second / (8 * blocks.c_inner)
+    return length / 2 - delay - lag * length**2
+
+
 def edge_map(blocks, loop, old, new, end=1.0):
     """Affine map from an edge to end clocks after it, and the comparator's sample row.
 

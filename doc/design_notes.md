@@ -238,32 +238,71 @@ The review of the hardened design found that none of the 100 consistent patterns
 
 On the blocks of the sign-off run of commit 3742a25 (`thimod.patterns` by hand on its `blocks.json`, then `signoff sim signoff/thimod.toml model --corner fast --samples 0` on commit d6ce908) the rows read 10.62 to 13.60 MHz at fast, 11.89 to 14.01 MHz at tt and 11.36 to 14.83 MHz at slow, against 11.37 to 13.60, 12.12 to 13.65 and 11.36 to 14.27 MHz from the previous analysis. At tt the pattern 3 4 5 4 (12.5 MHz) reads stable and survives noise; at fast and slow none does, and pure 3- and 5-clock runs are consistent at all three corners but every run from their orbits leaves them. Fast's lowest figure comes from the noiseless sweep (start 141: y1 0.6665 V, y2 -0.0688 V differential, dout high, decision low); on transistors at fast, 105 °C that start reads 11.68 MHz over clocks 100 to 400 (`idle_worst`, row `carrier_worst_start_fast`). The model bench's Python took 24 s at fast with the sweeps, against 28 s before.
 
-This does not yet bound a 300-clock window. A noiseless start on the fast blocks (y1 0.1718, y2 -0.1996 of VDD, dout and decision high, start 36 of 60 drawn with seed 7) runs 119 runs of exactly 5 clocks from clock 900 to 1500 and then leaves them, and the sweep's 1000-clock window averages such a dwell into 10.6 MHz or more. The loop itself is unchanged, so the fs/10 dwell at fast that the review found stands, and moving the loop off it (c3, the DAC's delay, a small hysteresis, the balance of the inner and outer paths) is still to be done.
+This does not yet bound a 300-clock window. A noiseless start on the fast blocks (y1 0.1718, y2 -0.1996 of VDD, dout and decision high, start 36 of 60 drawn with seed 7) runs 119 runs of exactly 5 clocks from clock 900 to 1500 and then leaves them, and the sweep's 1000-clock window averages such a dwell into 10.6 MHz or more. The loop itself is unchanged, so the fs/10 dwell at fast that the review found stands. The next subsection shows why none of the four levers (c3, the DAC's delay, a small hysteresis, the balance of the inner and outer paths) removes it.
 
-The sweep's extreme starts were then run on transistors at the corner and temperature where the model bench found them, over clocks 100 to 400 (`idle_worst` with its start edited by hand, `signoff sim` on commit bc46391; blocks and sweep of the CI run of commit a463c96): tt, 27 °C start 176 (the lowest, 11.90 MHz in the model) 13.45 MHz and start 195 (the highest, 14.01) 12.88 MHz; slow, -40 °C start 85 (12.10) 14.04 MHz and start 92 (14.62) 14.09 MHz; fast, 105 °C start 141 (10.62) 11.68 MHz and start 75 (13.28, noiseless) 10.00 MHz, 59 runs of exactly 5 clocks. So the fs/10 dwell that the review found at fast comes back on transistors from one of the bench's own starts, which the model carried at 13.28 MHz over its last 1000 clocks: the model and the transistors pick different patterns from the same start, and the pattern rows do not bound the transistor carrier. `idle_worst_high` now runs that start with the row `carrier_highest_start_fast` (10.5 to 16.0 MHz), which is not met and stands in `signoff/pending` until the loop is moved off fs/10.
+The sweep's extreme starts were then run on transistors at the corner and temperature where the model bench found them, over clocks 100 to 400 (`idle_worst` with its start edited by hand, `signoff sim` on commit bc46391; blocks and sweep of the CI run of commit a463c96): tt, 27 °C start 176 (the lowest, 11.90 MHz in the model) 13.45 MHz and start 195 (the highest, 14.01) 12.88 MHz; slow, -40 °C start 85 (12.10) 14.04 MHz and start 92 (14.62) 14.09 MHz; fast, 105 °C start 141 (10.62) 11.68 MHz and start 75 (13.28, noiseless) 10.00 MHz, 59 runs of exactly 5 clocks. So the fs/10 dwell that the review found at fast comes back on transistors from one of the bench's own starts, which the model carried at 13.28 MHz over its last 1000 clocks: the model and the transistors pick different patterns from the same start, and the pattern rows do not bound the transistor carrier. `idle_worst_high` now runs that start with the row `carrier_highest_start_fast` (10.5 to 16.0 MHz), which is not met and stands in `signoff/pending` with its figure.
 
-#### Moving the loop off fs/10 and fs/6: first trials on the model (not built)
+#### Why the loop always keeps fs/6 or fs/10 within reach
 
-The pattern rows take the carrier over 1000 clocks, the transistor rows over 300. Over 300-clock windows (clocks 1000 to 1300, 1100 to 1400 and so on to 2000) of the sweep's 201 starts (seed 20261221, 2000 clocks), the loop model with the blocks of the sign-off run of commit 3742a25 reaches pure 5-clock runs (10.00 MHz) and pure 3-clock runs (16.67 MHz) at fast, tt and slow, with the circuit's noise and without it. So the loop as built can hold either end of the locked window for a whole transistor window from some starts, and the pattern rows' 1000-clock window hides it. The trials below change one block figure of the model at a time (c3 through `c_inner`, the DAC's delay added to all four edge times, hysteresis added to the comparator's) and give the lowest and highest 300-clock carrier without noise, the number of starts with a window outside 10.5 to 16.0 MHz, and the range with noise (a script run by hand around `thimod.model.simulate`, not kept). Peak SNDR was not computed for them. None holds every window inside 10.5 to 16.0 MHz:
+A pure pattern of N clocks high and N clocks low is an orbit of the loop when y2 crosses zero after edge N - 2 and no later than edge N - 1, counted from the edge that switched the DAC. The inner path alone puts the crossing td + N/2 clocks after that edge (section Patterns the loop can hold). The outer path adds c_second times the integral of y1, a parabola whose extreme falls where the inner triangle crosses zero, so it delays every crossing by a N² clocks with a = c_outer c_second / (8 c_inner). A pure run of N clocks is therefore consistent when
 
-| Setting | fast | tt | slow |
+    1 ≤ f(N) < 2,    f(N) = N/2 - td - a N²
+
+From one run length to the next, f moves by 0.5 - (2N + 1) a, which is less than half a clock for any a > 0. At least two neighbouring run lengths are then always consistent, and pure 4-clock runs can never be consistent alone: keeping pure 3 out needs f(3) < 1 and keeping pure 5 out needs f(5) ≥ 2, but f(5) - f(3) = 1 - 16 a is less than 1. A delay that is the same for every run (the DAC's delay, the op-amps' delay, a comparator hysteresis) moves f(N) alike for every N, and c3 and the balance of the inner and outer paths only change a, so none of the four levers can keep fs/6 and fs/10 both out. The third integrator of the third-order loop adds a term that is odd about the crossing, which changes its slope but not its place, so the same holds there (the plan's ideal third-order loop reaches 9.9 to 16.7 MHz over its starts).
+
+`patterns.pure_run_rule` gives f(N), and `patterns.pure_run_margin` solves the orbit of a pure run. They agree for runs of 3 to 5 clocks on the ideal loop at RC 0.745, 1.0 and 1.315, DAC delays of 0.05 to 0.8 clock and c2 of 0.5 to 1.5 times, except within 0.05 clock of the bounds where the outer loop is strong (`tests/test_patterns.py`). The orbit solver found no setting with pure 4-clock runs consistent and pure 3 and 5 not in a grid of 12,495 settings: c3 × 0.6 to 3, c2 × 0.3 to 1.4, the DAC 0 to 0.8 clock later and hysteresis 0 to 5 mV wider, on the ideal loop at the three RC values and on the blocks of tt, slow, fast and slow at 105 °C of the CI run of commit 7be115c (a script run by hand, not kept; the smaller grid of the test repeats it on the ideal loop and the tt and fast test blocks). On those blocks as built, pure 3, 4 and 5 are all consistent at tt, slow and fast, with a = 0.019, 0.015 and 0.023.
+
+A consistent pattern is not always reached, so each setting was also run. The trials below change one or two block figures of the loop model at a time on the blocks of the CI run of commit 7be115c: c3 through `c_inner`, c2 through `c_second` (the balance of the inner and outer paths, R2), the DAC's delay added to all four edge times, and hysteresis added to the comparator's. Each gives the pure runs that are consistent, the lowest and highest carrier over 300-clock windows (clocks 1000 to 1300, 1100 to 1400 and so on to 2000) of the defined start and 200 seeded starts (seed 20261221, 2000 clocks), noiseless and then with the circuit's noise, with the number of starts that have a window outside 10.5 to 16.0 MHz, and then the pattern rows' figures (1000-clock window) and the peak SNDR with noise and jitter (`thimod.patterns.analyse`, `thimod.patterns.sweep` and `thimod.model.sweep`, called by a script run by hand and not kept; the model, not the transistors).
+
+| Setting | Pure runs consistent (fast; tt; slow) | fast, 300-clock windows | tt | slow |
+|---|---|---|---|---|
+| as built | 3, 4, 5; 3, 4, 5; 3, 4, 5 | 10.00 to 16.67, 9; 10.00 to 16.67, 6 | 10.03 to 16.43, 3; 10.38 to 16.38, 5 | 10.00 to 16.67, 10; 10.00 to 16.67, 8 |
+| c3 × 1.1 | 3, 4, 5; 3, 4, 5; 3, 4, 5 | 10.00 to 16.67, 6; 10.00 to 16.61, 8 | 10.10 to 16.61, 6; 10.85 to 16.67, 5 | 10.00 to 16.67, 13; 10.00 to 16.67, 9 |
+| c3 × 1.2 | 3, 4, 5; 3, 4, 5; 3, 4, 5 | 10.00 to 16.67, 10; 10.00 to 16.67, 5 | 11.22 to 16.61, 7; 11.22 to 16.67, 7 | 10.73 to 16.67, 11; 12.20 to 16.67, 15 |
+| c3 × 1.4 | 3, 4, 5; 3, 4, 5; 3, 4 | 10.00 to 16.67, 11; 11.60 to 16.67, 4 | 12.50 to 16.67, 44; 12.50 to 16.67, 42 | 12.50 to 16.67, 47; 12.50 to 16.67, 40 |
+| c3 × 1.6 | 3, 4, 5; 3, 4; 3, 4 | 12.50 to 16.67, 20; 12.50 to 16.67, 22 | 12.50 to 16.67, 41; 12.50 to 16.67, 40 | 12.50 to 16.67, 46; 12.50 to 16.67, 42 |
+| DAC + 0.1 clock | 3, 4, 5, 6; 3, 4, 5; 3, 4, 5 | 10.00 to 12.50, 52; 8.33 to 12.50, 56 | 10.00 to 12.50, 30; 10.00 to 13.83, 26 | 10.00 to 12.76, 26; 10.00 to 13.12, 27 |
+| DAC + 0.2 clock | 4, 5, 6; 4, 5, 6; 4, 5 | 9.06 to 12.50, 156; 9.12 to 12.50, 153 | 10.00 to 12.50, 64; 10.00 to 12.50, 61 | 10.00 to 12.50, 47; 10.00 to 12.50, 48 |
+| hysteresis + 2 mV | 3, 4, 5; 3, 4, 5; 3, 4, 5 | 10.00 to 16.67, 8; 10.00 to 16.61, 6 | 10.00 to 15.93, 3; 10.00 to 16.26, 5 | 10.00 to 16.67, 8; 10.00 to 16.67, 11 |
+| hysteresis + 5 mV | 3, 4, 5; 3, 4, 5; 3, 4, 5 | 10.00 to 16.67, 8; 10.00 to 15.70, 5 | 10.00 to 15.68, 8; 10.00 to 15.92, 6 | 10.00 to 16.61, 5; 10.00 to 16.67, 6 |
+| c3 × 1.1, hysteresis + 2 mV | 3, 4, 5; 3, 4, 5; 3, 4, 5 | 10.00 to 16.67, 6; 10.00 to 16.67, 5 | 10.00 to 16.49, 5; 10.00 to 16.67, 4 | 10.00 to 16.67, 11; 10.03 to 16.67, 9 |
+| c3 × 1.3, DAC + 0.05 clock | 3, 4, 5; 3, 4, 5; 3, 4, 5 | 10.00 to 14.29, 2; 10.00 to 16.04, 5 | 10.00 to 16.67, 11; 10.31 to 16.67, 6 | 10.81 to 16.67, 8; 10.00 to 16.67, 6 |
+| c3 × 1.3, DAC + 0.1 clock | 3, 4, 5; 3, 4, 5; 3, 4, 5 | 10.00 to 12.50, 8; 10.00 to 16.50, 8 | 10.00 to 15.81, 3; 10.00 to 16.38, 6 | 10.00 to 16.38, 7; 10.00 to 16.67, 7 |
+| c3 × 1.5, DAC + 0.05 clock | 3, 4, 5; 3, 4, 5; 3, 4, 5 | 11.11 to 16.67, 4; 10.00 to 16.67, 8 | 11.64 to 16.67, 14; 12.16 to 16.67, 9 | 12.16 to 16.67, 15; 12.50 to 16.67, 13 |
+| c3 × 1.5, DAC + 0.1 clock | 3, 4, 5; 3, 4, 5; 3, 4, 5 | 10.00 to 16.67, 6; 10.00 to 16.67, 11 | 10.00 to 16.67, 5; 10.03 to 16.67, 7 | 10.00 to 16.67, 8; 10.00 to 16.67, 6 |
+| c2 × 0.5 | 3, 4; 3, 4; 3, 4 | 12.50 to 16.67, 37; 12.50 to 16.67, 41 | 12.50 to 16.67, 40; 12.50 to 16.67, 40 | 12.50 to 16.67, 46; 12.50 to 16.67, 39 |
+| c2 × 0.7 | 3, 4, 5; 3, 4, 5; 3, 4 | 10.00 to 16.67, 8; 10.00 to 16.67, 13 | 12.50 to 16.67, 42; 12.50 to 16.67, 41 | 12.50 to 16.67, 48; 12.50 to 16.67, 41 |
+| c2 × 1.4 | 3, 4, 5, 6, 7; 3, 4, 5, 6; 3, 4, 5 | 8.33 to 12.50, 192; 8.33 to 12.50, 184 | 8.71 to 13.95, 13; 10.00 to 14.14, 17 | 10.00 to 14.54, 10; 10.00 to 14.14, 11 |
+| c2 × 1.4, c3 × 1.4 | 3, 4, 5; 3, 4, 5; 3, 4, 5 | 10.00 to 16.67, 8; 10.00 to 15.81, 8 | 10.00 to 16.44, 9; 10.00 to 16.26, 4 | 10.00 to 16.67, 7; 10.00 to 16.67, 10 |
+| c2 × 0.5, c3 × 1.5 | 3, 4; 3, 4; 3, 4 | 12.50 to 16.67, 42; 12.50 to 16.67, 41 | 12.50 to 16.67, 39; 12.50 to 16.67, 50 | 12.50 to 16.67, 46; 12.50 to 16.67, 44 |
+| c2 × 0.5, DAC + 0.3 clock | 4, 5; 4, 5; 4, 5 | 10.00 to 12.50, 40; 10.00 to 12.50, 44 | 10.00 to 12.50, 67; 10.00 to 12.50, 64 | 10.00 to 12.50, 52; 10.00 to 12.50, 54 |
+
+| Setting | fast, pattern rows and peak SNDR | tt | slow |
 |---|---|---|---|
-| as built | 10.00 to 16.67 MHz, 9 starts out; noisy 10.00 to 16.67 | 10.03 to 16.43, 3; 10.00 to 15.70 | 10.00 to 16.67, 10; 10.00 to 16.67 |
-| c3 × 1.1 | 10.00 to 16.67, 6; 10.00 to 16.67 | 10.10 to 16.61, 6; 10.00 to 15.92 | 10.00 to 16.67, 13; 11.45 to 16.67 |
-| c3 × 1.2 | 10.00 to 16.67, 10; 10.00 to 16.67 | 11.22 to 16.61, 7; 10.00 to 16.67 | 10.73 to 16.67, 11; 12.50 to 16.67 |
-| c3 × 1.4 | 10.00 to 16.67, 11; 10.92 to 16.67 | 12.50 to 16.67, 44; 12.50 to 16.67 | 12.50 to 16.67, 47; 12.50 to 16.67 |
-| c3 × 1.6 | 12.50 to 16.67, 20; 12.50 to 16.67 | 12.50 to 16.67, 41; 12.50 to 16.67 | 12.50 to 16.67, 46; 12.50 to 16.67 |
-| DAC + 0.1 clock | 10.00 to 12.50, 52; 9.12 to 12.50 | 10.00 to 12.50, 30; 10.00 to 13.27 | 10.00 to 12.76, 26; 10.00 to 15.25 |
-| DAC + 0.2 clock | 9.06 to 12.50, 156; 8.42 to 12.50 | 10.00 to 12.50, 64; 10.00 to 12.50 | 10.00 to 12.50, 47; 10.00 to 12.50 |
-| hysteresis + 2 mV | 10.00 to 16.67, 8; 10.00 to 16.67 | 10.00 to 15.93, 3; 10.00 to 15.92 | 10.00 to 16.67, 8; 10.00 to 16.67 |
-| hysteresis + 5 mV | 10.00 to 16.67, 8; 10.00 to 16.15 | 10.00 to 15.68, 8; 10.00 to 15.31 | 10.00 to 16.61, 5; 10.00 to 16.67 |
-| c3 × 1.1, hysteresis + 2 mV | 10.00 to 16.67, 6; 10.00 to 16.67 | 10.00 to 16.49, 5; 10.03 to 16.49 | 10.00 to 16.67, 11; 10.00 to 16.67 |
-| c3 × 1.3, DAC + 0.05 clock | 10.00 to 14.29, 2; 10.00 to 16.67 | 10.00 to 16.67, 11; 10.00 to 16.67 | 10.81 to 16.67, 8; 10.00 to 16.67 |
-| c3 × 1.3, DAC + 0.1 clock | 10.00 to 12.50, 8; 10.00 to 16.67 | 10.00 to 15.81, 3; 10.00 to 15.73 | 10.00 to 16.38, 7; 10.00 to 16.67 |
-| c3 × 1.5, DAC + 0.05 clock | 11.11 to 16.67, 4; 10.00 to 16.67 | 11.64 to 16.67, 14; 12.50 to 16.67 | 12.16 to 16.67, 15; 12.50 to 16.67 |
-| c3 × 1.5, DAC + 0.1 clock | 10.00 to 16.67, 6; 10.00 to 16.67 | 10.00 to 16.67, 5; 10.00 to 16.67 | 10.00 to 16.67, 8; 10.00 to 16.67 |
+| as built | 10.62 to 13.60 MHz, 63.36 dB | 11.89 to 14.01 MHz, 62.06 dB | 11.36 to 14.83 MHz, 61.50 dB |
+| c3 × 1.1 | 10.39 to 14.07 MHz, 63.43 dB | 12.09 to 15.74 MHz, 61.97 dB | 12.55 to 15.74 MHz, 61.85 dB |
+| c3 × 1.2 | 11.07 to 15.84 MHz, 62.31 dB | 11.93 to 15.91 MHz, 62.62 dB | 12.60 to 16.08 MHz, 60.71 dB |
+| c3 × 1.4 | 12.50 to 15.79 MHz, 62.55 dB | 12.56 to 16.45 MHz, 61.56 dB | 12.53 to 16.67 MHz, 60.10 dB |
+| c3 × 1.6 | 12.50 to 16.28 MHz, 62.57 dB | 12.56 to 16.53 MHz, 60.80 dB | 12.53 to 16.67 MHz, 59.27 dB |
+| DAC + 0.1 clock | 10.02 to 12.44 MHz, 64.27 dB | 10.37 to 12.37 MHz, 62.89 dB | 10.30 to 12.45 MHz, 61.15 dB |
+| DAC + 0.2 clock | 9.43 to 11.75 MHz, 63.67 dB | 10.06 to 12.22 MHz, 64.16 dB | 10.04 to 12.47 MHz, 61.34 dB |
+| hysteresis + 2 mV | 10.58 to 13.37 MHz, 64.35 dB | 11.81 to 13.95 MHz, 62.09 dB | 11.42 to 14.56 MHz, 61.19 dB |
+| hysteresis + 5 mV | 10.54 to 13.49 MHz, 63.87 dB | 11.26 to 14.43 MHz, 61.96 dB | 11.42 to 14.57 MHz, 61.57 dB |
+| c3 × 1.1, hysteresis + 2 mV | 10.87 to 14.82 MHz, 62.98 dB | 12.17 to 15.74 MHz, 61.51 dB | 12.56 to 15.89 MHz, 61.80 dB |
+| c3 × 1.3, DAC + 0.05 clock | 11.03 to 13.92 MHz, 62.18 dB | 12.41 to 15.74 MHz, 60.89 dB | 12.55 to 15.70 MHz, 60.09 dB |
+| c3 × 1.3, DAC + 0.1 clock | 10.38 to 12.64 MHz, 62.28 dB | 11.17 to 13.78 MHz, 60.56 dB | 11.31 to 13.93 MHz, 59.34 dB |
+| c3 × 1.5, DAC + 0.05 clock | 11.93 to 14.83 MHz, 61.62 dB | 12.56 to 15.99 MHz, 61.16 dB | 12.58 to 16.24 MHz, 59.98 dB |
+| c3 × 1.5, DAC + 0.1 clock | 10.71 to 14.46 MHz, 60.65 dB | 12.00 to 15.44 MHz, 59.73 dB | 11.59 to 14.66 MHz, 59.04 dB |
+| c2 × 0.5 | 12.50 to 16.60 MHz, 60.67 dB | 12.56 to 16.50 MHz, 58.68 dB | 12.55 to 16.67 MHz, 58.77 dB |
+| c2 × 0.7 | 12.28 to 15.98 MHz, 62.21 dB | 12.56 to 16.46 MHz, 61.12 dB | 12.53 to 16.67 MHz, 59.46 dB |
+| c2 × 1.4 | 9.30 to 11.77 MHz, 64.19 dB | 10.35 to 12.07 MHz, 63.84 dB | 10.61 to 12.42 MHz, 63.64 dB |
+| c2 × 1.4, c3 × 1.4 | 10.65 to 13.98 MHz, 63.54 dB | 11.72 to 13.97 MHz, 62.13 dB | 12.05 to 14.82 MHz, 61.26 dB |
+| c2 × 0.5, c3 × 1.5 | 12.50 to 16.67 MHz, 55.65 dB | 12.56 to 16.58 MHz, 55.29 dB | 12.53 to 16.67 MHz, 55.86 dB |
+| c2 × 0.5, DAC + 0.3 clock | 10.00 to 12.50 MHz, 60.71 dB | 10.08 to 12.50 MHz, 58.75 dB | 10.02 to 12.47 MHz, 57.31 dB |
 
-As the plan says, a stronger c3 lifts the low end but leaves pure 3-clock runs, and a later DAC step removes them but lengthens the slow runs; the two together still reach both ends from some starts. A single-loop change of these three figures does not look enough, and the next step is the balance of the inner and outer paths (the plan's fourth lever), judged by this 300-clock measure as well as by the rows.
+Every setting has starts with a window outside the aim at every corner. A consistent pure run is not always reached (pure 5 with c3 × 1.6 at fast, pure 3 with the DAC 0.1 clock later at fast and tt), but the other end then is. A grid of 150 settings (c3 × 0.8 to 1.7, c2 × 0.4 to 1.0, the DAC 0 to 0.3 clock later), run noiseless from 80 other starts (seed 7) over 1600 clocks with the carrier over 300-clock windows from clock 400, found none with every window inside 10.5 to 16.0 MHz at all three corners. The closest, c2 × 0.4 with the DAC 0.2 clock later, still had 3, 2 and 0 starts out at fast, tt and slow, and c2 × 0.5 costs 2.7 to 3.4 dB of peak SNDR in the table above.
+
+So no setting of c3, the DAC's delay, hysteresis and the balance of the paths keeps every 300-clock window of every start within 10.5 to 16.0 MHz, and the loop is left as built. Its pattern rows stay within the aim at every corner that the bench runs (1000-clock windows), no trial has fewer starts outside the aim at each of the three corners (a hysteresis 2 mV wider comes closest, with 8, 3 and 8 noiseless starts out against 9, 3 and 10, and it would need a new comparator), and the row `carrier_highest_start_fast` stays open with its figure of 10.00 MHz. Of the settings that drop one end, dropping pure 3-clock runs (c2 × 0.5 with the DAC 0.3 clock later) keeps every window within the locked 10 to 16.666 MHz at a cost of 2.7 to 4.2 dB of peak SNDR, which leaves too little of the 56 dB at slow and 105 °C, while dropping pure 5-clock runs (c2 × 0.5) leaves pure 3-clock runs at 16.667 MHz, just over the locked limit. Since nothing was changed, the stretch row pays nothing. Only a finer time grid breaks the rule: decisions on both clock edges would make runs in half-clock steps, f would move by about a quarter of a clock from one length to the next, and the consistent neighbours would be runs of 3.5 to 4.5 clocks (11.1 to 14.3 MHz). That changes the output to two bits a clock and the decimator's input, so it belongs to the plan, not to this loop.
 
 ## Corners and mismatch
 
