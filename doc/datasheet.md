@@ -145,7 +145,7 @@ At zero input the loop oscillates in patterns of dout runs (for example 4, 4, 4,
 | From that sweep's lowest start at fast, 105 °C (y1 0.667 V, y2 -0.069 V, dout high, decision low) | 11.68 MHz | transistors (`idle_worst`, CI run of commit a463c96) |
 | From that sweep's highest start at fast, 105 °C (y1 0.831 V, y2 0.513 V, dout and decision high) | 10.00 MHz, pure 5-clock runs | transistors (`idle_worst_high`, `signoff sim` on commit 7be115c) |
 
-Every case in the table lies inside the specified fs/10 to fs/6 (10 to 16.666 MHz), and two sit on its lower end (10.00 MHz): at fast, 105 °C the loop can hold pure 5-clock runs, exactly fs/10, for a whole 300-clock window on transistors, and over 300-clock windows the loop model reaches both 10.00 and 16.67 MHz at fast, tt and slow from some starts (design notes, section Patterns from the loop model). The carrier is therefore not bounded inside 10.5 to 16.0 MHz over starting states yet, and the row `carrier_highest_start_fast` stands open. The start sweep of the records finds 5 of 7007 runs below 10.5 MHz, 2 at fast where one extreme start (y1 at 0.84 V, y2 at -0.77 V) holds pure 5-clock runs at exactly fs/10, and 3 at ss, -40 °C, 1.62 V with low R and C, which the locked corners do not reach.
+Every case in the table lies inside the specified fs/10 to fs/6 (10 to 16.666 MHz), and two sit on its lower end (10.00 MHz): at fast, 105 °C the loop can hold pure 5-clock runs, exactly fs/10, for a whole 300-clock window on transistors, and over 300-clock windows the loop model reaches both 10.00 and 16.67 MHz at fast, tt and slow from some starts (design notes, section Patterns from the loop model). The carrier is therefore not bounded inside 10.5 to 16.0 MHz over starting states, and the row `carrier_highest_start_fast` stands open. This follows from the one clock of delay: a pure run of N clocks high and N low holds when 1 ≤ N/2 - td - a N² < 2, with td the delay to the DAC step and a = c1 c2 / (8 c3) the outer loop's lag, so neighbouring run lengths always hold together and pure 4-clock runs never hold alone. No setting of c3, the DAC delay, a hysteresis or c2 removes both fs/6 and fs/10 (design notes, section Why the loop always keeps fs/6 or fs/10 within reach). Plan your carrier filtering and any interference budget for the whole 10 to 16.666 MHz window, not for the 11.72 to 13.45 MHz that the defined start gives. The start sweep of the records finds 5 of 7007 runs below 10.5 MHz, 2 at fast where one extreme start (y1 at 0.84 V, y2 at -0.77 V) holds pure 5-clock runs at exactly fs/10, and 3 at ss, -40 °C, 1.62 V with low R and C, which the locked corners do not reach.
 
 ## Curves
 
