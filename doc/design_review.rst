@@ -145,7 +145,7 @@ Before any circuit work the plan was searched for faults by hand calculation and
    * - The loop can dwell on pure 5-clock runs, exactly fs/10, at the fast corner
      - At fast, 105 °C the whole modulator on transistors from a start of the model's sweep (y1 0.839 V, y2 -0.7657 V differential, dout high, decision low) ran only 5-clock runs over clocks 100 to 400, so the locked carrier row read 10.0000 MHz, its limit. On the model with the fast blocks of the sign-off run of commit 3742a25, a noiseless start (y1 0.1718, y2 -0.1996 of VDD, dout and decision high) runs 119 runs of 5 clocks from clock 900 to 1500 before it leaves them.
      - High
-     - Not mended, and no setting of the four levers can mend it. A pure run of N clocks is consistent when 1 ≤ N/2 - td - a N² < 2 with a = c_outer c_second / (8 c_inner), and a is positive, so from one run length to the next the crossing moves by less than half a clock and pure 3- or pure 5-clock runs always stay consistent next to pure 4: a constant delay or hysteresis moves every length alike, and c3 and c2 only change a. On the model, 20 settings of c3, the DAC's delay, hysteresis and c2, and a grid of 150 more, all keep 300-clock windows outside 10.5 to 16.0 MHz from some starts at fast, tt and slow (design notes, section Why the loop always keeps fs/6 or fs/10 within reach). The loop is left as built, its pattern rows read 10.62 to 13.60 MHz at fast over 1000-clock windows, and the transistor row from the sweep's highest start at fast stays open at 10.00 MHz. Decisions on both clock edges would make runs in half-clock steps and keep only 3.5 to 4.5 clocks consistent, which changes the output and the decimator and so belongs to the plan.
+     - Not mended, and no setting of the four levers can mend it. A pure run of N clocks is consistent when 1 ≤ N/2 - td - a N² < 2 with a = c_outer c_second / (8 c_inner), and a is positive, so from one run length to the next the crossing moves by less than half a clock and pure 3- or pure 5-clock runs always stay consistent next to pure 4: a constant delay or hysteresis moves every length alike, and c3 and c2 only change a. On the model, 20 settings of c3, the DAC's delay, hysteresis and c2, and a grid of 150 more, all keep 300-clock windows outside 10.5 to 16.0 MHz from some starts at fast, tt and slow (design notes, section Why the loop always keeps fs/6 or fs/10 within reach). The loop is left as built, its pattern rows read 10.62 to 13.60 MHz at fast over 1000-clock windows, and the transistor row from the sweep's highest start at fast stays open at 10.00 MHz. Decisions on both clock edges would make runs in half-clock steps, and by the same rule (not simulated) a suitable delay could keep only 3.5 to 4.5 clocks consistent, which changes the output and the decimator and so belongs to the plan.
      - Rows ``pattern_carrier_min``, ``carrier_worst_start_fast`` (``benches/idle_worst.sp``, 11.68 MHz) and ``carrier_highest_start_fast`` (``benches/idle_worst_high.sp``: the model sweep's highest start at fast runs only 5-clock runs on transistors, 10.00 MHz, not met and in ``signoff/pending``), and ``tests/test_patterns.py`` (``test_a_start_that_reaches_a_pattern_outside_the_window_sets_the_figure``, which runs the dwelling start), ``test_pure_runs_follow_the_crossing_rule`` and ``test_no_setting_keeps_pure_4_clock_runs_alone`` (the rule against the orbit solver, and a grid of settings on the ideal loop and the tt and fast blocks).
    * - The pattern rows were not conservative
      - None of the 100 consistent patterns at the seven corners of the model records read stable, because each orbit was solved with pure integrators and started at the middle of its margin, which the full model with the op-amps' DC error does not hold; the rows' figures came from four noisy runs an orbit. Driving the full model along a pattern with its decisions forced shows why: the op-amps' finite gain pins the second integrator (its orbit for pure 5-clock runs at fast sits about 0.4 V low, outside the pattern's margin), so no pure pattern is an exact orbit of the full model, and the loop holds one by a longer or shorter run now and then.

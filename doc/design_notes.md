@@ -302,7 +302,7 @@ A consistent pattern is not always reached, so each setting was also run. The tr
 
 Every setting has starts with a window outside the aim at every corner. A consistent pure run is not always reached (pure 5 with c3 × 1.6 at fast, pure 3 with the DAC 0.1 clock later at fast and tt), but the other end then is. A grid of 150 settings (c3 × 0.8 to 1.7, c2 × 0.4 to 1.0, the DAC 0 to 0.3 clock later), run noiseless from 80 other starts (seed 7) over 1600 clocks with the carrier over 300-clock windows from clock 400, found none with every window inside 10.5 to 16.0 MHz at all three corners. The closest, c2 × 0.4 with the DAC 0.2 clock later, still had 3, 2 and 0 starts out at fast, tt and slow, and c2 × 0.5 costs 2.7 to 3.4 dB of peak SNDR in the table above.
 
-So no setting of c3, the DAC's delay, hysteresis and the balance of the paths keeps every 300-clock window of every start within 10.5 to 16.0 MHz, and the loop is left as built. Its pattern rows stay within the aim at every corner that the bench runs (1000-clock windows), no trial has fewer starts outside the aim at each of the three corners (a hysteresis 2 mV wider comes closest, with 8, 3 and 8 noiseless starts out against 9, 3 and 10, and it would need a new comparator), and the row `carrier_highest_start_fast` stays open with its figure of 10.00 MHz. Of the settings that drop one end, dropping pure 3-clock runs (c2 × 0.5 with the DAC 0.3 clock later) keeps every window within the locked 10 to 16.666 MHz at a cost of 2.7 to 4.2 dB of peak SNDR, which leaves too little of the 56 dB at slow and 105 °C, while dropping pure 5-clock runs (c2 × 0.5) leaves pure 3-clock runs at 16.667 MHz, just over the locked limit. Since nothing was changed, the stretch row pays nothing. Only a finer time grid breaks the rule: decisions on both clock edges would make runs in half-clock steps, f would move by about a quarter of a clock from one length to the next, and the consistent neighbours would be runs of 3.5 to 4.5 clocks (11.1 to 14.3 MHz). That changes the output to two bits a clock and the decimator's input, so it belongs to the plan, not to this loop.
+So no setting of c3, the DAC's delay, hysteresis and the balance of the paths keeps every 300-clock window of every start within 10.5 to 16.0 MHz, and the loop is left as built. Its pattern rows stay within the aim at every corner that the bench runs (1000-clock windows), no trial has fewer starts outside the aim at each of the three corners (a hysteresis 2 mV wider comes closest, with 8, 3 and 8 noiseless starts out against 9, 3 and 10, and it would need a new comparator), and the row `carrier_highest_start_fast` stays open with its figure of 10.00 MHz. Of the settings that drop one end, dropping pure 3-clock runs (c2 × 0.5 with the DAC 0.3 clock later) keeps every window within the locked 10 to 16.666 MHz at a cost of 2.7 to 4.2 dB of peak SNDR, which leaves too little of the 56 dB at slow and 105 °C, while dropping pure 5-clock runs (c2 × 0.5) leaves pure 3-clock runs at 16.667 MHz, just over the locked limit. Since nothing was changed, the stretch row pays nothing. Only a finer time grid breaks the rule: decisions on both clock edges would make runs in half-clock steps, f would move by about a quarter of a clock from one length to the next, and with a suitable delay the consistent neighbours could be runs of 3.5 to 4.5 clocks (11.1 to 14.3 MHz), by the same rule with a half-clock window (worked by hand, not simulated). That changes the output to two bits a clock and the decimator's input, so it belongs to the plan, not to this loop.
 
 ## Corners and mismatch
 
