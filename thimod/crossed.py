@@ -23,7 +23,7 @@ CORNERS = (
     ("tt_low_rc", 27),
     ("tt_high_rc", 27),
 )
-BENCHES = ("loop_gain", "startup", "opamp_swing", "idle", "idle_start", "swing")
+BENCHES = ("loop_gain", "cm_step", "startup", "opamp_swing", "idle", "idle_start", "swing")
 SAMPLES = {"swing": 3}
 ROW = re.compile(r"^row (?P<row>[\w]+), (?P<verdict>[^:]+): (?P<detail>.*)$")
 FIGURE = re.compile(r"^(?P<value>[-+0-9.eE]+) (?P<unit>\S*)")
