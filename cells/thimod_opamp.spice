@@ -42,9 +42,9 @@ xmrepsink replica ibias vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=1 ad=2.9 as=
 
 * stage 1 common-mode feedback
 * Matched: xmc1a xmc1b, common-centroid ABBA with dummies, and xrs1a xrs1b, xcs1a xcs1b side by side
-xrs1a stage1_n sense1 vss sky130_fd_pr__res_high_po w=0.35 l=250 $ about 250 kOhm, half of what 50 fF had, so that the sense node still settles in about 35 ns and the zero stays near 6 MHz
+xrs1a stage1_n sense1 vss sky130_fd_pr__res_high_po w=0.35 l=250 $ about 250 kOhm, keeps the zero near 6 MHz with xcs1a and lets sense1 settle in about 35 ns, because a slower sense lifts op-amp 1's output common mode after a step
 xrs1b stage1_p sense1 vss sky130_fd_pr__res_high_po w=0.35 l=250 $ matched to xrs1a
-xcs1a stage1_n sense1 sky130_fd_pr__cap_mim_m3_1 w=7.1 l=7.1 $ 100 fF, so the sense keeps three quarters of the cmfb1 gain above the zero against the 45 fF drawn on sense1 and the gate of xmc1a, which the margin at ss, 1.62 V, -40 C with low R and C needs
+xcs1a stage1_n sense1 sky130_fd_pr__cap_mim_m3_1 w=7.1 l=7.1 $ 100 fF, keeps three quarters of the cmfb1 gain above the zero against the gate of xmc1a and the 43 fF drawn on sense1, for 50 deg at ss, 1.62 V, -40 C with low R and C
 xcs1b stage1_p sense1 sky130_fd_pr__cap_mim_m3_1 w=7.1 l=7.1 $ matched to xcs1a
 xmc1a vdd sense1 tail_c1 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ low Vt, weak inversion, tail keeps 0.1 V at ss, 1.62 V, -40 C
 xmc1b cmfb1_gate replica tail_c1 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matched to xmc1a
