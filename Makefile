@@ -7,7 +7,7 @@ CORNER ?= tt
 RUNS := build/runs
 TYPICAL_RUN := build/signoff/thimod.sim.sine_full/spec/sine_full/tt
 
-.PHONY: all requirements test typical typical-notice spectrum-plot bench signoff crossed carrier-starts start-sweep mismatch lock clean layout extracted layout-plot \
+.PHONY: all requirements test typical typical-notice spectrum-plot bench signoff crossed carrier-starts tolerance-record start-sweep mismatch lock clean layout extracted layout-plot \
 	decimator decimator-cases decimator-flow
 
 all: test extracted signoff
@@ -64,10 +64,18 @@ layout-plot: layout
 	klayout -zz -r layout/plot_layout.py -rd gds=build/thimod_opamp.gds -rd png=doc/plots/opamp_layout.png \
 		-rd lyp=$(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp
 
-# Idle carrier on transistors from six fixed starting states and the model start sweep's lowest and
-# highest, at slow, 105 C and fast, -40 C, recorded with misses (16 runs, two at a time, about 20 minutes)
+# Idle carrier on transistors over 2000 clocks, in 400-clock windows, from each corner's lowest and highest
+# start of the model's start sweep and the starts it found outside 10.5 to 16.0 MHz, at that corner and
+# temperature, at most 24 runs (4 CPU hours, about 1.5 hours three at a time), recorded with misses
+CARRIER_JOBS ?= 3
 carrier-starts: extracted
-	$(PYTHON) -m thimod.records carrier-starts --jobs 2 --sweep doc/records/model_start_sweep_summary.csv --made-by "make carrier-starts"
+	$(PYTHON) -m thimod.records carrier-starts --jobs $(CARRIER_JOBS) --sweep doc/records/model_start_sweep.csv --fixed-starts --made-by "make carrier-starts"
+
+# Model bench agreement at tt, slow and fast at the default tolerances and at reltol = 1e-4
+# (six model runs, about an hour two at a time)
+TOLERANCE_JOBS ?= 2
+tolerance-record: extracted
+	$(PYTHON) -m thimod.records tolerance --jobs $(TOLERANCE_JOBS) --made-by "make tolerance-record"
 
 # Mismatch record of the offsets and the idle carrier, one file a corner, the corners at once
 # (about 40 minutes on 9 cores), e.g. make mismatch SAMPLES=2 CORNERS=tt

@@ -1,19 +1,31 @@
-"""Recorded carrier sweep over starting states"""
+"""Carrier records on transistors"""
 
 import argparse
 import csv
+import math
 import re
 import subprocess
 import sys
-from concurrent.futures import ThreadPoolExecutor
+import time
+from collections import Counter
+from concurrent.futures import ThreadPoolExecutor, as_completed
+from dataclasses import dataclass
 from pathlib import Path
 
-CONFIG = "signoff/thimod.toml"
 LIMIT_MHZ = (10.0, 16.666)
 AIM_MHZ = (10.5, 16.0)
+CONFIG = "records/carrier_starts.toml"
+BENCH = "idle_long"
+CLOCKS = 2000
+WINDOW = 400
+SWEEP = "doc/records/model_start_sweep.csv"
+
+# CPU of one run, and four CPU hours of runs at 10 minutes each
+RUN_CPU_MINUTES = (5, 15)
+MAX_RUNS = 24
+
 # Each process corner at the temperature that the locked corners leave out
-TEMPERATURES = {"slow": 105, "fast": -40}
-SWEEP_SUMMARY = "doc/records/model_start_sweep_summary.csv"
+FIXED_TEMPERATURES = {"slow": 105, "fast": -40}
 
 # Starting states: y1 and y2 in V differential, dout and held decision 1 high, 0 low
 STARTS = {
@@ -25,136 +37,409 @@ STARTS = {
     "mid_swing": (-0.2, 0.15, 0, 1),
 }
 
-FIELDS = ("corner", "temp_c", "start", "y1_start_v", "y2_start_v", "dout_start", "decision_start",
-          "carrier_mhz", "limit_10_to_16.666", "aim_10.5_to_16.0", "source")
+SOURCE = "transistors, extracted op-amp, other blocks schematic"
+
+TOLERANCES = {"default": "signoff/thimod.toml", "reltol=1e-4": "records/reltol.toml"}
+TOLERANCE_CORNERS = ("tt", "slow", "fast")
+AGREEMENT_PCT = 10.0
+TOLERANCE_FIELDS = ("corner", "temp_c", "tolerance", "transistor_carrier_mhz", "model_carrier_mhz", "carrier_error_pct",
+                    "within_10_pct", "source")
 
 
 class RecordError(RuntimeError):
-    """A run that gave no carrier, or a sweep that cannot be read."""
+    """A run that gave no carrier, or an input that cannot be read."""
 
 
 def verdict(value, bounds):
-    return "pass" if bounds[0] <= value <= bounds[1] else "miss"
+    return "pass" if value is not None and bounds[0] <= value <= bounds[1] else "miss"
 
 
-def carrier_of(folder):
-    """carrier_mhz printed by the run's post script."""
-    log = folder / "post.log"
-    if not log.is_file():
-        raise RecordError(f"{folder} has no post.log, so the run printed no carrier")
-    found = re.findall(r"^carrier_mhz = ([-+0-9.eE]+)$", log.read_text(), flags=re.MULTILINE)
-    if len(found) != 1:
-        raise RecordError(f"{log} prints no carrier_mhz (the post script stopped:\n{log.read_text().strip()})")
-    return float(found[0])
+def distance(carrier_mhz, bounds=AIM_MHZ):
+    """How far a carrier lies outside bounds, in MHz; a loop with no carrier counts as 0 MHz."""
+    value = 0.0 if carrier_mhz is None else carrier_mhz
+    return max(bounds[0] - value, value - bounds[1], 0.0)
 
 
-def worst_starts(summary):
-    """The starts of the lowest and the highest carrier over every corner of the model's start sweep."""
-    path = Path(summary)
-    if not path.is_file():
-        raise RecordError(f"no start sweep summary at {path}; run make start-sweep first")
-    lines = [line for line in path.read_text().splitlines() if line and not line.startswith("#")]
-    try:
-        rows = list(csv.DictReader(lines))
-        lowest = min(rows, key=lambda row: float(row["lowest_mhz"]))
-        highest = max(rows, key=lambda row: float(row["highest_mhz"]))
-        found = {}
-        for name, row in (("lowest", lowest), ("highest", highest)):
-            state = (float(row[f"{name}_y1_v"]), float(row[f"{name}_y2_v"]), int(row[f"{name}_dout"]), int(row[f"{name}_decision"]))
-            if state[2:] not in ((0, 0), (0, 1), (1, 0), (1, 1)):
-                raise ValueError(f"dout and decision of the {name} start must be 0 or 1, got {state[2:]}")
-            found[f"sweep_{name}_{row['corner']}_{int(row[f'{name}_start'])}"] = state
-    except (KeyError, ValueError, TypeError) as error:
-        raise RecordError(f"cannot read the worst starts from {path}: {error!r}") from None
+def windows(clocks=CLOCKS, width=WINDOW):
+    """Back-to-back windows of width clocks that fill a run of clocks."""
+    if width < 3 or clocks < width or clocks % width:
+        raise RecordError(f"windows of {width} clocks do not fill a run of {clocks} clocks")
+    return [(first, first + width) for first in range(0, clocks, width)]
+
+
+def window_carriers(bits, spans):
+    """Carrier in MHz (None below three rising edges) and run-length counts of each window."""
+    from thimod import measure
+    from thimod.clocked import run_lengths
+
+    if len(bits) < spans[-1][1]:
+        raise RecordError(f"a bitstream of {len(bits)} clocks is shorter than the windows up to clock {spans[-1][1]}")
+    found = []
+    for first, last in spans:
+        chosen = bits[first:last]
+        lengths = Counter(run_lengths(chosen))
+        counts = " ".join(f"{length}:{lengths[length]}" for length in sorted(lengths))
+        try:
+            carrier = measure.carrier_hz(chosen) / 1e6
+        except measure.BitstreamError:
+            carrier = None
+        found.append((carrier, counts))
     return found
 
 
-def run_start(name, state, corner, out):
-    """Simulate one starting state at one corner and its temperature, and read the carrier."""
-    y1, y2, dout, decision = state
-    temp = TEMPERATURES[corner]
-    folder = out / name / corner
-    command = ["signoff", "sim", CONFIG, "idle", "--corner", corner, "-j", "1", "--samples", "0", "--out", str(folder),
-               "--at", f"temp={temp}", "--at", f"y1_start={y1}", "--at", f"y2_start={y2}",
-               "--at", f"dout_start={dout}", "--at", f"decision_start={decision}"]
-    print(f"start {name} at {corner}, {temp} C: {' '.join(command)}", flush=True)
-    subprocess.run(command, check=False, capture_output=True)
+@dataclass(frozen=True)
+class Run:
+    corner: str
+    temp: float
+    start: str
+    role: str
+    state: tuple
+    model_mhz: float = None
 
-    # Read the run of this start
-    pattern = re.compile(rf"^{corner}_.*temp_{float(temp)}(_|$)")
-    runs = [path for path in (folder / "spec" / "idle").glob("*") if pattern.match(path.name)]
-    if len(runs) != 1:
-        raise RecordError(f"start {name}: expected one run at {corner}, {temp} C under {folder}, found {len(runs)}")
-    carrier = carrier_of(runs[0])
-    row = {"corner": corner, "temp_c": temp, "start": name, "y1_start_v": y1, "y2_start_v": y2,
-           "dout_start": dout, "decision_start": decision, "carrier_mhz": f"{carrier:.4f}",
-           "limit_10_to_16.666": verdict(carrier, LIMIT_MHZ), "aim_10.5_to_16.0": verdict(carrier, AIM_MHZ),
-           "source": "extracted op-amp, other blocks schematic"}
-    print(f"  {name} at {corner} {temp:>4} C  {carrier:8.4f} MHz  limit {row['limit_10_to_16.666']}, aim {row['aim_10.5_to_16.0']}",
-          flush=True)
+    @property
+    def name(self):
+        return f"{self.corner}_{self.start.replace(' ', '_')}"
+
+
+def sweep_commit(lines, path):
+    """The clean commit named by a record's header."""
+    for line in lines:
+        if line.startswith("#") and "made by" in line:
+            if "uncommitted" in line:
+                raise RecordError(f"{path} was made on a tree with uncommitted changes; rerun make start-sweep on a committed tree")
+            found = re.search(r"on commit ([0-9a-f]{40})\b", line)
+            if found:
+                return found.group(1)
+    raise RecordError(f"{path} names no commit in its header")
+
+
+def read_sweep(path):
+    """Commit and rows of the model's start sweep, every field checked."""
+    from thimod.model_records import CORNERS
+
+    path = Path(path)
+    if not path.is_file():
+        raise RecordError(f"no start sweep at {path}; run make start-sweep first")
+    lines = path.read_text().splitlines()
+    revision = sweep_commit(lines, path)
+    known = {corner: temperature for corner, _, temperature in CORNERS}
+    rows = []
+    for number, row in enumerate(csv.DictReader(line for line in lines if line and not line.startswith("#")), 1):
+        try:
+            if row["corner"] not in known:
+                raise ValueError(f"unknown corner {row['corner']!r}")
+            state = (float(row["y1_start_v"]), float(row["y2_start_v"]), int(row["dout_start"]), int(row["decision_start"]))
+            if not all(math.isfinite(value) for value in state[:2]):
+                raise ValueError(f"start state {state[:2]} is not finite")
+            if state[2] not in (0, 1) or state[3] not in (0, 1):
+                raise ValueError(f"dout and decision must be 0 or 1, got {state[2:]}")
+            carrier = float(row["carrier_mhz"]) if row["carrier_mhz"] else None
+            if carrier is not None and not (math.isfinite(carrier) and carrier > 0):
+                raise ValueError(f"carrier {row['carrier_mhz']!r} is not a positive frequency")
+            if row["aim_10.5_to_16.0"] not in ("pass", "miss"):
+                raise ValueError(f"aim verdict {row['aim_10.5_to_16.0']!r}")
+            rows.append({**row, "start": int(row["start"]), "state": state, "carrier": carrier})
+        except (KeyError, TypeError, ValueError) as error:
+            raise RecordError(f"{path}, row {number}: {error}") from None
+    if not rows:
+        raise RecordError(f"{path} holds no starts")
+    return revision, rows
+
+
+def plan(rows, max_runs=MAX_RUNS, fixed=False):
+    """Runs in order: each corner's lowest and highest start, the misses farthest from the aim first, then the fixed starts.
+
+    Returns the runs, the misses left out by max_runs and why the fixed starts were left out, if they were.
+    """
+    from thimod.model_records import CORNERS
+
+    temperatures = {corner: temperature for corner, _, temperature in CORNERS}
+    corners = [corner for corner, _, _ in CORNERS if any(row["corner"] == corner for row in rows)]
+
+    # Lowest and highest start of every corner, as the sweep's summary takes them
+    extremes, taken = [], set()
+    for corner in corners:
+        found = [row for row in rows if row["corner"] == corner]
+        lowest = min(found, key=lambda row: row["carrier"] or 0.0)
+        highest = max(found, key=lambda row: row["carrier"] or 0.0)
+        for role, row in (("lowest", lowest), ("highest", highest)):
+            key = (corner, row["start"])
+            if key in taken:
+                continue
+            taken.add(key)
+            extremes.append(Run(corner, temperatures[corner], f"sweep {row['start']}",
+                                role + (", miss" if row["aim_10.5_to_16.0"] == "miss" else ""), row["state"], row["carrier"]))
+    if len(extremes) > max_runs:
+        raise RecordError(f"{len(extremes)} lowest and highest starts do not fit {max_runs} runs")
+
+    # Misses by distance from the aim
+    misses = sorted((row for row in rows if row["aim_10.5_to_16.0"] == "miss" and (row["corner"], row["start"]) not in taken),
+                    key=lambda row: (-distance(row["carrier"]), corners.index(row["corner"]), row["start"]))
+    room = max_runs - len(extremes)
+    chosen = [Run(row["corner"], temperatures[row["corner"]], f"sweep {row['start']}", "miss", row["state"], row["carrier"])
+              for row in misses[:room]]
+    left = misses[room:]
+    room -= len(chosen)
+
+    # Fixed starts only as a whole set
+    fixed_runs = [Run(corner, temperature, name, "fixed", state) for name, state in STARTS.items()
+                  for corner, temperature in FIXED_TEMPERATURES.items()]
+    skipped = ""
+    if not fixed:
+        fixed_runs, skipped = [], "not asked for"
+    elif len(fixed_runs) > room:
+        fixed_runs, skipped = [], f"their {len(STARTS) * len(FIXED_TEMPERATURES)} runs do not fit the {room} runs left of {max_runs}"
+    return extremes + chosen + fixed_runs, left, skipped
+
+
+def run_folder(folder, corner, temp):
+    pattern = re.compile(rf"^{re.escape(corner)}_.*temp_{float(temp)}(_|$)")
+    found = [path for path in (folder / "spec" / BENCH).glob("*") if pattern.match(path.name)]
+    if len(found) != 1:
+        raise RecordError(f"expected one run at {corner}, {temp} C under {folder}, found {len(found)}")
+    return found[0]
+
+
+def check_deck(folder, run):
+    """Supply, temperature, start and op-amp netlist of the deck that ran, so a setting that did not arrive fails."""
+    deck = (folder / "run.sp").read_text() if (folder / "run.sp").is_file() else ""
+    supply = re.search(r"^\.param vdd=(\S+)", deck, re.MULTILINE)
+    temperature = re.search(r"^\.temp (\S+)", deck, re.MULTILINE)
+    if not supply or not temperature or float(temperature.group(1)) != float(run.temp):
+        raise RecordError(f"{folder}/run.sp does not run at {run.temp} C")
+    names = ("y1_start", "y2_start", "dout_start", "decision_start")
+    for name, value in zip(names, run.state):
+        given = re.findall(rf"\b{name}=(\S+)", deck)
+        if not given or float(given[-1]) != float(value):
+            raise RecordError(f"{folder}/run.sp sets {name} to {given[-1:] or 'nothing'}, not {value}")
+    cells = (folder / "cells.spice").read_text() if (folder / "cells.spice").is_file() else ""
+    if "Xmerged" not in cells:
+        raise RecordError(f"{folder}/cells.spice does not hold the extracted op-amp with merged fingers")
+    return float(supply.group(1))
+
+
+def command_of(run, out):
+    y1, y2, dout, decision = run.state
+    return ["signoff", "sim", CONFIG, BENCH, "--corner", run.corner, "-j", "1", "--samples", "0", "--out", str(out / run.name),
+            "--at", f"temp={run.temp:g}", "--at", f"y1_start={y1:g}", "--at", f"y2_start={y2:g}",
+            "--at", f"dout_start={dout}", "--at", f"decision_start={decision}"]
+
+
+def run_start(run, out, revision, spans):
+    """One start at its corner over the whole run, or the same run left by an earlier call on this commit."""
+    from thimod import measure
+
+    command = command_of(run, out)
+    stamp = out / run.name / "record_run.txt"
+    expected = f"{revision}\n{' '.join(command)}\n"
+    if stamp.is_file() and stamp.read_text() == expected:
+        print(f"{run.name}: reusing the run of this commit", flush=True)
+    else:
+        stamp.unlink(missing_ok=True)
+        print(f"{run.name}: {' '.join(command)}", flush=True)
+        done = subprocess.run(command, check=False, capture_output=True, text=True)
+        if done.returncode != 0:
+            print(f"{run.name}: signoff sim exited {done.returncode}", flush=True)
+    folder = run_folder(out / run.name, run.corner, run.temp)
+    vdd = check_deck(folder, run)
+    try:
+        bits = measure.read_levels(folder / "dout.txt", vdd, count=spans[-1][1])
+    except measure.BitstreamError as error:
+        raise RecordError(f"{run.name}: {error}") from None
+    found = window_carriers(bits, spans)
+    stamp.write_text(expected)
+    return found
+
+
+def window_name(span):
+    return f"{span[0]}_{span[1]}"
+
+
+def record_fields(spans):
+    return (("corner", "temp_c", "start", "role", "y1_start_v", "y2_start_v", "dout_start", "decision_start", "model_carrier_mhz")
+            + tuple(f"carrier_{window_name(span)}_mhz" for span in spans) + ("windows_outside_aim", "windows_outside_limit")
+            + tuple(f"run_lengths_{window_name(span)}" for span in spans) + ("source",))
+
+
+def record_row(run, found, spans):
+    y1, y2, dout, decision = run.state
+    row = {"corner": run.corner, "temp_c": f"{run.temp:g}", "start": run.start, "role": run.role, "y1_start_v": y1, "y2_start_v": y2,
+           "dout_start": dout, "decision_start": decision,
+           "model_carrier_mhz": "" if run.model_mhz is None else f"{run.model_mhz:.4f}", "source": SOURCE}
+    for span, (carrier, counts) in zip(spans, found):
+        row[f"carrier_{window_name(span)}_mhz"] = "" if carrier is None else f"{carrier:.4f}"
+        row[f"run_lengths_{window_name(span)}"] = counts
+    row["windows_outside_aim"] = sum(verdict(carrier, AIM_MHZ) == "miss" for carrier, _ in found)
+    row["windows_outside_limit"] = sum(verdict(carrier, LIMIT_MHZ) == "miss" for carrier, _ in found)
     return row
 
 
 def carrier_starts(arguments):
     from thimod.model_records import RecordError as CommitError, commit
 
-    out = Path(arguments.out)
+    spans = windows(arguments.clocks, arguments.window)
+    if arguments.clocks != CLOCKS:
+        raise RecordError(f"the {BENCH} deck runs {CLOCKS} clocks, not {arguments.clocks}")
+    if arguments.max_runs < 1:
+        raise RecordError(f"--max-runs must be at least 1, got {arguments.max_runs}")
     try:
         revision = commit()
     except CommitError as error:
         raise RecordError(str(error)) from None
-    starts = {**STARTS, **worst_starts(arguments.sweep)}
-    if arguments.only:
-        chosen = arguments.only.split(",")
-        unknown = [name for name in chosen if name not in starts]
-        if unknown:
-            raise RecordError(f"unknown starts {unknown}; known: {', '.join(starts)}")
-        starts = {name: starts[name] for name in chosen}
-    runs = [(name, state, corner) for name, state in starts.items() for corner in TEMPERATURES]
-    print(f"carrier starts: {len(starts)} starting states at {', '.join(f'{c} {t} C' for c, t in TEMPERATURES.items())}, "
-          f"{len(runs)} idle runs of about 2 CPU minutes, {arguments.jobs} at a time", flush=True)
+    sweep_revision, rows = read_sweep(arguments.sweep)
+    runs, left, skipped = plan(rows, arguments.max_runs, arguments.fixed_starts)
+    misses = sum(row["aim_10.5_to_16.0"] == "miss" for row in rows)
+    low, high = (len(runs) * minutes for minutes in RUN_CPU_MINUTES)
+    print(f"carrier starts: {len(runs)} runs of {arguments.clocks} clocks on transistors ({misses} misses in the sweep, {len(left)} not run), "
+          f"about {low} to {high} CPU minutes, {arguments.jobs} at a time, so {low // arguments.jobs} to {high // arguments.jobs} minutes", flush=True)
+    print(f"carrier over clocks {', '.join(f'{a}-{b}' for a, b in spans)}", flush=True)
 
-    # Run every start at every corner, keeping each run's carrier or its failure
-    rows, failures = [], []
+    # Run every start at its corner, keeping each run's windows or its failure
+    out = Path(arguments.out)
+    results, failures = {}, []
+    began = time.monotonic()
     with ThreadPoolExecutor(arguments.jobs) as pool:
-        futures = [pool.submit(run_start, name, state, corner, out) for name, state, corner in runs]
-        for number, future in enumerate(futures, 1):
+        futures = {pool.submit(run_start, run, out, revision, spans): run for run in runs}
+        for number, future in enumerate(as_completed(futures), 1):
+            run = futures[future]
             try:
-                rows.append(future.result())
-            except RecordError as error:
-                failures.append(str(error))
+                results[run] = future.result()
+                text = ", ".join("none" if carrier is None else f"{carrier:.2f}" for carrier, _ in results[run])
+                print(f"[{number}/{len(runs)}] {run.corner} {run.temp:g} C {run.start} ({run.role}): {text} MHz, "
+                      f"{(time.monotonic() - began) / 60:.0f} min elapsed", flush=True)
+            except (RecordError, OSError) as error:
+                failures.append(f"{run.name}: {error}")
+                print(f"[{number}/{len(runs)}] {run.name} failed: {error}", flush=True)
+    if failures:
+        raise RecordError("; ".join(failures) + "; no record written (finished runs are reused on a rerun of the same commit)")
+
+    # Write the record, misses included
+    header = [f"made by: {arguments.made_by} on commit {revision}",
+              f"{SOURCE}, deck {BENCH} ({CLOCKS} clocks, noiseless), carrier over clocks "
+              + ", ".join(f"{a}-{b}" for a, b in spans) + "; y in V differential",
+              f"starts from {arguments.sweep} (commit {sweep_revision}): every corner's lowest and highest start and the starts outside "
+              f"10.5 to 16.0 MHz, each at the corner and temperature of the sweep; model_carrier_mhz is the sweep's, over its last 1000 clocks",
+              f"runs limited to {arguments.max_runs} (about 4 CPU hours at 10 CPU minutes a run); misses not run: "
+              + ("none" if not left else ", ".join(f"{row['corner']} start {row['start']} ({row['carrier_mhz'] or 'no carrier'})" for row in left)),
+              "fixed starts at slow, 105 C and fast, -40 C: " + ("run" if not skipped else f"not run, {skipped}")]
+    record = Path(arguments.record)
+    record.parent.mkdir(parents=True, exist_ok=True)
+    with record.open("w", newline="") as handle:
+        for line in header:
+            handle.write(f"# {line}\n")
+        writer = csv.DictWriter(handle, fieldnames=record_fields(spans), lineterminator="\n")
+        writer.writeheader()
+        writer.writerows(record_row(run, results[run], spans) for run in runs)
+    outside = sum(any(verdict(carrier, AIM_MHZ) == "miss" for carrier, _ in results[run]) for run in runs)
+    print(f"wrote {len(runs)} runs to {record}, {outside} with a window outside 10.5 to 16.0 MHz")
+    return 0
+
+
+def model_figures(folder, tolerance):
+    """Transistor and model carrier and their agreement from one model bench run, after checking its tolerance."""
+    logs = sorted(folder.glob("spec/model/*/command.log"))
+    if len(logs) != 1:
+        raise RecordError(f"expected one model run under {folder}, found {len(logs)}")
+    header = logs[0].parent / "header.spice"
+    options = re.findall(r"^\.option.*$", header.read_text(), re.MULTILINE) if header.is_file() else None
+    if options is None:
+        raise RecordError(f"{logs[0].parent} has no header.spice, so its tolerance is unknown")
+    given = re.findall(r"\breltol=(\S+)", " ".join(options))
+    wanted = tolerance.split("=")[1] if "=" in tolerance else None
+    if (wanted is None and given) or (wanted is not None and (len(given) != 1 or float(given[0]) != float(wanted))):
+        raise RecordError(f"{header} sets reltol {given or 'nowhere'}, not {wanted or 'the default'}")
+    if "Xmerged" not in (logs[0].parent / "cells.spice").read_text():
+        raise RecordError(f"{logs[0].parent}/cells.spice does not hold the extracted op-amp with merged fingers")
+    text = logs[0].read_text(errors="replace")
+    figures = {}
+    for name in ("transistor_carrier_mhz", "carrier_mhz", "carrier_error_pct"):
+        found = re.findall(rf"^{name} = ([-+0-9.eE]+)$", text, re.MULTILINE)
+        if len(found) != 1:
+            raise RecordError(f"{logs[0]} prints {len(found)} values of {name}; its end: {text.strip()[-300:]}")
+        figures[name] = float(found[0])
+    return figures
+
+
+def run_model(corner, temperature, tolerance, out):
+    folder = out / tolerance.replace("=", "_") / corner
+    command = ["signoff", "sim", TOLERANCES[tolerance], "model", "--corner", corner, "--at", f"temp={temperature}", "--samples", "0",
+               "-j", "1", "--out", str(folder)]
+    print(f"model at {corner}, {temperature} C, {tolerance} tolerances: {' '.join(command)}", flush=True)
+    subprocess.run(command, check=False, capture_output=True, text=True)
+    figures = model_figures(folder, tolerance)
+    print(f"  {corner} {tolerance}: transistor {figures['transistor_carrier_mhz']:.4f} MHz, model {figures['carrier_mhz']:.4f} MHz, "
+          f"error {figures['carrier_error_pct']:.3f}%", flush=True)
+    return figures
+
+
+def tolerance_record(arguments):
+    from thimod.model_records import CORNERS, RecordError as CommitError, commit
+
+    try:
+        revision = commit()
+    except CommitError as error:
+        raise RecordError(str(error)) from None
+    temperatures = {corner: temperature for corner, _, temperature in CORNERS}
+    runs = [(corner, temperatures[corner], tolerance) for tolerance in TOLERANCES for corner in TOLERANCE_CORNERS]
+    print(f"tolerance record: {len(runs)} model bench runs (about 6 to 12 CPU minutes each), {arguments.jobs} at a time", flush=True)
+    out = Path(arguments.out)
+    results, failures = {}, []
+    with ThreadPoolExecutor(arguments.jobs) as pool:
+        futures = {pool.submit(run_model, corner, temperature, tolerance, out): (corner, tolerance) for corner, temperature, tolerance in runs}
+        for number, future in enumerate(as_completed(futures), 1):
+            try:
+                results[futures[future]] = future.result()
+            except (RecordError, OSError) as error:
+                failures.append(f"{futures[future]}: {error}")
             print(f"[{number}/{len(runs)}] done", flush=True)
     if failures:
         raise RecordError("; ".join(failures) + "; no record written")
 
-    # Write the record, misses included
+    # Agreement that changes side of the limit with the tolerance
+    flips = [corner for corner in TOLERANCE_CORNERS
+             if len({results[(corner, tolerance)]["carrier_error_pct"] <= AGREEMENT_PCT for tolerance in TOLERANCES}) > 1]
+    rows = [{"corner": corner, "temp_c": temperature, "tolerance": tolerance,
+             "transistor_carrier_mhz": f"{results[(corner, tolerance)]['transistor_carrier_mhz']:.4f}",
+             "model_carrier_mhz": f"{results[(corner, tolerance)]['carrier_mhz']:.4f}",
+             "carrier_error_pct": f"{results[(corner, tolerance)]['carrier_error_pct']:.3f}",
+             "within_10_pct": "yes" if results[(corner, tolerance)]["carrier_error_pct"] <= AGREEMENT_PCT else "no",
+             "source": "model bench: blocks and idle run on transistors, extracted op-amp, other blocks schematic"}
+            for corner, temperature, tolerance in runs]
     record = Path(arguments.record)
     record.parent.mkdir(parents=True, exist_ok=True)
     with record.open("w", newline="") as handle:
         handle.write(f"# made by: {arguments.made_by} on commit {revision}\n")
-        handle.write(f"# worst starts from {arguments.sweep}\n")
-        writer = csv.DictWriter(handle, fieldnames=FIELDS, lineterminator="\n")
+        handle.write("# model bench (signoff sim CONFIG model --samples 0) at each corner's own temperature; default is ngspice's reltol "
+                     "of 1e-3 (signoff/thimod.toml), reltol=1e-4 puts it into every deck of the bench (records/reltol.toml)\n")
+        handle.write(f"# corners where the agreement crosses {AGREEMENT_PCT:g}% between the two: {', '.join(flips) or 'none'}\n")
+        writer = csv.DictWriter(handle, fieldnames=TOLERANCE_FIELDS, lineterminator="\n")
         writer.writeheader()
         writer.writerows(rows)
-    misses = [row for row in rows if row["limit_10_to_16.666"] == "miss"]
-    print(f"wrote {len(rows)} runs to {record}, {len(misses)} outside 10 to 16.666 MHz, "
-          f"{sum(row['aim_10.5_to_16.0'] == 'miss' for row in rows)} outside the 10.5 to 16.0 MHz aim")
+    print(f"wrote {record}; agreement crosses {AGREEMENT_PCT:g}% with the tolerance at: {', '.join(flips) or 'no corner'}")
     return 0
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m thimod.records")
-    commands = parser.add_subparsers(dest="record", required=True)
-    command = commands.add_parser("carrier-starts", help="idle carrier over starting states at slow, 105 C and fast, -40 C")
+    commands = parser.add_subparsers(dest="kind", required=True)
+    command = commands.add_parser("carrier-starts", help="idle carrier on transistors over 2000 clocks from the model sweep's starts")
     command.add_argument("--out", default="build/records/carrier_starts")
     command.add_argument("--record", default="doc/records/carrier_starts.csv")
-    command.add_argument("--jobs", type=int, choices=(1, 2), default=2)
-    command.add_argument("--sweep", default=SWEEP_SUMMARY, help="summary of the model's start sweep, for its worst starts")
-    command.add_argument("--only", default="", help="comma-separated starts to run, while testing")
+    command.add_argument("--jobs", type=int, choices=(1, 2, 3), default=3)
+    command.add_argument("--sweep", default=SWEEP, help="record of the model's start sweep, every start")
+    command.add_argument("--clocks", type=int, default=CLOCKS)
+    command.add_argument("--window", type=int, default=WINDOW)
+    command.add_argument("--max-runs", type=int, default=MAX_RUNS)
+    command.add_argument("--fixed-starts", action="store_true", help="also run the six fixed starts at slow, 105 C and fast, -40 C if they fit")
     command.add_argument("--made-by", default="make carrier-starts")
+    command = commands.add_parser("tolerance", help="model bench carrier agreement at the default tolerances and at reltol=1e-4")
+    command.add_argument("--out", default="build/records/tolerance")
+    command.add_argument("--record", default="doc/records/carrier_tolerance.csv")
+    command.add_argument("--jobs", type=int, choices=(1, 2, 3), default=2)
+    command.add_argument("--made-by", default="make tolerance-record")
     arguments = parser.parse_args(argv)
     try:
-        return carrier_starts(arguments)
+        return {"carrier-starts": carrier_starts, "tolerance": tolerance_record}[arguments.kind](arguments)
     except RecordError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
