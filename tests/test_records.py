@@ -170,6 +170,7 @@ def fake_signoff(carriers, broken=()):
         bits = pattern(carriers.get(folder.name, 4), repeat=1000)[:2001]
         rows = [f"{k * 1e-8:.6e} {vdd if bit > 0 else 0.0}" for k, bit in enumerate(bits)]
         (place / "dout.txt").write_text("\n".join(rows) + "\n")
+        (place / "post.log").write_text(f"carrier_mhz = {100 / (2 * carriers.get(folder.name, 4)):.4f}\n")
         return records.subprocess.CompletedProcess(command, 0, "", "")
 
     return run
@@ -262,3 +263,15 @@ def test_tolerance_that_did_not_reach_the_run_fails(tmp_path, monkeypatch, capsy
     assert records.main(["tolerance", "--out", str(tmp_path / "runs"), "--record", str(record), "--jobs", "1"]) == 1
     assert "not 1e-4" in capsys.readouterr().err
     assert not record.exists()
+
+
+def test_post_script_and_record_must_agree(tmp_path):
+    (tmp_path / "post.log").write_text("counting rising edges over clocks 1600 to 2000\ncarrier_mhz = 12.5000\n")
+    records.check_post(tmp_path, 12.5, (1600, 2000))
+    with pytest.raises(records.RecordError, match="the post script read"):
+        records.check_post(tmp_path, 10.0, (1600, 2000))
+    (tmp_path / "post.log").write_text("error: the bitstream has 2 rising edges, too few for a carrier\n")
+    records.check_post(tmp_path, None, (1600, 2000))
+    (tmp_path / "post.log").unlink()
+    with pytest.raises(records.RecordError, match="no post.log"):
+        records.check_post(tmp_path, None, (1600, 2000))

@@ -247,8 +247,22 @@ def run_start(run, out, revision, spans):
     except measure.BitstreamError as error:
         raise RecordError(f"{run.name}: {error}") from None
     found = window_carriers(bits, spans)
+    check_post(folder, found[-1][0], spans[-1])
     stamp.write_text(expected)
     return found
+
+
+def check_post(folder, carrier, span):
+    """The bench's own post script reads the last window too, and must agree with the record."""
+    log = folder / "post.log"
+    if not log.is_file():
+        raise RecordError(f"{folder} has no post.log, so the bench's own carrier cannot be compared")
+    printed = re.findall(r"^carrier_mhz = ([-+0-9.eE]+)$", log.read_text(), flags=re.MULTILINE)
+    if carrier is None and not printed:
+        return
+    if len(printed) != 1 or carrier is None or abs(float(printed[0]) - carrier) > 1e-3:
+        raise RecordError(f"{folder}: the post script read {printed or 'no carrier'} over clocks {span[0]} to {span[1]}, "
+                          f"the record {carrier}")
 
 
 def window_name(span):
