@@ -20,9 +20,10 @@ CLOCKS = 2000
 WINDOW = 400
 SWEEP = "doc/records/model_start_sweep.csv"
 
-# CPU of one run, and four CPU hours of runs at 10 minutes each
+# CPU of one run, and four CPU hours of runs at 8 minutes each
+# A 2000-clock run at fast, 105 C took 6.2 CPU minutes; the slow corners take longer.
 RUN_CPU_MINUTES = (5, 15)
-MAX_RUNS = 24
+MAX_RUNS = 30
 
 # Each process corner at the temperature that the locked corners leave out
 FIXED_TEMPERATURES = {"slow": 105, "fast": -40}
@@ -333,7 +334,7 @@ def carrier_starts(arguments):
               + ", ".join(f"{a}-{b}" for a, b in spans) + "; y in V differential",
               f"starts from {arguments.sweep} (commit {sweep_revision}): every corner's lowest and highest start and the starts outside "
               f"10.5 to 16.0 MHz, each at the corner and temperature of the sweep; model_carrier_mhz is the sweep's, over its last 1000 clocks",
-              f"runs limited to {arguments.max_runs} (about 4 CPU hours at 10 CPU minutes a run); misses not run: "
+              f"runs limited to {arguments.max_runs} (about 4 CPU hours at 8 CPU minutes a run); misses not run: "
               + ("none" if not left else ", ".join(f"{row['corner']} start {row['start']} ({row['carrier_mhz'] or 'no carrier'})" for row in left)),
               "fixed starts at slow, 105 C and fast, -40 C: " + ("run" if not skipped else f"not run, {skipped}")]
     record = Path(arguments.record)
