@@ -67,13 +67,13 @@ layout-plot: layout
 # Idle carrier on transistors over 2000 clocks, in 400-clock windows, from each corner's lowest and highest
 # start of the model's start sweep and the starts it found outside 10.5 to 16.0 MHz, at that corner and
 # temperature, then six fixed starts at slow, 105 C and fast, -40 C if they fit, at most 30 runs
-# (4 CPU hours, about 1.5 hours three at a time), recorded with misses
+# (about 3.5 CPU hours, 70 minutes three at a time), recorded with misses
 CARRIER_JOBS ?= 3
 carrier-starts: extracted
 	$(PYTHON) -m thimod.records carrier-starts --jobs $(CARRIER_JOBS) --sweep doc/records/model_start_sweep.csv --fixed-starts --made-by "make carrier-starts"
 
 # Model bench agreement at tt, slow and fast at the default tolerances and at reltol = 1e-4
-# (six model runs, about an hour two at a time)
+# (six model runs of 3 to 5 CPU minutes, about 15 minutes two at a time)
 TOLERANCE_JOBS ?= 2
 tolerance-record: extracted
 	$(PYTHON) -m thimod.records tolerance --jobs $(TOLERANCE_JOBS) --made-by "make tolerance-record"

@@ -51,6 +51,12 @@ class RecordError(RuntimeError):
     """A run that gave no carrier, or an input that cannot be read."""
 
 
+def say(line):
+    """Print from a worker thread: one write, so that lines of parallel runs do not run together."""
+    sys.stdout.write(line + "\n")
+    sys.stdout.flush()
+
+
 def verdict(value, bounds):
     return "pass" if value is not None and bounds[0] <= value <= bounds[1] else "miss"
 
@@ -234,13 +240,13 @@ def run_start(run, out, revision, spans):
     stamp = out / run.name / "record_run.txt"
     expected = f"{revision}\n{' '.join(command)}\n"
     if stamp.is_file() and stamp.read_text() == expected:
-        print(f"{run.name}: reusing the run of this commit", flush=True)
+        say(f"{run.name}: reusing the run of this commit")
     else:
         stamp.unlink(missing_ok=True)
-        print(f"{run.name}: {' '.join(command)}", flush=True)
+        say(f"{run.name}: {' '.join(command)}")
         done = subprocess.run(command, check=False, capture_output=True, text=True)
         if done.returncode != 0:
-            print(f"{run.name}: signoff sim exited {done.returncode}", flush=True)
+            say(f"{run.name}: signoff sim exited {done.returncode}")
     folder = run_folder(out / run.name, run.corner, run.temp)
     vdd = check_deck(folder, run)
     try:
@@ -379,11 +385,11 @@ def run_model(corner, temperature, tolerance, out):
     folder = out / tolerance.replace("=", "_") / corner
     command = ["signoff", "sim", TOLERANCES[tolerance], "model", "--corner", corner, "--at", f"temp={temperature}", "--samples", "0",
                "-j", "1", "--out", str(folder)]
-    print(f"model at {corner}, {temperature} C, {tolerance} tolerances: {' '.join(command)}", flush=True)
+    say(f"model at {corner}, {temperature} C, {tolerance} tolerances: {' '.join(command)}")
     subprocess.run(command, check=False, capture_output=True, text=True)
     figures = model_figures(folder, tolerance)
-    print(f"  {corner} {tolerance}: transistor {figures['transistor_carrier_mhz']:.4f} MHz, model {figures['carrier_mhz']:.4f} MHz, "
-          f"error {figures['carrier_error_pct']:.3f}%", flush=True)
+    say(f"  {corner} {tolerance}: transistor {figures['transistor_carrier_mhz']:.4f} MHz, model {figures['carrier_mhz']:.4f} MHz, "
+        f"error {figures['carrier_error_pct']:.3f}%")
     return figures
 
 
@@ -396,7 +402,7 @@ def tolerance_record(arguments):
         raise RecordError(str(error)) from None
     temperatures = {corner: temperature for corner, _, temperature in CORNERS}
     runs = [(corner, temperatures[corner], tolerance) for tolerance in TOLERANCES for corner in TOLERANCE_CORNERS]
-    print(f"tolerance record: {len(runs)} model bench runs (about 6 to 12 CPU minutes each), {arguments.jobs} at a time", flush=True)
+    print(f"tolerance record: {len(runs)} model bench runs (about 3 to 6 CPU minutes each), {arguments.jobs} at a time", flush=True)
     out = Path(arguments.out)
     results, failures = {}, []
     with ThreadPoolExecutor(arguments.jobs) as pool:

@@ -163,7 +163,59 @@ With the measured coefficients and delay, the model keeps every one of the 141 s
 
 ### Recorded figures
 
-`make carrier-starts` runs `idle` on transistors (extracted op-amp, other blocks schematic) from six fixed starting states and from the lowest and the highest start of the model's start sweep, at slow, 105 °C and fast, -40 °C, the temperatures that the locked corners leave out, and writes `doc/records/carrier_starts.csv`. Its run on commit 3c18fbc gave every one of the 16 carriers within the aim, from 11.43 to 12.68 MHz.
+`make carrier-starts` runs the whole modulator on transistors (extracted op-amp, other blocks schematic) for 2000 clocks from starts of the model's start sweep (subsection Start sweep on the loop model), each at the corner and temperature where the sweep found it. It takes each corner's lowest and highest start and every start that missed 10.5 to 16.0 MHz, then the six fixed starts below at slow, 105 °C and fast, -40 °C, the temperatures that the locked corners leave out. It reads the carrier over each 400-clock window (clocks 0 to 400, 400 to 800, 800 to 1200, 1200 to 1600 and 1600 to 2000) and writes `doc/records/carrier_starts.csv`, misses included. The deck `idle_long` is `idle` run for 2000 clocks, noiseless, and its configuration `records/carrier_starts.toml` adds it to the crossed corners. The target stops at 30 runs, about four CPU hours. If the sweep holds more misses than fit, it runs those farthest from the window first and names the others in the record's header.
+
+Its run on commit 30990b0, with the sweep of commit 6de18cf, ran all 30 runs: 14 lowest and highest starts, the 4 misses that are neither, and the 12 fixed runs. The runs took 4.9 to 11.5 CPU minutes of ngspice analysis each, 206 in all. The model column is the sweep's carrier over its last 1000 clocks, with noise.
+
+| Corner, temperature | Start (role in the sweep) | Model | 0 to 400 | 400 to 800 | 800 to 1200 | 1200 to 1600 | 1600 to 2000 |
+|---|---|---|---|---|---|---|---|
+| tt, 27 °C | 401 (lowest) | 11.49 | 13.08 | 12.88 | 12.63 | 12.91 | 12.63 |
+| tt, 27 °C | 449 (highest) | 14.00 | 12.85 | 13.07 | 13.25 | 13.18 | 12.82 |
+| slow, -40 °C | 497 (lowest) | 11.74 | 13.74 | 15.13 | 12.98 | 14.14 | 13.81 |
+| slow, -40 °C | 745 (highest) | 15.05 | 13.67 | 13.96 | 14.39 | 13.44 | 14.18 |
+| fast, 105 °C | 793 (lowest, miss) | 10.00 | 12.02 | 11.93 | 11.99 | 12.11 | 12.24 |
+| fast, 105 °C | 587 (highest) | 12.86 | 12.02 | 12.60 | 11.98 | 12.47 | 11.83 |
+| fast, 105 °C | 994 (miss) | 10.44 | 12.30 | 11.90 | 12.15 | 12.05 | 11.87 |
+| fast, 105 °C | 734 (miss) | 10.45 | 12.34 | 11.96 | 12.02 | 12.15 | 11.79 |
+| ss, 1.62 V, low R and C, -40 °C | 724 (lowest, miss) | 10.00 | 11.48 | 11.17 | 11.28 | 11.57 | 11.39 |
+| ss, 1.62 V, low R and C, -40 °C | 429 (highest) | 13.00 | 11.51 | 11.32 | 12.47 | 11.17 | 11.57 |
+| ss, 1.62 V, low R and C, -40 °C | 106 (miss) | 10.15 | 11.22 | 11.93 | 10.00 | 11.99 | 11.37 |
+| ss, 1.62 V, low R and C, -40 °C | 264 (miss) | 10.48 | 11.37 | 11.45 | 12.02 | 13.37 | 11.43 |
+| ff, 1.62 V, high R and C, 105 °C | 234 (lowest) | 10.83 | 12.82 | 12.37 | 10.00 | 13.30 | 13.92 |
+| ff, 1.62 V, high R and C, 105 °C | 643 (highest) | 13.98 | 13.01 | 12.76 | 13.27 | 12.85 | 13.18 |
+| tt, low R and C, 27 °C | 487 (lowest) | 10.84 | 11.62 | 11.54 | 11.76 | 13.59 | 11.58 |
+| tt, low R and C, 27 °C | 47 (highest) | 12.97 | 11.98 | 11.81 | 11.46 | 11.86 | 11.31 |
+| tt, high R and C, 27 °C | 727 (lowest) | 12.50 | 13.49 | 13.30 | 13.04 | 12.76 | 12.50 |
+| tt, high R and C, 27 °C | 302 (highest, miss) | 16.33 | 14.58 | 14.21 | 14.76 | 13.99 | 14.80 |
+
+All carriers are in MHz. No window lies outside the 10 to 16.666 MHz limit, and three of the 150 windows lie outside the aim, each at exactly 10.00 MHz. In each of them the transistors hold pure 5-clock runs (fs/10) for hundreds of clocks and then return to the usual mix of 3, 4 and 5: start 234 at ff, 105 °C with high R and C for 133 runs (clocks 593 to 1258), start 106 at ss, -40 °C with low R and C for 109 runs (clocks 658 to 1203), and the fixed start mid_swing at fast, -40 °C for 107 runs from clock 1462 to the end of the record. The two starts that hold pure 5-clock runs in the model (793 at fast, 724 at ss with low R and C) never do on transistors, where every window reads 11.17 to 12.24 MHz. Start 302 at tt with high R and C, mostly 3-clock runs in the model, reads 13.99 to 14.80 MHz. So the model and the transistors agree that the loop can dwell on fs/10 at these corners, but not on which start leads there, and a 400-clock window can read 10.00 MHz on transistors from a start that the model carries at 10.15 MHz or above. The fs/10 dwell found before at fast, 105 °C is thereby also seen at the crossed corners and at fast, -40 °C.
+
+| Fixed starting state (y1, y2 in V differential, dout, decision) | Corner | 0 to 400 | 400 to 800 | 800 to 1200 | 1200 to 1600 | 1600 to 2000 |
+|---|---|---|---|---|---|---|
+| defined (0, 0, high, high) | slow, 105 °C | 12.66 | 12.44 | 12.76 | 15.08 | 12.53 |
+| | fast, -40 °C | 12.53 | 12.60 | 12.44 | 12.76 | 13.16 |
+| y1_low (-0.1, 0, high, high) | slow, 105 °C | 12.53 | 12.82 | 12.18 | 11.62 | 12.56 |
+| | fast, -40 °C | 12.79 | 12.37 | 12.56 | 12.53 | 12.76 |
+| y1_high (0.2, 0, high, high) | slow, 105 °C | 12.31 | 12.56 | 12.56 | 12.66 | 13.01 |
+| | fast, -40 °C | 12.69 | 12.41 | 12.82 | 12.28 | 12.02 |
+| y2_low_dout_low (0, -0.2, low, low) | slow, 105 °C | 12.76 | 12.14 | 11.79 | 11.79 | 11.69 |
+| | fast, -40 °C | 12.56 | 12.59 | 12.21 | 11.93 | 12.47 |
+| y2_high_decision_low (0.1, 0.3, high, low) | slow, 105 °C | 12.76 | 12.69 | 12.82 | 12.05 | 11.57 |
+| | fast, -40 °C | 12.53 | 12.50 | 12.50 | 12.50 | 12.50 |
+| mid_swing (-0.2, 0.15, low, high) | slow, 105 °C | 12.56 | 11.54 | 12.69 | 12.50 | 12.69 |
+| | fast, -40 °C | 12.85 | 13.02 | 12.69 | 13.09 | 10.00 |
+
+`make tolerance-record` runs the model bench at tt, slow and fast, each at its own temperature, once at ngspice's default `reltol` of 1e-3 and once at 1e-4, and writes the transistor carrier, the model carrier and `carrier_error_pct` to `doc/records/carrier_tolerance.csv`. The tighter tolerance comes from `records/reltol.toml`, which includes the sign-off configuration and adds `reltol=1e-4` to its `[spice]` options. The option reaches every deck of the bench through the run's header, the idle run that gives the transistor carrier and the start included. Its run on commit 6de18cf (blocks and idle run on transistors, extracted op-amp, other blocks schematic) gave these figures.
+
+| Corner | Transistor, 1e-3 | Model, 1e-3 | Agreement, 1e-3 | Transistor, 1e-4 | Model, 1e-4 | Agreement, 1e-4 |
+|---|---|---|---|---|---|---|
+| tt, 27 °C | 12.88 MHz | 11.72 MHz | 8.98% | 12.98 MHz | 16.67 MHz | 28.38% |
+| slow, -40 °C | 13.24 MHz | 13.61 MHz | 2.76% | 13.75 MHz | 13.45 MHz | 2.16% |
+| fast, 105 °C | 11.46 MHz | 12.07 MHz | 5.33% | 11.99 MHz | 12.24 MHz | 2.10% |
+
+At tt the agreement is within its 10% at the default tolerance and far outside it at 1e-4. The transistor carrier moves little there, but the model, started from the transistor's state at clock 100, holds pure 3-clock runs (fs/6) over clocks 100 to 400. Both of the model's inputs moved with the tolerance: the DAC steps read 8 ps later and the state at clock 100 differs. Each change alone still gives a mix (the default blocks from the new state 13.45 MHz, the new blocks from the default state 12.24 MHz, loop model run by hand on the two runs' `blocks.json`), and only both together reach fs/6. The agreement row therefore compares two pattern choices from one state, and numerics alone can meet or miss it.
+
+The first version of `make carrier-starts` ran `idle` (400 clocks, carrier over clocks 100 to 400) from the six fixed starts and from the lowest and the highest start of an earlier start sweep, at slow, 105 °C and fast, -40 °C. Its run on commit 3c18fbc, on the loop before C2 and Rd2 changed, gave every one of the 16 carriers within the aim, from 11.43 to 12.68 MHz.
 
 | Starting state (y1, y2 in V differential, dout, decision) | slow, 105 °C | fast, -40 °C |
 |---|---|---|
@@ -212,6 +264,20 @@ The sweep covers six starting states, the slow and fast corners and no mismatch.
 | tt, high R and C | 11.34 MHz | 15.54 MHz | 0 | 0 |
 
 Every start stays inside the 10 to 16.666 MHz limit, but 65 of the 7007 runs fall below the 10.5 MHz aim. They hold a pattern of mostly 5-clock runs, which the seven fixed starts of the earlier records never reached. At fast one start (y1 = 0.50 V, y2 = -0.53 V, dout and decision high) holds pure 5-clock runs, exactly fs/10 and on the limit itself, and at ss, -40 °C with low R and C the aim is missed by 57 starts with mixes of 3 to 6 clocks down to 10.30 MHz. The outer integrator's lag, largest where RC is low, lengthens the runs (section Patterns the loop can hold), and the noise does not move the loop out of that pattern within 1000 clocks. These runs are of the loop before C2 and Rd2 changed (next section). `make carrier-starts` checks the lowest and the highest start on transistors.
+
+The sweep was rerun on the present loop (C2 = 2.0 pF, Rd2 = 47.8 kΩ) with `make start-sweep START_MODELS=run` on commit 6de18cf, which first runs the model bench at each corner, so the blocks come from transistor simulations with the extracted op-amp and the other blocks from their schematics. The records `doc/records/model_start_sweep.csv` and its summary now hold these figures from the loop model.
+
+| Corner | Lowest | Highest | Starts outside 10.5 to 16.0 MHz | Starts outside 10 to 16.666 MHz |
+|---|---|---|---|---|
+| tt, 27 °C | 11.49 MHz | 14.00 MHz | 0 | 0 |
+| slow, -40 °C | 11.74 MHz | 15.05 MHz | 0 | 0 |
+| fast, 105 °C | 10.00 MHz | 12.86 MHz | 3 | 0 |
+| ss, -40 °C, 1.62 V, low R and C | 10.00 MHz | 13.00 MHz | 3 | 0 |
+| ff, 105 °C, 1.62 V, high R and C | 10.83 MHz | 13.98 MHz | 0 | 0 |
+| tt, low R and C | 10.84 MHz | 12.97 MHz | 0 | 0 |
+| tt, high R and C | 12.50 MHz | 16.33 MHz | 1 | 0 |
+
+Seven of the 7007 runs miss the aim and none misses the limit. At fast (start 793) and at ss, -40 °C with low R and C (start 724) one start each holds pure 5-clock runs, exactly fs/10, and two more starts at each of those corners hold mostly 5-clock runs at 10.15 to 10.48 MHz. At tt with high R and C, start 302 holds 3-clock runs almost throughout (16.33 MHz). The subsection Recorded figures gives these starts on transistors.
 
 ### Patterns from the loop model
 
