@@ -228,15 +228,15 @@ All carriers are in MHz. No window lies outside the 10 to 16.666 MHz limit, and 
 | mid_swing (-0.2, 0.15, low, high) | slow, 105 °C | 12.56 | 11.54 | 12.69 | 12.50 | 12.69 |
 | | fast, -40 °C | 12.85 | 13.02 | 12.69 | 13.09 | 10.00 |
 
-`make tolerance-record` runs the model bench at tt, slow and fast, each at its own temperature, once at ngspice's default `reltol` of 1e-3 and once at 1e-4, and writes the transistor carrier, the model carrier and `carrier_error_pct` to `doc/records/carrier_tolerance.csv`. The tighter tolerance comes from `records/reltol.toml`, which includes the sign-off configuration and adds `reltol=1e-4` to its `[spice]` options. The option reaches every deck of the bench through the run's header, the idle run that gives the transistor carrier and the start included. Its run on commit 6de18cf (blocks and idle run on transistors, extracted op-amp, other blocks schematic) gave these figures.
+`make tolerance-record` runs the model bench at tt, slow and fast, each at its own temperature, once at ngspice's default `reltol` of 1e-3 and once at 1e-4, and writes the transistor carrier, the model carrier and `carrier_error_pct` to `doc/records/carrier_tolerance.csv`. The tighter tolerance comes from `records/reltol.toml`, which includes the sign-off configuration and adds `reltol=1e-4` to its `[spice]` options. The option reaches every deck of the bench through the run's header, the idle run that gives the transistor carrier and the start included. Its run on commit 044a30d (blocks and idle run on transistors, extracted op-amp, other blocks schematic) gave these figures.
 
 | Corner | Transistor, 1e-3 | Model, 1e-3 | Agreement, 1e-3 | Transistor, 1e-4 | Model, 1e-4 | Agreement, 1e-4 |
 |---|---|---|---|---|---|---|
-| tt, 27 °C | 12.88 MHz | 11.72 MHz | 8.98% | 12.98 MHz | 16.67 MHz | 28.38% |
-| slow, -40 °C | 13.24 MHz | 13.61 MHz | 2.76% | 13.75 MHz | 13.45 MHz | 2.16% |
-| fast, 105 °C | 11.46 MHz | 12.07 MHz | 5.33% | 11.99 MHz | 12.24 MHz | 2.10% |
+| tt, 27 °C | 12.67 MHz | 11.72 MHz | 7.47% | 13.27 MHz | 15.57 MHz | 17.38% |
+| slow, -40 °C | 13.38 MHz | 13.15 MHz | 1.73% | 13.31 MHz | 13.54 MHz | 1.74% |
+| fast, 105 °C | 11.72 MHz | 12.54 MHz | 6.98% | 11.72 MHz | 12.33 MHz | 5.16% |
 
-At tt the agreement is within its 10% at the default tolerance and far outside it at 1e-4. The transistor carrier moves little there, but the model, started from the transistor's state at clock 100, holds pure 3-clock runs (fs/6) over clocks 100 to 400. Both of the model's inputs moved with the tolerance: the DAC steps read 8 ps later and the state at clock 100 differs. Each change alone still gives a mix (the default blocks from the new state 13.45 MHz, the new blocks from the default state 12.24 MHz, loop model run by hand on the two runs' `blocks.json`), and only both together reach fs/6. The agreement row therefore compares two pattern choices from one state, and numerics alone can meet or miss it.
+At tt the agreement is within its 10% at the default tolerance and outside it at 1e-4, and the same held in the first run of the target on commit 6de18cf, before the op-amp's common-mode network changed (8.98% and 28.38%; there the model held pure 3-clock runs, fs/6, over clocks 100 to 400). Both of the model's inputs move with the tolerance, the DAC steps by a few picoseconds and the transistor state at clock 100 by more. In that first run each change alone still gave a mix (the default blocks from the new state 13.45 MHz, the new blocks from the default state 12.24 MHz, loop model run by hand on the two runs' `blocks.json`), and only both together reached fs/6. The agreement row therefore compares two pattern choices from one state, and numerics alone can meet or miss it. The model bench keeps the default tolerance, because the tighter one does not bring tt within 10% and its idle run took 2.4, 2.2 and 1.8 times the CPU at tt, slow and fast (169, 153 and 148 s of analysis time against 62, 70 and 83 s).
 
 The first version of `make carrier-starts` ran `idle` (400 clocks, carrier over clocks 100 to 400) from the six fixed starts and from the lowest and the highest start of an earlier start sweep, at slow, 105 °C and fast, -40 °C. Its run on commit 3c18fbc, on the loop before C2 and Rd2 changed, gave every one of the 16 carriers within the aim, from 11.43 to 12.68 MHz.
 
@@ -288,19 +288,19 @@ The sweep covers six starting states, the slow and fast corners and no mismatch.
 
 Every start stays inside the 10 to 16.666 MHz limit, but 65 of the 7007 runs fall below the 10.5 MHz aim. They hold a pattern of mostly 5-clock runs, which the seven fixed starts of the earlier records never reached. At fast one start (y1 = 0.50 V, y2 = -0.53 V, dout and decision high) holds pure 5-clock runs, exactly fs/10 and on the limit itself, and at ss, -40 °C with low R and C the aim is missed by 57 starts with mixes of 3 to 6 clocks down to 10.30 MHz. The outer integrator's lag, largest where RC is low, lengthens the runs (section Patterns the loop can hold), and the noise does not move the loop out of that pattern within 1000 clocks. These runs are of the loop before C2 and Rd2 changed (next section). `make carrier-starts` checks the lowest and the highest start on transistors.
 
-The sweep was rerun on the present loop (C2 = 2.0 pF, Rd2 = 47.8 kΩ) with `make start-sweep START_MODELS=run` on commit 6de18cf, which first runs the model bench at each corner, so the blocks come from transistor simulations with the extracted op-amp and the other blocks from their schematics. The records `doc/records/model_start_sweep.csv` and its summary now hold these figures from the loop model.
+The sweep was rerun on the present loop (C2 = 2.0 pF, Rd2 = 47.8 kΩ) with `make start-sweep START_MODELS=run` on commit fd958ab (the op-amp with its present common-mode network), which first runs the model bench at each corner, so the blocks come from transistor simulations with the extracted op-amp and the other blocks from their schematics. The records `doc/records/model_start_sweep.csv` and its summary now hold these figures from the loop model.
 
 | Corner | Lowest | Highest | Starts outside 10.5 to 16.0 MHz | Starts outside 10 to 16.666 MHz |
 |---|---|---|---|---|
-| tt, 27 °C | 11.49 MHz | 14.00 MHz | 0 | 0 |
-| slow, -40 °C | 11.74 MHz | 15.05 MHz | 0 | 0 |
-| fast, 105 °C | 10.00 MHz | 12.86 MHz | 3 | 0 |
-| ss, -40 °C, 1.62 V, low R and C | 10.00 MHz | 13.00 MHz | 3 | 0 |
-| ff, 105 °C, 1.62 V, high R and C | 10.83 MHz | 13.98 MHz | 0 | 0 |
-| tt, low R and C | 10.84 MHz | 12.97 MHz | 0 | 0 |
-| tt, high R and C | 12.50 MHz | 16.33 MHz | 1 | 0 |
+| tt, 27 °C | 10.41 MHz | 15.02 MHz | 1 | 0 |
+| slow, -40 °C | 11.87 MHz | 14.46 MHz | 0 | 0 |
+| fast, 105 °C | 10.38 MHz | 14.62 MHz | 2 | 0 |
+| ss, -40 °C, 1.62 V, low R and C | 10.38 MHz | 12.79 MHz | 4 | 0 |
+| ff, 105 °C, 1.62 V, high R and C | 10.51 MHz | 14.59 MHz | 0 | 0 |
+| tt, low R and C | 10.69 MHz | 13.29 MHz | 0 | 0 |
+| tt, high R and C | 10.86 MHz | 15.64 MHz | 0 | 0 |
 
-Seven of the 7007 runs miss the aim and none misses the limit. At fast (start 793) and at ss, -40 °C with low R and C (start 724) one start each holds pure 5-clock runs, exactly fs/10, and two more starts at each of those corners hold mostly 5-clock runs at 10.15 to 10.48 MHz. At tt with high R and C, start 302 holds 3-clock runs almost throughout (16.33 MHz). The subsection Recorded figures gives these starts on transistors.
+Seven of the 7007 runs miss the aim and none misses the limit. Each of them holds mostly 5-clock runs broken by short bursts of 3 (181 to 186 runs of 5 clocks in the last 1000 clocks), at 10.38 to 10.49 MHz: start 58 at tt, starts 559 and 728 at fast and starts 133, 231, 692 and 745 at ss, -40 °C with low R and C. No start holds pure 5-clock or pure 3-clock runs over the whole 1000-clock window. An earlier run of the same target on commit 6de18cf, with the op-amp before its common-mode network changed, found two starts that did hold pure 5-clock runs (793 at fast and 724 at ss with low R and C) and one at 16.33 MHz (302 at tt with high R and C), so which starts reach fs/10 moves with small changes of the blocks. The subsection Recorded figures gives these starts on transistors.
 
 ### Patterns from the loop model
 
