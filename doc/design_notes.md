@@ -236,7 +236,7 @@ All carriers are in MHz. No window lies outside the 10 to 16.666 MHz limit, and 
 | slow, -40 °C | 13.38 MHz | 13.15 MHz | 1.73% | 13.31 MHz | 13.54 MHz | 1.74% |
 | fast, 105 °C | 11.72 MHz | 12.54 MHz | 6.98% | 11.72 MHz | 12.33 MHz | 5.16% |
 
-At tt the agreement is within its 10% at the default tolerance and outside it at 1e-4, and the same held in the first run of the target on commit 6de18cf, before the op-amp's common-mode network changed (8.98% and 28.38%; there the model held pure 3-clock runs, fs/6, over clocks 100 to 400). Both of the model's inputs move with the tolerance, the DAC steps by a few picoseconds and the transistor state at clock 100 by more. In that first run each change alone still gave a mix (the default blocks from the new state 13.45 MHz, the new blocks from the default state 12.24 MHz, loop model run by hand on the two runs' `blocks.json`), and only both together reached fs/6. The agreement row therefore compares two pattern choices from one state, and numerics alone can meet or miss it. The model bench keeps the default tolerance, because the tighter one does not bring tt within 10% and its idle run took 2.4, 2.2 and 1.8 times the CPU at tt, slow and fast (169, 153 and 148 s of analysis time against 62, 70 and 83 s).
+At tt the agreement is within its 10% at the default tolerance and outside it at 1e-4, and the same held in the first run of the target on commit 6de18cf, before the op-amp's common-mode network changed (8.98% and 28.38%; there the model held pure 3-clock runs, fs/6, over clocks 100 to 400). Both of the model's inputs move with the tolerance (in that first run the DAC steps read about 8 ps later and the transistor state at clock 100 differed), and there each change alone still gave a mix (the default blocks from the new state 13.45 MHz, the new blocks from the default state 12.24 MHz, loop model run by hand on the two runs' `blocks.json`), and only both together reached fs/6. The agreement row therefore compares two pattern choices from one state, and numerics alone can meet or miss it. The model bench keeps the default tolerance, because the tighter one does not bring tt within 10% and its idle run took 2.4, 2.2 and 1.8 times the CPU at tt, slow and fast (169, 153 and 148 s of analysis time against 62, 70 and 83 s).
 
 The first version of `make carrier-starts` ran `idle` (400 clocks, carrier over clocks 100 to 400) from the six fixed starts and from the lowest and the highest start of an earlier start sweep, at slow, 105 °C and fast, -40 °C. Its run on commit 3c18fbc, on the loop before C2 and Rd2 changed, gave every one of the 16 carriers within the aim, from 11.43 to 12.68 MHz.
 
