@@ -170,5 +170,5 @@ Before any circuit work the plan was searched for faults by hand calculation and
    * - The transistor carrier carries 2 to 4% of numerical spread
      - ``idle`` at tt with ``reltol`` = 1e-4 read the carrier 2.2, 1.4 and 4.1% away from the default tolerances at -40, 27 and 105 °C, while the agreement row read 6.95% at tt. Device bypass in the model's idle run (commit 3742a25) moved the agreement at tt to 8.98%.
      - Medium
-     - Not mended yet: the record at the default tolerance and at ``reltol`` = 1e-4 at the three locked corners is not made.
-     - Nothing yet.
+     - The record is made (``make tolerance-record`` on commit 044a30d). At the default tolerance the agreement reads 7.47, 1.73 and 6.98% at tt, slow and fast, at ``reltol`` = 1e-4 17.38, 1.74 and 5.16%. The tighter tolerance takes tt outside 10%, because the model started from the slightly different transistor state picks another pattern, so the model bench keeps the default tolerance (the tighter one would also take 1.8 to 2.7 times the CPU of its idle run). The agreement row compares two pattern choices from one state and stays sensitive to numerics.
+     - ``doc/records/carrier_tolerance.csv`` and ``tests/test_records.py`` (a corner that crosses 10% is flagged, a tolerance that did not reach the run fails).
