@@ -42,23 +42,23 @@ xmrepsink replica ibias vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=1 ad=2.9 as=
 
 * stage 1 common-mode feedback
 * Matched: xmc1a xmc1b, common-centroid ABBA with dummies, and xrs1a xrs1b, xcs1a xcs1b side by side
-xrs1a stage1_n sense1 vss sky130_fd_pr__res_high_po w=0.35 l=250 $ about 250 kOhm, keeps the zero near 6 MHz with xcs1a and lets sense1 settle in about 35 ns, because a slower sense lifts op-amp 1's output common mode after a step
-xrs1b stage1_p sense1 vss sky130_fd_pr__res_high_po w=0.35 l=250 $ matched to xrs1a
-xcs1a stage1_n sense1 sky130_fd_pr__cap_mim_m3_1 w=7.1 l=7.1 $ 100 fF, keeps three quarters of the cmfb1 gain above the zero against the gate of xmc1a and the 43 fF drawn on sense1, for 50 deg at ss, 1.62 V, -40 C with low R and C
-xcs1b stage1_p sense1 sky130_fd_pr__cap_mim_m3_1 w=7.1 l=7.1 $ matched to xcs1a
+xrs1a stage1_n sense1 vss sky130_fd_pr__res_high_po w=0.35 l=500 $ about 500 kOhm so the sense path barely loads stage 1
+xrs1b stage1_p sense1 vss sky130_fd_pr__res_high_po w=0.35 l=500 $ matched to xrs1a
+xcs1a stage1_n sense1 sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ 50 fF, zero at 6 MHz
+xcs1b stage1_p sense1 sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ matched to xcs1a
 xmc1a vdd sense1 tail_c1 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ low Vt, weak inversion, tail keeps 0.1 V at ss, 1.62 V, -40 C
 xmc1b cmfb1_gate replica tail_c1 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matched to xmc1a
 xmtailc1 tail_c1 ibias vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ 20 uA, 2 reference units
 xmc1d cmfb1_gate cmfb1_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3.6 l=0.5 nf=2 ad=0.522 as=1.044 pd=4.18 ps=8.36 $ 2 fingers of a load, a low mirror ratio keeps the cmfb1 pole high
 
 * output common-mode feedback
-* Matched: xmc2a xmc2b, common-centroid ABBAABBA with dummies, and xrs2a xrs2b, xcs2a xcs2b side by side
+* Matched: xmc2a xmc2b, common-centroid ABBA with dummies, and xrs2a xrs2b, xcs2a xcs2b side by side
 xrs2a outp sense2 vss sky130_fd_pr__res_high_po w=0.35 l=200 $ about 200 kOhm against the 32 kOhm load
 xrs2b outn sense2 vss sky130_fd_pr__res_high_po w=0.35 l=200 $ matched to xrs2a
 xcs2a outp sense2 sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ 50 fF, small because it loads the output
 xcs2b outn sense2 sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ matched to xcs2a
-xmc2a cmfb2_dummy sense2 tail_c2 vss sky130_fd_pr__nfet_01v8_lvt w=32 l=0.5 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ low Vt for the 0.81 V gate level at 1.62 V, moderate inversion for gain, 32 um so the output loop holds its common mode against the feedforward tail, which works 34 mV above saturation at ss, -40 C with the inputs low
-xmc2b cmfb2_gate vcm tail_c2 vss sky130_fd_pr__nfet_01v8_lvt w=32 l=0.5 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ matched to xmc2a
+xmc2a cmfb2_dummy sense2 tail_c2 vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ low Vt for the 0.81 V gate level at 1.62 V, moderate inversion for gain
+xmc2b cmfb2_gate vcm tail_c2 vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ matched to xmc2a
 xmtailc2 tail_c2 ibias vss vss sky130_fd_pr__nfet_01v8 w=30 l=1 nf=3 ad=5.8 as=5.8 pd=41.16 ps=41.16 $ 30 uA, 3 reference units
 xmc2d cmfb2_gate cmfb2_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=1 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16 $ 2 fingers of xm11a
 xmc2e cmfb2_dummy cmfb2_dummy vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=1 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16 $ copy of xmc2d, balances the pair drain voltages

@@ -1,7 +1,7 @@
 Design review
 =============
 
-Before any circuit work the plan was searched for faults by hand calculation and with a clocked model of the ideal loop, and a second reading of the plan and the specification added two more findings. No circuit was simulated for either. The first transistor cut was then reviewed from its sign-off run, its waveforms at tt, slow and fast, and short block and whole-modulator runs, which gave six findings, and building the loop model and the decimator gave three more. The signed-off second-order design was then reviewed again from a clean-clone sign-off run, an independent clocked loop, a new user's reading of the README and short runs at conditions that no row reached, which gave six rows, and cutting CI's CPU gave two more. The hardened design was reviewed once more from a clean-clone sign-off run, runs from the model's worst starts on transistors and ``idle`` at four solver settings, which gave the last six rows; three of them are not mended yet or only in part, and say so. The table keeps each finding with its failing case, its fix and the test or run that covers it now. A finding whose test does not exist yet says so.
+Before any circuit work the plan was searched for faults by hand calculation and with a clocked model of the ideal loop, and a second reading of the plan and the specification added two more findings. No circuit was simulated for either. The first transistor cut was then reviewed from its sign-off run, its waveforms at tt, slow and fast, and short block and whole-modulator runs, which gave six findings, and building the loop model and the decimator gave three more. The signed-off second-order design was then reviewed again from a clean-clone sign-off run, an independent clocked loop, a new user's reading of the README and short runs at conditions that no row reached, which gave six rows, and cutting CI's CPU gave two more. The hardened design was reviewed once more from a clean-clone sign-off run, runs from the model's worst starts on transistors and ``idle`` at four solver settings, which gave the last six rows; four of them are not mended yet or only in part, and say so. The table keeps each finding with its failing case, its fix and the test or run that covers it now. A finding whose test does not exist yet says so.
 
 .. list-table::
    :header-rows: 1
@@ -158,10 +158,10 @@ Before any circuit work the plan was searched for faults by hand calculation and
      - The model bench now names its sweep's lowest start, and ``idle_worst`` and ``idle_worst_high`` run the whole modulator from the lowest and highest it found at fast, 105 °C (starts 141 and 75) at that corner. ``make carrier-starts`` still runs its fixed starts at slow, 105 °C and fast, -40 °C over 400 clocks; its 2000-clock runs from every sweep miss and every corner's lowest and highest start are not built yet.
      - Rows ``carrier_worst_start_fast`` and ``carrier_highest_start_fast`` (the latter not met, 10.00 MHz); the lowest and highest starts at tt and slow run by hand on transistors (12.88 to 14.09 MHz, design notes); ``tests/test_patterns.py`` (``test_the_worst_start_decks_hold_the_sweeps_lowest_and_highest_starts_at_fast``).
    * - The op-amp change took common-mode margin at the low-RC crossing, where no step runs
-     - At ss, 1.62 V, -40 °C with low R and C, op-amp 1's first-stage common-mode loop had 47.95° with the inputs 50 mV low, and ``cm_step`` was not in the crossed run. Run there, it read 108 ns to settle and a ringing ratio of 0.147 for op-amp 1. Larger sense capacitors alone restored the margin but lifted op-amp 1's output common mode after the step at slow, -40 °C above the 1 mV band for 124.5 ns, because the feedforward tail works 34 mV above its saturation voltage there.
+     - At ss, 1.62 V, -40 °C with low R and C, op-amp 1's first-stage common-mode loop has 47.95° with the inputs 50 mV low, and ``cm_step`` is not in the crossed run.
      - Medium
-     - Sense capacitors of 100 fF and sense resistors of 250 kΩ keep more of the cmfb1 gain above the sense zero against the wiring drawn on sense1, and a 32 µm output common-mode pair holds the output common mode after the step at slow (design notes, section Op-amp). The margin there reads 52.10°, and ``cm_step`` 95 ns and 0.093. The feedforward tail's headroom is not mended, so both the crossed case and the output settling at slow keep little margin.
-     - The crossed-corner record (``make crossed``), which now runs ``cm_step`` at every crossed corner, the ``loop_gain`` rows and row ``amp1_output_cm_settling`` at tt, slow and fast.
+     - Not mended yet.
+     - The crossed-corner record (``make crossed``), which lists the miss. No ``cm_step`` run at the crossed corners yet.
    * - A placeholder, a silent skip and uncommitted records
      - The datasheet printed ``OPAMP_SWING_MAX`` as a figure, ``thimod/cpu.py`` dropped a log with no analysis time without saying so, and the start sweep record says it was made with uncommitted changes.
      - Low
@@ -170,5 +170,5 @@ Before any circuit work the plan was searched for faults by hand calculation and
    * - The transistor carrier carries 2 to 4% of numerical spread
      - ``idle`` at tt with ``reltol`` = 1e-4 read the carrier 2.2, 1.4 and 4.1% away from the default tolerances at -40, 27 and 105 °C, while the agreement row read 6.95% at tt. Device bypass in the model's idle run (commit 3742a25) moved the agreement at tt to 8.98%.
      - Medium
-     - The record is made (``make tolerance-record`` on commit 044a30d). At the default tolerance the agreement reads 7.47, 1.73 and 6.98% at tt, slow and fast, at ``reltol`` = 1e-4 17.38, 1.74 and 5.16%. The tighter tolerance takes tt outside 10%, because the model started from the slightly different transistor state picks another pattern, so the model bench keeps the default tolerance (the tighter one would also take 1.8 to 2.7 times the CPU of its idle run). The agreement row compares two pattern choices from one state and stays sensitive to numerics.
-     - ``doc/records/carrier_tolerance.csv`` and ``tests/test_records.py`` (a corner that crosses 10% is flagged, a tolerance that did not reach the run fails).
+     - Not mended yet: the record at the default tolerance and at ``reltol`` = 1e-4 at the three locked corners is not made.
+     - Nothing yet.

@@ -315,13 +315,12 @@ def main(path):
         "tail_ff", "tail_ff", "tail_ff", "inp", "outn", "inp", "tail_ff", "inn", "outp", "inn",
         "tail_ff", "inn", "outp", "inn", "tail_ff", "inp", "outn", "inp", "tail_ff", "tail_ff", "tail_ff"], low_vt=True)
 
-    # Common-mode sense pairs with dummies, cmfb1's ABBA in two fingers a device, cmfb2's ABBAABBA in four
+    # Common-mode sense pairs, ABBA with dummies, each device split in two fingers
     pair_c1 = Island(2000, 1000, [
         "vdd", "vdd", "vdd", "sense1", "tail_c1", "replica", "cmfb1_gate", "replica", "tail_c1",
         "sense1", "vdd", "vdd", "vdd"], low_vt=True)
     pair_c2 = Island(8000, 500, [
         "cmfb2_dummy", "cmfb2_dummy", "cmfb2_dummy", "sense2", "tail_c2", "vcm", "cmfb2_gate", "vcm", "tail_c2",
-        "sense2", "cmfb2_dummy", "sense2", "tail_c2", "vcm", "cmfb2_gate", "vcm", "tail_c2",
         "sense2", "cmfb2_dummy", "cmfb2_dummy", "cmfb2_dummy"], low_vt=True)
 
     # Bias mirror from xmbias, interdigitated in two strips
@@ -385,12 +384,12 @@ def main(path):
     # The sense network sits next to the common-mode pairs in the top row, which keeps
     # the sense columns short.
     bank_right = bus_left - 3000
-    top = capacitor_bank(drawing, [("stage1_n", "vdd", 20000), ("stage1_p", "vdd", 20000)], bank_right, 0)
-    top = resistor_block(drawing, [("stage1_n", "sense1", 250000), ("stage1_p", "sense1", 250000),
+    top = capacitor_bank(drawing, [("stage1_n", "vdd"), ("stage1_p", "vdd")], 20000, bank_right, 0)
+    top = resistor_block(drawing, [("stage1_n", "sense1", 500000), ("stage1_p", "sense1", 500000),
                                    ("outp", "sense2", 200000), ("outn", "sense2", 200000)],
                          bus_left - 2500, top + 2000)
-    capacitor_bank(drawing, [("stage1_n", "sense1", 7100), ("stage1_p", "sense1", 7100), ("outp", "sense2", 5000),
-                             ("outn", "sense2", 5000)], bank_right, top + 2000)
+    capacitor_bank(drawing, [("stage1_n", "sense1"), ("stage1_p", "sense1"), ("outp", "sense2"), ("outn", "sense2")],
+                   5000, bank_right, top + 2000)
 
     drawing.draw_columns()
     drawing.layout.write(path)
@@ -398,18 +397,15 @@ def main(path):
     print(f"wrote {path}: {box.width():.2f} x {box.height():.2f} um, {box.width() * box.height():.0f} um2")
 
 
-# MIM capacitors side by side on one baseline, top plates wired up and bottom plates down to the bus on M4
-def capacitor_bank(drawing, plates, right, bottom):
-    """Plates are (top net, bottom net, side in nm). Returns the top of the bank.
-
-    Each capacitor's wires sit on a level of their own above the tallest one, so none crosses another.
-    """
+# MIM capacitors side by side, top plates wired up and bottom plates down to the bus on M4
+def capacitor_bank(drawing, plates, size, right, bottom):
+    """Returns the top of the bank. Each capacitor's wires sit on a level of their own, so none crosses another."""
     count = len(plates)
     gap = 1600
-    tallest = max(size for _, _, size in plates)
     y = bottom + 1000 + (count - 1) * TRACK_PITCH + 2000
-    x = right - sum(size for _, _, size in plates) - (count - 1) * gap
-    for index, (top_net, bottom_net, size) in enumerate(plates):
+    left = right - count * size - (count - 1) * gap
+    for index, (top_net, bottom_net) in enumerate(plates):
+        x = left + index * (size + gap)
         drawing.rect(CAPM, x, y, x + size, y + size)
         drawing.rect(MET3, x - 200, y - 2000, x + size + 200, y + size + 200)
         drawing.rect(MET4, x + 200, y + 200, x + size - 200, y + size - 200)
@@ -424,14 +420,13 @@ def capacitor_bank(drawing, plates, right, bottom):
 
         # wires on their own levels, the leftmost capacitor outermost
         stub = x + size - 600
-        high = y + tallest + 1000 + (count - 1 - index) * TRACK_PITCH
+        high = y + size + 1000 + (count - 1 - index) * TRACK_PITCH
         low = y - 2000 - 1000 - (count - 1 - index) * TRACK_PITCH
         drawing.rect(MET4, stub, y + size - 600, stub + 400, high)
         drawing.to_column_m4(top_net, high, stub)
         drawing.rect(MET4, stub, low, stub + 400, y - 1300)
         drawing.to_column_m4(bottom_net, low, stub)
-        x += size + gap
-    return y + tallest + 1000 + (count - 1) * TRACK_PITCH + 200
+    return y + size + 1000 + (count - 1) * TRACK_PITCH + 200
 
 
 # Ringed block of serpentine res_high_po resistors, ends on tracks below and above

@@ -87,29 +87,6 @@ Each entry is a failure met while the design was built, with its cause and the f
 - The input stage now gives the tail headroom and gives its current less impedance to work into, with no change of current. The input pair is 60/0.5 (from 30/0.75), whose VGS is 22 mV lower near weak inversion. Every mirror unit of xmbias is one 10 µm finger (from 5 µm), the same currents at half the density, which lowers the tails' saturation voltage from 91 to 72 mV (a wider xmtail1, with its reference and every other mirror widened alike so that the ratios hold). The tail then has 0.175 V, 103 mV above its saturation voltage, and 14 µS (schematic operating point). The loads xm3a, xm3b and their diode xmc1d are 0.5 µm long (from 0.75), which doubles the first stage's common-mode conductance (7.5 against 3.9 µS a side). With the extracted op-amp the tail loop reads -4.4 dB at slow, -40 °C, -7.3 and -9.4 dB at 27 and 105 °C, and -10 to -17 dB at tt and fast (the same hand-made deck), and in `loop_gain` the cmfb1 loop's phase below its crossing stays within 119° of 0° at every corner and temperature with the inputs low (`signoff sim signoff/thimod.toml loop_gain`, extracted op-amp). Each change alone was short of a margin (schematic, slow, -40 °C): the pair alone -0.2 dB, the mirror density alone +1.2 dB, the loads alone 0.0 dB. Headroom alone cannot go much further, because an L = 1 tail well in saturation still has 0.12 to 0.17 /V.
 - The costs: the input pair's capacitance takes 12 to 13% of the integrator loops' UGF (worst 174 against 200 MHz, int2 at slow, 105 °C, extracted), the shorter loads take about 2 dB of first-stage gain (`opamp_swing`, extracted: 40.1 dB at fast, 105 °C, where the sign-off run read 41.0 dB, and 43.0 dB at slow, 105 °C, against the 30 dB row), and three device rows grew by 5 µm (13,392 against 12,079 µm²). Ruled out: a compensation capacitor of 1.25 to 1.6 pF a side (-2.6 to -4 dB alone, but it halves cmfb1's bandwidth and adds 450 to 800 µm² of MIM), a pair three times wider (-5 dB at 43% of the UGF), a tail of L = 2 (no lower output conductance below 0.2 V), and a stronger output common-mode loop (no effect).
 - With the common-mode loops closed, `cm_step` (extracted op-amp, nine corners and temperatures) reads 29 to 71 ns to 1 mV after a 30 mV step of VCM at the low input common mode, and a ringing ratio of 0.015 or less. The old op-amp settled as well on a schematic run of the same step at slow, -40 °C, because its closed loop is stable. With cmfb1's gain cut by 34 dB, as when its weak-inversion pair is steered, by a capacitive divider in front of the load gates (closed at DC through an inductor), the old op-amp's first-stage common modes ran 400 to 740 mV away and its outputs 390 to 440 mV within 400 ns of the same step at slow, -40 °C, while in the new one the first-stage common modes moved by 35 mV at most and the outputs by 50 mV beyond the step, and both were on their way back. These two runs were made once by hand on the schematic and are not a bench.
-- At the crossed corner ss, 1.62 V, -40 °C with low R and C, op-amp 1's first-stage common-mode loop had 47.95° of phase margin with its inputs 50 mV below VCM, against 50° (`make crossed` on commit 5310c6f, extracted op-amp). With the inputs at VCM and 50 mV above it read 54.34° and 60.13°, and op-amp 2's read 56.22°. The tail loop of the entries above is least damped there: the opened loop's gain rises 9 dB to a peak near 3 MHz, and its phase is still falling at the 19 MHz crossing (-131° against -125° with the inputs at VCM). The schematic op-amp reads 59.0° at the same corner, with its crossing at 27.8 MHz. In the layout sense1 carries 38 fF of wiring besides the gate of xmc1a, so the 50 fF sense capacitors passed only about 0.6 of the loop's gain above their zero, and the crossing fell towards the peak.
-- Larger sense capacitors alone restore the margin, but they broke the locked row `amp1_output_cm_settling` at slow, -40 °C, which had little to spare. After each step of `cm_step` op-amp 1's output common mode there stays near 1 mV from its final value for about 100 ns (0.97 mV at most between 70 and 200 ns after the step) while its input common mode recovers through the input network. The cause is the feedforward tail xmtailff, which at slow, -40 °C with the inputs low has 0.106 V across it, 34 mV above its saturation voltage, and carries 61 of its 80 µA with 80 µS of output conductance (operating point of the extracted op-amp). With that tail made ideal in a copy of the deck made by hand, the plateau fell to 0.3 mV, and with xmtail1 made ideal instead it rose to 1.8 mV. The input tail moves the first-stage common mode against the feedforward tail's current, and xm5a and xm5b carry that to the outputs, which cancels part of it. A stronger cmfb1 holds the first stage closer and gives up that share, so every change that raised cmfb1's gain near a few MHz lifted the plateau above 1 mV. The trials are below, with the phase margin at the crossed corner with the inputs low and `cm_step` at slow, -40 °C. The first, second and last rows are drawn and extracted. The others changed the sizes in the extracted netlist and in the schematic alike, so they keep the old layout's wiring.
-
-| Change | Phase margin, inputs low | Output settling, slow, -40 °C | Plateau |
-|---|---|---|---|
-| none | 47.95° | 68.5 ns | 0.97 mV |
-| xcs1a, xcs1b 100 fF | 55.03° | 124.5 ns | 1.63 mV |
-| xcs1a, xcs1b 72 fF | 52.47° | 115.5 ns | 1.42 mV |
-| xmc1a, xmc1b 8/0.5, the same gate area | 54.65° | 118 ns | 1.35 mV |
-| xcs1a, xcs1b 100 fF, xrs1a, xrs1b 250 kΩ | 53.07° | 97.5 ns | 1.16 mV |
-| xmc2a, xmc2b 32 µm | 47.19° | 61 ns | 0.89 mV |
-| 100 fF, 250 kΩ and xmc2a, xmc2b 32 µm (built) | 52.10° | 64.5 ns | 0.95 mV |
-
-- The sense capacitors are now 100 fF and the sense resistors 250 kΩ. The sense then keeps about three quarters of the cmfb1 gain above its zero, the zero stays near 6 MHz, and the sense node still settles in about 35 ns (125 kΩ against about 270 fF). The output common-mode pair xmc2a, xmc2b is 32 µm wide (four fingers a device, from two), which raises the output loop's gain enough to hold the plateau at slow below its old level at every temperature: 0.95, 0.82 and 0.88 mV at -40, 27 and 105 °C against 0.97, 0.99 and 1.22 mV. The figures below are from `signoff sim signoff/thimod.toml loop_gain` and `cm_step` at tt, slow and fast and `signoff sim records/crossed.toml` at the crossed corner (`--samples 0 -j 1`), extracted op-amp, other blocks schematic, on the tree of commit 6edd3ab, against the same runs on commit ede5bc6. Margins are the least over -40, 27 and 105 °C.
-
-| Corner | Op-amp 1, inputs low | Op-amp 1, inputs at VCM | Op-amp 1, inputs high | Op-amp 2 |
-|---|---|---|---|---|
-| ss, 1.62 V, -40 °C, low R and C | 52.10° (47.95°) | 57.45° (54.34°) | 62.79° (60.13°) | 58.17° (56.22°) |
-| tt | 70.32° (70.32°) | 71.42° (71.45°) | 71.93° (72.00°) | 71.00° (71.54°) |
-| slow | 64.44° (63.65°) | 68.59° (68.22°) | 71.26° (70.97°) | 68.14° (68.26°) |
-| fast | 69.57° (69.47°) | 69.94° (69.89°) | 70.14° (70.14°) | 69.42° (69.91°) |
-
-- Below its crossing the opened cmfb1 loop's phase stays within 134° of 0° at the crossed corner with the inputs low (123° at VCM, 117° high) and within 117° at tt, slow, fast and the other three crossed corners, so the opened loop has no right-half-plane pole with op-amp 1's inputs from 50 mV below to 50 mV above VCM (phase read from the AC data of the same runs). Every other `loop_gain` row holds at tt, slow and fast. In `cm_step` op-amp 1's output settles in 41.5 to 66 ns at tt, slow and fast (46.5 to 74 ns before) and the other common modes in 22.5 to 48.5 ns, with a ringing ratio of 0 throughout. At the crossed corner op-amp 1's output now settles in 95 ns with a ringing ratio of 0.093, against 108 ns and 0.147 before, both beyond their rows then, so this case keeps little margin. The cost is first-stage gain, because the 250 kΩ resistors load stage 1 with 500 kΩ between stage1_n and stage1_p: `opamp_swing` reads 38.8 to 45.1 dB against 39.6 to 45.7 dB (worst at fast, 105 °C), and `opamp_loop` 86.2 to 90.9° (`signoff run signoff/opamp.toml`, SIGNOFF PASS). `idle` at tt reads 12.41 to 13.36 MHz and 1.15 mW. The op-amp is 96.7 × 135.1 µm (13,061 µm²), because the shorter resistors narrow their block. The feedforward tail's small headroom at slow, -40 °C with the inputs low is not mended, and the output settling row there still rests on the first stage's share.
 
 - The first `make layout` also ran `signoff extract`, which runs LVS, so the planted layout fault failed in its build step and was read as no catch. `make layout` now writes the GDS alone, and `make extracted` extracts it and merges the fingers.
 - The first `make mismatch` started one record a corner in the background and waited on `jobs -p`, which prints nothing in make's non-interactive shell, so the target returned at once. It now uses a plain `wait` and then checks that each corner's CSV was written.
@@ -228,15 +205,15 @@ All carriers are in MHz. No window lies outside the 10 to 16.666 MHz limit, and 
 | mid_swing (-0.2, 0.15, low, high) | slow, 105 °C | 12.56 | 11.54 | 12.69 | 12.50 | 12.69 |
 | | fast, -40 °C | 12.85 | 13.02 | 12.69 | 13.09 | 10.00 |
 
-`make tolerance-record` runs the model bench at tt, slow and fast, each at its own temperature, once at ngspice's default `reltol` of 1e-3 and once at 1e-4, and writes the transistor carrier, the model carrier and `carrier_error_pct` to `doc/records/carrier_tolerance.csv`. The tighter tolerance comes from `records/reltol.toml`, which includes the sign-off configuration and adds `reltol=1e-4` to its `[spice]` options. The option reaches every deck of the bench through the run's header, the idle run that gives the transistor carrier and the start included. Its run on commit 044a30d (blocks and idle run on transistors, extracted op-amp, other blocks schematic) gave these figures.
+`make tolerance-record` runs the model bench at tt, slow and fast, each at its own temperature, once at ngspice's default `reltol` of 1e-3 and once at 1e-4, and writes the transistor carrier, the model carrier and `carrier_error_pct` to `doc/records/carrier_tolerance.csv`. The tighter tolerance comes from `records/reltol.toml`, which includes the sign-off configuration and adds `reltol=1e-4` to its `[spice]` options. The option reaches every deck of the bench through the run's header, the idle run that gives the transistor carrier and the start included. Its run on commit 6de18cf (blocks and idle run on transistors, extracted op-amp, other blocks schematic) gave these figures.
 
 | Corner | Transistor, 1e-3 | Model, 1e-3 | Agreement, 1e-3 | Transistor, 1e-4 | Model, 1e-4 | Agreement, 1e-4 |
 |---|---|---|---|---|---|---|
-| tt, 27 °C | 12.67 MHz | 11.72 MHz | 7.47% | 13.27 MHz | 15.57 MHz | 17.38% |
-| slow, -40 °C | 13.38 MHz | 13.15 MHz | 1.73% | 13.31 MHz | 13.54 MHz | 1.74% |
-| fast, 105 °C | 11.72 MHz | 12.54 MHz | 6.98% | 11.72 MHz | 12.33 MHz | 5.16% |
+| tt, 27 °C | 12.88 MHz | 11.72 MHz | 8.98% | 12.98 MHz | 16.67 MHz | 28.38% |
+| slow, -40 °C | 13.24 MHz | 13.61 MHz | 2.76% | 13.75 MHz | 13.45 MHz | 2.16% |
+| fast, 105 °C | 11.46 MHz | 12.07 MHz | 5.33% | 11.99 MHz | 12.24 MHz | 2.10% |
 
-At tt the agreement is within its 10% at the default tolerance and outside it at 1e-4, and the same held in the first run of the target on commit 6de18cf, before the op-amp's common-mode network changed (8.98% and 28.38%; there the model held pure 3-clock runs, fs/6, over clocks 100 to 400). Both of the model's inputs move with the tolerance (in that first run the DAC steps read about 8 ps later and the transistor state at clock 100 differed), and there each change alone still gave a mix (the default blocks from the new state 13.45 MHz, the new blocks from the default state 12.24 MHz, loop model run by hand on the two runs' `blocks.json`), and only both together reached fs/6. The agreement row therefore compares two pattern choices from one state, and numerics alone can meet or miss it. The model bench keeps the default tolerance, because the tighter one does not bring tt within 10% and its idle run took 2.4, 2.2 and 1.8 times the CPU at tt, slow and fast (169, 153 and 148 s of analysis time against 62, 70 and 83 s).
+At tt the agreement is within its 10% at the default tolerance and far outside it at 1e-4. The transistor carrier moves little there, but the model, started from the transistor's state at clock 100, holds pure 3-clock runs (fs/6) over clocks 100 to 400. Both of the model's inputs moved with the tolerance: the DAC steps read 8 ps later and the state at clock 100 differs. Each change alone still gives a mix (the default blocks from the new state 13.45 MHz, the new blocks from the default state 12.24 MHz, loop model run by hand on the two runs' `blocks.json`), and only both together reach fs/6. The agreement row therefore compares two pattern choices from one state, and numerics alone can meet or miss it.
 
 The first version of `make carrier-starts` ran `idle` (400 clocks, carrier over clocks 100 to 400) from the six fixed starts and from the lowest and the highest start of an earlier start sweep, at slow, 105 °C and fast, -40 °C. Its run on commit 3c18fbc, on the loop before C2 and Rd2 changed, gave every one of the 16 carriers within the aim, from 11.43 to 12.68 MHz.
 
@@ -288,19 +265,19 @@ The sweep covers six starting states, the slow and fast corners and no mismatch.
 
 Every start stays inside the 10 to 16.666 MHz limit, but 65 of the 7007 runs fall below the 10.5 MHz aim. They hold a pattern of mostly 5-clock runs, which the seven fixed starts of the earlier records never reached. At fast one start (y1 = 0.50 V, y2 = -0.53 V, dout and decision high) holds pure 5-clock runs, exactly fs/10 and on the limit itself, and at ss, -40 °C with low R and C the aim is missed by 57 starts with mixes of 3 to 6 clocks down to 10.30 MHz. The outer integrator's lag, largest where RC is low, lengthens the runs (section Patterns the loop can hold), and the noise does not move the loop out of that pattern within 1000 clocks. These runs are of the loop before C2 and Rd2 changed (next section). `make carrier-starts` checks the lowest and the highest start on transistors.
 
-The sweep was rerun on the present loop (C2 = 2.0 pF, Rd2 = 47.8 kΩ) with `make start-sweep START_MODELS=run` on commit fd958ab (the op-amp with its present common-mode network), which first runs the model bench at each corner, so the blocks come from transistor simulations with the extracted op-amp and the other blocks from their schematics. The records `doc/records/model_start_sweep.csv` and its summary now hold these figures from the loop model.
+The sweep was rerun on the present loop (C2 = 2.0 pF, Rd2 = 47.8 kΩ) with `make start-sweep START_MODELS=run` on commit 6de18cf, which first runs the model bench at each corner, so the blocks come from transistor simulations with the extracted op-amp and the other blocks from their schematics. The records `doc/records/model_start_sweep.csv` and its summary now hold these figures from the loop model.
 
 | Corner | Lowest | Highest | Starts outside 10.5 to 16.0 MHz | Starts outside 10 to 16.666 MHz |
 |---|---|---|---|---|
-| tt, 27 °C | 10.41 MHz | 15.02 MHz | 1 | 0 |
-| slow, -40 °C | 11.87 MHz | 14.46 MHz | 0 | 0 |
-| fast, 105 °C | 10.38 MHz | 14.62 MHz | 2 | 0 |
-| ss, -40 °C, 1.62 V, low R and C | 10.38 MHz | 12.79 MHz | 4 | 0 |
-| ff, 105 °C, 1.62 V, high R and C | 10.51 MHz | 14.59 MHz | 0 | 0 |
-| tt, low R and C | 10.69 MHz | 13.29 MHz | 0 | 0 |
-| tt, high R and C | 10.86 MHz | 15.64 MHz | 0 | 0 |
+| tt, 27 °C | 11.49 MHz | 14.00 MHz | 0 | 0 |
+| slow, -40 °C | 11.74 MHz | 15.05 MHz | 0 | 0 |
+| fast, 105 °C | 10.00 MHz | 12.86 MHz | 3 | 0 |
+| ss, -40 °C, 1.62 V, low R and C | 10.00 MHz | 13.00 MHz | 3 | 0 |
+| ff, 105 °C, 1.62 V, high R and C | 10.83 MHz | 13.98 MHz | 0 | 0 |
+| tt, low R and C | 10.84 MHz | 12.97 MHz | 0 | 0 |
+| tt, high R and C | 12.50 MHz | 16.33 MHz | 1 | 0 |
 
-Seven of the 7007 runs miss the aim and none misses the limit. Each of them holds mostly 5-clock runs broken by short bursts of 3 (181 to 186 runs of 5 clocks in the last 1000 clocks), at 10.38 to 10.49 MHz: start 58 at tt, starts 559 and 728 at fast and starts 133, 231, 692 and 745 at ss, -40 °C with low R and C. No start holds pure 5-clock or pure 3-clock runs over the whole 1000-clock window. An earlier run of the same target on commit 6de18cf, with the op-amp before its common-mode network changed, found two starts that did hold pure 5-clock runs (793 at fast and 724 at ss with low R and C) and one at 16.33 MHz (302 at tt with high R and C), so which starts reach fs/10 moves with small changes of the blocks. The subsection Recorded figures gives these starts on transistors.
+Seven of the 7007 runs miss the aim and none misses the limit. At fast (start 793) and at ss, -40 °C with low R and C (start 724) one start each holds pure 5-clock runs, exactly fs/10, and two more starts at each of those corners hold mostly 5-clock runs at 10.15 to 10.48 MHz. At tt with high R and C, start 302 holds 3-clock runs almost throughout (16.33 MHz). The subsection Recorded figures gives these starts on transistors.
 
 ### Patterns from the loop model
 
@@ -398,7 +375,7 @@ So no setting of c3, the DAC's delay, hysteresis and the balance of the paths ke
 - With the DAC delay in place the -3 dBFS SNDR at slow fell from 64.6 dB (first cut) to 58.8 dB (`sine`, CI run of 2026-12-20, extracted op-amp), against 63.9 dB at tt and 62.6 dB at fast. The delay of about a quarter clock at slow and the lower carrier (12 to 13 MHz against 16 MHz) both cost in-band noise shaping. The row (56 dB) still holds, with 2.8 dB to spare, and the loop model will show how much of the gap is the short record.
 - At the crossed corner ss, -40 °C, 1.62 V with low R and C the second integrator came within 0.204 V of a rail at -3 dBFS (`make crossed`), 4 mV above the headroom row, and the carrier read 10.84 MHz. Low RC and the low supply widen the swings, and the longest DAC delay lowers the carrier, all in the same case. The locked corners do not reach it. Raising C2 scales c2 and c3 together, leaves r unchanged and would widen the margin; it was not done in this change.
 - The design review then found the same case at 0.2056, 0.2040 and 0.2203 V over three mismatch samples. C2 is now 2.0 pF (from 1.4 pF, R2 and Rd2 unchanged), so y2 swings 0.7 times as far. `swing` at -40 °C now reads 0.493 V for the second integrator at fast (0.340 V before) and 0.551 V at slow, and 0.492 V (slow) and 0.493 V (fast) for the first (`signoff sim signoff/thimod.toml swing --corner slow,fast --at temp=-40 --samples 0`, extracted op-amp, other blocks schematic). The crossed corner and the mismatch samples were not rerun.
-- With C2 = 2.0 pF, Rd2 = 47.8 kΩ and the new op-amp input stage, `make crossed` on commit 1f24aa0 (swing with three mismatch samples at each crossed corner) met 114 of 116 rows. The second integrator's headroom at ss, -40 °C, 1.62 V with low R and C is now 0.357 V nominal and 0.303 V at the worst of three samples (0.204 V before), and the carrier there 10.84 MHz. Two rows were not met. The first-stage common-mode loop of op-amp 1 at that corner with its inputs 50 mV below VCM has 47.95° of phase margin against 50° (63.65° at slow, -40 °C with high R and C), so the tail headroom that the input stage gained is thinner where the integrator's R and C are low. At tt with low R and C `opamp_swing` printed no gain, because its servoed operating point did not converge (gmin and source stepping failed, servo error 712 mV). Neither case is at a locked corner. The second was a fault of the bench, mended later by solving those operating points without KLU (below). `make crossed` on commit 5310c6f, with the same circuits and the mended bench, reads 42.6 dB there and every other figure as before, so 115 of 116 rows are met; the first case is not mended. `make crossed` on commit 6edd3ab (the op-amp change of section Op-amp, run as `python3 -m thimod.crossed --jobs 2`, 23 minutes) adds `cm_step` at every crossed corner and meets all 140 rows. The first-stage common-mode loop of op-amp 1 there reads 52.10° with the inputs low, op-amp 1's output common mode settles in 95 ns with a ringing ratio of 0.093, and the second integrator's headroom reads 0.321 V nominal and 0.280 V at the worst of three samples (0.357 and 0.303 V before). Op-amp 1's gain at full-scale swing there reads 41.5 dB (43.7 dB before).
+- With C2 = 2.0 pF, Rd2 = 47.8 kΩ and the new op-amp input stage, `make crossed` on commit 1f24aa0 (swing with three mismatch samples at each crossed corner) met 114 of 116 rows. The second integrator's headroom at ss, -40 °C, 1.62 V with low R and C is now 0.357 V nominal and 0.303 V at the worst of three samples (0.204 V before), and the carrier there 10.84 MHz. Two rows were not met. The first-stage common-mode loop of op-amp 1 at that corner with its inputs 50 mV below VCM has 47.95° of phase margin against 50° (63.65° at slow, -40 °C with high R and C), so the tail headroom that the input stage gained is thinner where the integrator's R and C are low. At tt with low R and C `opamp_swing` printed no gain, because its servoed operating point did not converge (gmin and source stepping failed, servo error 712 mV). Neither case is at a locked corner. The second was a fault of the bench, mended later by solving those operating points without KLU (below). `make crossed` on commit 5310c6f, with the same circuits and the mended bench, reads 42.6 dB there and every other figure as before, so 115 of 116 rows are met; the first case is not mended.
 - The whole table, with the extracted op-amp and the mismatch samples, reported 522 CPU minutes of ngspice analysis time in a CI run made while other simulations loaded the machine (load 15 to 28 on 8 cores), and 202 CPU minutes (28 minutes on 8 cores) in a CI run of the same circuits alone on the machine. CPU time per run grows with the load on this machine (`sine` 3442 against 1218 to 1300 s), so the budget is judged on the quiet run.
 
 
