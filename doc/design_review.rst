@@ -1,7 +1,7 @@
 Design review
 =============
 
-Before any circuit work the plan was searched for faults by hand calculation and with a clocked model of the ideal loop, and a second reading of the plan and the specification added two more findings. No circuit was simulated for either. The first transistor cut was then reviewed from its sign-off run, its waveforms at tt, slow and fast, and short block and whole-modulator runs, which gave six findings, and building the loop model and the decimator gave three more. The signed-off second-order design was then reviewed again from a clean-clone sign-off run, an independent clocked loop, a new user's reading of the README and short runs at conditions that no row reached, which gave six rows, and cutting CI's CPU gave two more. The hardened design was reviewed once more from a clean-clone sign-off run, runs from the model's worst starts on transistors and ``idle`` at four solver settings, which gave the last six rows; four of them are not mended yet or only in part, and say so. The table keeps each finding with its failing case, its fix and the test or run that covers it now. A finding whose test does not exist yet says so.
+Before any circuit work the plan was searched for faults by hand calculation and with a clocked model of the ideal loop, and a second reading of the plan and the specification added two more findings. No circuit was simulated for either. The first transistor cut was then reviewed from its sign-off run, its waveforms at tt, slow and fast, and short block and whole-modulator runs, which gave six findings, and building the loop model and the decimator gave three more. The signed-off second-order design was then reviewed again from a clean-clone sign-off run, an independent clocked loop, a new user's reading of the README and short runs at conditions that no row reached, which gave six rows, and cutting CI's CPU gave two more. The hardened design was reviewed once more from a clean-clone sign-off run, runs from the model's worst starts on transistors and ``idle`` at four solver settings, which gave the last six rows. Two of them are not mended and say why: the fs/10 dwell, which no setting of this loop removes, and the common-mode margin at the low-RC crossing, whose drawn fix broke a release at slow. The table keeps each finding with its failing case, its fix and the test or run that covers it now. A finding whose test does not exist yet says so.
 
 .. list-table::
    :header-rows: 1
@@ -155,13 +155,13 @@ Before any circuit work the plan was searched for faults by hand calculation and
    * - The model's worst starts were rerun on transistors where the model did not find them
      - Start 107 was found at fast, 105 °C and run on transistors only at fast, -40 °C and slow, 105 °C, and the low-RC crossing's misses were never run on transistors.
      - Medium
-     - The model bench now names its sweep's lowest start, and ``idle_worst`` and ``idle_worst_high`` run the whole modulator from the lowest and highest it found at fast, 105 °C (starts 141 and 75) at that corner. ``make carrier-starts`` still runs its fixed starts at slow, 105 °C and fast, -40 °C over 400 clocks; its 2000-clock runs from every sweep miss and every corner's lowest and highest start are not built yet.
-     - Rows ``carrier_worst_start_fast`` and ``carrier_highest_start_fast`` (the latter not met, 10.00 MHz); the lowest and highest starts at tt and slow run by hand on transistors (12.88 to 14.09 MHz, design notes); ``tests/test_patterns.py`` (``test_the_worst_start_decks_hold_the_sweeps_lowest_and_highest_starts_at_fast``).
+     - The model bench now names its sweep's lowest start, and ``idle_worst`` and ``idle_worst_high`` run the whole modulator from the lowest and highest it found at fast, 105 °C (starts 141 and 75) at that corner. ``make carrier-starts`` runs every miss of the 1000-start sweep and each corner's lowest and highest start at the corner and temperature where the sweep found it, the crossed corners included, and the six fixed starts, over 2000 clocks with the carrier of each 400-clock window. Its run on commit 30990b0 (30 runs, 150 windows) kept every window inside 10 to 16.666 MHz, and three windows read exactly 10.00 MHz (pure 5-clock dwells of 107 to 133 runs at ff hot with high RC, ss cold with low RC and fast at -40 °C); the two starts that hold fs/10 in the model never do on transistors.
+     - Rows ``carrier_worst_start_fast`` and ``carrier_highest_start_fast`` (the latter not met, 10.00 MHz); ``doc/records/carrier_starts.csv``; ``tests/test_patterns.py`` (``test_the_worst_start_decks_hold_the_sweeps_lowest_and_highest_starts_at_fast``) and ``tests/test_records.py`` (window splitting, the choice of runs and their budget, refused sweeps).
    * - The op-amp change took common-mode margin at the low-RC crossing, where no step runs
-     - At ss, 1.62 V, -40 °C with low R and C, op-amp 1's first-stage common-mode loop has 47.95° with the inputs 50 mV low, and ``cm_step`` is not in the crossed run.
+     - At ss, 1.62 V, -40 °C with low R and C, op-amp 1's first-stage common-mode loop has 47.95° with the inputs 50 mV low, and ``cm_step`` was not in the crossed run. Run there, op-amp 1's output common mode takes 108 ns to settle with a ringing ratio of 0.147.
      - Medium
-     - Not mended yet.
-     - The crossed-corner record (``make crossed``), which lists the miss. No ``cm_step`` run at the crossed corners yet.
+     - Not mended. Six sizings were tried (design notes, section Op-amp). Larger sense capacitors lift the margin but break the output settling row at slow, -40 °C, where the feedforward tail works 34 mV above its saturation voltage. The drawn fix (100 fF, 250 kΩ, a 32 µm output common-mode pair) met the crossed corner at 52.10° and every op-amp row, but moved ``power_down`` at slow, -40 °C onto a release that wanders between fs/6 and fs/10 bursts and never settles, so it was not kept. The margin stays in ``signoff/pending``. Mending the feedforward tail's headroom is the step left.
+     - ``make crossed``, which now runs ``cm_step`` at every crossed corner and lists the misses, and row ``power_down_release`` at slow, which caught the drawn fix.
    * - A placeholder, a silent skip and uncommitted records
      - The datasheet printed ``OPAMP_SWING_MAX`` as a figure, ``thimod/cpu.py`` dropped a log with no analysis time without saying so, and the start sweep record says it was made with uncommitted changes.
      - Low
@@ -170,5 +170,5 @@ Before any circuit work the plan was searched for faults by hand calculation and
    * - The transistor carrier carries 2 to 4% of numerical spread
      - ``idle`` at tt with ``reltol`` = 1e-4 read the carrier 2.2, 1.4 and 4.1% away from the default tolerances at -40, 27 and 105 °C, while the agreement row read 6.95% at tt. Device bypass in the model's idle run (commit 3742a25) moved the agreement at tt to 8.98%.
      - Medium
-     - Not mended yet: the record at the default tolerance and at ``reltol`` = 1e-4 at the three locked corners is not made.
-     - Nothing yet.
+     - The record is made (``make tolerance-record`` on commit 6de18cf). At the default tolerance the agreement reads 8.98, 2.76 and 5.33% at tt, slow and fast, at ``reltol`` = 1e-4 28.38, 2.16 and 2.10%. At tt the model, started from the slightly different transistor state, holds pure 3-clock runs at the tighter tolerance, so the model bench keeps the default tolerance, which also keeps its idle run at about half the CPU (a run with a trial op-amp, not kept, took 1.8 to 2.7 times the analysis time at 1e-4). The agreement row compares two pattern choices from one state and stays sensitive to numerics.
+     - ``doc/records/carrier_tolerance.csv`` and ``tests/test_records.py`` (a corner that crosses 10% is flagged, a tolerance that did not reach the run fails).

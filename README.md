@@ -112,12 +112,13 @@ Sweeps too long for CI are make targets whose results are committed with the com
 | `doc/records/model_clock_sweep.csv` | `make model-records` | peak SNDR and carrier at 50 to 150 MHz clocks with the blocks of each locked corner |
 | `doc/records/crossed_corners.csv` | `make crossed` | loop_gain, startup, opamp_swing, idle and idle_start once, and swing with three mismatch samples, at each crossing that the specification's ranges allow and the locked corners leave out (`records/crossed.toml`) |
 | `doc/records/model_start_sweep.csv`, `model_start_sweep_summary.csv` | `make start-sweep` | the loop model's carrier with noise from the defined start and 1000 random starts (y1 and y2 uniform over ±0.5 of VDD differential, dout and the pending decision random, seed 20261221), 2000 clocks each, carrier and run lengths over the last 1000, at the locked and crossed corners of `make model-records` (from its model runs in `START_RUNS`, or `START_MODELS=run` to run them), and each corner's lowest and highest carrier with its start |
-| `doc/records/carrier_starts.csv` | `make carrier-starts` | idle on transistors from six fixed starting states and from the start sweep's lowest and highest, at slow, 105 °C and fast, -40 °C |
+| `doc/records/carrier_starts.csv` | `make carrier-starts` | the whole modulator on transistors over 2000 clocks (`idle_long`), carrier in each 400-clock window, from every start-sweep miss and each corner's lowest and highest start at the corner and temperature where the sweep found it, and from six fixed starts at slow, 105 °C and fast, -40 °C (at most 30 runs) |
+| `doc/records/carrier_tolerance.csv` | `make tolerance-record` | the model bench's transistor carrier, model carrier and `carrier_error_pct` at tt, slow and fast, at the default tolerances and at `reltol` = 1e-4 (`records/reltol.toml`) |
 | `doc/records/mismatch_tt.csv`, `_slow`, `_fast`, each with a summary `.md` | `make mismatch` | 20 fixed-seed mismatch samples at each corner of op-amp 1's input offset and output common-mode offset, the comparator's offset and hysteresis, and the idle carrier |
 
-Every record was rerun on the final circuits (commit 1f24aa0, C2 = 2.0 pF, Rd2 = 47.8 kΩ, output buffers, the new op-amp input stage). `make model-records` took its transistor SNDR figures from `signoff sim signoff/thimod.toml sine --samples 0` at tt, slow and fast on those circuits, joined into one values table (`TRANSISTOR=build/v3/values.csv`). What they show:
+Every record was rerun on the final circuits (C2 = 2.0 pF, Rd2 = 47.8 kΩ, output buffers, the new op-amp input stage): `make model-records` and `make mismatch` on commit 1f24aa0, `make start-sweep`, `make carrier-starts` and `make tolerance-record` on commits 6de18cf and 30990b0, and `make crossed` as its bullet says. `make model-records` took its transistor SNDR figures from `signoff sim signoff/thimod.toml sine --samples 0` at tt, slow and fast on those circuits, joined into one values table (`TRANSISTOR=build/v3/values.csv`). What they show:
 - No zero-input pattern of up to 24 clocks survives the circuit's noise at any of the seven corners except pure 4-clock runs at slow (12.5 MHz). From the orbits of the 11 to 16 consistent patterns a corner the loop holds 10.63 MHz (ss, -40 °C, 1.62 V with low R and C) to 15.38 MHz (tt with high R and C), inside 10.5 to 16.0 MHz at every corner (`model_patterns.csv`).
-- From 1001 starting states with noise (`make start-sweep`) every carrier lies within the 10 to 16.666 MHz limit, from 10.00 MHz to 15.74 MHz (tt with high R and C), and 5 of the 7007 runs miss the 10.5 MHz aim: 2 at fast, where a start with y1 at 0.84 V and y2 at -0.77 V holds pure 5-clock runs at exactly fs/10, and 3 at ss, -40 °C, 1.62 V with low R and C (down to 10.30 MHz). Before the change of C2 and Rd2 65 runs missed it.
+- From 1001 starting states with noise (`make start-sweep START_MODELS=run` on commit 6de18cf) every carrier lies within the 10 to 16.666 MHz limit, from 10.00 MHz to 16.33 MHz (tt with high R and C), and 7 of the 7007 runs miss the 10.5 to 16.0 MHz aim: 3 at fast and 3 at ss, -40 °C, 1.62 V with low R and C, where one start each holds pure 5-clock runs at exactly fs/10, and 1 at tt with high R and C, mostly 3-clock runs. Before the change of C2 and Rd2 65 runs missed it.
 - From seven starting states the model's carrier stays between 10.88 MHz (ss, -40 °C, 1.62 V with low R and C) and 14.63 MHz (tt with high R and C).
 - The 4096-clock record is not within 1 dB of the 65,536-clock one at 10 of the 14 corner and noise settings. The peak over 13 input levels reads up to 4.3 dB higher on 4096 clocks, because with 13 noise bins in band a short record moves by a few dB with the carrier's pattern and the peak over many levels picks its luckiest record. The model's 65,536-clock figure is the one `peak_sndr` binds. With noise and jitter its peak over the seven corners is 59.3 dB (ff, 105 °C, 1.62 V with high R and C) to 64.3 dB.
 - The model's noiseless 4096-clock SNDR at -3 dBFS, from the transistor bench's start and input, lies within 2.8 dB of the transistor `sine` figure at every corner (64.9 against 62.1 dB at tt, 59.3 against 60.2 at slow, 63.1 against 64.6 at fast).
@@ -126,7 +127,7 @@ Every record was rerun on the final circuits (commit 1f24aa0, C2 = 2.0 pF, Rd2 =
 - Over 20 mismatch samples a corner (`make mismatch`) every idle carrier stays inside the window (11.53 to 14.78 MHz), the comparator's offset has a sigma of about 18 mV and its hysteresis stays within ±0.1 mV.
 - At the crossed corners (`make crossed`, rerun on commit 5310c6f with the same circuits and the mended `opamp_swing`) 115 of 116 rows are met. Op-amp 1's first-stage common-mode loop at ss, -40 °C, 1.62 V with low R and C and its inputs 50 mV below VCM has 47.95° of phase margin against 50°. `opamp_swing` at tt with low R and C, which printed no gain in the run of commit 1f24aa0, reads 42.6 dB. The second integrator's headroom at ss, -40 °C, 1.62 V with low R and C is 0.303 V at the worst of three mismatch samples (0.204 V before C2 changed).
 
-`make carrier-starts` ran `idle` on transistors from eight starting states, the six fixed ones and the start sweep's lowest (fast) and highest (tt with high R and C), at slow, 105 °C and at fast, -40 °C: all 16 carriers lie within the aim, 12.24 to 13.68 MHz. The fast start that holds pure 5-clock runs in the model, at fast and 105 °C, gives 12.33 MHz on transistors at fast and -40 °C and 13.09 MHz at slow and 105 °C, so the lock was not reproduced at those two conditions. These runs are 400 clocks and noiseless.
+`make carrier-starts` on commit 30990b0 ran the whole modulator on transistors for 2000 clocks from 30 starts: each corner's lowest and highest start of that sweep and its misses, at the corner and temperature where the model found them, and the six fixed starts at slow, 105 °C and fast, -40 °C. All 150 of its 400-clock windows lie within the 10 to 16.666 MHz limit, from 10.00 to 15.13 MHz, and three read exactly 10.00 MHz, pure 5-clock dwells of 107 to 133 runs at ff, 105 °C with high R and C, at ss, -40 °C with low R and C and at fast, -40 °C from a fixed start. The two starts that hold pure 5-clock runs in the model give 11.17 to 12.24 MHz on transistors. `make tolerance-record` on commit 6de18cf found the model bench's agreement at tt 8.98% at the default tolerance and 28.38% at `reltol` = 1e-4, so the bench keeps the default (design notes, section Recorded figures).
 
 ## Running it
 

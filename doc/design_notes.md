@@ -91,6 +91,20 @@ Each entry is a failure met while the design was built, with its cause and the f
 - The first `make layout` also ran `signoff extract`, which runs LVS, so the planted layout fault failed in its build step and was read as no catch. `make layout` now writes the GDS alone, and `make extracted` extracts it and merges the fingers.
 - The first `make mismatch` started one record a corner in the background and waited on `jobs -p`, which prints nothing in make's non-interactive shell, so the target returned at once. It now uses a plain `wait` and then checks that each corner's CSV was written.
 - The crossed-corner record first ran `idle` and `swing` with their three mismatch samples at every crossed corner, one run at a time, which would have taken over an hour. It now passes `--samples 0` and runs each bench and corner as its own job.
+- At the crossed corner ss, 1.62 V, -40 °C with low R and C, op-amp 1's first-stage common-mode loop had 47.95° of phase margin with its inputs 50 mV below VCM, against 50° (`make crossed` on commit 5310c6f, extracted op-amp). With the inputs at VCM and 50 mV above it read 54.34° and 60.13°, and op-amp 2's read 56.22°. The tail loop of the entries above is least damped there: the opened loop's gain rises 9 dB to a peak near 3 MHz, and its phase is still falling at the 19 MHz crossing (-131° against -125° with the inputs at VCM). The schematic op-amp reads 59.0° at the same corner, with its crossing at 27.8 MHz. In the layout sense1 carries 38 fF of wiring besides the gate of xmc1a, so the 50 fF sense capacitors passed only about 0.6 of the loop's gain above their zero, and the crossing fell towards the peak.
+- Larger sense capacitors alone restore the margin, but they broke the locked row `amp1_output_cm_settling` at slow, -40 °C, which had little to spare. After each step of `cm_step` op-amp 1's output common mode there stays near 1 mV from its final value for about 100 ns (0.97 mV at most between 70 and 200 ns after the step) while its input common mode recovers through the input network. The cause is the feedforward tail xmtailff, which at slow, -40 °C with the inputs low has 0.106 V across it, 34 mV above its saturation voltage, and carries 61 of its 80 µA with 80 µS of output conductance (operating point of the extracted op-amp). With that tail made ideal in a copy of the deck made by hand, the plateau fell to 0.3 mV, and with xmtail1 made ideal instead it rose to 1.8 mV. The input tail moves the first-stage common mode against the feedforward tail's current, and xm5a and xm5b carry that to the outputs, which cancels part of it. A stronger cmfb1 holds the first stage closer and gives up that share, so every change that raised cmfb1's gain near a few MHz lifted the plateau above 1 mV. The trials are below, with the phase margin at the crossed corner with the inputs low and `cm_step` at slow, -40 °C. The first, second and last rows were drawn and extracted. The others changed the sizes in the extracted netlist and in the schematic alike, so they keep the old layout's wiring.
+
+| Change | Phase margin, inputs low | Output settling, slow, -40 °C | Plateau |
+|---|---|---|---|
+| none | 47.95° | 68.5 ns | 0.97 mV |
+| xcs1a, xcs1b 100 fF | 55.03° | 124.5 ns | 1.63 mV |
+| xcs1a, xcs1b 72 fF | 52.47° | 115.5 ns | 1.42 mV |
+| xmc1a, xmc1b 8/0.5, the same gate area | 54.65° | 118 ns | 1.35 mV |
+| xcs1a, xcs1b 100 fF, xrs1a, xrs1b 250 kΩ | 53.07° | 97.5 ns | 1.16 mV |
+| xmc2a, xmc2b 32 µm | 47.19° | 61 ns | 0.89 mV |
+| 100 fF, 250 kΩ and xmc2a, xmc2b 32 µm (drawn, not kept) | 52.10° | 64.5 ns | 0.95 mV |
+
+- The last row was drawn (sense capacitors 100 fF, sense resistors 250 kΩ, output common-mode pair 32 µm, commit 6edd3ab). It passed `signoff run signoff/opamp.toml`, every `loop_gain` and `cm_step` row at tt, slow and fast, and all 140 rows of `make crossed` with `cm_step` (on commit 6edd3ab), and at the crossed corner op-amp 1 read 52.10° with its inputs low, with `cm_step` settling in 95 ns and a ringing ratio of 0.093 against 108 ns and 0.147 before. It was not kept. With it `power_down` at slow, -40 °C gave no release figure (`signoff sim signoff/thimod.toml power_down --corner slow` on commit 6a0556b, which held it): after the release the loop wanders between bursts of pure 3-clock runs (fs/6) and pure 5-clock runs (fs/10), ten 3-clock runs and four 5-clock runs at first and longer bursts of each later, so no four periods in a row stay inside 10 to 16.666 MHz. The same deck run for 1100 clocks after the release (its `tran` stop moved from 7 to 14 µs in a copy of the run folder) still wandered at the end, with bursts of 30 and more 3-clock runs, so the row's 1000-clock limit is missed too, not only the bench's 400-clock record. tt and fast released in 58 and 37 clocks. The op-amp's differential path was not changed, so the trial moved the loop's state at the release onto another of the patterns that the loop can hold (section Why the loop always keeps fs/6 or fs/10 within reach), and a locked-corner row that was met is worth more than the crossed corner's margin. The op-amp is therefore the one of commit ede5bc6, and the crossed corner's first-stage common-mode margin stays at 47.95° against 50°, in `signoff/pending`.
 
 ## Op-amp layout
 
