@@ -125,7 +125,7 @@ Every record was rerun on the final circuits (C2 = 2.0 pF, Rd2 = 47.8 kΩ, outpu
 - After 200 clocks of a 1.5 V differential input both integrators are back inside their zero-input swing within 2 to 5 clocks of the release on the model, and within 6 clocks on transistors at tt.
 - With the blocks of each locked corner, the peak SNDR falls to 42 to 52 dB at a 50 MHz clock and reads 58.3 to 60.0 dB at 75 MHz; the carrier scales with the clock (about fs/8.5).
 - Over 20 mismatch samples a corner (`make mismatch`) every idle carrier stays inside the window (11.53 to 14.78 MHz), the comparator's offset has a sigma of about 18 mV and its hysteresis stays within ±0.1 mV.
-- At the crossed corners (`make crossed`, rerun on commit 5310c6f with the same circuits and the mended `opamp_swing`) 115 of 116 rows are met. Op-amp 1's first-stage common-mode loop at ss, -40 °C, 1.62 V with low R and C and its inputs 50 mV below VCM has 47.95° of phase margin against 50°. `opamp_swing` at tt with low R and C, which printed no gain in the run of commit 1f24aa0, reads 42.6 dB. The second integrator's headroom at ss, -40 °C, 1.62 V with low R and C is 0.303 V at the worst of three mismatch samples (0.204 V before C2 changed).
+- At the crossed corners (`make crossed` on commit d3373cc, extracted op-amp, other blocks schematic, now with `cm_step`) 137 of 140 rows are met. The three misses are op-amp 1's at ss, -40 °C, 1.62 V with low R and C and its inputs 50 mV below VCM: its first-stage common-mode loop has 47.95° of phase margin against 50°, and after a common-mode step its output settles in 108 ns against 100 with a ringing ratio of 0.147 against 0.1. A drawn op-amp that met all three broke `power_down`'s release at slow and was not kept (design notes, section Op-amp), and the three stand in `signoff/pending`. The second integrator's headroom at that corner is 0.290 V at the worst of three mismatch samples (0.204 V before C2 changed).
 
 `make carrier-starts` on commit 30990b0 ran the whole modulator on transistors for 2000 clocks from 30 starts: each corner's lowest and highest start of that sweep and its misses, at the corner and temperature where the model found them, and the six fixed starts at slow, 105 °C and fast, -40 °C. All 150 of its 400-clock windows lie within the 10 to 16.666 MHz limit, from 10.00 to 15.13 MHz, and three read exactly 10.00 MHz, pure 5-clock dwells of 107 to 133 runs at ff, 105 °C with high R and C, at ss, -40 °C with low R and C and at fast, -40 °C from a fixed start. The two starts that hold pure 5-clock runs in the model give 11.17 to 12.24 MHz on transistors. `make tolerance-record` on commit 6de18cf found the model bench's agreement at tt 8.98% at the default tolerance and 28.38% at `reltol` = 1e-4, so the bench keeps the default (design notes, section Recorded figures).
 
