@@ -204,6 +204,8 @@ Its run on commit 30990b0, with the sweep of commit 6de18cf, ran all 30 runs: 14
 
 All carriers are in MHz. No window lies outside the 10 to 16.666 MHz limit, and three of the 150 windows lie outside the aim, each at exactly 10.00 MHz. In each of them the transistors hold pure 5-clock runs (fs/10) for hundreds of clocks and then return to the usual mix of 3, 4 and 5: start 234 at ff, 105 °C with high R and C for 133 runs (clocks 593 to 1258), start 106 at ss, -40 °C with low R and C for 109 runs (clocks 658 to 1203), and the fixed start mid_swing at fast, -40 °C for 107 runs from clock 1462 to the end of the record. The two starts that hold pure 5-clock runs in the model (793 at fast, 724 at ss with low R and C) never do on transistors, where every window reads 11.17 to 12.24 MHz. Start 302 at tt with high R and C, mostly 3-clock runs in the model, reads 13.99 to 14.80 MHz. So the model and the transistors agree that the loop can dwell on fs/10 at these corners, but not on which start leads there, and a 400-clock window can read 10.00 MHz on transistors from a start that the model carries at 10.15 MHz or above. The fs/10 dwell found before at fast, 105 °C is thereby also seen at the crossed corners and at fast, -40 °C.
 
+A second run of the target with the trial op-amp of the section Op-amp, which was not kept (commit 044a30d and its own start sweep), was stopped after 18 of its 30 runs when that op-amp was dropped and is not recorded. Three of its starts (fast, 105 °C starts 728 and 559 and ss, -40 °C with low R and C start 692) also gave a 400-clock window of exactly 10.00 MHz.
+
 | Fixed starting state (y1, y2 in V differential, dout, decision) | Corner | 0 to 400 | 400 to 800 | 800 to 1200 | 1200 to 1600 | 1600 to 2000 |
 |---|---|---|---|---|---|---|
 | defined (0, 0, high, high) | slow, 105 °C | 12.66 | 12.44 | 12.76 | 15.08 | 12.53 |
