@@ -24,6 +24,7 @@ Each entry is a failure met while the design was built, with its cause and the f
 - With the comparator registers, bypass in the idle decks and the shorter `opamp_swing` (commit 3742a25) the whole `.ci/run` on a clean clone took 204 CPU minutes (12,241 s of user and system time) and 53.3 minutes, both configurations in SIGNOFF PASS with 54 of 54 rows and 4 of 4 faults. The model fell from 69.0 to 49.4 CPU minutes (over its 15 corner and sample runs, its comparator deck from 67.7 to 24.0 s a run on average and its idle run from 131.9 to 93.1 s) and `idle` from 22.6 to 15.6, while the decks that did not change took more: `swing` 32.3 against 26.7 minutes, `sine` 44.1 against 40.9 and `power_down` 8.9 against 7.0. Per run that is 21, 8 and 28% more CPU for the same clocks, so the machine was slower per clock than in the run of commit 555118b, and the budget is missed by 4 minutes. Four attempts are recorded (238, 232, 214 and 204), so `ci_cpu_budget` stays in `signoff/pending`. What is left to cut without easing a row: the op-amp transfer deck, whose every one of its 86 DC points needs gmin stepping (about 490 Newton iterations a point, 19 to 38 s a run; neither `itl2` up to 300, smaller steps, a 10 MΩ DC path across the integrating capacitors, ideal resistors, `abstol`, `vntol`, `gmin`, `rshunt` nor KLU made plain Newton converge, `ngspice` by hand at tt), the model's Python (about 28 s a run), and the 300 clocks of power-down before the release.
 - The CI run of commit a463c96, which added the pattern analysis's two sweeps of 201 starts to every model run and the `idle_worst` run, took 202 CPU minutes (12,141 s) and 52.1 minutes, SIGNOFF PASS on both configurations with 55 of 55 rows and 4 of 4 faults; its benches took 190.9 minutes against 193.9 in the run of commit 3742a25, the model 49.7 against 49.4 and `idle_worst` 1.4. The budget stays missed by about 1%.
 - The CI run of commit 7be115c, with `idle_worst_high` added, took 213 CPU minutes (12,795 s) and 55.6 minutes: the op-amp's configuration in SIGNOFF PASS and the modulator's in SIGNOFF OPEN, 55 of 56 rows met, 4 of 4 faults caught, the row `carrier_highest_start_fast` (10.00 MHz) pending. Its benches took 202.0 CPU minutes against 190.9 for nearly the same decks in the run of commit a463c96, so the run-to-run spread of this machine is larger than the 84 s that the new run added.
+- The CI run of commit fd97bb8, with the same decks and clock counts and no other simulation on the machine, took 149 CPU minutes (8,935 s) and 38.6 minutes, its benches 138.6 CPU minutes. The `model` runs took 108 to 161 s against 172 to 229 s and `sine` 580 to 612 s against 902 to 959 s in the run of commit 7be115c, on the same circuits with the same figures, so the budget is met in this run by the machine's speed, not by a cut.
 - A clock made by a behavioural source (`tanh` of a sine, 80 ps from 10 to 90%) instead of the pulse source took 68 against 96 s for `idle` at tt, 27 °C, with 9348 against 22,615 time points, because it sets no breakpoints. It is not usable: the solver then stepped over the clock's edges (the clock went from 0.004 to 1.797 V in one 0.55 ns step and dout changed at the falling edge at 830 ns), the power read 1.18 against 1.15 mW and dout was caught mid-swing at a sample. The pulse source's four breakpoints a clock stay, with the short steps after each.
 
 ## Whole modulator
