@@ -16,7 +16,7 @@ The published loop of Woestyn et al. ("A selectable-bandwidth 3.5 mW, 0.03 mm² 
 
 ## Results
 
-The project is judged by `signoff`, a tool that the project needs and does not contain. Only a run whose last line is SIGNOFF PASS is signed off. In the sign-off run below the drawn op-amp's configuration (`signoff/opamp.toml`) ended in SIGNOFF PASS and the modulator's (`signoff/thimod.toml`) in SIGNOFF OPEN, so the modulator is not signed off: 55 of its 56 rows are met and all four planted faults caught, and the one row not met, `carrier_highest_start_fast` (the transistors at fast, 105 °C from the model sweep's highest start run pure 5-clock runs, 10.00 MHz against at least 10.5), stands in `signoff/pending`. No setting of this loop can meet it, because a loop with one clock of delay always keeps pure 3- or pure 5-clock runs consistent (design notes, section Why the loop always keeps fs/6 or fs/10 within reach). `signoff/pending` also lists op-amp 1's common-mode loop at the low-RC crossed corner, which runs outside CI. The stretch row is printed and missed at slow. This run took 149 CPU minutes, inside CI's budget of 200 (section Benches).
+The project is judged by `signoff`, a tool that the project needs and does not contain. Only a run whose last line is SIGNOFF PASS is signed off. In the sign-off run below the drawn op-amp's configuration (`signoff/opamp.toml`) ended in SIGNOFF PASS and the modulator's (`signoff/thimod.toml`) in SIGNOFF OPEN, so the modulator is not signed off: 55 of its 56 rows are met and all four planted faults caught, and the one row not met, `carrier_highest_start_fast` (the transistors at fast, 105 °C from the model sweep's highest start run pure 5-clock runs, 10.00 MHz against at least 10.5), stands in `signoff/pending`. No setting of c3, the DAC delay, a hysteresis or c2 keeps the loop off both fs/6 and fs/10, because a loop with one clock of delay always keeps pure 3- or pure 5-clock runs consistent (design notes, section Why the loop always keeps fs/6 or fs/10 within reach). `signoff/pending` also lists op-amp 1's common-mode loop at the low-RC crossed corner, which runs outside CI. The stretch row is printed and missed at slow. This run took 149 CPU minutes, inside CI's budget of 200 (section Benches).
 
 The transistor, model and logic figures below come from one CI run of the final circuits and benches (`bash .ci/run` on a clean clone of commit fd97bb8, 2026-12-22, with an empty HOME, named "the sign-off run" below). The op-amp is simulated from its extracted layout (capacitance only) and every other block from its schematic with junction areas and estimated wire loads. The model figures come from the loop model (`model` bench), which takes every block's figures from transistor simulations at the same corner. Each row runs at tt (1.8 V, 27 °C), slow (ss, 1.62 V, high R and C, -40 °C) and fast (ff, 1.98 V, low R and C, 105 °C), and where the table says so at -40, 27 and 105 °C at each of them. The mismatch rows take three fixed-seed samples at each corner, and the slow-hot rows three samples at slow and 105 °C.
 
