@@ -54,6 +54,8 @@ The transistor, model and logic figures below come from one CI run of the final 
 | Decimator router and DRC violations | 0 | 0 | | | OpenROAD on sky130hd |
 | Drawn op-amp alone in its first integrator (`opamp_loop`, `signoff/opamp.toml`) | at least 50° | 85.6° | slow, -40 °C | 85.6 to 90.4° | extracted op-amp alone |
 
+The pattern rows give the carrier over 1000 clocks from the orbits and from 201 starts of the model, and they are not a bound over every starting state. On the same circuits the model's 1001-start sweep (`make start-sweep` on commit 6de18cf) reads 10.00 to 16.33 MHz over its last 1000 clocks, 300-clock windows of the model reach 10.00 and 16.67 MHz (fs/6, just above the 16.666 MHz limit) at fast, tt and slow from some starts (design notes, section Why the loop always keeps fs/6 or fs/10 within reach), and on transistors the sweep's worst starts, run where the model found them, read 10.00 to 15.13 MHz over 400-clock windows (`make carrier-starts` on commit 30990b0).
+
 The transistor SNDR figures are noiseless, because ngspice devices are silent in transient, and come from 4096-clock records, which hold 13 noise bins in band and move by a few dB with the carrier's pattern. Device bypass in the `sine`, `sine_full` and `swing` decks picked other patterns than the run of commit e69c61f, which read 60.20 to 64.63 dB at -3 dBFS, 63.49 dB at -1 dBFS and 0.440 V of second-integrator headroom at fast, -40 °C. The loop model runs 65,536 clocks a point and adds the thermal noise that `.noise` predicts (an estimate) and 10 ps rms of clock jitter, so its peak SNDR is the figure the specification binds. Raising c3 by 1.15 (Rd2 = 47.8 kΩ) to keep the low-RC carrier above 10.5 MHz lowered r by the same factor and cost 0.6 to 1.6 dB of model SNDR, so the 62 dB stretch row is now missed at slow (design notes, section Patterns from the loop model). The datasheet (`doc/datasheet.md`) gives every figure with its minimum, typical and maximum and its curves.
 
 ![Output spectrum at tt, -1 dBFS](doc/plots/spectrum_typical.png)
@@ -142,7 +144,7 @@ make test       # the unit tests of the measurement routines, the loop model, th
 
 ## Benches
 
-Benches are plain ngspice decks in `benches/`. The whole-modulator decks share `benches/modulator_harness.spice`: the clock comes through 50 Ω with 100 ps edges, each input side through 100 Ω, dout and doutb each drive their stated load of 150 fF, and the run starts from a defined state (integrator capacitors at 0 V, DFF output and pending decision high). The starting state and a power-down interval are parameters of the harness. Every transient deck uses the KLU solver. The whole-modulator decks also turn on ngspice's device bypass, which skips a device whose terminals held still since its last evaluation and takes a quarter off the CPU of a run: `sine`, `sine_full`, `swing`, the transient of `opamp_swing`, `idle`, `idle_start`, `idle_worst`, `idle_worst_high` and the model's idle run. Any numerical change moves the loop onto another carrier pattern, with or without bypass, so a carrier figure is one of the patterns the loop can hold, and the pattern rows bound them. `power_down` evaluates every device: with bypass its release at slow held fs/6 bursts and printed no figure, an open finding (design review). `comparator_offset` evaluates every device too, because with bypass its decisions tens of µV from a threshold went both ways (design notes, section Benches). `loop_gain` and `model` are command benches: they write their decks into the run folder with the run's models, netlists and supply, and `loop_gain` cuts each loop in copies of the netlists, found by connectivity, so it works on the extracted op-amp.
+Benches are plain ngspice decks in `benches/`. The whole-modulator decks share `benches/modulator_harness.spice`: the clock comes through 50 Ω with 100 ps edges, each input side through 100 Ω, dout and doutb each drive their stated load of 150 fF, and the run starts from a defined state (integrator capacitors at 0 V, DFF output and pending decision high). The starting state and a power-down interval are parameters of the harness. Every transient deck uses the KLU solver. The whole-modulator decks also turn on ngspice's device bypass, which skips a device whose terminals held still since its last evaluation and takes a quarter off the CPU of a run: `sine`, `sine_full`, `swing`, the transient of `opamp_swing`, `idle`, `idle_start`, `idle_worst`, `idle_worst_high` and the model's idle run. Any numerical change moves the loop onto another carrier pattern, with or without bypass, so a carrier figure is one of the patterns the loop can hold. The pattern rows do not bound every such figure (next paragraph and section Records). `power_down` evaluates every device: with bypass its release at slow held fs/6 bursts and printed no figure, an open finding (design review). `comparator_offset` evaluates every device too, because with bypass its decisions tens of µV from a threshold went both ways (design notes, section Benches). `loop_gain` and `model` are command benches: they write their decks into the run folder with the run's models, netlists and supply, and `loop_gain` cuts each loop in copies of the netlists, found by connectivity, so it works on the extracted op-amp.
 
 The CPU columns are ngspice's analysis time from each run's log and, for the model, its own count of its simulators' and its Python CPU, in the sign-off run (`python3 -m thimod.cpu build/signoff/thimod` sums them; `.ci/run` prints the table). The whole run took 38.6 minutes with `signoff run` on four of the eight cores and 149 CPU minutes (user plus system time of `.ci/run` and everything it started, 8,935 s), inside the 200 CPU minutes within which CI must stay so that a 2-core machine also finishes inside CI's 120 minutes. The benches below add up to 139 CPU minutes, planted faults included; the decimator flow, the op-amp's own sign-off, the unit tests, the post scripts and signoff itself make up the rest. Every run in the table serves a row. The same decks and clock counts took 202 and 213 CPU minutes in the runs of commits a463c96 and 7be115c (204 in the run of commit 3742a25, with fewer decks). A deck's CPU moves by a tenth to a third from run to run on this machine, and by 20 to 30% more when every core is busy (design notes, section Benches), so the margin of this run is not a margin on every run. The clock counts are the part that does not move. The cuts that brought the run from 238 CPU minutes replaced the comparator deck's 704 clocks (384 of them at a 0.1 ns step) by 128 in every model run, put device bypass into the idle runs (a quarter less CPU for `idle` at tt side by side) and took 50 clocks out of each `opamp_swing` run.
 

@@ -140,12 +140,12 @@ At zero input the loop oscillates in patterns of dout runs (for example 4, 4, 4,
 | Held from the orbit of any consistent pattern of up to 24 clocks, with noise, every corner and mismatch sample of the sign-off run (the analysis before commit d6ce908) | 11.29 to 14.23 MHz | model |
 | The same at the locked and crossed corners | 10.63 to 15.38 MHz | records (model, `doc/records/model_patterns.csv`) |
 | 1001 starting states with noise at the locked and crossed corners | 10.00 to 16.33 MHz | records (model, `make start-sweep` on commit 6de18cf) |
-| Surviving patterns, every run from a consistent pattern's orbit and 201 starts with and without noise, carrier over 1000 clocks, every corner, mismatch sample and slow at 105 °C (CI run of commit a463c96, same circuits) | 10.62 to 14.83 MHz | model |
+| Surviving patterns, every run from a consistent pattern's orbit and 201 starts with and without noise, carrier over 1000 clocks, every corner, mismatch sample and slow at 105 °C (CI run of commit a463c96, same circuits); not a bound over every start, as the rows above and below show | 10.62 to 14.83 MHz | model |
 | From that sweep's lowest and highest starts at tt, 27 °C and slow, -40 °C, over clocks 100 to 400 | 12.88 to 14.09 MHz | transistors (`idle_worst` with its start edited by hand, `signoff sim` on commit bc46391) |
 | From that sweep's lowest start at fast, 105 °C (y1 0.667 V, y2 -0.069 V, dout high, decision low) | 11.68 MHz | transistors (`idle_worst`, CI run of commit a463c96) |
 | From that sweep's highest start at fast, 105 °C (y1 0.831 V, y2 0.513 V, dout and decision high) | 10.00 MHz, pure 5-clock runs | transistors (`idle_worst_high`, `signoff sim` on commit 7be115c) |
 
-Every case in the table lies inside the specified fs/10 to fs/6 (10 to 16.666 MHz), and three sit on its lower end (10.00 MHz): the loop can hold pure 5-clock runs, exactly fs/10, for a whole 300- or 400-clock window on transistors at fast, 105 °C and -40 °C, at ss, -40 °C with low RC and at ff, 105 °C with high RC, and over 300-clock windows the loop model reaches both 10.00 and 16.67 MHz at fast, tt and slow from some starts (design notes, section Patterns from the loop model). The carrier is therefore not bounded inside 10.5 to 16.0 MHz over starting states, and the row `carrier_highest_start_fast` stands open. This follows from the one clock of delay: a pure run of N clocks high and N low holds when 1 ≤ N/2 - td - a N² < 2, with td the delay to the DAC step and a = c1 c2 / (8 c3) the outer loop's lag, so neighbouring run lengths always hold together and pure 4-clock runs never hold alone. No setting of c3, the DAC delay, a hysteresis or c2 removes both fs/6 and fs/10 (design notes, section Why the loop always keeps fs/6 or fs/10 within reach). Plan your carrier filtering and any interference budget for the whole 10 to 16.666 MHz window, not for the 11.72 to 13.45 MHz that the defined start gives. The start sweep of the records finds 7 of 7007 runs outside 10.5 to 16.0 MHz: 3 at fast and 3 at ss, -40 °C, 1.62 V with low R and C, where one start each holds pure 5-clock runs, and 1 at tt with high R and C, mostly 3-clock runs at 16.33 MHz.
+Every case in the table lies inside the specified fs/10 to fs/6 (10 to 16.666 MHz), and three sit on its lower end (10.00 MHz): the loop can hold pure 5-clock runs, exactly fs/10, for a whole 300- or 400-clock window on transistors at fast, 105 °C and -40 °C, at ss, -40 °C with low RC and at ff, 105 °C with high RC, and over 300-clock windows the loop model reaches both 10.00 MHz and 16.67 MHz (fs/6, just above the 16.666 MHz limit) at fast, tt and slow from some starts (design notes, section Patterns from the loop model). The carrier is therefore not bounded inside 10.5 to 16.0 MHz over starting states, and the row `carrier_highest_start_fast` stands open. This follows from the one clock of delay: a pure run of N clocks high and N low holds when 1 ≤ N/2 - td - a N² < 2, with td the delay to the DAC step and a = c1 c2 / (8 c3) the outer loop's lag, so neighbouring run lengths always hold together and pure 4-clock runs never hold alone. No setting of c3, the DAC delay, a hysteresis or c2 removes both fs/6 and fs/10 (design notes, section Why the loop always keeps fs/6 or fs/10 within reach). Plan your carrier filtering and any interference budget for the whole 10 to 16.666 MHz window, not for the 11.72 to 13.45 MHz that the defined start gives. The start sweep of the records finds 7 of 7007 runs outside 10.5 to 16.0 MHz: 3 at fast and 3 at ss, -40 °C, 1.62 V with low R and C, where one start each holds pure 5-clock runs, and 1 at tt with high R and C, mostly 3-clock runs at 16.33 MHz.
 
 ## Curves
 
