@@ -1,7 +1,7 @@
 Design review
 =============
 
-Before any circuit work the plan was searched for faults by hand calculation and with a clocked model of the ideal loop, and a second reading of the plan and the specification added two more findings. No circuit was simulated for either. The first transistor cut was then reviewed from its sign-off run, its waveforms at tt, slow and fast, and short block and whole-modulator runs, which gave six findings, and building the loop model and the decimator gave three more. The signed-off second-order design was then reviewed again from a clean-clone sign-off run, an independent clocked loop, a new user's reading of the README and short runs at conditions that no row reached, which gave six rows, and cutting CI's CPU gave two more. The hardened design was reviewed once more from a clean-clone sign-off run, runs from the model's worst starts on transistors and ``idle`` at four solver settings, which gave the last six rows. Two of them are not mended and say why: the fs/10 dwell, which no setting of this loop removes, and the common-mode margin at the low-RC crossing, whose drawn fix broke a release at slow. The table keeps each finding with its failing case, its fix and the test or run that covers it now. A finding whose test does not exist yet says so.
+Before any circuit work the plan was searched for faults by hand calculation and with a clocked model of the ideal loop, and a second reading of the plan and the specification added two more findings. No circuit was simulated for either. The first transistor cut was then reviewed from its sign-off run, its waveforms at tt, slow and fast, and short block and whole-modulator runs, which gave six findings, and building the loop model and the decimator gave three more. The signed-off second-order design was then reviewed again from a clean-clone sign-off run, an independent clocked loop, a new user's reading of the README and short runs at conditions that no row reached, which gave six rows, and cutting CI's CPU gave two more. The hardened design was reviewed once more from a clean-clone sign-off run, runs from the model's worst starts on transistors and ``idle`` at four solver settings, which gave six rows, and a reading of the datasheet's -1 dBFS figure gave the last. Two of them are not mended and say why: the fs/10 dwell, which no setting of this loop removes, and the common-mode margin at the low-RC crossing, whose drawn fix broke a release at slow. The table keeps each finding with its failing case, its fix and the test or run that covers it now. A finding whose test does not exist yet says so.
 
 .. list-table::
    :header-rows: 1
@@ -172,3 +172,8 @@ Before any circuit work the plan was searched for faults by hand calculation and
      - Medium
      - The record is made (``make tolerance-record`` on commit 6de18cf). At the default tolerance the agreement reads 8.98, 2.76 and 5.33% at tt, slow and fast, at ``reltol`` = 1e-4 28.38, 2.16 and 2.10%. At tt the model, started from the slightly different transistor state, holds pure 3-clock runs at the tighter tolerance, so the model bench keeps the default tolerance, which also keeps its idle run at about half the CPU (a run with a trial op-amp, not kept, took 1.8 to 2.7 times the analysis time at 1e-4). The agreement row compares two pattern choices from one state and stays sensitive to numerics.
      - ``doc/records/carrier_tolerance.csv`` and ``tests/test_records.py`` (a corner that crosses 10% is flagged, a tolerance that did not reach the run fails).
+   * - The -1 dBFS SNDR given as typical
+     - The datasheet's Typ column gave 66.3 dB, one 4096-clock record with device bypass; commit e69c61f's run without it read 63.5 dB.
+     - Low
+     - Both records given, no typical value.
+     - No test; documents only.

@@ -35,7 +35,7 @@ The transistor, model and logic figures below come from one CI run of the final 
 | Carrier with mismatch (project row, the model bench's own idle run) | 10 to 16.666 MHz | 12.12 MHz | fast, sample 3 | 12.12 to 13.84 MHz | extracted op-amp, other blocks schematic |
 | Power at zero input (`idle`) | at most 7.2 mW | 1.15 mW | tt | 0.89 to 1.52 mW over corners and temperatures | extracted op-amp, other blocks schematic |
 | SNDR, -3 dBFS, 4096 clocks (`sine`) | at least 56 dB | 61.25 dB | tt | 61.25 to 64.25 dB | extracted op-amp, other blocks schematic, noiseless |
-| SNDR, -1 dBFS, 4096 clocks (`sine_full`) | at least 56 dB | 66.34 dB | tt | | extracted op-amp, other blocks schematic, noiseless |
+| SNDR, -1 dBFS, 4096 clocks (`sine_full`) | at least 56 dB | 66.34 dB, one record; the run of commit e69c61f read 63.49 dB | tt | | extracted op-amp, other blocks schematic, noiseless |
 | Integrator loop UGF (`loop_gain`), both integrators, op-amp 1's inputs at VCM and 50 mV below and above | at least 100 MHz | 173.2 MHz | integrator 1, slow, 105 °C, inputs low | 173.2 to 309.4 MHz | extracted op-amp, other blocks schematic |
 | Integrator loop phase margin, the same settings | at least 50° | 85.4° | integrator 2, fast, -40 °C | 85.4 to 89.8° | extracted op-amp, other blocks schematic |
 | Common-mode loop phase margins, both op-amps, the same settings | at least 50° | 63.7° | op-amp 1 first stage, slow, -40 °C, inputs low | 63.7 to 107.2° | extracted op-amp, other blocks schematic |
@@ -56,11 +56,11 @@ The transistor, model and logic figures below come from one CI run of the final 
 
 The pattern rows give the carrier over 1000 clocks from the orbits and from 201 starts of the model, and they are not a bound over every starting state. On the same circuits the model's 1001-start sweep (`make start-sweep` on commit 6de18cf) reads 10.00 to 16.33 MHz over its last 1000 clocks, 300-clock windows of the model reach 10.00 and 16.67 MHz (fs/6, just above the 16.666 MHz limit) at fast, tt and slow from some starts (design notes, section Why the loop always keeps fs/6 or fs/10 within reach), and on transistors the sweep's worst starts, run where the model found them, read 10.00 to 15.13 MHz over 400-clock windows (`make carrier-starts` on commit 30990b0).
 
-The transistor SNDR figures are noiseless, because ngspice devices are silent in transient, and come from 4096-clock records, which hold 13 noise bins in band and move by a few dB with the carrier's pattern. Device bypass in the `sine`, `sine_full` and `swing` decks picked other patterns than the run of commit e69c61f, which read 60.20 to 64.63 dB at -3 dBFS, 63.49 dB at -1 dBFS and 0.440 V of second-integrator headroom at fast, -40 °C. The loop model runs 65,536 clocks a point and adds the thermal noise that `.noise` predicts (an estimate) and 10 ps rms of clock jitter, so its peak SNDR is the figure the specification binds. Raising c3 by 1.15 (Rd2 = 47.8 kΩ) to keep the low-RC carrier above 10.5 MHz lowered r by the same factor and cost 0.6 to 1.6 dB of model SNDR, so the 62 dB stretch row is now missed at slow (design notes, section Patterns from the loop model). The datasheet (`doc/datasheet.md`) gives every figure with its minimum, typical and maximum and its curves.
+The transistor SNDR figures are noiseless, because ngspice devices are silent in transient, and come from 4096-clock records, which hold 13 noise bins in band and move by a few dB with the carrier's pattern. Device bypass in the `sine`, `sine_full` and `swing` decks picked other patterns than the run of commit e69c61f, which read 60.20 to 64.63 dB at -3 dBFS and 0.440 V of second-integrator headroom at fast, -40 °C. The loop model runs 65,536 clocks a point and adds the thermal noise that `.noise` predicts (an estimate) and 10 ps rms of clock jitter, so its peak SNDR is the figure the specification binds. Raising c3 by 1.15 (Rd2 = 47.8 kΩ) to keep the low-RC carrier above 10.5 MHz lowered r by the same factor and cost 0.6 to 1.6 dB of model SNDR, so the 62 dB stretch row is now missed at slow (design notes, section Patterns from the loop model). The datasheet (`doc/datasheet.md`) gives every figure with its minimum, typical and maximum and its curves.
 
 ![Output spectrum at tt, -1 dBFS](doc/plots/spectrum_typical.png)
 
-The spectrum is made by `make spectrum-plot` (`python3 -m thimod.plot spectrum`) from the sign-off run's `sine_full` record. With its own output buffer and 150 fF on the pin, dout comes 0.36 to 0.73 ns after the rising edge at the clk pin (`idle.dout_rise_delay_ns` and `idle.dout_fall_delay_ns`, fast at -40 °C to slow at -40 °C), which the decimator's input constraint takes.
+The spectrum is made by `make spectrum-plot` (`python3 -m thimod.plot spectrum`) from one 4096-clock record, the sign-off run's `sine_full` at tt. With its own output buffer and 150 fF on the pin, dout comes 0.36 to 0.73 ns after the rising edge at the clk pin (`idle.dout_rise_delay_ns` and `idle.dout_fall_delay_ns`, fast at -40 °C to slow at -40 °C), which the decimator's input constraint takes.
 
 ## Loop model
 

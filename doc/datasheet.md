@@ -58,7 +58,7 @@ The corners in the tables are tt (1.8 V, 27 °C unless a temperature is given), 
 | Input-referred noise, first integrator, in band (estimate from `.noise`) | 61 (slow) | 65 | 69 (fast) | nV/√Hz | model |
 | Clock jitter (10 ps rms) against a full-scale sine (estimate) | 71.7 | 72.6 | 73.7 | dB | model |
 | SNDR at -3 dBFS, 4096 clocks | 61.2 (tt) | 61.2 | 64.2 (fast) | dB | transistors |
-| SNDR at -1 dBFS, 4096 clocks, tt | | 66.3 | | dB | transistors |
+| SNDR at -1 dBFS, 4096 clocks, tt: two runs of the `sine_full` deck on the same circuits, one noiseless record each, which moves by several dB with the carrier's pattern | 63.5 (commit e69c61f, default solver settings) | | 66.3 (sign-off run, device bypass) | dB | transistors |
 | Carrier at zero input, every temperature | 11.72 (fast, 105 °C) | 12.84 | 13.45 (slow, -40 °C) | MHz | transistors |
 | Carrier over 1001 starting states with noise, locked and crossed corners | 10.00 (fast and ss with low RC, 1 of 1001 starts each) | | 16.33 (tt, high RC) | MHz | records (model, `make start-sweep` on commit 6de18cf) |
 | Model against transistors on the carrier | 0.3 | 7.0 (tt) | 7.0 (tt) | % | model and transistors |
@@ -73,7 +73,7 @@ The corners in the tables are tt (1.8 V, 27 °C unless a temperature is given), 
 | DAC step after the clk pin's rising edge, by its charge | 0.82 (fast) | 1.00 | 1.48 (slow) | ns | model |
 | dout after the clk pin's rising edge, 150 fF on the pin | 0.36 (fast, -40 °C) | 0.50 | 0.73 (slow, -40 °C) | ns | transistors |
 
-Typical is tt at 27 °C. The `sine`, `sine_full` and `swing` decks run with ngspice's device bypass, which picks another carrier pattern than the default settings; the run of commit e69c61f read 60.2 to 64.6 dB at -3 dBFS, 63.5 dB at -1 dBFS and 0.440 V of second-integrator headroom at fast, -40 °C. The binding figure is the model's peak SNDR with mismatch (at least 56 dB at every corner). The 4096-clock transistor figures spread by a few dB with the carrier's pattern, because a short record holds only 13 noise bins in band (`doc/records/model_record_length.csv`), and the model's noiseless 4096-clock figure lies within 2.3 dB of them at every corner (`doc/records/model_against_sine.csv`). Offset is untrimmed and not specified; the comparator's offset has a sigma of about 17.5 mV at y2 (`make mismatch`), which moves the carrier's patterns, and inside the loop it is divided by the integrators' gain before it reaches the input.
+Typical is tt at 27 °C. The `sine`, `sine_full` and `swing` decks run with ngspice's device bypass, which picks another carrier pattern than the default settings; the run of commit e69c61f read 60.2 to 64.6 dB at -3 dBFS and 0.440 V of second-integrator headroom at fast, -40 °C. The binding figure is the model's peak SNDR with mismatch (at least 56 dB at every corner). The 4096-clock transistor figures spread by a few dB with the carrier's pattern, because a short record holds only 13 noise bins in band (`doc/records/model_record_length.csv`), and the model's noiseless 4096-clock figure lies within 2.3 dB of them at every corner (`doc/records/model_against_sine.csv`). Offset is untrimmed and not specified; the comparator's offset has a sigma of about 17.5 mV at y2 (`make mismatch`), which moves the carrier's patterns, and inside the loop it is divided by the integrators' gain before it reaches the input.
 
 ## Power
 
@@ -151,7 +151,7 @@ Every case in the table lies inside the specified fs/10 to fs/6 (10 to 16.666 MH
 
 ![Output spectrum at tt, -1 dBFS](plots/spectrum_typical.png)
 
-Spectrum of dout at tt with a -1 dBFS input, 4096 clocks after 128 settling clocks, from the sign-off run's `sine_full` record (transistors, noiseless). Made by `python3 -m thimod.plot spectrum`.
+Spectrum of dout at tt with a -1 dBFS input, one 4096-clock record after 128 settling clocks, from the sign-off run's `sine_full` deck (transistors, noiseless). Made by `python3 -m thimod.plot spectrum`.
 
 ![SNDR against input level](plots/sndr_against_level.png)
 
