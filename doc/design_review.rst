@@ -173,7 +173,7 @@ Before any circuit work the plan was searched for faults by hand calculation and
      - The record is made (``make tolerance-record`` on commit 6de18cf). At the default tolerance the agreement reads 8.98, 2.76 and 5.33% at tt, slow and fast, at ``reltol`` = 1e-4 28.38, 2.16 and 2.10%. At tt the model, started from the slightly different transistor state, holds pure 3-clock runs at the tighter tolerance, so the model bench keeps the default tolerance, which also keeps its idle run at about half the CPU (a run with a trial op-amp, not kept, took 1.8 to 2.7 times the analysis time at 1e-4). The agreement row compares two pattern choices from one state and stays sensitive to numerics.
      - ``doc/records/carrier_tolerance.csv`` and ``tests/test_records.py`` (a corner that crosses 10% is flagged, a tolerance that did not reach the run fails).
    * - The -1 dBFS SNDR given as typical
-     - The datasheet's Typ column gave 66.3 dB, one 4096-clock record with device bypass; commit e69c61f's run without it read 63.5 dB.
+     - The datasheet's Typ gave 66.3 dB, one 4096-clock record with bypass; commit e69c61f's run without it read 63.5 dB.
      - Low
-     - Both records given, no typical value.
-     - No test; documents only.
+     - Both records given, no Typ.
+     - Those two ``sine_full`` runs; no test reads documents.

@@ -146,7 +146,7 @@ make test       # the unit tests of the measurement routines, the loop model, th
 
 Benches are plain ngspice decks in `benches/`. The whole-modulator decks share `benches/modulator_harness.spice`: the clock comes through 50 Ω with 100 ps edges, each input side through 100 Ω, dout and doutb each drive their stated load of 150 fF, and the run starts from a defined state (integrator capacitors at 0 V, DFF output and pending decision high). The starting state and a power-down interval are parameters of the harness. Every transient deck uses the KLU solver. The whole-modulator decks also turn on ngspice's device bypass, which skips a device whose terminals held still since its last evaluation and takes a quarter off the CPU of a run: `sine`, `sine_full`, `swing`, the transient of `opamp_swing`, `idle`, `idle_start`, `idle_worst`, `idle_worst_high` and the model's idle run. Any numerical change moves the loop onto another carrier pattern, with or without bypass, so a carrier figure is one of the patterns the loop can hold. The pattern rows do not bound every such figure (next paragraph and section Records). `power_down` evaluates every device: with bypass its release at slow held fs/6 bursts and printed no figure, an open finding (design review). `comparator_offset` evaluates every device too, because with bypass its decisions tens of µV from a threshold went both ways (design notes, section Benches). `loop_gain` and `model` are command benches: they write their decks into the run folder with the run's models, netlists and supply, and `loop_gain` cuts each loop in copies of the netlists, found by connectivity, so it works on the extracted op-amp.
 
-The CPU columns are ngspice's analysis time from each run's log and, for the model, its own count of its simulators' and its Python CPU, in the sign-off run (`python3 -m thimod.cpu build/signoff/thimod` sums them; `.ci/run` prints the table). The whole run took 38.6 minutes with `signoff run` on four of the eight cores and 149 CPU minutes (user plus system time of `.ci/run` and everything it started, 8,935 s), inside the 200 CPU minutes within which CI must stay so that a 2-core machine also finishes inside CI's 120 minutes. The benches below add up to 139 CPU minutes, planted faults included; the decimator flow, the op-amp's own sign-off, the unit tests, the post scripts and signoff itself make up the rest. Every run in the table serves a row. The same decks and clock counts took 202 and 213 CPU minutes in the runs of commits a463c96 and 7be115c (204 in the run of commit 3742a25, with fewer decks). A deck's CPU moves by a tenth to a third from run to run on this machine, and by 20 to 30% more when every core is busy (design notes, section Benches), so the margin of this run is not a margin on every run. The clock counts are the part that does not move. The cuts that brought the run from 238 CPU minutes replaced the comparator deck's 704 clocks (384 of them at a 0.1 ns step) by 128 in every model run, put device bypass into the idle runs (a quarter less CPU for `idle` at tt side by side) and took 50 clocks out of each `opamp_swing` run.
+The CPU columns are ngspice's analysis time from each run's log and, for the model, its own count of its simulators' and its Python CPU, in the sign-off run (`python3 -m thimod.cpu build/signoff/thimod` sums them; `.ci/run` prints the table). The whole run took 38.6 minutes with `signoff run` on four of the eight cores and 149 CPU minutes (user plus system time of `.ci/run` and everything it started, 8,935 s), inside the 200 CPU minutes within which CI must stay so that a 2-core machine also finishes inside CI's 120 minutes. The benches below add up to 139 CPU minutes, planted faults included; the decimator flow, the op-amp's own sign-off, the unit tests, the post scripts and signoff itself make up the rest. Every run in the table serves a row. The same decks and clock counts took 202 and 213 CPU minutes in the runs of commits a463c96 and 7be115c (204 in the run of commit 3742a25, with fewer decks). A deck's CPU moves by a tenth to a third from run to run on this machine, and by 20 to 30% more when every core is busy (design notes, section Benches), so the margin of this run is not a margin on every run. The CI run of commit ee7d7a0 (a clean clone with an empty HOME, 2026-12-22, only documents changed since fd97bb8) gave the same figures and verdicts in about 20 minutes on four of the eight cores and 77 CPU minutes (4,625 s of user plus system time), with 72.0 CPU minutes of analysis time in the bench table's decks against 138.6, so the same clocks took about half the CPU (the cause was not looked into). The clock counts are the part that does not move. The cuts that brought the run from 238 CPU minutes replaced the comparator deck's 704 clocks (384 of them at a 0.1 ns step) by 128 in every model run, put device bypass into the idle runs (a quarter less CPU for `idle` at tt side by side) and took 50 clocks out of each `opamp_swing` run.
 
 | Bench | What it runs | Runs | Clocks a run | Clocks in all | CPU a run | CPU in all |
 |---|---|---|---|---|---|---|
